@@ -1,0 +1,37 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+DESIGN := designs/rauch_2m.toml
+SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/templates/*.j2)
+CELLS := ota_pair ota_ca
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlist layout test guard-ring clean
+
+all: netlist layout
+
+# virtual environment with the packages the project imports
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# committed views are written on every run, so a stale copy shows in git diff
+netlist: $(VENV)/installed
+	$(PY) -m sawless_sizer.cli netlist $(DESIGN)
+
+layout: $(GDS)
+
+build/gds/%.gds: $(DESIGN) $(SOURCES) $(VENV)/installed
+	$(PY) -m sawless_sizer.cli layout $(DESIGN) --cell $*
+
+# judges whatever GDS is built, so a damaged copy is never rebuilt first
+guard-ring: $(VENV)/installed
+	$(PY) rules/guard_ring.py build/gds/ota_pair.gds ota_pair
+
+test: all
+	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory guard-ring
+
+clean:
+	rm -rf build

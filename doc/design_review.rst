@@ -1,0 +1,208 @@
+Design review
+=============
+
+The block is the fully differential 2 MHz Rauch low-pass on IHP SG13G2,
+driven by a passive mixer and built around the Ahuja op-amp ahuja_ota. The
+design review of the plan found fourteen faults in it (R1 to R14), and the
+plan now carries a fix for each. This page tracks which test or run covers
+each fix.
+
+So far only the project skeleton exists. It holds the input pair cell
+ota_pair and the C_A capacitor array ota_ca through layout and sign-off,
+together with the guard ring rule. The gm/ID tables, the sizer, the
+prediction, the benches and the characterisation are not built yet, so almost
+all findings are still open. An open row names the step of the plan, section
+Delivery order, that will bring its cover. When you deliver that step, replace
+the entry with the name of the test or sign-off row that it added.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 31 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - high
+     - The gm/ID grid ended at VDS = 1.65 V and VSB = 1.0 V. The input pair
+       (about 2.3 V VDS), the outputs at 3.6 V supply (1.8 V) and a battery
+       PMOS (1.13 V VSB) lie outside it, so every lookup for the pair fails
+       and the sizer gives no design point.
+     - The grid reaches VDS = 3.6 V and VSB = 1.5 V, and lookups interpolate
+       in VSB.
+     - Open. Delivery step 2 (gm/ID tables) builds the grid, and step 3
+       (sizing) adds a test that sizes the reference design at ff_3v6_125
+       and ss_3v0_m40 without a grid error.
+   * - R2
+     - high
+     - The comparison read the report.json of sign-off inside ``make test``,
+       which runs before sign-off. CI failed on each landing, and the
+       swap_ca_cp fault could not pass on its clean copy.
+     - The comparison is split in two. The schematic half runs in
+       ``make test`` and is the command of swap_ca_cp. The extracted half
+       runs after sign-off and fails on a missing or stale report.json.
+     - Open. Delivery step 4 (characterisation and comparison) brings the
+       schematic half. Step 6 (rauch_lpf through sign-off) brings the CI
+       order and a test that a missing or older report.json fails.
+   * - R3
+     - high
+     - The swap_ca_cp fault re-ran the sizer, which absorbed the swap because
+       C_P grows with gm_OUT. The real phase margin moved by only 2 to 7°,
+       and the fault was not caught.
+     - The fault re-runs only the prediction on the design point of the clean
+       build. The design keeps C_A/C_P at 1.5 or more.
+     - Open. Delivery step 3 (sizing) adds a test on C_A/C_P, and step 4
+       (comparison) plants swap_ca_cp.
+   * - R4
+     - high
+     - The f0 row allowed 1.5 to 2.5 MHz. Even with an ideal op-amp the
+       untrimmed network spans 1.48 MHz (wcs, 125 °C) to 2.70 MHz (bcs,
+       -40 °C), because rmix does not follow the passive corners.
+     - The row allows 1.4 to 2.8 MHz. The tables carry the passive corner
+       factors, and the sizer centres f0 for the least spread.
+     - Open. Delivery step 3 (prediction) adds a test of the predicted f0
+       spread against a hand calculation, and step 6 (rauch_lpf through
+       sign-off) checks the f0 row at all seven corners.
+   * - R5
+     - high
+     - The op-amp model had two real poles. At the budget values the node-B
+       and output poles form a complex pair. A solve of all three nodes differed
+       from the model by 10° in phase margin and gave 4 to 7 dB of gain
+       margin where the model showed 15.5 dB.
+     - The model keeps the factor ``1 + s/p2 + s^2/(p2 p3)``, C_A is split,
+       and the gain margin target is 13 dB. The placement of p3 is set by
+       R12.
+     - Open. Delivery step 3 (prediction) adds a test of the closed form
+       against a direct nodal solve, and step 4 (comparison) runs the
+       comparison at 21 corners.
+   * - R6
+     - high
+     - The noise budget applied the device noise of the best corner
+       (5.5 nV/√Hz) at 125 °C, where it is 8.8 nV/√Hz. The budget showed 13
+       to 15 nV/√Hz while the topology gives 21 to 24 nV/√Hz.
+     - gm1 is sized at ss and 125 °C (about 1.2 mS with 100 µm² devices),
+       with limits on gm3/gm1 and gm5/gm1. C_A and the currents follow
+       from it.
+     - Open. Delivery step 6 (rauch_lpf through sign-off) checks the noise
+       row at ss_3v0_125 and sf_3v0_125.
+   * - R7
+     - medium
+     - The offset row had no design target. A σ of 1.7 to 1.8 mV estimated
+       from 40 samples lies above 2 mV with a chance of 6 to 15 %, and the
+       mismatch draw order of ngspice shifts when a device is added.
+     - The predicted σ has a target of 1.55 mV.
+     - Open. Delivery step 3 (prediction) gives the predicted σ, step 4
+       (comparison) lists it in the comparison table, and step 6 (rauch_lpf
+       through sign-off) checks the offset row.
+   * - R8
+     - medium
+     - The area budget left out the MIM unit pitch and gave C1 a dummy ring.
+       With both, C1 needs about 41,000 µm² and the block 53,000 to
+       57,000 µm².
+     - C1 has no matching partner and gets no dummies. The budget counts the
+       unit pitch, and the stretch row may stay unmet.
+     - Open until the whole block is drawn. Delivery step 6 (rauch_lpf
+       through sign-off) checks the area row.
+   * - R9
+     - medium
+     - With sense devices in weak inversion, one option of the plan, the
+       CMFB sense pairs switch fully at about ±0.1 V. The common-mode gain
+       collapses at ±0.5 V on each output, and the swing row fails.
+     - The option is dropped. The sense pairs use source degeneration or a
+       level shift, and the sizer checks the common-mode gain at ±0.5 V.
+     - Open. Delivery step 3 (sizing) adds a CMFB check to the sizer tests,
+       and step 6 (rauch_lpf through sign-off) checks the swing row.
+   * - R10
+     - low
+     - The supply budget counted the tail current a second time, although it
+       flows through MP3.
+     - The budget counts it once.
+     - Open. Delivery step 6 (rauch_lpf through sign-off) checks the supply
+       row.
+   * - R11
+     - low
+     - The plan stated that a differential C1 takes half the area of two
+       grounded ones. It takes a quarter.
+     - The text is corrected.
+     - No test is needed, because the finding is a text correction.
+   * - R12
+     - medium
+     - The transistor-level feasibility run found this one. The gain margin
+       follows ``20 log10(p3/fc)``, so p3 at 3.2 times the crossover gives
+       about 10 dB rather than 13 dB. The starting sizes of the run missed
+       10 dB at four of its five corners.
+     - p3 is placed from the gain margin target (about 4.5 times fc for
+       13 dB), and the split of C_A is a design variable.
+     - Open. Delivery step 4 (comparison) runs the comparison at 21 corners,
+       and step 6 (rauch_lpf through sign-off) checks the gm_dm row.
+   * - R13
+     - medium
+     - The feasibility run found this one. MXp and MN5 kept only 0.06 V over
+       VDSAT at ff and at ss, both at 125 °C, while the plan checked headroom
+       only at ss, -40 °C and 3.0 V.
+     - The headroom check runs at all 21 study corners.
+     - Open. Delivery step 3 (sizing) adds a sizer test that reports the
+       smallest headroom and its corner.
+   * - R14
+     - medium
+     - The feasibility run found this one. The noise budget of 12 to
+       14 nV/√Hz was too low. The run measured 18.9 nV/√Hz at ss and 125 °C,
+       because the cascode current raises the noise of the summing sources
+       and sinks.
+     - The budget states this, and the sizer trades cascode current against
+       noise at the hot corners within the 2.3 mA target.
+     - Open. Delivery step 6 (rauch_lpf through sign-off) checks the noise
+       row at ss_3v0_125, ff_3v6_125 and sf_3v0_125.
+
+Cases from the second review
+----------------------------
+
+A second review of the plan raised three more cases. They come from the plan
+alone and have not been simulated. The parts that they concern are not built
+yet, and each must follow its rule when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 33 10 38
+
+   * - Case
+     - Name
+     - Failing case
+     - Status
+     - Rule for the part when built
+   * - 1
+     - Power-up latch
+     - At power-up both outputs sit at 0 V and the NMOS input pair is off.
+       The summing-source current that the pair does not take drives the
+       output gates to where MOn holds both outputs low. Only the CMFB can
+       release them.
+     - not built yet
+     - The CMFB must overcome the whole missing pair current with the outputs
+       and inputs at either rail, or a start-up device is added. A transient
+       with the supply ramped from 0 V must show both outputs settling to
+       vcm at every corner.
+   * - 2
+     - Corners outside sign-off
+     - Sign-off runs 7 corners and the characterisation runs 21. When a
+       figure other than crossover and phase margin misses its limit at one
+       of the 14 corners that only the characterisation runs, no step fails.
+     - not built yet
+     - The characterisation step must fail when a binding figure misses its
+       limit at a study corner that sign-off does not run. That corner is
+       listed as pending until sign-off includes it.
+   * - 3
+     - Ahuja zeros
+     - When nodes A, B and C are solved with the pair current entering node
+       B, the numerator ``1 - s^2 C_A C_P / (gm_MX gm_OUT)`` appears, and the
+       op-amp model lacks it. The gain margin then follows
+       ``gm_MX / (2 pi fc (C_A + C_B))`` instead of p3/fc, which is about
+       3.5 dB less at the budget values.
+     - not built yet
+     - The op-amp model keeps the numerator. MXp and MXn are sized from
+       ``gm_MX / (2 pi fc (C_A + C_B))``, and the comparison checks the gain
+       margin with a tolerance under 3 dB.

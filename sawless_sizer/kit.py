@@ -1,0 +1,57 @@
+"""IHP SG13G2 facts used by the netlist and layout writers."""
+
+import os
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+
+# manufacturing grid, um
+GRID = 0.005
+
+# devices the project may draw, with their kind and smallest sizes in um
+DEVICES = {
+    "sg13_hv_nmos": {"kind": "mos", "polarity": "n", "lmin": 0.45, "wmin": 0.3},
+    "sg13_hv_pmos": {"kind": "mos", "polarity": "p", "lmin": 0.4, "wmin": 0.3},
+    "cap_cmim": {"kind": "mim", "smin": 2.0, "smax": 30.0},
+    "rppd": {"kind": "res"},
+}
+
+# guard ring of p+ substrate diffusion, um
+RING_WIDTH = 0.6
+RING_CONTACT_INSET = 0.1
+RING_SPACE = 0.6
+
+# routing layers in Magic's names, lowest first
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7"]
+VIAS = {
+    ("metal1", "metal2"): "via1",
+    ("metal2", "metal3"): "via2",
+    ("metal3", "metal4"): "via3",
+    ("metal4", "metal5"): "via4",
+    ("metal5", "metal6"): "via5",
+    ("metal6", "metal7"): "via6",
+}
+
+# smallest via pad, um
+VIA_PAD = {"via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "via5": 0.9, "via6": 2.2}
+
+
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = root / NAME
+    if not kit.is_dir():
+        raise RuntimeError(f"the kit {NAME} is not under PDK_ROOT ({root})")
+    return kit
+
+
+def magicrc():
+    return pdk_root() / "libs.tech" / "magic" / f"{NAME}.magicrc"
+
+
+def on_grid(value):
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
