@@ -20,6 +20,7 @@ DEVICES = {
 RING_WIDTH = 0.6
 RING_CONTACT_INSET = 0.1
 RING_SPACE = 0.6
+NWELL_OVER_RING = 0.31
 
 # routing layers in Magic's names, lowest first
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7"]

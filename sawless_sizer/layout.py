@@ -18,6 +18,9 @@ STUB_WIDTH = 0.4
 PAD = 0.4
 FINGER_GAP = 0.42
 
+# ring diffusion and contact types in Magic, p+ ties the substrate and n+ an n-well
+RING_TYPES = {"p": ("hvpsd", "hvpsc"), "n": ("hvnsd", "hvnsc")}
+
 
 def fmt(value):
     return f"{kit.snap(value):.3f}"
@@ -54,6 +57,20 @@ class Sketch:
         self.ports.append(name)
         x0, y0, x1, y1 = box
         self.lines.append(f"pin {name} {layer} {len(self.ports)} {fmt(x0)} {fmt(y0)} {fmt(x1)} {fmt(y1)}")
+
+    def guard_ring(self, ring, polarity):
+        """Closed substrate ring with contacts and metal1, n+ rings sit in an n-well."""
+        diffusion, contact = RING_TYPES[polarity]
+        inset = kit.RING_CONTACT_INSET
+        if polarity == "n":
+            x0, y0, x1, y1 = ring["outer"]
+            self.rect("nwell", (x0 - kit.NWELL_OVER_RING, y0 - kit.NWELL_OVER_RING, x1 + kit.NWELL_OVER_RING, y1 + kit.NWELL_OVER_RING))
+        for side in ring["sides"]:
+            self.rect(diffusion, side)
+        for x0, y0, x1, y1 in ring["sides"]:
+            self.rect(contact, (x0 + inset, y0 + inset, x1 - inset, y1 - inset))
+        for side in ring["sides"]:
+            self.rect("metal1", side)
 
     def text(self, gds_path):
         tail = [
@@ -220,13 +237,7 @@ def draw_pair(pair, design_path, folder):
 
     # guard ring
     sketch.comment("guard ring")
-    inset = kit.RING_CONTACT_INSET
-    for side in ring["sides"]:
-        sketch.rect("hvpsd", side)
-    for x0, y0, x1, y1 in ring["sides"]:
-        sketch.rect("hvpsc", (x0 + inset, y0 + inset, x1 - inset, y1 - inset))
-    for side in ring["sides"]:
-        sketch.rect("metal1", side)
+    sketch.guard_ring(ring, "p")
 
     # ports
     sketch.comment("ports")
