@@ -16,7 +16,16 @@ DEVICES = {
     "rppd": {"kind": "res"},
 }
 
-# guard ring of p+ substrate diffusion, um
+# design rules the drawing depends on, um (the kit's rule names in parentheses)
+ACTIV_SPACE = 0.21  # Act.b
+CONT_SIZE = 0.16  # Cnt.a
+CONT_IN_ACTIV = 0.07  # Cnt.c
+THICK_OXIDE_SPACE = 0.86  # TGO.e
+THICK_OXIDE_OVER_ACTIV = 0.27  # TGO.a
+
+# guard ring of substrate diffusion, um
+# Magic's GDS output bridges thick-oxide gaps narrower than TGO.e, so the ring's
+# marker merges with the array's as long as the ring stays this close.
 RING_WIDTH = 0.6
 RING_CONTACT_INSET = 0.1
 RING_SPACE = 0.6

@@ -69,8 +69,9 @@ def test_damaged_pair_fails(cases, name, problem):
     assert_fails(run(RULE, cases / f"{name}.gds", "ota_pair"), "ota_pair", problem)
 
 
-def test_synthetic_closed_ring_passes(cases):
-    result = run(RULE, cases / "closed.gds")
+@pytest.mark.parametrize("name", ["closed", "inner_left", "inner_right"])
+def test_synthetic_closed_ring_passes(cases, name):
+    result = run(RULE, cases / f"{name}.gds")
     assert result.returncode == 0, result.stdout
     assert "around 2 gates" in result.stdout
 
@@ -82,6 +83,8 @@ def test_synthetic_closed_ring_passes(cases):
         ("one_gate", "1 of 2 gates lie outside"),
         ("no_gates", "no gates"),
         ("bare", "no contacts"),
+        ("unstrapped", "no Metal1 over its contacts"),
+        ("split", "1 of 2 gates lie outside"),
     ],
 )
 def test_synthetic_faults_fail(cases, name, problem):

@@ -71,6 +71,12 @@ def test_ring_is_closed_and_spaced():
         assert all(kit.on_grid(value) for value in side)
 
 
+def test_ring_keeps_the_kit_rules():
+    assert kit.RING_SPACE >= kit.ACTIV_SPACE
+    assert kit.RING_WIDTH - 2 * kit.RING_CONTACT_INSET >= kit.CONT_SIZE + 2 * kit.CONT_IN_ACTIV
+    assert kit.RING_SPACE - 2 * kit.THICK_OXIDE_OVER_ACTIV < kit.THICK_OXIDE_SPACE
+
+
 def test_ring_refuses_an_empty_box():
     with pytest.raises(placement.PlacementError):
         placement.ring((1.0, 1.0, 1.0, 5.0))

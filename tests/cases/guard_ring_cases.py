@@ -47,7 +47,7 @@ def draw_device(cell, layer, x):
     cell.shapes(layer[GATPOLY]).insert(db.DBox(x + 0.6, -0.4, x + 0.9, 1.4))
 
 
-def draw_ring(cell, layer, inner, gap=False, contacted=True):
+def draw_ring(cell, layer, inner, gap=False, contacted=True, strapped=True):
     """A p+ ring around the box inner, optionally cut on its right side."""
     dbu = cell.layout().dbu
     x0, y0, x1, y1 = inner
@@ -77,7 +77,8 @@ def draw_ring(cell, layer, inner, gap=False, contacted=True):
             y = y0 - w + j * CONTACT_PITCH
             grid.insert(db.DBox(x, y, x + CONTACT, y + CONTACT).to_itype(dbu))
     cell.shapes(layer[CONT]).insert(grid.inside(ring.sized(-round(CONTACT_INSET / dbu))))
-    cell.shapes(layer[METAL1]).insert(ring)
+    if strapped:
+        cell.shapes(layer[METAL1]).insert(ring)
 
 
 def synthetic(folder):
@@ -88,6 +89,10 @@ def synthetic(folder):
         "one_gate": {"devices": [0.0, 3.0], "inner": (-1.0, -1.0, 2.1, 2.0)},
         "no_gates": {"devices": [], "inner": (-1.0, -1.0, 5.5, 2.0)},
         "bare": {"devices": [0.0, 3.0], "inner": (-1.0, -1.0, 5.5, 2.0), "contacted": False},
+        "unstrapped": {"devices": [0.0, 3.0], "inner": (-1.0, -1.0, 5.5, 2.0), "strapped": False},
+        "inner_left": {"devices": [0.0, 3.0], "inner": (-3.0, -3.0, 7.5, 4.0), "small": (-0.9, -0.9, 2.1, 1.9)},
+        "inner_right": {"devices": [0.0, 3.0], "inner": (-3.0, -3.0, 7.5, 4.0), "small": (2.1, -0.9, 5.4, 1.9)},
+        "split": {"devices": [0.0, 6.0], "inner": (-0.9, -0.9, 1.9, 1.9), "small": (5.1, -0.9, 7.9, 1.9)},
     }
     for name, case in cases.items():
         layout = db.Layout()
@@ -96,7 +101,11 @@ def synthetic(folder):
         layer = {spec: layout.layer(*spec) for spec in (ACTIV, GATPOLY, CONT, METAL1, PSD)}
         for x in case["devices"]:
             draw_device(cell, layer, x)
-        draw_ring(cell, layer, case["inner"], case.get("gap", False), case.get("contacted", True))
+        draw_ring(cell, layer, case["inner"], case.get("gap", False), case.get("contacted", True), case.get("strapped", True))
+
+        # a second, smaller ring tests which loop the rule picks
+        if "small" in case:
+            draw_ring(cell, layer, case["small"])
         target = folder / f"{name}.gds"
         layout.write(str(target))
         print(f"guard ring cases: wrote {target.name}")
