@@ -6,7 +6,7 @@ SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/templates/*.j2)
 CELLS := ota_pair ota_ca
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout test guard-ring clean
+.PHONY: all netlist layout test guard-ring study-ahuja-zeros clean
 
 all: netlist layout
 
@@ -32,6 +32,10 @@ guard-ring: $(VENV)/installed
 test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory guard-ring
+
+# three-node loop model with and without the Ahuja zeros
+study-ahuja-zeros: $(VENV)/installed
+	$(PY) studies/ahuja_zeros.py
 
 clean:
 	rm -rf build

@@ -162,9 +162,18 @@ Findings
 Cases from the second review
 ----------------------------
 
-A second review of the plan raised three more cases. They come from the plan
-alone and have not been simulated. The parts that they concern are not built
-yet, and each must follow its rule when it is built.
+A second review of the plan raised three more cases, found from the plan
+alone. The parts that they concern are not built yet, and each must follow its
+rule when it is built. Cases 1 and 2 have not been simulated. Case 3 was
+checked with ``make study-ahuja-zeros``, an idealised nodal solve of nodes A,
+B and C for one half circuit at the budget values (C_A = 1.15 pF, C_B =
+0.3 pF, C_L = 1.6 pF, gm1 = 1.2 mS, a feedback factor of 0.85 at crossover,
+no transistor models). With the pair current entering node B the solve has
+the numerator, and its gain margin lies 3.5 dB below that of the same poles
+without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
+15.0 dB at 4 gm1). The estimate ``gm_MX / (2 pi fc (C_A + C_B))`` is within
+0.8 dB of the solve, crossover moves by up to 5 % and phase margin by under
+1°, so the case holds for the model.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +211,7 @@ yet, and each must follow its rule when it is built.
        op-amp model lacks it. The gain margin then follows
        ``gm_MX / (2 pi fc (C_A + C_B))`` instead of p3/fc, which is about
        3.5 dB less at the budget values.
-     - not built yet
+     - holds in the study, model not built yet
      - The op-amp model keeps the numerator. MXp and MXn are sized from
        ``gm_MX / (2 pi fc (C_A + C_B))``, and the comparison checks the gain
        margin with a tolerance under 3 dB.

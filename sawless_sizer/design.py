@@ -50,20 +50,22 @@ def _device(path, table, section, kind):
     return device
 
 
-def _pair(path, data):
-    section = "ota_pair"
+def _section(path, data, section, kind, lengths, counts):
+    """Device, lengths on the grid and whole counts of one cell's table."""
     table = data.get(section)
     if not isinstance(table, dict):
         _fail(path, section, "missing table")
-    device = _device(path, table, section, "mos")
-    limits = kit.DEVICES[device]
-    pair = {
-        "device": device,
-        "w": _number(path, table, section, "w", grid=True),
-        "l": _number(path, table, section, "l", grid=True),
-        "fingers": _integer(path, table, section, "fingers"),
-        "rows": _integer(path, table, section, "rows"),
-    }
+    values = {"device": _device(path, table, section, kind)}
+    for key in lengths:
+        values[key] = _number(path, table, section, key, grid=True)
+    for key in counts:
+        values[key] = _integer(path, table, section, key)
+    return values, kit.DEVICES[values["device"]]
+
+
+def _pair(path, data):
+    section = "ota_pair"
+    pair, limits = _section(path, data, section, "mos", ("w", "l"), ("fingers", "rows"))
     if pair["l"] < limits["lmin"]:
         _fail(path, f"{section}.l", f"{pair['l']} um is below the smallest length {limits['lmin']} um")
     finger_w = pair["w"] / pair["fingers"]
@@ -77,17 +79,7 @@ def _pair(path, data):
 
 def _ca(path, data):
     section = "ota_ca"
-    table = data.get(section)
-    if not isinstance(table, dict):
-        _fail(path, section, "missing table")
-    device = _device(path, table, section, "mim")
-    limits = kit.DEVICES[device]
-    ca = {
-        "device": device,
-        "unit_w": _number(path, table, section, "unit_w", grid=True),
-        "unit_l": _number(path, table, section, "unit_l", grid=True),
-        "units": _integer(path, table, section, "units"),
-    }
+    ca, limits = _section(path, data, section, "mim", ("unit_w", "unit_l"), ("units",))
     for key in ("unit_w", "unit_l"):
         if not limits["smin"] <= ca[key] <= limits["smax"]:
             _fail(path, f"{section}.{key}", f"{ca[key]} um is outside {limits['smin']} to {limits['smax']} um")

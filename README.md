@@ -18,7 +18,7 @@ make        # virtual environment, netlists in views/, layouts in build/gds/
 make test   # unit tests and the project's own checks
 ```
 
-`make` creates `.venv` and installs the Python packages that the project imports (Jinja2, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
+`make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
 
 | Target | What it does |
 |---|---|
@@ -26,6 +26,7 @@ make test   # unit tests and the project's own checks
 | `make layout` | writes build/layout/CELL.tcl and build/gds/CELL.gds through Magic |
 | `make guard-ring` | runs the KLayout guard ring rule on build/gds/ota_pair.gds |
 | `make test` | builds, runs pytest and the guard ring rule |
+| `make study-ahuja-zeros` | prints the three-node loop model's margins with and without the Ahuja zeros |
 
 ## Design file
 
