@@ -29,7 +29,7 @@ THICK_OXIDE_OVER_ACTIV = 0.27  # TGO.a
 RING_WIDTH = 0.6
 RING_CONTACT_INSET = 0.1
 RING_SPACE = 0.6
-NWELL_OVER_RING = 0.31
+NWELL_OVER_RING = 0.62
 
 # routing layers in Magic's names, lowest first
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7"]

@@ -1,0 +1,73 @@
+"""Layout writer helpers and the built cells' labels."""
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sawless_sizer import kit, layout, netlist, placement
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# IHP SG13G2 metal layers that carry labels, as (layer, datatype)
+LABEL_LAYERS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)}
+
+
+def painted(sketch, layer):
+    boxes = []
+    for line in sketch.lines:
+        found = re.match(rf"^rect {layer} (\S+) (\S+) (\S+) (\S+)$", line)
+        if found:
+            boxes.append(tuple(float(value) for value in found.groups()))
+    return boxes
+
+
+@pytest.mark.parametrize("polarity, diffusion, well", [("p", "hvpsd", False), ("n", "hvnsd", True)])
+def test_guard_ring_layers(polarity, diffusion, well):
+    ring = placement.ring((0.0, 0.0, 10.0, 5.0))
+    sketch = layout.Sketch("ring_test", "designs/rauch_2m.toml")
+    sketch.guard_ring(ring, polarity)
+    assert painted(sketch, diffusion) == [pytest.approx(side) for side in ring["sides"]]
+    assert len(painted(sketch, "metal1")) == 4
+    wells = painted(sketch, "nwell")
+    if not well:
+        assert wells == []
+        return
+
+    # the n-well reaches past the ring on every side
+    ox0, oy0, ox1, oy1 = ring["outer"]
+    margin = kit.NWELL_OVER_RING
+    assert wells == [pytest.approx((ox0 - margin, oy0 - margin, ox1 + margin, oy1 + margin))]
+
+
+def test_empty_rectangle_is_refused():
+    sketch = layout.Sketch("empty_test", "designs/rauch_2m.toml")
+    with pytest.raises(ValueError, match="empty metal2 rectangle"):
+        sketch.rect("metal2", (1.0, 1.0, 1.0, 2.0))
+
+
+def test_coordinates_land_on_the_grid():
+    assert layout.fmt(1.0024) == "1.000"
+    assert layout.fmt(1.0026) == "1.005"
+    assert kit.on_grid(float(layout.fmt(3.14159)))
+
+
+@pytest.mark.parametrize("cell", sorted(netlist.PORTS))
+def test_built_labels_are_the_ports(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.exists(), f"{gds} is missing, run make first"
+    cells = db.Layout()
+    cells.read(str(gds))
+    top = cells.cell(cell)
+    assert top is not None, f"{gds} has no cell {cell}"
+
+    # top-level texts on metal only
+    found = set()
+    for index in cells.layer_indexes():
+        info = cells.get_info(index)
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            assert (info.layer, info.datatype) in LABEL_LAYERS, f"{shape.text.string} is on {info}, not on a metal"
+            found.add(shape.text.string)
+    print(f"{cell}: {sorted(found)}")
+    assert found == set(netlist.PORTS[cell])
