@@ -152,8 +152,11 @@ def draw_pair(pair, design_path, folder):
     sketch.comment("finger cell")
     sketch.raw(f"set finger [devcell sg13g2::{device} {{{_params(params)}}}]")
 
-    # rows in pairs: even rows upright with gates below, odd rows flipped with gates above
-    sd_names = ["tail", "dp", "dn"]
+    # Rows come in pairs, even rows upright with gates below and odd rows flipped
+    # with gates above. Both rows list their buses bottom up, so dp lies next to
+    # one row and dn next to the other, and the drain stubs and neighbours of dp
+    # and dn come out equal.
+    sd_names = ["dp", "tail", "dn"]
     gate_names = ["inp", "inn"]
     buses = {}
     centres = []
@@ -167,7 +170,7 @@ def draw_pair(pair, design_path, folder):
             sd = _buses(sd_names, y, 1)
             y = sd[-1][1] + BUS_WIDTH / 2
         else:
-            sd = _buses(list(reversed(sd_names)), y, 1)
+            sd = _buses(sd_names, y, 1)
             y = sd[-1][1] + BUS_WIDTH / 2 + 0.5
             centres.append(y + outline[3])
             y = centres[-1] - outline[1]
@@ -180,18 +183,15 @@ def draw_pair(pair, design_path, folder):
     array = (xs[0] + outline[0], centres[0] + outline[1], xs[-1] + outline[2], centres[-1] - outline[1])
     ring = placement.ring(array)
 
-    # straps outside the ring, inputs and sources left, the rest right
-    left = ["inp", "dp", "tail"]
-    right = ["inn", "dn"]
-    straps = {}
-    for index, name in enumerate(left):
-        x = ring["outer"][0] - 1.0 - STRAP_WIDTH / 2 - index * STRAP_PITCH
-        straps[name] = x
-    for index, name in enumerate(right):
-        x = ring["outer"][2] + 1.0 + STRAP_WIDTH / 2 + index * STRAP_PITCH
-        straps[name] = x
-    bus_x0 = min(straps.values()) - STRAP_WIDTH / 2
-    bus_x1 = max(straps.values()) + STRAP_WIDTH / 2
+    # straps outside the ring, mirrored left and right, one tail strap on each side
+    sides = {"left": ["dp", "inp", "tail"], "right": ["dn", "inn", "tail"]}
+    straps = []
+    for index, name in enumerate(sides["left"]):
+        straps.append((name, ring["outer"][0] - 1.0 - STRAP_WIDTH / 2 - index * STRAP_PITCH))
+    for index, name in enumerate(sides["right"]):
+        straps.append((name, ring["outer"][2] + 1.0 + STRAP_WIDTH / 2 + index * STRAP_PITCH))
+    bus_x0 = min(x for _, x in straps) - STRAP_WIDTH / 2
+    bus_x1 = max(x for _, x in straps) + STRAP_WIDTH / 2
 
     # fingers
     sketch.comment("fingers")
@@ -227,13 +227,18 @@ def draw_pair(pair, design_path, folder):
     for row in buses:
         for name, by in buses[row]["gate"] + buses[row]["sd"]:
             sketch.rect("metal3", (bus_x0, by - BUS_WIDTH / 2, bus_x1, by + BUS_WIDTH / 2))
-            sketch.pad("via3", straps[name], by)
+            for strap, x in straps:
+                if strap == name:
+                    sketch.pad("via3", x, by)
             low, high = spans.get(name, (by, by))
             spans[name] = (min(low, by), max(high, by))
     sketch.comment("straps")
-    for name, x in straps.items():
+    boxes = {}
+    for name, x in straps:
         low, high = spans[name]
-        sketch.rect("metal4", (x - STRAP_WIDTH / 2, low - BUS_WIDTH / 2, x + STRAP_WIDTH / 2, high + BUS_WIDTH / 2))
+        box = (x - STRAP_WIDTH / 2, low - BUS_WIDTH / 2, x + STRAP_WIDTH / 2, high + BUS_WIDTH / 2)
+        sketch.rect("metal4", box)
+        boxes.setdefault(name, box)
 
     # guard ring
     sketch.comment("guard ring")
@@ -242,9 +247,7 @@ def draw_pair(pair, design_path, folder):
     # ports
     sketch.comment("ports")
     for name in ("inp", "inn", "dp", "dn", "tail"):
-        low, high = spans[name]
-        x = straps[name]
-        sketch.pin(name, "metal4", (x - STRAP_WIDTH / 2, low - BUS_WIDTH / 2, x + STRAP_WIDTH / 2, high + BUS_WIDTH / 2))
+        sketch.pin(name, "metal4", boxes[name])
     sketch.pin("vss", "metal1", ring["sides"][0])
     return sketch, {"pattern": pattern, "ring": ring, "array": array, "ports": sketch.ports}
 
@@ -257,8 +260,11 @@ def write_cell(sketch, folder, gds_folder):
     script = folder / f"{sketch.cell}.tcl"
     gds = (gds_folder / f"{sketch.cell}.gds").resolve()
     script.write_text(sketch.text(gds))
-    if gds.exists():
-        gds.unlink()
+
+    # Magic's load reads an old CELL.mag from the folder and paints over it, so start clean
+    for stale in (folder / f"{sketch.cell}.mag", gds):
+        if stale.exists():
+            stale.unlink()
     magic.run(script, folder, f"{sketch.cell}.out")
     if not gds.exists():
         raise magic.MagicError(f"magic wrote no {gds}")
@@ -344,19 +350,34 @@ def draw_ca(ca, design_path, folder):
 
     # top plates on metal7 across the core
     sketch.comment("top plate buses")
-    names = ["bpp", "bnp", "bpn", "bnn"]
+    # Outer buses carry the PMOS cascode nodes and inner ones the NMOS nodes,
+    # so the two halves see the same neighbours.
+    names = ["bpp", "bnp", "bnn", "bpn"]
     top_bus = {name: middle + (index - 1.5) * TOP_BUS_PITCH for index, name in enumerate(names)}
     for name, y in top_bus.items():
         sketch.rect("metal7", (bus_x0, y - TOP_BUS_WIDTH / 2, bus_x1, y + TOP_BUS_WIDTH / 2))
     for index, mark in enumerate(columns):
         sketch.pad("via6", xs[index + 1], top_bus[placement.CA_NETS[mark][1]], TOP_PAD)
 
+    # substrate ring around the array, tied to the dummy plates under the tab
+    sketch.comment("substrate ring")
+    ring = placement.ring((left + plate[0], tab[1], right + plate[2], upper + plate[3]), space=1.0)
+    sketch.guard_ring(ring, "p")
+    strip = ring["sides"][0]
+    sketch.rect("metal5", (tab[0], strip[1], tab[2], tab[1] + 0.5))
+    for layer in ("metal2", "metal3", "metal4"):
+        sketch.rect(layer, (tab[0], strip[1], tab[2], strip[3]))
+    middle_y = (strip[1] + strip[3]) / 2
+    for index, via in enumerate(("via1", "via2", "via3", "via4")):
+        for offset in range(2):
+            sketch.pad(via, tab[0] + 1.0 + (2 * index + offset) * 1.0, middle_y)
+
     # ports
     sketch.comment("ports")
     for name in ("outp", "outn"):
         y = plate_bus[name]
         sketch.pin(name, "metal4", (bus_x0, y - BUS_WIDTH / 2, bus_x1, y + BUS_WIDTH / 2))
-    for name in names:
+    for name in ("bpp", "bnp", "bpn", "bnn"):
         y = top_bus[name]
         sketch.pin(name, "metal7", (bus_x0, y - TOP_BUS_WIDTH / 2, bus_x1, y + TOP_BUS_WIDTH / 2))
     sketch.pin("vss", "metal5", (tab[0], tab[1], tab[2], tab[1] + 1.0 + TOP_VIA_PAD + 1.0))

@@ -71,3 +71,17 @@ def test_built_labels_are_the_ports(cell):
             found.add(shape.text.string)
     print(f"{cell}: {sorted(found)}")
     assert found == set(netlist.PORTS[cell])
+
+
+def test_old_cell_view_is_not_reused(tmp_path):
+    stale = tmp_path / "layout" / "stale_test.mag"
+    stale.parent.mkdir()
+    stale.write_text("magic\ntech ihp-sg13g2\nmagscale 1 2\n<< metal3 >>\nrect 20000 20000 20400 20400\n<< end >>\n")
+    sketch = layout.Sketch("stale_test", "designs/rauch_2m.toml")
+    sketch.rect("metal2", (0.0, 0.0, 1.0, 1.0))
+    gds = layout.write_cell(sketch, tmp_path / "layout", tmp_path / "gds")
+    cells = db.Layout()
+    cells.read(str(gds))
+    box = cells.cell("stale_test").dbbox()
+    print(f"stale_test spans {box}")
+    assert box == db.DBox(0, 0, 1, 1)
