@@ -1,3 +1,4 @@
+# sawless-sizer build
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
