@@ -58,6 +58,36 @@ class Sketch:
         x0, y0, x1, y1 = box
         self.lines.append(f"pin {name} {layer} {len(self.ports)} {fmt(x0)} {fmt(y0)} {fmt(x1)} {fmt(y1)}")
 
+    def bus(self, layer, y, x0, x1, width=BUS_WIDTH):
+        """Horizontal wire centred on y."""
+        box = (x0, y - width / 2, x1, y + width / 2)
+        self.rect(layer, box)
+        return box
+
+    def strap(self, layer, x, y0, y1, width=STRAP_WIDTH):
+        """Vertical wire centred on x."""
+        box = (x - width / 2, y0, x + width / 2, y1)
+        self.rect(layer, box)
+        return box
+
+    def ladder(self, lower, upper, box, step=1.0):
+        """Staggered vias from metal lower up to metal upper inside box, with every metal between."""
+        first, last = kit.METALS.index(lower), kit.METALS.index(upper)
+        for metal in kit.METALS[first + 1 : last]:
+            self.rect(metal, box)
+        x = box[0] + step
+        y = (box[1] + box[3]) / 2
+        for index in range(first, last):
+            via = kit.VIAS[(kit.METALS[index], kit.METALS[index + 1])]
+            for _ in range(2):
+                self.pad(via, x, y, kit.VIA_PAD[via])
+                x += step
+
+    def row(self, variable, xs, y, flip=False):
+        """One row of cells centred at xs and y, flipped upside down on request."""
+        for x in xs:
+            self.put(variable, x, y, "v" if flip else "0")
+
     def guard_ring(self, ring, polarity):
         """Closed substrate ring with contacts and metal1, n+ rings sit in an n-well."""
         diffusion, contact = RING_TYPES[polarity]
@@ -201,9 +231,9 @@ def draw_pair(pair, design_path, folder):
         cy = centres[row]
         gate_bus = dict(buses[row]["gate"])
         sd_bus = dict(buses[row]["sd"])
+        sketch.row("finger", xs, cy, flip)
         for column, mark in enumerate(line):
             cx = xs[column]
-            sketch.put("finger", cx, cy, "v" if flip else "0")
             if mark == placement.DUMMY:
                 box = (cx + outline[0], cy + outline[1], cx + outline[2], cy + outline[3])
                 if column == 0:
@@ -226,7 +256,7 @@ def draw_pair(pair, design_path, folder):
     spans = {}
     for row in buses:
         for name, by in buses[row]["gate"] + buses[row]["sd"]:
-            sketch.rect("metal3", (bus_x0, by - BUS_WIDTH / 2, bus_x1, by + BUS_WIDTH / 2))
+            sketch.bus("metal3", by, bus_x0, bus_x1)
             for strap, x in straps:
                 if strap == name:
                     sketch.pad("via3", x, by)
@@ -236,9 +266,7 @@ def draw_pair(pair, design_path, folder):
     boxes = {}
     for name, x in straps:
         low, high = spans[name]
-        box = (x - STRAP_WIDTH / 2, low - BUS_WIDTH / 2, x + STRAP_WIDTH / 2, high + BUS_WIDTH / 2)
-        sketch.rect("metal4", box)
-        boxes.setdefault(name, box)
+        boxes.setdefault(name, sketch.strap("metal4", x, low - BUS_WIDTH / 2, high + BUS_WIDTH / 2))
 
     # guard ring
     sketch.comment("guard ring")
@@ -308,8 +336,7 @@ def draw_ca(ca, design_path, folder):
     middle = (core_y[0] + core_y[1]) / 2
     sketch.comment("units")
     for y in ys:
-        for x in xs:
-            sketch.put("unit", x, y)
+        sketch.row("unit", xs, y)
 
     # merge each core column into one plate of each kind
     sketch.comment("core columns")
@@ -343,8 +370,7 @@ def draw_ca(ca, design_path, folder):
     bus_x0 = left + plate[0] - 3.0
     bus_x1 = right + plate[2] + 3.0
     plate_bus = {"outp": middle - 0.65, "outn": middle + 0.65}
-    for name, y in plate_bus.items():
-        sketch.rect("metal4", (bus_x0, y - BUS_WIDTH / 2, bus_x1, y + BUS_WIDTH / 2))
+    plate_boxes = {name: sketch.bus("metal4", y, bus_x0, bus_x1) for name, y in plate_bus.items()}
     for index, mark in enumerate(columns):
         sketch.pad("via4", xs[index + 1], plate_bus[placement.CA_NETS[mark][0]])
 
@@ -354,8 +380,7 @@ def draw_ca(ca, design_path, folder):
     # so the two halves see the same neighbours.
     names = ["bpp", "bnp", "bnn", "bpn"]
     top_bus = {name: middle + (index - 1.5) * TOP_BUS_PITCH for index, name in enumerate(names)}
-    for name, y in top_bus.items():
-        sketch.rect("metal7", (bus_x0, y - TOP_BUS_WIDTH / 2, bus_x1, y + TOP_BUS_WIDTH / 2))
+    top_boxes = {name: sketch.bus("metal7", y, bus_x0, bus_x1, TOP_BUS_WIDTH) for name, y in top_bus.items()}
     for index, mark in enumerate(columns):
         sketch.pad("via6", xs[index + 1], top_bus[placement.CA_NETS[mark][1]], TOP_PAD)
 
@@ -365,20 +390,13 @@ def draw_ca(ca, design_path, folder):
     sketch.guard_ring(ring, "p")
     strip = ring["sides"][0]
     sketch.rect("metal5", (tab[0], strip[1], tab[2], tab[1] + 0.5))
-    for layer in ("metal2", "metal3", "metal4"):
-        sketch.rect(layer, (tab[0], strip[1], tab[2], strip[3]))
-    middle_y = (strip[1] + strip[3]) / 2
-    for index, via in enumerate(("via1", "via2", "via3", "via4")):
-        for offset in range(2):
-            sketch.pad(via, tab[0] + 1.0 + (2 * index + offset) * 1.0, middle_y)
+    sketch.ladder("metal1", "metal5", (tab[0], strip[1], tab[2], strip[3]))
 
     # ports
     sketch.comment("ports")
     for name in ("outp", "outn"):
-        y = plate_bus[name]
-        sketch.pin(name, "metal4", (bus_x0, y - BUS_WIDTH / 2, bus_x1, y + BUS_WIDTH / 2))
+        sketch.pin(name, "metal4", plate_boxes[name])
     for name in ("bpp", "bnp", "bpn", "bnn"):
-        y = top_bus[name]
-        sketch.pin(name, "metal7", (bus_x0, y - TOP_BUS_WIDTH / 2, bus_x1, y + TOP_BUS_WIDTH / 2))
+        sketch.pin(name, "metal7", top_boxes[name])
     sketch.pin("vss", "metal5", (tab[0], tab[1], tab[2], tab[1] + 1.0 + TOP_VIA_PAD + 1.0))
     return sketch, {"columns": columns, "ports": sketch.ports}

@@ -85,3 +85,28 @@ def test_old_cell_view_is_not_reused(tmp_path):
     box = cells.cell("stale_test").dbbox()
     print(f"stale_test spans {box}")
     assert box == db.DBox(0, 0, 1, 1)
+
+
+def test_ladder_steps_through_every_metal():
+    sketch = layout.Sketch("ladder_test", "designs/rauch_2m.toml")
+    sketch.ladder("metal1", "metal4", (0.0, 0.0, 8.0, 0.6))
+    for metal in ("metal2", "metal3"):
+        assert painted(sketch, metal) == [pytest.approx((0.0, 0.0, 8.0, 0.6))]
+    assert painted(sketch, "metal4") == []
+
+    # two pads of each via, left to right and inside the box
+    centres = []
+    for via in ("via1", "via2", "via3"):
+        pads = painted(sketch, via)
+        assert len(pads) == 2
+        centres += [(pad[0] + pad[2]) / 2 for pad in pads]
+    assert centres == sorted(centres)
+    assert centres[-1] + kit.VIA_PAD["via3"] / 2 <= 8.0
+
+
+def test_row_flips_on_request():
+    sketch = layout.Sketch("row_test", "designs/rauch_2m.toml")
+    sketch.row("finger", [0.0, 3.1], 5.0)
+    sketch.row("finger", [0.0, 3.1], 15.0, flip=True)
+    placed = [line for line in sketch.lines if line.startswith("put ")]
+    assert placed == ["put $finger 0.000 5.000 0", "put $finger 3.100 5.000 0", "put $finger 0.000 15.000 v", "put $finger 3.100 15.000 v"]
