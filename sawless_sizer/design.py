@@ -79,8 +79,8 @@ def _pair(path, data):
 
 def _ca(path, data):
     section = "ota_ca"
-    ca, limits = _section(path, data, section, "mim", ("unit_w", "unit_l"), ("units",))
-    for key in ("unit_w", "unit_l"):
+    ca, limits = _section(path, data, section, "mim", ("unit_w", "unit_l", "dummy_width"), ("units",))
+    for key in ("unit_w", "unit_l", "dummy_width"):
         if not limits["smin"] <= ca[key] <= limits["smax"]:
             _fail(path, f"{section}.{key}", f"{ca[key]} um is outside {limits['smin']} to {limits['smax']} um")
     if ca["units"] % 4:

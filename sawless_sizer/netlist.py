@@ -23,7 +23,10 @@ def render(cell, design, design_path):
         return template.render(design=design_path, pair=pair, dummies=dummies, ports=PORTS[cell])
     if cell == "ota_ca":
         ca = design["ota_ca"]
-        dummies = placement.ca_dummies(placement.ca_columns(ca["units"]))
+        counts = placement.ca_dummies(placement.ca_columns(ca["units"]))
+        width, length, narrow = ca["unit_w"], ca["unit_l"], ca["dummy_width"]
+        sizes = {"side": (narrow, length), "edge": (width, narrow), "corner": (narrow, narrow)}
+        dummies = [(kind, sizes[kind][0], sizes[kind][1], count) for kind, count in counts.items()]
         caps = [(f"CA{index + 1}", nets) for index, nets in enumerate(placement.CA_NETS.values())]
         return template.render(design=design_path, ca=ca, caps=caps, dummies=dummies, ports=PORTS[cell])
     raise KeyError(f"no netlist template for cell {cell}")

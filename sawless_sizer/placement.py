@@ -42,13 +42,13 @@ def ca_columns(units):
         raise PlacementError(f"{units} units per capacitor cannot be centred in two rows, use a multiple of 4")
     pattern = ""
     for index in range(units // 2):
-        pattern += "ABCD" if index % 2 == 0 else "DCBA"
+        pattern += "ABDC" if index % 2 == 0 else "CDBA"
     return pattern
 
 
 def ca_dummies(columns):
-    """Dummy units in the ring around two rows of columns."""
-    return 2 * (len(columns) + 2) + 2 * 2
+    """Dummy units of the ring around two rows of columns, by kind: beside the rows, along them and at the corners."""
+    return {"side": 2 * 2, "edge": 2 * len(columns), "corner": 4}
 
 
 def pair_dummies(pattern):

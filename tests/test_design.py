@@ -50,6 +50,7 @@ def test_garbled_toml(tmp_path):
         ("unit_w = 9.4", "unit_w = 31.0", "ota_ca.unit_w"),
         ("unit_l = 9.4", "unit_l = 9.401", "ota_ca.unit_l"),
         ("units = 4", "units = 6", "ota_ca.units"),
+        ("dummy_width = 3.0", "dummy_width = 1.5", "ota_ca.dummy_width"),
         ('device = "sg13_hv_nmos"', 'device = "sg13_hv_nfet"', "ota_pair.device"),
         ('device = "cap_cmim"', 'device = "sg13_hv_nmos"', "ota_ca.device"),
         ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),

@@ -51,4 +51,6 @@ def test_capacitor_plates():
 
     # top plate first, on the cascode source
     assert re.findall(r"^XCA\d (\S+) (\S+) ", text, re.M) == [("bpp", "outp"), ("bnp", "outp"), ("bpn", "outn"), ("bnn", "outn")]
-    assert re.search(r"^XCD vss vss cap_cmim .* m=24$", text, re.M)
+    # narrow dummies beside the rows, along them and at the corners
+    dummies = re.findall(r"^XCD(\w+) vss vss cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)$", text, re.M)
+    assert dummies == [("side", "3.0", "9.4", "4"), ("edge", "9.4", "3.0", "16"), ("corner", "3.0", "3.0", "4")]

@@ -7,7 +7,7 @@ The tool reads a design file, writes SPICE netlists from Jinja2 templates and Ma
 | Cell | Contents | Ports |
 |---|---|---|
 | ota_pair | NMOS input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ guard ring | inp inn dp dn tail vss |
-| ota_ca | four Ahuja capacitors of cap_cmim units in two rows of columns, ring of dummy units | outp outn bpp bnp bpn bnn vss |
+| ota_ca | four Ahuja capacitors of cap_cmim units in two rows of columns (ABDC CDBA), ring of narrow dummy units, p+ substrate ring | outp outn bpp bnp bpn bnn vss |
 
 ## Building
 
@@ -38,6 +38,7 @@ designs/rauch_2m.toml holds the sizes that the layout needs. Lengths and widths 
 | ota_pair.fingers, ota_pair.rows | fingers per device and rows of the array, fingers a multiple of twice the rows |
 | ota_ca.unit_w, ota_ca.unit_l | cap_cmim unit size, 2 to 30 µm |
 | ota_ca.units | units per capacitor, a multiple of 4 |
+| ota_ca.dummy_width | width of the narrow dummy units around the array, 2 to 30 µm |
 
 A design file with a bad value is refused with a message that names the file and the key.
 
