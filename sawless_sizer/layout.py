@@ -400,6 +400,12 @@ def draw_ca(ca, design_path, folder):
     # so the two halves see the same neighbours.
     names = ["bpp", "bnp", "bnn", "bpn"]
     top_bus = {name: middle + (index - 1.5) * TOP_BUS_PITCH for index, name in enumerate(names)}
+    reach = (core_y[0] + top[1], core_y[1] + top[3])
+    if min(top_bus.values()) - TOP_PAD / 2 < reach[0] or max(top_bus.values()) + TOP_PAD / 2 > reach[1]:
+        raise placement.PlacementError(
+            f"the four top plate buses need {3 * TOP_BUS_PITCH + TOP_PAD:.1f} um of top plate across the two rows, "
+            f"units of {ca['unit_l']} um give {reach[1] - reach[0]:.1f} um, use longer units"
+        )
     top_boxes = {name: sketch.bus("metal7", y, bus_x0, bus_x1, TOP_BUS_WIDTH) for name, y in top_bus.items()}
     for x, mark in zip(xs, columns):
         sketch.pad("via6", x, top_bus[placement.CA_NETS[mark][1]], TOP_PAD)

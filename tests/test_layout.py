@@ -110,3 +110,14 @@ def test_row_flips_on_request():
     sketch.row("finger", [0.0, 3.1], 15.0, flip=True)
     placed = [line for line in sketch.lines if line.startswith("put ")]
     assert placed == ["put $finger 0.000 5.000 0", "put $finger 3.100 5.000 0", "put $finger 0.000 15.000 v", "put $finger 3.100 15.000 v"]
+
+
+@pytest.mark.parametrize("length, fits", [(4.0, False), (6.25, False), (6.3, True)])
+def test_top_buses_need_long_enough_units(tmp_path, length, fits):
+    ca = {"device": "cap_cmim", "unit_w": 9.4, "unit_l": length, "units": 4, "dummy_width": 3.0}
+    if fits:
+        sketch, _ = layout.draw_ca(ca, "designs/rauch_2m.toml", tmp_path)
+        assert len(painted(sketch, "via6")) == 8
+        return
+    with pytest.raises(placement.PlacementError, match="use longer units"):
+        layout.draw_ca(ca, "designs/rauch_2m.toml", tmp_path)
