@@ -340,7 +340,7 @@ def draw_ca(ca, design_path, folder):
         sketch.raw(f"set {kind} [devcell sg13g2::{ca['device']} {{{_params(shape['params'])}}}]")
 
     # Unit centres in two core rows. The dummy ring is made of narrow units, which
-    # give every core unit the same neighbours at a third of the area.
+    # give every core unit a MIM neighbour on each side in less area than full units.
     pitch_x = plate[2] - plate[0] + CAP_GAP
     xs = [index * pitch_x for index in range(len(columns))]
     core_y = [0.0, plate[3] - plate[1] + CAP_ROW_GAP]
@@ -397,7 +397,7 @@ def draw_ca(ca, design_path, folder):
     sketch.comment("top plate buses")
 
     # Outer buses carry the PMOS cascode nodes and inner ones the NMOS nodes,
-    # so the two halves see the same neighbours.
+    # so the two halves see the same neighbouring buses.
     names = ["bpp", "bnp", "bnn", "bpn"]
     top_bus = {name: middle + (index - 1.5) * TOP_BUS_PITCH for index, name in enumerate(names)}
     reach = (core_y[0] + top[1], core_y[1] + top[3])

@@ -51,6 +51,10 @@ def test_garbled_toml(tmp_path):
         ("unit_l = 9.4", "unit_l = 9.401", "ota_ca.unit_l"),
         ("units = 4", "units = 6", "ota_ca.units"),
         ("dummy_width = 3.0", "dummy_width = 1.5", "ota_ca.dummy_width"),
+        ("dummy_width = 3.0", "dummy_width = 1.995", "ota_ca.dummy_width"),
+        ("unit_w = 9.4", "unit_w = 30.005", "ota_ca.unit_w"),
+        ("l = 2.0", "l = 0.445", "ota_pair.l"),
+        ("w = 50.0", "w = 2.36", "ota_pair.fingers"),
         ('device = "sg13_hv_nmos"', 'device = "sg13_hv_nfet"', "ota_pair.device"),
         ('device = "cap_cmim"', 'device = "sg13_hv_nmos"', "ota_ca.device"),
         ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
@@ -63,6 +67,19 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
     message = str(caught.value)
     print(message)
     assert message.startswith(f"{path}: {key}: ")
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("dummy_width = 3.0", "dummy_width = 2.0"),
+        ("unit_w = 9.4", "unit_w = 30.0"),
+        ("l = 2.0", "l = 0.45"),
+        ("w = 50.0", "w = 2.4"),
+    ],
+)
+def test_values_at_the_limits_load(tmp_path, old, new):
+    design.load(edited(tmp_path, old, new))
 
 
 def test_missing_key(tmp_path):
