@@ -4,18 +4,29 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/rauch_2m.toml
 SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/templates/*.j2)
+TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/runner.py sawless_sizer/mismatch.py \
+	sawless_sizer/passives.py sawless_sizer/plots.py sawless_sizer/lookup.py sawless_sizer/kit.py \
+	sawless_sizer/templates/sweep.spice.j2 sawless_sizer/templates/mismatch.spice.j2 \
+	sawless_sizer/templates/passives.spice.j2)
+JOBS ?= $(shell nproc)
 CELLS := ota_pair ota_ca
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout test guard-ring study-ahuja-zeros clean
+.PHONY: all tables netlist layout test guard-ring study-ahuja-zeros study-table-accuracy clean
 
-all: netlist layout
+all: tables netlist layout
 
 # virtual environment with the packages the project imports
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# gm/ID tables, mismatch and passive factors; index.json is written last
+tables: build/tables/index.json
+
+build/tables/index.json: $(TABLE_SOURCES) $(VENV)/installed
+	$(PY) -m sawless_sizer.cli tables --out build/tables --jobs $(JOBS)
 
 # committed views are written on every run, so a stale copy shows in git diff
 netlist: $(VENV)/installed
@@ -37,6 +48,10 @@ test: all
 # three-node loop model with and without the Ahuja zeros
 study-ahuja-zeros: $(VENV)/installed
 	$(PY) studies/ahuja_zeros.py
+
+# table lookups against direct ngspice operating points
+study-table-accuracy: tables
+	$(PY) studies/table_accuracy.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
