@@ -7,11 +7,11 @@ design review of the plan found fourteen faults in it (R1 to R14), and the
 plan now carries a fix for each. This page tracks which test or run covers
 each fix.
 
-So far only the project skeleton exists. It holds the input pair cell
-ota_pair and the C_A capacitor array ota_ca through layout and sign-off,
-together with the guard ring rule. The gm/ID tables, the sizer, the
-prediction, the benches and the characterisation are not built yet, so almost
-all findings are still open. An open row names the step of the plan, section
+So far the project holds the input pair cell ota_pair and the C_A capacitor
+array ota_ca through layout and sign-off, the guard ring rule, and the gm/ID
+tables with their mismatch and passive corner factors. The sizer, the
+prediction, the benches and the characterisation are not built yet, so most
+findings are still open. An open row names the step of the plan, section
 Delivery order, that will bring its cover. When you deliver that step, replace
 the entry with the name of the test or sign-off row that it added.
 
@@ -35,9 +35,13 @@ Findings
        and the sizer gives no design point.
      - The grid reaches VDS = 3.6 V and VSB = 1.5 V, and lookups interpolate
        in VSB.
-     - Open. Delivery step 2 (gm/ID tables) builds the grid, and step 3
-       (sizing) adds a test that sizes the reference design at ff_3v6_125
-       and ss_3v0_m40 without a grid error.
+     - Covered for the tables by ``test_r1_bias_points_inside_grid`` in
+       tests/test_tables_built.py, which looks up the input pair at 2.3 V
+       VDS, both outputs at 1.8 V VDS and a battery PMOS at 1.13 V VSB in
+       the built tables at ff, 125 °C and ss, -40 °C without a grid error,
+       and by ``test_every_edge_of_the_full_grid`` in the same file. The
+       sizing test at ff_3v6_125 and ss_3v0_m40 comes with delivery step 3
+       (sizing).
    * - R2
      - high
      - The comparison read the report.json of sign-off inside ``make test``,

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .tables import NOISE, PER_WIDTH, QUANTITIES, TableError, table_path
+from .tables import CORNERS, NOISE, PER_WIDTH, QUANTITIES, TableError, table_path
 
 # interpolated on a log scale wherever every neighbour is positive
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
@@ -170,6 +170,8 @@ class Tables:
         if kit.DEVICES.get(device, {}).get("kind") != "mos":
             known = ", ".join(name for name, spec in kit.DEVICES.items() if spec["kind"] == "mos")
             raise TableError(f"no tables for device {device!r}; {kit.NAME} tables hold {known}")
+        if corner not in CORNERS:
+            raise TableError(f"no tables for process corner {corner!r}; the tables hold {', '.join(CORNERS)}")
         key = (device, corner)
         if key not in self._tables:
             data = _load(table_path(self.folder, device, corner), f"table of {device} at {corner}")

@@ -59,7 +59,7 @@ def errors(folder, points):
     for found in re.finditer(r"^@n\.xm(\d+)\.n\S+\[(\w+)\]\s*=\s*(\S+)", (Path(folder) / "op.txt").read_text(), re.M):
         values[(int(found.group(1)), found.group(2))] = float(found.group(3))
     result = {key: [] for key in QUANTITIES}
-    for index, (*_, point) in enumerate(points):
+    for index, (device, length, vds, vsb, gm_id, point) in enumerate(points):
         direct = {
             "id": abs(values[(index, "ids")]),
             "gm": values[(index, "gm")],
@@ -67,7 +67,8 @@ def errors(folder, points):
             "cgg": sum(values[(index, name)] for name in ("cgg", "cgsol", "cgdol", "lp_cgbov")),
         }
         for key in QUANTITIES:
-            result[key].append(point[key] / direct[key] - 1)
+            result[key].append((point[key] / direct[key] - 1, f"{device} L = {length:g} um, VDS = {vds:.2f} V, "
+                                f"VSB = {vsb:.2f} V, gm/ID = {gm_id:.1f}"))
     return result
 
 
@@ -98,13 +99,15 @@ def main(argv=None):
     pooled = {key: [] for key in QUANTITIES}
     for key, points in groups.items():
         for quantity, values in errors(folders[decks[key].name], points).items():
-            pooled[quantity].extend(values)
+            pooled[quantity].extend((error, f"{key[0]} {key[1]} C, {where}") for error, where in values)
     count = len(pooled["gm"])
     print(f"table accuracy: {count} random points, seed {SEED}, every corner and temperature of the grid")
     for quantity in QUANTITIES:
-        figures = summary(pooled[quantity])
+        figures = summary([error for error, _ in pooled[quantity]])
+        worst = max(pooled[quantity], key=lambda item: abs(item[0]))
         print(f"table accuracy: {quantity:4s} median {figures['median']:.2%}, 90th percentile {figures['p90']:.2%}, "
               f"largest {figures['largest']:.2%}, {figures['above_2pct']:.0%} of points above 2 %")
+        print(f"table accuracy: {quantity:4s} largest at {worst[1]} ({worst[0]:+.2%})")
     return 0
 
 

@@ -53,17 +53,19 @@ print {' '.join(f'{device_name}[{name}]' for name in names)} > op.txt
 def test_lookup_between_grid_lines_matches_operating_point(slice_tables, tmp_path):
     # the input pair's bias, every axis off the grid
     point = slice_tables.point("sg13_hv_nmos", "tt", 27, 2.0, 2.3, 0.6, gm_id=14.0)
-    names = ["gm", "gds", "cgg", "cgsol", "cgdol", "lp_cgbov"]
+    names = ["gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "lp_cgbov", "vth", "vdss"]
     direct = operating_point(tmp_path, "sg13_hv_nmos", 2.0, point["vgs"], 2.3, 0.6, names)
     cgg = direct["cgg"] + direct["cgsol"] + direct["cgdol"] + direct["lp_cgbov"]
     sized = size(point, WIDTH)
-    for key, value in (("gm", direct["gm"]), ("gds", direct["gds"]), ("cgg", cgg)):
+    pairs = (("gm", direct["gm"]), ("gds", direct["gds"]), ("cgg", cgg), ("gmb", direct["gmb"]),
+             ("vth", direct["vth"]), ("vdsat", direct["vdss"]))
+    for key, value in pairs:
         print(f"{key}: table {sized[key]:.5g}, ngspice {value:.5g}, {sized[key] / value - 1:+.2%}")
         assert sized[key] == pytest.approx(value, rel=0.02)
 
 
 def test_capacitances_match_an_ac_simulation(slice_tables, tmp_path):
-    # gate and drain currents of a small-signal drive give Cgg and Cgd
+    # gate and drain currents of a small-signal drive give Cgg, Cgd and Cdd
     point = slice_tables.point("sg13_hv_pmos", "tt", 27, 2.0, 1.5, 0.0, gm_id=10.0)
     analysis = "\n".join([
         "alter vg ac = 1",
@@ -74,12 +76,13 @@ def test_capacitances_match_an_ac_simulation(slice_tables, tmp_path):
         "alter vd ac = 1",
         "ac lin 1 1meg 1meg",
         "let cgd = abs(imag(i(vg))) / (2 * pi * 1e6)",
-        "print cgd >> ac.txt",
+        "let cdd = abs(imag(i(vd))) / (2 * pi * 1e6)",
+        "print cgd cdd >> ac.txt",
     ])
     direct = operating_point(tmp_path, "sg13_hv_pmos", 2.0, point["vgs"], 1.5, 0.0, ["gm"], analysis=analysis)
     sized = size(point, WIDTH)
-    for key in ("cgg", "cgd"):
-        print(f"{key}: table {sized[key]:.5g} F, AC {direct[key]:.5g} F")
+    for key in ("cgg", "cgd", "cdd"):
+        print(f"{key}: table {sized[key]:.5g} F, AC {direct[key]:.5g} F, {sized[key] / direct[key] - 1:+.2%}")
         assert sized[key] == pytest.approx(direct[key], rel=0.03)
 
 
@@ -224,6 +227,11 @@ def test_lookup_just_outside_fails(slice_tables, axis, changes):
 def test_wrong_device_fails(slice_tables):
     with pytest.raises(tables.TableError, match="no tables for device 'nokit'"):
         lookup(slice_tables, device="nokit")
+
+
+def test_wrong_corner_fails(slice_tables):
+    with pytest.raises(tables.TableError, match="no tables for process corner 'nokit'"):
+        slice_tables.point("sg13_hv_nmos", "nokit", 27, 2.0, 1.5, 0.0, vgs=1.0)
 
 
 def test_missing_table_fails(tmp_path):
