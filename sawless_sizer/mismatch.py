@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import runner
-from .tables import TEMPLATES, TableError
+from .tables import TEMPLATES, TableError, read_number
 
 SAMPLE = re.compile(r"^@n\.xm(\d+)\.n(\S+)\[(vth|ids|gm)\]\s*=\s*(\S+)\s*$")
 
@@ -41,7 +41,7 @@ def read_samples(folder, samples, name):
     for line in (Path(folder) / "samples.txt").read_text().splitlines():
         found = SAMPLE.match(line.strip())
         if found:
-            values[found.group(3)][int(found.group(1))] = float(found.group(4))
+            values[found.group(3)][int(found.group(1))] = read_number(found.group(4), f"{name}: samples.txt")
     arrays = {}
     for key, table in values.items():
         if sorted(table) != list(range(samples)):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import runner
-from .tables import TEMPLATES, TableError, temperature_name
+from .tables import TEMPLATES, TableError, read_number, temperature_name
 
 # two lengths of one rppd width, and two cap_cmim squares, in um
 RESISTOR_W = 2.0
@@ -35,7 +35,7 @@ def read_values(path, names, deck):
     for line in Path(path).read_text().splitlines():
         found = VALUE.match(line.strip())
         if found:
-            values[found.group(1)] = float(found.group(2))
+            values[found.group(1)] = read_number(found.group(2), f"{deck}: {Path(path).name}")
     missing = [name for name in names if name not in values]
     if missing:
         raise TableError(f"{deck}: {Path(path).name} lacks {', '.join(missing)}")

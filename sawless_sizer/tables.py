@@ -110,6 +110,17 @@ def _number(value):
     return f"{value:.9g}"
 
 
+def read_number(text, where):
+    """A finite number printed by ngspice, or a TableError that says where."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{where}: {text!r} is not a number") from None
+    if not np.isfinite(value):
+        raise TableError(f"{where}: ngspice printed {text!r}")
+    return value
+
+
 def temperature_name(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
@@ -141,6 +152,8 @@ def _rows(path, columns, expected, name):
             row = [float(word) for word in words]
         except ValueError:
             raise TableError(f"{name}: {Path(path).name} line {number} is not numeric: {line.strip()!r}") from None
+        if not np.all(np.isfinite(row)):
+            raise TableError(f"{name}: {Path(path).name} line {number} holds a value that is not finite")
         if len(row) != columns:
             raise TableError(f"{name}: {Path(path).name} line {number} holds {len(row)} values, not {columns}")
         rows.append(row)

@@ -320,6 +320,67 @@ def test_garbled_sweep_fails(tiny_run, tmp_path):
         tables.parse_sweep(copy, grid, "sg13_hv_nmos", name)
 
 
+def test_sweep_with_a_value_that_is_not_finite_fails(tiny_run, tmp_path):
+    grid, folder, name = tiny_run
+    copy = shutil.copytree(folder, tmp_path / "copy")
+    lines = (copy / "dc.txt").read_text().splitlines()
+    words = lines[7].split()
+    words[2] = "-nan"
+    lines[7] = " ".join(words)
+    (copy / "dc.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(tables.TableError, match="not finite"):
+        tables.parse_sweep(copy, grid, "sg13_hv_nmos", name)
+
+
+def samples_file(folder, count, bad=None):
+    folder.mkdir(exist_ok=True)
+    lines = []
+    for index in range(count):
+        for key, value in (("vth", "0.6"), ("ids", "1e-05"), ("gm", "5e-05")):
+            lines.append(f"@n.xm{index}.nsg13_hv_nmos[{key}] = {bad if bad and index == 1 and key == 'vth' else value}")
+    (folder / "samples.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_mismatch_samples_read(tmp_path):
+    samples = mismatch.read_samples(samples_file(tmp_path / "good", 3), 3, "good")
+    assert list(samples["vth"]) == pytest.approx([0.6, 0.6, 0.6])
+
+
+@pytest.mark.parametrize("bad,message", [("-nan", "printed '-nan'"), ("0.6x", "is not a number")])
+def test_garbled_mismatch_sample_fails(tmp_path, bad, message):
+    with pytest.raises(tables.TableError, match=message):
+        mismatch.read_samples(samples_file(tmp_path / "bad", 3, bad), 3, "bad")
+
+
+def test_missing_mismatch_sample_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="holds 3 values of vth, not 4"):
+        mismatch.read_samples(samples_file(tmp_path / "short", 3), 4, "short")
+
+
+@pytest.mark.parametrize("text,message", [
+    ("ra = 1300.5\n", "lacks rb"),
+    ("ra = 1300.5\nrb = inf\n", "printed 'inf'"),
+    ("ra = 1300.5\nrb = 26O0\n", "is not a number"),
+])
+def test_missing_or_garbled_passive_value_fails(tmp_path, text, message):
+    path = tmp_path / "resistors.txt"
+    path.write_text(text)
+    with pytest.raises(tables.TableError, match=message):
+        passives.read_values(path, ["ra", "rb"], "passives_typ_27")
+
+
+def test_temperature_coefficients_need_three_temperatures():
+    with pytest.raises(tables.TableError, match="three temperatures"):
+        passives.coefficients([27, 125], [100.0, 101.0])
+
+
+def test_decks_sharing_a_name_are_refused(tmp_path):
+    deck = runner.Deck("twin", "* twin\nv1 a 0 1\nr1 a 0 1k\n.end\n", ())
+    with pytest.raises(runner.RunError, match="share a name"):
+        runner.run_all([deck, deck], tmp_path, 1)
+
+
 def test_bad_model_name_fails_the_command(tmp_path, capsys):
     grid_file = tmp_path / "grid.toml"
     grid_file.write_text('corners = ["tt"]\ntemperatures = [27]\nvds = [1.0]\nvsb = [0.0]\n'
