@@ -3,6 +3,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := designs/rauch_2m.toml
+POINT := build/design/rauch_2m.json
+PREDICTION := build/predict/rauch_2m.csv
+SIZER_SOURCES := $(wildcard sawless_sizer/sizing.py sawless_sizer/network.py sawless_sizer/loop.py \
+	sawless_sizer/corners.py sawless_sizer/design.py sawless_sizer/lookup.py sawless_sizer/cli.py)
 SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/templates/*.j2)
 TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/runner.py sawless_sizer/mismatch.py \
 	sawless_sizer/passives.py sawless_sizer/plots.py sawless_sizer/lookup.py sawless_sizer/kit.py \
@@ -12,9 +16,9 @@ JOBS ?= $(shell nproc)
 CELLS := ota_pair ota_ca
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tables netlist layout test guard-ring study-ahuja-zeros study-table-accuracy clean
+.PHONY: all tables size predict netlist layout test guard-ring study-ahuja-zeros study-table-accuracy clean
 
-all: tables netlist layout
+all: tables size predict netlist layout
 
 # virtual environment with the packages the project imports
 $(VENV)/installed: pyproject.toml
@@ -28,14 +32,26 @@ tables: build/tables/index.json
 build/tables/index.json: $(TABLE_SOURCES) $(VENV)/installed
 	$(PY) -m sawless_sizer.cli tables --out build/tables --jobs $(JOBS)
 
+# design point from the design file and the tables
+size: $(POINT)
+
+$(POINT): $(DESIGN) build/tables/index.json $(SIZER_SOURCES) signoff/rauch_lpf.limits.toml
+	$(PY) -m sawless_sizer.cli size $(DESIGN) --jobs $(JOBS)
+
+# figures of the 21 study corners from the design point
+predict: $(PREDICTION)
+
+$(PREDICTION): $(POINT) $(SIZER_SOURCES)
+	$(PY) -m sawless_sizer.cli predict $(POINT) --jobs $(JOBS)
+
 # committed views are written on every run, so a stale copy shows in git diff
-netlist: $(VENV)/installed
-	$(PY) -m sawless_sizer.cli netlist $(DESIGN)
+netlist: $(POINT)
+	$(PY) -m sawless_sizer.cli netlist $(POINT)
 
 layout: $(GDS)
 
-build/gds/%.gds: $(DESIGN) $(SOURCES) $(VENV)/installed
-	$(PY) -m sawless_sizer.cli layout $(DESIGN) --cell $*
+build/gds/%.gds: $(POINT) $(SOURCES)
+	$(PY) -m sawless_sizer.cli layout $(POINT) --cell $*
 
 # judges whatever GDS is built, so a damaged copy is never rebuilt first
 guard-ring: $(VENV)/installed

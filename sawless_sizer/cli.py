@@ -1,23 +1,27 @@
 """Command line of sawless-sizer."""
 
 import argparse
+import csv
+import json
 import os
 import sys
+import time
 from pathlib import Path
 
-from . import design, layout, magic, netlist, placement, runner, tables
+from . import design, layout, magic, netlist, placement, runner, sizing, tables
+from .lookup import Tables
 
 CELLS = ("ota_pair", "ota_ca")
 
 
 def _netlist(args):
-    point = design.load(args.design)
+    point = design.load_point(args.design)
     for path in netlist.write(point, args.design, args.out):
         print(f"netlist: wrote {path}")
 
 
 def _layout(args):
-    point = design.load(args.design)
+    point = design.load_point(args.design)
     cells = args.cell or list(CELLS)
     for cell in cells:
         if cell == "ota_pair":
@@ -34,7 +38,6 @@ def _tables(args):
     print(f"tables: wrote {len(written)} files, {size / 1e6:.1f} MB, into {args.out}")
 
     # summary of the small tables
-    from .lookup import Tables
     found = Tables(args.out)
     for device in grid.devices:
         coefficients = found.pelgrom(device)
@@ -48,17 +51,120 @@ def _tables(args):
                   f"cap_cmim {values['carea'] * 1e15:.4f} fF/um2")
 
 
+COLUMNS = ("corner", "fc_mhz", "pm_deg", "gm_db", "gm_bound", "loop_gain_db", "noise_nv", "offset_mv", "f0_mhz",
+           "f0_natural_mhz", "q", "zt_kohm", "beta_2meg", "gbw_mhz", "p2_mhz", "p3_mhz", "zero_mhz", "a0_db",
+           "ca_over_cp", "gm_gds_mx", "p2_from", "gm1_ms", "gm_mx_ms", "gm_out_ms", "c_a_pf", "c_b_pf", "c_p_pf",
+           "c_f_pf", "c_l_pf", "noise_pair", "noise_source", "noise_sink", "gm3_gm1", "gm5_gm1", "quiescent_ua",
+           "off_current_ua", "idd_path_ma", "headroom_mv", "headroom_device")
+
+
+def _report(point, rows, out=print):
+    """Worst corner of each figure, margins to the targets and the specification's rows."""
+    for key, sense, unit in (("fc_mhz", "min", "MHz"), ("pm_deg", "min", "deg"), ("gm_db", "min", "dB"),
+                             ("loop_gain_db", "min", "dB"), ("noise_nv", "max", "nV/rtHz"), ("offset_mv", "max", "mV"),
+                             ("f0_mhz", "min", "MHz"), ("f0_mhz", "max", "MHz"), ("zt_kohm", "min", "kOhm"),
+                             ("zt_kohm", "max", "kOhm"), ("ca_over_cp", "min", ""), ("quiescent_ua", "min", "uA"),
+                             ("off_current_ua", "min", "uA"), ("idd_path_ma", "max", "mA"), ("headroom_mv", "min", "mV")):
+        row = sizing.worst(rows, key, sense)
+        extra = f" ({row['headroom_device']})" if key == "headroom_mv" else ""
+        out(f"predict: {'least' if sense == 'min' else 'most'} {key} {row[key]:.3f} {unit} at {row['corner']}{extra}")
+    design_values = point["design"]
+    found = sizing.margins(rows, design_values["targets"])
+    for key, (margin, corner) in found.items():
+        state = "met" if margin >= 0 else "SHORT"
+        out(f"margin: {key} {margin:+.3f} at {corner}, {state}")
+    missed = sizing.misses(rows, sizing.limits(design_values["limits"]))
+    for name, value, corner, limit in missed:
+        out(f"limit: {name} predicted {value:.3f} at {corner}, the specification's limit is {limit}")
+    return found, missed
+
+
+def _size(args):
+    start = time.monotonic()
+    values = design.load(args.design)
+    found = Tables(args.tables)
+    context, centring, result, w, flows = sizing.size_design(values, found, jobs=args.jobs)
+    point = sizing.design_point(values, context, centring, result, w, flows)
+    point["tables"] = args.tables
+
+    # stage lines
+    drawn = centring.drawn
+    print(f"size: network design f0 {centring.f0 / 1e6:.4f} MHz, -3 dB {centring.low[0] / 1e6:.3f} MHz at "
+          f"{centring.low[1]} to {centring.high[0] / 1e6:.3f} MHz at {centring.high[1]}; R1 {drawn.r1_squares:g} sq, "
+          f"R2 {drawn.r2_squares:g} sq of {drawn.resistor_width:g} um, C1 {drawn.c1_units} units, C2 {drawn.c2_units} units")
+    for entry in point["stages"]:
+        bound = f", bound by {entry['bound_by']}" if "bound_by" in entry else ""
+        print(f"size: {entry['stage']}: {entry['sets']} from {entry['equation']} at {entry['corner']}{bound}")
+    for group, device in point["devices"].items():
+        print(f"size: {device['name']:4} {device['device']} W {device['w']:g} um ({device['fingers']} x "
+              f"{device['finger_w']:g}) L {device['l']:g} um, {device['current'] * 1e6:.1f} uA")
+    ca = point["ota_ca"]
+    print(f"size: C_A {ca['c_a_typ'] * 1e12:.3f} pF per output, 4 capacitors of {ca['units']} units of "
+          f"{ca['unit_w']:g} um")
+
+    # prediction of the written point
+    rows, _ = sizing.predict(point, found, jobs=args.jobs)
+    _, missed = _report(point, rows)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(point, indent=1, default=float) + "\n")
+    print(f"size: wrote {out} in {time.monotonic() - start:.1f} s")
+    if missed:
+        raise sizing.SizingError(f"{len(missed)} rows of the specification are predicted to be missed")
+
+
+def _predict(args):
+    start = time.monotonic()
+    path = Path(args.point)
+    if not path.is_file():
+        raise sizing.SizingError(f"{path}: no such design point, run `sawless-sizer size` (make size)")
+    try:
+        point = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise sizing.SizingError(f"{path}: not valid JSON ({error})") from None
+    for key in ("design", "devices", "network", "ota_ca"):
+        if key not in point:
+            raise sizing.SizingError(f"{path}: {key}: missing")
+    rows, _ = sizing.predict(point, Tables(args.tables), jobs=args.jobs)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        handle.write(f"# written by `sawless-sizer predict` from {path}\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    _, missed = _report(point, rows)
+    print(f"predict: wrote {out} in {time.monotonic() - start:.1f} s")
+    if missed:
+        raise sizing.SizingError(f"{len(missed)} rows of the specification are predicted to be missed")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sawless-sizer", description="Sizes and draws receiver base-band blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("netlist", help="write the SPICE netlists of the cells")
+    command = commands.add_parser("size", help="size the network and the op-amp from a design file")
     command.add_argument("design", nargs="?", default="designs/rauch_2m.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/design/rauch_2m.json")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners at a time")
+    command.set_defaults(run=_size)
+
+    command = commands.add_parser("predict", help="predict every study corner from a design point")
+    command.add_argument("point", nargs="?", default="build/design/rauch_2m.json")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/predict/rauch_2m.csv")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners at a time")
+    command.set_defaults(run=_predict)
+
+    command = commands.add_parser("netlist", help="write the SPICE netlists of the cells")
+    command.add_argument("design", nargs="?", default="build/design/rauch_2m.json")
     command.add_argument("--out", default="views")
     command.set_defaults(run=_netlist)
 
     command = commands.add_parser("layout", help="write the Magic Tcl of the cells and build their GDS")
-    command.add_argument("design", nargs="?", default="designs/rauch_2m.toml")
+    command.add_argument("design", nargs="?", default="build/design/rauch_2m.json")
     command.add_argument("--cell", action="append", choices=CELLS)
     command.add_argument("--build", default="build/layout")
     command.add_argument("--gds", default="build/gds")
@@ -74,7 +180,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (design.DesignError, placement.PlacementError, magic.MagicError, runner.RunError,
-            tables.TableError) as error:
+            tables.TableError, sizing.SizingError) as error:
         print(f"sawless-sizer: {error}", file=sys.stderr)
         return 1
     return 0

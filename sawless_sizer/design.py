@@ -1,9 +1,10 @@
 """Design file loading and checks."""
 
+import json
 import tomllib
 from pathlib import Path
 
-from . import kit
+from . import corners, kit
 
 
 class DesignError(Exception):
@@ -88,7 +89,75 @@ def _ca(path, data):
     return ca
 
 
+# design file sections, each key with its (low, high) bound, None for no bound
+TARGETS = {
+    "pm_deg": (0.0, 90.0), "gm_db": (0.0, 40.0), "loop_gain_db": (0.0, 60.0), "noise_nv": (0.0, None),
+    "offset_mv": (0.0, None), "supply_ma": (0.0, None), "f0_min_mhz": (0.0, None), "f0_max_mhz": (0.0, None),
+    "ca_over_cp": (1.0, None),
+}
+MARGINS = {"pm_deg": (0.0, 30.0), "gm_db": (0.0, 10.0), "loop_gain_db": (0.0, 10.0), "noise_nv": (0.0, 10.0),
+           "offset_mv": (0.0, 1.0)}
+NETWORK = {"f0": (0.0, None), "q": (0.5, 2.0), "r2": (0.0, None), "rmix": (0.0, None), "cload": (0.0, None),
+           "c2": (0.0, None)}
+SIZING = {"vcm": (0.3, 0.7), "source_margin": (0.0, 1.0), "sink_margin": (0.0, 1.0), "wiring_b": (None, 1e-12),
+          "wiring_c": (None, 1e-12), "swing_vpp": (0.0, 4.0), "off_current_min": (None, 1e-3)}
+GROUPS = {
+    "pair": "sg13_hv_nmos", "tail": "sg13_hv_nmos", "source": "sg13_hv_pmos", "cascode_p": "sg13_hv_pmos",
+    "cascode_n": "sg13_hv_nmos", "sink": "sg13_hv_nmos", "battery_p": "sg13_hv_pmos", "battery_n": "sg13_hv_nmos",
+    "output_p": "sg13_hv_pmos", "output_n": "sg13_hv_nmos",
+}
+# lengths of the gm/ID tables, um
+LENGTHS = {"sg13_hv_nmos": (0.45, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0),
+           "sg13_hv_pmos": (0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0)}
+GM_ID = (3.0, 25.0)
+LAYOUT = {"finger_max": (0.3, 50.0), "ca_dummy_width": (2.0, 30.0), "c1_unit": (2.0, 30.0), "c2_unit": (2.0, 30.0),
+          "resistor_width": (0.5, 20.0), "resistor_step": (0.005, 1.0)}
+
+
+def _bounded(path, table, section, key, low, high, strict_low=True):
+    value = _number(path, table, section, key, positive=False)
+    name = f"{section}.{key}"
+    if low is not None and (value <= low if strict_low else value < low):
+        _fail(path, name, f"{value:g} is {'not above' if strict_low else 'below'} {low:g}")
+    if high is not None and value > high:
+        _fail(path, name, f"{value:g} is above {high:g}")
+    return value
+
+
+def _table(path, data, section):
+    table = data.get(section)
+    if not isinstance(table, dict):
+        _fail(path, section, "missing table")
+    return table
+
+
+def _values(path, data, section, keys, inclusive=False, grid=()):
+    """Numbers of one section; a lower bound is excluded unless inclusive, and keys in grid lie on the kit grid."""
+    table = _table(path, data, section)
+    values = {}
+    for key, (low, high) in keys.items():
+        zero = low is None
+        values[key] = _bounded(path, table, section, key, 0.0 if zero else low, high, not (inclusive or zero))
+        if key in grid and not kit.on_grid(values[key]):
+            _fail(path, f"{section}.{key}", f"{values[key]} um is not a multiple of the {kit.GRID} um grid")
+    return values
+
+
+def _group(path, data, section, device):
+    table = _table(path, data, section)
+    length = _number(path, table, section, "l")
+    if length not in LENGTHS[device]:
+        held = ", ".join(f"{item:g}" for item in LENGTHS[device])
+        _fail(path, f"{section}.l", f"{length:g} um is not a length of the {device} tables, which hold {held} um")
+    group = {"device": device, "l": length,
+             "gm_id": _bounded(path, table, section, "gm_id", GM_ID[0], GM_ID[1], strict_low=False)}
+    if "share" in table:
+        group["share"] = _bounded(path, table, section, "share", 0.0, 0.95)
+    return group
+
+
 def load(path):
+    """Targets, network values and design choices of one design file."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: no such design file")
@@ -97,12 +166,65 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
-    # kit
+    # kit and limits
     if "kit" not in data:
         _fail(path, "kit", "missing")
     if data["kit"] != kit.NAME:
         _fail(path, "kit", f"unknown kit {data['kit']!r}, this tool draws for {kit.NAME}")
+    limits = data.get("limits")
+    if not isinstance(limits, str):
+        _fail(path, "limits", "missing, give the specification's limits file")
 
+    result = {"name": data.get("name", path.stem), "kit": data["kit"], "path": str(path), "limits": limits,
+              "targets": _values(path, data, "targets", TARGETS),
+              "margins": _values(path, data, "margins", MARGINS, inclusive=True),
+              "network": _values(path, data, "network", NETWORK),
+              "sizing": _values(path, data, "sizing", SIZING),
+              "groups": {section: _group(path, data, section, device) for section, device in GROUPS.items()},
+              "compensation": _values(path, data, "compensation", {"split_n": (0.05, 0.95)}),
+              "layout": _values(path, data, "layout", LAYOUT, inclusive=True,
+                                grid=("ca_dummy_width", "c1_unit", "c2_unit", "resistor_width", "resistor_step"))}
+    if result["targets"]["f0_min_mhz"] >= result["targets"]["f0_max_mhz"]:
+        _fail(path, "targets.f0_min_mhz", "must be below targets.f0_max_mhz")
+
+    # sizing corner and drawing counts
+    sizing = _table(path, data, "sizing")
+    if not isinstance(sizing.get("corner"), str):
+        _fail(path, "sizing.corner", "missing, give a study corner such as ss_3v0_125")
+    try:
+        corners.find(sizing["corner"])
+    except ValueError as error:
+        _fail(path, "sizing.corner", str(error))
+    result["sizing"]["corner"] = sizing["corner"]
+    table = _table(path, data, "layout")
+    for key in ("pair_rows", "ca_units"):
+        result["layout"][key] = _integer(path, table, "layout", key)
+    if result["layout"]["ca_units"] % 4:
+        _fail(path, "layout.ca_units", f"{result['layout']['ca_units']} units per capacitor cannot be centred in two rows, use a multiple of 4")
+    if result["layout"]["pair_rows"] % 2:
+        _fail(path, "layout.pair_rows", f"{result['layout']['pair_rows']} rows cannot be mirrored in pairs, use an even number")
+    for section, group in result["groups"].items():
+        if ("share" in group) != (section == "battery_p"):
+            _fail(path, f"{section}.share", "missing, give the part of the cascode current in MBp"
+                  if section == "battery_p" else "only battery_p takes a share")
+    return result
+
+
+def load_point(path):
+    """The cell sizes of a design point that the netlist and layout steps draw."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such design point, run `sawless-sizer size` (make size)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: not a design point")
+    if "kit" not in data:
+        _fail(path, "kit", "missing")
+    if data["kit"] != kit.NAME:
+        _fail(path, "kit", f"unknown kit {data['kit']!r}, this tool draws for {kit.NAME}")
     return {
         "name": data.get("name", path.stem),
         "kit": data["kit"],

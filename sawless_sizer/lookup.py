@@ -239,15 +239,24 @@ class Tables:
         point["gm_gds"] = point["gm"] / point["gds"]
         return point
 
+    @staticmethod
+    def _value(curve, vgs, key):
+        """One quantity of _evaluate, for the bisection."""
+        index, weight = _bracket(curve["vgs"], vgs, "VGS", "V")
+        if key == "id":
+            return float(_blend(curve["id"][index], curve["id"][index + 1], weight, True))
+        gm = _blend(curve["gm"][index], curve["gm"][index + 1], weight, True)
+        return float(gm / _blend(curve["id"][index], curve["id"][index + 1], weight, True))
+
     def _refine(self, curve, vgs, key, target):
         """Bisect within the grid interval so the interpolated point meets target."""
         grid = curve["vgs"]
         index = int(np.clip(np.searchsorted(grid, vgs, side="right") - 1, 0, len(grid) - 2))
         low, high = grid[index], grid[index + 1]
-        rising = self._evaluate(curve, high)[key] > self._evaluate(curve, low)[key]
+        rising = self._value(curve, high, key) > self._value(curve, low, key)
         for _ in range(60):
             middle = 0.5 * (low + high)
-            if (self._evaluate(curve, middle)[key] < target) == rising:
+            if (self._value(curve, middle, key) < target) == rising:
                 low = middle
             else:
                 high = middle

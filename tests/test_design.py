@@ -1,5 +1,6 @@
-"""Design file checks."""
+"""Design file and design point checks."""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -10,87 +11,270 @@ from sawless_sizer import design
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "designs" / "rauch_2m.toml"
+POINT = ROOT / "tests" / "cases" / "rauch_2m_point.json"
 
 
 def edited(tmp_path, old, new):
     text = REFERENCE.read_text()
-    assert old in text
+    assert text.count(old) == 1, f"{old!r} is not a single place in {REFERENCE.name}"
     path = tmp_path / "edited.toml"
     path.write_text(text.replace(old, new))
     return path
 
 
+def edited_point(tmp_path, section, key, value):
+    data = json.loads(POINT.read_text())
+    target = data if section is None else data[section]
+    assert key in target, f"{section}.{key} is not in {POINT.name}"
+    if value is None:
+        del target[key]
+    else:
+        target[key] = value
+    path = tmp_path / "edited.json"
+    with path.open("w") as handle:
+        json.dump(data, handle, indent=1)
+    return path
+
+
+def refused(load, path):
+    with pytest.raises(design.DesignError) as caught:
+        load(path)
+    message = str(caught.value)
+    print(message)
+    return message
+
+
+# design file
+
 def test_reference_design_loads():
-    point = design.load(REFERENCE)
-    assert point["ota_pair"]["finger_w"] == pytest.approx(6.25)
-    assert point["ota_ca"]["units"] == 4
+    values = design.load(REFERENCE)
+    assert values["name"] == "rauch_2m"
+    assert values["kit"] == "ihp-sg13g2"
+    assert values["limits"] == "signoff/rauch_lpf.limits.toml"
+    assert values["targets"]["pm_deg"] == 63.0
+    assert values["network"]["q"] == pytest.approx(0.7071)
+    assert values["sizing"]["corner"] == "ss_3v0_125"
+    assert values["groups"]["pair"] == {"device": "sg13_hv_nmos", "l": 2.0, "gm_id": 12.0}
+    assert values["groups"]["battery_p"]["share"] == 0.5
+    assert values["layout"]["ca_units"] == 4
+    assert values["layout"]["pair_rows"] == 2
 
 
 def test_missing_file(tmp_path):
     path = tmp_path / "absent.toml"
-    with pytest.raises(design.DesignError, match="absent.toml: no such design file"):
-        design.load(path)
+    assert refused(design.load, path) == f"{path}: no such design file"
 
 
 def test_garbled_toml(tmp_path):
     path = tmp_path / "garbled.toml"
-    path.write_text("kit = \"ihp-sg13g2\"\n[ota_pair\nw = 50\n")
-    with pytest.raises(design.DesignError, match="garbled.toml: not valid TOML"):
-        design.load(path)
+    path.write_text("kit = \"ihp-sg13g2\"\n[targets\npm_deg = 63.0\n")
+    assert refused(design.load, path).startswith(f"{path}: not valid TOML")
 
 
 @pytest.mark.parametrize(
     "old, new, key",
     [
-        ("w = 50.0", "w = -50.0", "ota_pair.w"),
-        ("w = 50.0", "w = 50.002", "ota_pair.w"),
-        ("l = 2.0", "l = 0.3", "ota_pair.l"),
-        ("w = 50.0", 'w = "wide"', "ota_pair.w"),
-        ("fingers = 8", "fingers = 7", "ota_pair.fingers"),
-        ("unit_w = 9.4", "unit_w = 31.0", "ota_ca.unit_w"),
-        ("unit_l = 9.4", "unit_l = 9.401", "ota_ca.unit_l"),
-        ("units = 4", "units = 6", "ota_ca.units"),
-        ("dummy_width = 3.0", "dummy_width = 1.5", "ota_ca.dummy_width"),
-        ("dummy_width = 3.0", "dummy_width = 1.995", "ota_ca.dummy_width"),
-        ("unit_w = 9.4", "unit_w = 30.005", "ota_ca.unit_w"),
-        ("l = 2.0", "l = 0.445", "ota_pair.l"),
-        ("w = 50.0", "w = 2.36", "ota_pair.fingers"),
-        ('device = "sg13_hv_nmos"', 'device = "sg13_hv_nfet"', "ota_pair.device"),
-        ('device = "cap_cmim"', 'device = "sg13_hv_nmos"', "ota_ca.device"),
+        # top level
         ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit"),
+        ('kit = "ihp-sg13g2"\n', "", "kit"),
+        ('limits = "signoff/rauch_lpf.limits.toml"\n', "", "limits"),
+        ('limits = "signoff/rauch_lpf.limits.toml"', "limits = 1", "limits"),
+        # targets
+        ("pm_deg = 63.0", "pm_deg = 90.5", "targets.pm_deg"),
+        ("pm_deg = 63.0", "pm_deg = 0.0", "targets.pm_deg"),
+        ("gm_db = 13.0", "gm_db = 40.5", "targets.gm_db"),
+        ("loop_gain_db = 22.0", "loop_gain_db = 60.5", "targets.loop_gain_db"),
+        ("noise_nv = 17.0", "noise_nv = 0.0", "targets.noise_nv"),
+        ("noise_nv = 17.0", 'noise_nv = "17"', "targets.noise_nv"),
+        ("supply_ma = 2.3", "supply_ma = -2.3", "targets.supply_ma"),
+        ("ca_over_cp = 1.5", "ca_over_cp = 1.0", "targets.ca_over_cp"),
+        ("f0_min_mhz = 1.45", "f0_min_mhz = 2.75", "targets.f0_min_mhz"),
+        ("f0_min_mhz = 1.45", "f0_min_mhz = 2.7", "targets.f0_min_mhz"),
+        # margins
+        ("[margins]\npm_deg = 4.0", "[margins]\npm_deg = 30.5", "margins.pm_deg"),
+        ("[margins]\npm_deg = 4.0", "[margins]\npm_deg = -0.5", "margins.pm_deg"),
+        ("offset_mv = 0.1", "offset_mv = 1.05", "margins.offset_mv"),
+        # network
+        ("q = 0.7071", "q = 0.5", "network.q"),
+        ("q = 0.7071", "q = 2.05", "network.q"),
+        ("f0 = 2.0e6", "f0 = 0.0", "network.f0"),
+        ("r2 = 5000.0", 'r2 = "5k"', "network.r2"),
+        # sizing choices
+        ("vcm = 0.5", "vcm = 0.3", "sizing.vcm"),
+        ("vcm = 0.5", "vcm = 0.75", "sizing.vcm"),
+        ("source_margin = 0.15", "source_margin = 1.05", "sizing.source_margin"),
+        ("swing_vpp = 1.0", "swing_vpp = 4.5", "sizing.swing_vpp"),
+        ("wiring_b = 20.0e-15", "wiring_b = -1.0e-15", "sizing.wiring_b"),
+        ('corner = "ss_3v0_125"\n', "", "sizing.corner"),
+        ('corner = "ss_3v0_125"', "corner = 125", "sizing.corner"),
+        ('corner = "ss_3v0_125"', 'corner = "tt_3v3_m40"', "sizing.corner"),
+        ("ca_dummy_width = 3.0", "ca_dummy_width = 2.002", "layout.ca_dummy_width"),
+        ("[battery_n]\nl = 0.5\ngm_id = 6.0", "[battery_n]\nl = 0.5\ngm_id = 6.0\nshare = 0.5", "battery_n.share"),
+        # device groups
+        ("[pair]\nl = 2.0", "[pair]\nl = 2.5", "pair.l"),
+        ("[pair]\nl = 2.0", "[pair]\nl = -2.0", "pair.l"),
+        ("[output_n]\nl = 0.45", "[output_n]\nl = 0.4", "output_n.l"),
+        ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 2.95", "pair.gm_id"),
+        ("[cascode_n]\nl = 0.5\ngm_id = 12.0", "[cascode_n]\nl = 0.5\ngm_id = 25.5", "cascode_n.gm_id"),
+        ("[tail]\nl = 2.0\ngm_id = 8.0", "[tail]\nl = 2.0\ngm_id = true", "tail.gm_id"),
+        ("share = 0.5", "share = 0.96", "battery_p.share"),
+        ("share = 0.5\n", "", "battery_p.share"),
+        # compensation
+        ("split_n = 0.5", "split_n = 0.05", "compensation.split_n"),
+        ("split_n = 0.5", "split_n = 0.955", "compensation.split_n"),
+        # layout choices
+        ("finger_max = 10.0", "finger_max = 50.5", "layout.finger_max"),
+        ("ca_dummy_width = 3.0", "ca_dummy_width = 1.995", "layout.ca_dummy_width"),
+        ("c1_unit = 20.0", "c1_unit = 30.5", "layout.c1_unit"),
+        ("resistor_step = 0.05", "resistor_step = 0.0", "layout.resistor_step"),
+        ("ca_units = 4", "ca_units = 6", "layout.ca_units"),
+        ("ca_units = 4", "ca_units = 0", "layout.ca_units"),
+        ("pair_rows = 2", "pair_rows = 3", "layout.pair_rows"),
+        ("pair_rows = 2", "pair_rows = 2.0", "layout.pair_rows"),
     ],
 )
 def test_bad_value_names_file_and_key(tmp_path, old, new, key):
     path = edited(tmp_path, old, new)
-    with pytest.raises(design.DesignError) as caught:
-        design.load(path)
-    message = str(caught.value)
-    print(message)
-    assert message.startswith(f"{path}: {key}: ")
+    assert refused(design.load, path).startswith(f"{path}: {key}: ")
 
 
 @pytest.mark.parametrize(
     "old, new",
     [
-        ("dummy_width = 3.0", "dummy_width = 2.0"),
-        ("unit_w = 9.4", "unit_w = 30.0"),
-        ("l = 2.0", "l = 0.45"),
-        ("w = 50.0", "w = 2.4"),
+        ("pm_deg = 63.0", "pm_deg = 90.0"),
+        ("gm_db = 13.0", "gm_db = 40.0"),
+        ("[margins]\npm_deg = 4.0", "[margins]\npm_deg = 0.0"),
+        ("[margins]\npm_deg = 4.0", "[margins]\npm_deg = 30.0"),
+        ("offset_mv = 0.1", "offset_mv = 1.0"),
+        ("q = 0.7071", "q = 2.0"),
+        ("vcm = 0.5", "vcm = 0.7"),
+        ("wiring_b = 20.0e-15", "wiring_b = 0.0"),
+        ("[pair]\nl = 2.0", "[pair]\nl = 5.0"),
+        ("[output_n]\nl = 0.45", "[output_n]\nl = 0.5"),
+        ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 3.0"),
+        ("[cascode_n]\nl = 0.5\ngm_id = 12.0", "[cascode_n]\nl = 0.5\ngm_id = 25.0"),
+        ("share = 0.5", "share = 0.95"),
+        ("split_n = 0.5", "split_n = 0.95"),
+        ("finger_max = 10.0", "finger_max = 50.0"),
+        ("ca_dummy_width = 3.0", "ca_dummy_width = 2.0"),
+        ("ca_dummy_width = 3.0", "ca_dummy_width = 30.0"),
+        ("resistor_step = 0.05", "resistor_step = 1.0"),
+        ("ca_units = 4", "ca_units = 8"),
+        ("pair_rows = 2", "pair_rows = 4"),
     ],
 )
 def test_values_at_the_limits_load(tmp_path, old, new):
     design.load(edited(tmp_path, old, new))
 
 
-def test_missing_key(tmp_path):
-    path = edited(tmp_path, "l = 2.0\n", "")
-    with pytest.raises(design.DesignError, match="ota_pair.l: missing"):
-        design.load(path)
+@pytest.mark.parametrize(
+    "old, new, key",
+    [
+        ("supply_ma = 2.3\n", "", "targets.supply_ma"),
+        ("r2 = 5000.0\n", "", "network.r2"),
+        ("[pair]\nl = 2.0\n", "[pair]\n", "pair.l"),
+        ("gm_id = 8.0\n", "", "tail.gm_id"),
+        ("resistor_width = 1.0\n", "", "layout.resistor_width"),
+    ],
+)
+def test_missing_key(tmp_path, old, new, key):
+    path = edited(tmp_path, old, new)
+    assert refused(design.load, path) == f"{path}: {key}: missing"
 
 
-def test_command_fails_on_a_bad_design(tmp_path):
-    path = edited(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
-    done = subprocess.run([sys.executable, "-m", "sawless_sizer.cli", "netlist", str(path), "--out", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+@pytest.mark.parametrize(
+    "old, section",
+    [
+        ("[compensation]\nsplit_n = 0.5\n", "compensation"),
+        ("[tail]\nl = 2.0\ngm_id = 8.0\n", "tail"),
+    ],
+)
+def test_missing_table(tmp_path, old, section):
+    path = edited(tmp_path, old, "")
+    assert refused(design.load, path).startswith(f"{path}: {section}: missing table")
+
+
+# design point
+
+def test_committed_point_loads():
+    point = design.load_point(POINT)
+    assert point["kit"] == "ihp-sg13g2"
+    assert point["ota_pair"]["fingers"] == 28
+    assert point["ota_pair"]["rows"] == 2
+    assert point["ota_pair"]["finger_w"] == pytest.approx(9.96)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(7.99)
+    assert point["ota_ca"]["units"] == 4
+
+
+def test_missing_point(tmp_path):
+    path = tmp_path / "absent.json"
+    assert refused(design.load_point, path).startswith(f"{path}: no such design point")
+
+
+def test_garbled_json(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"kit": "ihp-sg13g2", "ota_pair": {"w": 278.88,\n')
+    assert refused(design.load_point, path).startswith(f"{path}: not valid JSON")
+
+
+@pytest.mark.parametrize(
+    "section, key, value, named",
+    [
+        ("ota_pair", "w", -278.88, "ota_pair.w"),
+        ("ota_pair", "w", 278.882, "ota_pair.w"),
+        ("ota_pair", "w", "wide", "ota_pair.w"),
+        ("ota_pair", "l", 0.3, "ota_pair.l"),
+        ("ota_pair", "l", 0.445, "ota_pair.l"),
+        ("ota_pair", "fingers", 27, "ota_pair.fingers"),
+        ("ota_pair", "w", 8.26, "ota_pair.fingers"),
+        ("ota_pair", "device", "sg13_hv_nfet", "ota_pair.device"),
+        ("ota_ca", "unit_w", 31.0, "ota_ca.unit_w"),
+        ("ota_ca", "unit_w", 30.005, "ota_ca.unit_w"),
+        ("ota_ca", "unit_l", 9.401, "ota_ca.unit_l"),
+        ("ota_ca", "units", 6, "ota_ca.units"),
+        ("ota_ca", "dummy_width", 1.5, "ota_ca.dummy_width"),
+        ("ota_ca", "dummy_width", 1.995, "ota_ca.dummy_width"),
+        ("ota_ca", "device", "sg13_hv_nmos", "ota_ca.device"),
+        (None, "kit", "nokit", "kit"),
+    ],
+)
+def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
+    path = edited_point(tmp_path, section, key, value)
+    assert refused(design.load_point, path).startswith(f"{path}: {named}: ")
+
+
+@pytest.mark.parametrize(
+    "section, key, value",
+    [
+        ("ota_ca", "dummy_width", 2.0),
+        ("ota_ca", "unit_w", 30.0),
+        ("ota_pair", "l", 0.45),
+        ("ota_pair", "w", 8.4),
+    ],
+)
+def test_point_at_the_limits_loads(tmp_path, section, key, value):
+    design.load_point(edited_point(tmp_path, section, key, value))
+
+
+def test_point_missing_key(tmp_path):
+    path = edited_point(tmp_path, "ota_pair", "l", None)
+    assert refused(design.load_point, path) == f"{path}: ota_pair.l: missing"
+
+
+def test_point_missing_table(tmp_path):
+    path = edited_point(tmp_path, None, "ota_ca", None)
+    assert refused(design.load_point, path).startswith(f"{path}: ota_ca: missing table")
+
+
+# command line
+
+def test_command_fails_on_a_bad_point(tmp_path):
+    path = edited_point(tmp_path, None, "kit", "nokit")
+    out = tmp_path / "views"
+    done = subprocess.run([sys.executable, "-m", "sawless_sizer.cli", "netlist", str(path), "--out", str(out)],
+                          capture_output=True, text=True, cwd=ROOT)
+    print(done.stderr.strip())
     assert done.returncode == 1
-    assert "kit: unknown kit 'nokit'" in done.stderr
-    assert not (tmp_path / "ota_pair.spice").exists()
+    assert f"{path}: kit: unknown kit 'nokit'" in done.stderr
+    assert not (out / "ota_pair.spice").exists()
+    assert not (out / "ota_ca.spice").exists()

@@ -26,7 +26,7 @@ def painted(sketch, layer):
 @pytest.mark.parametrize("polarity, diffusion, well", [("p", "hvpsd", False), ("n", "hvnsd", True)])
 def test_guard_ring_layers(polarity, diffusion, well):
     ring = placement.ring((0.0, 0.0, 10.0, 5.0))
-    sketch = layout.Sketch("ring_test", "designs/rauch_2m.toml")
+    sketch = layout.Sketch("ring_test", "build/design/rauch_2m.json")
     sketch.guard_ring(ring, polarity)
     assert painted(sketch, diffusion) == [pytest.approx(side) for side in ring["sides"]]
     assert len(painted(sketch, "metal1")) == 4
@@ -42,7 +42,7 @@ def test_guard_ring_layers(polarity, diffusion, well):
 
 
 def test_empty_rectangle_is_refused():
-    sketch = layout.Sketch("empty_test", "designs/rauch_2m.toml")
+    sketch = layout.Sketch("empty_test", "build/design/rauch_2m.json")
     with pytest.raises(ValueError, match="empty metal2 rectangle"):
         sketch.rect("metal2", (1.0, 1.0, 1.0, 2.0))
 
@@ -77,7 +77,7 @@ def test_old_cell_view_is_not_reused(tmp_path):
     stale = tmp_path / "layout" / "stale_test.mag"
     stale.parent.mkdir()
     stale.write_text("magic\ntech ihp-sg13g2\nmagscale 1 2\n<< metal3 >>\nrect 20000 20000 20400 20400\n<< end >>\n")
-    sketch = layout.Sketch("stale_test", "designs/rauch_2m.toml")
+    sketch = layout.Sketch("stale_test", "build/design/rauch_2m.json")
     sketch.rect("metal2", (0.0, 0.0, 1.0, 1.0))
     gds = layout.write_cell(sketch, tmp_path / "layout", tmp_path / "gds")
     cells = db.Layout()
@@ -88,7 +88,7 @@ def test_old_cell_view_is_not_reused(tmp_path):
 
 
 def test_ladder_steps_through_every_metal():
-    sketch = layout.Sketch("ladder_test", "designs/rauch_2m.toml")
+    sketch = layout.Sketch("ladder_test", "build/design/rauch_2m.json")
     sketch.ladder("metal1", "metal4", (0.0, 0.0, 8.0, 0.6))
     for metal in ("metal2", "metal3"):
         assert painted(sketch, metal) == [pytest.approx((0.0, 0.0, 8.0, 0.6))]
@@ -105,7 +105,7 @@ def test_ladder_steps_through_every_metal():
 
 
 def test_row_flips_on_request():
-    sketch = layout.Sketch("row_test", "designs/rauch_2m.toml")
+    sketch = layout.Sketch("row_test", "build/design/rauch_2m.json")
     sketch.row("finger", [0.0, 3.1], 5.0)
     sketch.row("finger", [0.0, 3.1], 15.0, flip=True)
     placed = [line for line in sketch.lines if line.startswith("put ")]
@@ -116,8 +116,8 @@ def test_row_flips_on_request():
 def test_top_buses_need_long_enough_units(tmp_path, length, fits):
     ca = {"device": "cap_cmim", "unit_w": 9.4, "unit_l": length, "units": 4, "dummy_width": 3.0}
     if fits:
-        sketch, _ = layout.draw_ca(ca, "designs/rauch_2m.toml", tmp_path)
+        sketch, _ = layout.draw_ca(ca, "build/design/rauch_2m.json", tmp_path)
         assert len(painted(sketch, "via6")) == 8
         return
     with pytest.raises(placement.PlacementError, match="use longer units"):
-        layout.draw_ca(ca, "designs/rauch_2m.toml", tmp_path)
+        layout.draw_ca(ca, "build/design/rauch_2m.json", tmp_path)

@@ -1,0 +1,174 @@
+"""Ahuja loop gain and margins"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+# 1 kHz to 10 GHz, 200 points per decade
+FREQUENCY = np.logspace(3, 10, 1401)
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One half of the op-amp at one corner, in siemens and farad.
+
+    c_out_own and g_out_own belong to the op-amp alone (drains, bottom plates
+    at node A), without the network and without C_A.
+    """
+
+    gm1: float
+    gm_mx: float
+    gm_out: float
+    c_a: float
+    c_b: float
+    c_p: float
+    g_c: float
+    c_out_own: float
+    g_out_own: float
+
+
+def closed_form(stage, c_l, g_l):
+    c_out = c_l + stage.c_a
+
+    # s coefficient of the determinant, divided by gm_MX
+    linear = (
+        stage.gm_out * stage.c_a
+        + stage.g_c * c_out
+        + g_l * stage.c_p
+        + stage.g_c * g_l * (stage.c_a + stage.c_b) / stage.gm_mx
+    )
+    return {
+        "a0": stage.gm1 * stage.gm_out / (stage.g_c * g_l),
+        "p1": stage.g_c * g_l / linear,
+        "p2": stage.gm_out * stage.c_a / (stage.c_p * c_out),
+        "p3": stage.gm_mx * c_out / (c_l * stage.c_a + stage.c_b * c_out),
+        "zero": np.sqrt(stage.gm_mx * stage.gm_out / (stage.c_a * stage.c_p)),
+        "c_out": c_out,
+        "c_a_over_c_p": stage.c_a / stage.c_p,
+        "c_l": c_l,
+        "g_l": g_l,
+    }
+
+
+def opamp_gain(model, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    dominant = model["a0"] / (1 + s / model["p1"])
+    numerator = 1 - (s / model["zero"]) ** 2
+    pair = 1 + s / model["p2"] + s**2 / (model["p2"] * model["p3"])
+    return dominant * numerator / pair
+
+
+def crossover_estimate(stage, beta_high):
+    return beta_high * stage.gm1 / (2 * np.pi * stage.c_a)
+
+
+def effective_load(stage, load, frequency, at):
+    frequency = np.asarray(frequency, dtype=float)
+    load = np.asarray(load, dtype=complex)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"The load is asked for at {at:.4g} Hz, outside the grid of {frequency[0]:.4g} to {frequency[-1]:.4g} Hz.")
+
+    # interpolate conductance and capacitance in log f
+    position = np.log10(at)
+    grid = np.log10(frequency)
+    conductance = np.interp(position, grid, load.real)
+    capacitance = np.interp(position, grid, load.imag / (2 * np.pi * frequency))
+    return stage.c_out_own + capacitance, stage.g_out_own + conductance
+
+
+def loop_gain(stage, beta, load, frequency):
+    beta = np.asarray(beta, dtype=complex)
+    at = crossover_estimate(stage, abs(beta[-1]))
+    c_l, g_l = effective_load(stage, load, frequency, at)
+    model = closed_form(stage, c_l, g_l)
+    return opamp_gain(model, frequency) * beta, model
+
+
+def nodal_loop(stage, network, c_f, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    a, b, c, x, v = range(5)
+    matrix = np.zeros((s.size, 5, 5), dtype=complex)
+
+    def stamp(first, second, admittance):
+        matrix[:, first, first] += admittance
+        if second is not None:
+            matrix[:, second, second] += admittance
+            matrix[:, first, second] -= admittance
+            matrix[:, second, first] -= admittance
+
+    # op-amp half
+    stamp(a, None, stage.g_out_own + s * stage.c_out_own)
+    stamp(a, b, s * stage.c_a)
+    stamp(b, None, s * stage.c_b)
+    stamp(c, None, stage.g_c + s * stage.c_p)
+    matrix[:, b, b] += stage.gm_mx
+    matrix[:, c, b] -= stage.gm_mx
+    matrix[:, a, c] += stage.gm_out
+
+    # Rauch network and input capacitance
+    stamp(x, None, 1 / network.rmix + s * network.c1)
+    stamp(x, v, 1 / network.r1)
+    stamp(x, a, 1 / network.r2)
+    stamp(a, v, s * network.c2)
+    stamp(a, None, s * network.cload)
+    stamp(v, None, s * c_f)
+
+    # inject the pair current of a 1 V test signal
+    current = np.zeros((s.size, 5, 1), dtype=complex)
+    current[:, b, 0] = stage.gm1
+    voltage = np.linalg.solve(matrix, current)[:, :, 0]
+    return -voltage[:, v]
+
+
+def through(grid, values, index, target):
+    step = (target - values[index]) / (values[index + 1] - values[index])
+    return grid[index] + step * (grid[index + 1] - grid[index])
+
+
+def margins(frequency, loop, at=2e6):
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+
+    # check the arrays
+    if frequency.ndim != 1 or loop.ndim != 1 or frequency.size != loop.size:
+        raise ValueError(f"The frequency grid holds {frequency.size} points and the loop gain {loop.size}, but both must be flat arrays of equal length.")
+    if frequency.size == 0:
+        raise ValueError("The frequency grid and the loop gain are empty.")
+    if frequency.size < 2:
+        raise ValueError("The loop gain needs at least two frequency points to locate a crossover.")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise ValueError("The frequency grid or the loop gain holds a NaN or an infinite value.")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("The frequency grid must be positive and strictly increasing.")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"The gain is asked for at {at:.4g} Hz, outside the grid of {frequency[0]:.4g} to {frequency[-1]:.4g} Hz.")
+
+    grid = np.log10(frequency)
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+
+    # locate the crossover
+    falls = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
+    if falls.size == 0:
+        raise ValueError("The loop gain never falls through unity on the grid, so it has no crossover and no margins.")
+    index = falls[0]
+    crossover = through(grid, level, index, 0.0)
+    pm = 180 + np.interp(crossover, grid[index : index + 2], phase[index : index + 2])
+
+    # locate the first -180 degree crossing above it
+    turns = index + np.flatnonzero((phase[index:-1] > -180) & (phase[index + 1 :] <= -180))
+    turns = [turn for turn in turns if through(grid, phase, turn, -180.0) >= crossover]
+    if turns:
+        turn = through(grid, phase, turns[0], -180.0)
+        gm = -float(np.interp(turn, grid, level))
+    else:
+        gm = -float(level[-1])
+
+    return {
+        "fc": float(10**crossover),
+        "pm": float(pm),
+        "gm": gm,
+        "gm_bound": not turns,
+        "gain_db": float(np.interp(np.log10(at), grid, level)),
+    }

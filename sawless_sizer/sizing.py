@@ -1,0 +1,803 @@
+"""Sizing of the Rauch network and the op-amp's differential path."""
+
+import dataclasses
+import math
+import multiprocessing
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, kit, loop, network
+from .tables import TableError
+
+K_BOLTZMANN = 1.380649e-23
+
+# metal5 area capacitance to substrate of the kit's Magic extraction rules, F/um2,
+# which loads the cap_cmim bottom plate
+BOTTOM_PLATE = 7.136e-18
+
+# device names of one half, by group
+NAMES = {
+    "pair": "M1", "tail": "M0", "source": "MP3", "cascode_p": "MXp", "cascode_n": "MXn", "sink": "MN5",
+    "battery_p": "MBp", "battery_n": "MBn", "output_p": "MOp", "output_n": "MOn",
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+# operating points
+
+def _point(tables, design, group, corner, vds, vsb, density):
+    spec = design["groups"][group]
+    try:
+        if density is None:
+            return tables.point(spec["device"], corner.process, corner.temperature, spec["l"], vds, vsb,
+                                gm_id=spec["gm_id"])
+        return tables.point(spec["device"], corner.process, corner.temperature, spec["l"], vds, vsb, id_w=density)
+    except TableError as error:
+        raise SizingError(f"{corner.name}: {NAMES[group]} ({group}): {error}") from None
+
+
+def operating_points(tables, design, corner, densities=None):
+    """Per-um points of every group of one half, at the quiescent node voltages of one corner.
+
+    Without densities every group sits at its gm/ID of the design file, which fixes the current
+    densities at the sizing corner. With densities (A/um) the same devices are found at another corner.
+    """
+    sizing = design["sizing"]
+    vdd = corner.vdd
+    vcm = sizing["vcm"] * vdd
+
+    def look(group, vds, vsb=0.0):
+        return _point(tables, design, group, corner, vds, vsb, None if densities is None else densities[group])
+
+    # output devices at the common mode
+    points = {"output_n": look("output_n", vcm), "output_p": look("output_p", vdd - vcm)}
+    vgs_on, vsg_op = points["output_n"]["vgs"], points["output_p"]["vgs"]
+
+    # source and sink at their saturation voltage plus margin
+    for group, margin in (("source", sizing["source_margin"]), ("sink", sizing["sink_margin"])):
+        first = look(group, 0.5)
+        points[group] = look(group, first["vdsat"] + margin)
+        points[group] = look(group, points[group]["vdsat"] + margin)
+    vsd3, vds5 = points["source"]["vds"], points["sink"]["vds"]
+
+    # cascodes fill the rest of the output gate voltages
+    points["cascode_p"] = look("cascode_p", vsg_op - vsd3, vsd3)
+    points["cascode_n"] = look("cascode_n", vgs_on - vds5, vds5)
+
+    # floating battery between the output gates
+    battery = vdd - vsg_op - vgs_on
+    points["battery_p"] = look("battery_p", battery, vsg_op)
+    points["battery_n"] = look("battery_n", battery, vgs_on)
+
+    # pair and tail, with the body effect of the tail voltage
+    node_b = vdd - vsd3
+    tail = max(0.1, vcm - 1.0)
+    for _ in range(4):
+        points["pair"] = look("pair", node_b - tail, tail)
+        tail = vcm - points["pair"]["vgs"]
+        if tail < 0.1:
+            raise SizingError(f"{corner.name}: the pair leaves {tail:.3f} V across its tail, under the 0.1 V of the tables")
+    points["pair"] = look("pair", node_b - tail, tail)
+    points["tail"] = look("tail", tail)
+
+    voltages = {"vdd": vdd, "vcm": vcm, "tail": tail, "bp": node_b, "bn": vds5, "cp": vdd - vsg_op, "cn": vgs_on}
+    return points, voltages
+
+
+# currents and widths
+
+def widths(currents, densities, share):
+    """Device widths of one half (um) from the branch currents (A)."""
+    pair, cascode, quiescent = currents["pair"], currents["cascode"], currents["quiescent"]
+    flows = {
+        "pair": pair, "tail": 2 * pair, "source": pair + cascode, "cascode_p": cascode, "cascode_n": cascode,
+        "sink": cascode, "battery_p": share * cascode, "battery_n": (1 - share) * cascode,
+        "output_p": quiescent, "output_n": quiescent,
+    }
+    return {group: flows[group] / densities[group] for group in flows}, flows
+
+
+def unit_side(capacitance, units, passive):
+    """Side of a square cap_cmim unit (um, on the grid) so units of it give capacitance."""
+    per_unit = capacitance / units
+    area, perimeter = passive["carea"], passive["cperim"]
+    side = (-4 * perimeter + math.sqrt(16 * perimeter**2 + 4 * area * per_unit)) / (2 * area)
+    return kit.snap(side)
+
+
+# small-signal values of one half
+
+def stage(points, w, c_a, c_a_area, c2_area, design):
+    """The Ahuja loop values of one half: node A the output, B the cascode sources, C the output gates."""
+    p = points
+    wiring_b, wiring_c = design["sizing"]["wiring_b"], design["sizing"]["wiring_c"]
+
+    def value(group, key):
+        return p[group][key] * w[group]
+
+    gm_mx = sum(value(group, "gm") + value(group, "gmb") for group in ("cascode_p", "cascode_n"))
+    c_b = (value("cascode_p", "cgs") + value("cascode_p", "csb") + value("source", "cdd") + value("pair", "cdd")
+           + value("cascode_n", "cgs") + value("cascode_n", "csb") + value("sink", "cdd") + 2 * wiring_b)
+    c_p = (value("cascode_p", "cdd") + value("cascode_n", "cdd") + value("output_p", "cgg") + value("output_n", "cgg")
+           + value("battery_p", "cgs") + value("battery_p", "csb") + value("battery_p", "cdd")
+           + value("battery_n", "cgs") + value("battery_n", "csb") + value("battery_n", "cdd") + 2 * wiring_c)
+
+    # cascoded node C, both output gates together
+    g_cp = (value("cascode_p", "gds") * (value("source", "gds") + value("pair", "gds"))
+            / (value("cascode_p", "gm") + value("cascode_p", "gmb") + value("cascode_p", "gds")))
+    g_cn = (value("cascode_n", "gds") * value("sink", "gds")
+            / (value("cascode_n", "gm") + value("cascode_n", "gmb") + value("cascode_n", "gds")))
+
+    return loop.Stage(
+        gm1=value("pair", "gm"), gm_mx=gm_mx, gm_out=value("output_p", "gm") + value("output_n", "gm"),
+        c_a=c_a, c_b=c_b, c_p=c_p, g_c=g_cp + g_cn,
+        c_out_own=value("output_p", "cdd") + value("output_n", "cdd") + BOTTOM_PLATE * (c_a_area + c2_area),
+        g_out_own=value("output_p", "gds") + value("output_n", "gds"))
+
+
+def gds_ratio(points, w):
+    """gm_MX/gds_MX of the two cascodes together, the limit of the node-C expression when C_P is small."""
+    gm = sum(points[g]["gm"] * w[g] for g in ("cascode_p", "cascode_n"))
+    gds = sum(points[g]["gds"] * w[g] for g in ("cascode_p", "cascode_n"))
+    return gm / gds
+
+
+def noise(points, w, temperature=None):
+    """Differential input-referred noise density at 1 MHz (V/rtHz) and each stage's share of its power."""
+    gm1 = points["pair"]["gm"] * w["pair"]
+    parts = {}
+    for group in ("pair", "source", "sink"):
+        density = (points[group]["noise_thermal"] + points[group]["noise_flicker"]) / w[group]
+        gain = points[group]["gm"] * w[group] / gm1
+        parts[group] = 2 * density * gain**2
+    total = sum(parts.values())
+    return math.sqrt(total), {group: part / total for group, part in parts.items()}
+
+
+def offset(points, w, lengths, pelgrom):
+    """Input-referred offset sigma (V) from the Pelgrom coefficients, both halves."""
+    gm1 = points["pair"]["gm"] * w["pair"]
+    total = 0.0
+    for group in ("pair", "source", "sink"):
+        coefficients = pelgrom[group]
+        area = w[group] * lengths[group]
+        gm_id = points[group]["gm_id"]
+        gate = (coefficients["avt"]**2 + (coefficients["abeta"] / gm_id)**2) / area
+        gain = points[group]["gm"] * w[group] / gm1
+        total += 2 * gate * gain**2
+    return math.sqrt(total)
+
+
+# class-AB output
+
+def _current(curve, width, vgs):
+    """Drain current (A) of a device of width um at vgs, from a table curve."""
+    grid = curve["vgs"]
+    if vgs <= grid[0]:
+        return 0.0
+    return width * float(np.exp(np.interp(vgs, grid, np.log(np.maximum(curve["id"], 1e-30)))))
+
+
+def _diode(tables, design, group, corner, density, vsb=0.0):
+    """VGS of a diode-connected copy at the group's density."""
+    vgs = 1.0
+    for _ in range(3):
+        vgs = _point(tables, design, group, corner, vgs, vsb, density)["vgs"]
+    return vgs
+
+
+def stacks(tables, design, corner, points, densities):
+    """Battery gate voltages from diode stacks, and the current curves of the output and battery devices.
+
+    The stacks copy the output and battery devices at their design densities, so the quiescent current
+    moves only where VDS differs between a copy and its device.
+    """
+    spec = design["groups"]
+    vdd = corner.vdd
+    vgs_on = _diode(tables, design, "output_n", corner, densities["output_n"])
+    gate_n = vgs_on + _diode(tables, design, "battery_n", corner, densities["battery_n"], vgs_on)
+    vsg_op = _diode(tables, design, "output_p", corner, densities["output_p"])
+    gate_p = vdd - vsg_op - _diode(tables, design, "battery_p", corner, densities["battery_p"], vsg_op)
+
+    # current curves at the quiescent VDS and VSB
+    curves = {}
+    for group in ("output_p", "output_n", "battery_p", "battery_n"):
+        p = points[group]
+        try:
+            curve = tables.curve(spec[group]["device"], corner.process, corner.temperature, spec[group]["l"],
+                                 p["vds"], p["vsb"])
+        except TableError as error:
+            raise SizingError(f"{corner.name}: {NAMES[group]} ({group}): {error}") from None
+        curves[group] = {"vgs": curve["vgs"], "log_id": np.log(np.maximum(curve["id"], 1e-30))}
+    return {"gate_p": gate_p, "gate_n": gate_n, "curves": curves}
+
+
+def _current(curve, width, vgs):
+    """Drain current (A) of a device of width um at vgs, from a table curve."""
+    grid = curve["vgs"]
+    if vgs <= grid[0]:
+        return 0.0
+    return width * float(np.exp(np.interp(vgs, grid, curve["log_id"])))
+
+
+def class_ab(stack, vdd, w, cascode, load_current):
+    """Quiescent output current, and the least output device current while the output gives +-load_current."""
+    curves, gate_p, gate_n = stack["curves"], stack["gate_p"], stack["gate_n"]
+
+    def battery(cp, cn):
+        return (_current(curves["battery_p"], w["battery_p"], cp - gate_p)
+                + _current(curves["battery_n"], w["battery_n"], gate_n - cn))
+
+    def gate_p_node(cn):
+        low, high = cn, vdd
+        for _ in range(48):
+            middle = 0.5 * (low + high)
+            if battery(middle, cn) < cascode:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def settle(load):
+        low, high = 0.0, vdd
+        for _ in range(48):
+            cn = 0.5 * (low + high)
+            cp = gate_p_node(cn)
+            push = _current(curves["output_p"], w["output_p"], vdd - cp)
+            pull = _current(curves["output_n"], w["output_n"], cn)
+            if push - pull > load:
+                low = cn
+            else:
+                high = cn
+        return push, pull
+
+    push, pull = settle(0.0)
+    least = min(min(settle(load_current)), min(settle(-load_current)))
+    return {"quiescent": 0.5 * (push + pull), "off_current": least}
+
+
+# prediction of one corner
+
+def corner_figures(design, corner, points, voltages, w, net, c_a, c_a_area, c2_area, pelgrom, frequency=loop.FREQUENCY):
+    """Loop, noise, offset and filter figures of one corner from the closed-form model."""
+    lengths = {group: spec["l"] for group, spec in design["groups"].items()}
+    half = stage(points, w, c_a, c_a_area, c2_area, design)
+    c_f = points["pair"]["cgg"] * w["pair"]
+    beta = network.feedback(net, c_f, frequency)
+    load = network.load(net, c_f, frequency)
+    gain, model = loop.loop_gain(half, beta, load, frequency)
+    found = loop.margins(frequency, gain)
+    density, shares = noise(points, w)
+
+    # filter with the op-amp model
+    def opamp(f):
+        return loop.opamp_gain(model, f)
+
+    f0, q = network.natural(net)
+    ratio = gds_ratio(points, w)
+    return {
+        "corner": corner.name, "fc_mhz": found["fc"] / 1e6, "pm_deg": found["pm"], "gm_db": found["gm"],
+        "gm_bound": found["gm_bound"], "loop_gain_db": found["gain_db"],
+        "noise_nv": density * 1e9, "offset_mv": offset(points, w, lengths, pelgrom) * 1e3,
+        "f0_mhz": network.corner_3db(net, opamp) / 1e6, "f0_natural_mhz": f0 / 1e6, "q": q,
+        "zt_kohm": network.dc_transimpedance(net, model["a0"]) / 1e3,
+        "ca_over_cp": c_a / half.c_p, "gm_gds_mx": ratio,
+        "p2_from": "C_A/C_P" if c_a / half.c_p <= ratio else "gm_MX/gds_MX",
+        "beta_2meg": float(abs(network.feedback(net, c_f, np.array([2e6]))[0])),
+        "gbw_mhz": half.gm1 / (2 * np.pi * c_a) / 1e6,
+        "p2_mhz": model["p2"] / (2 * np.pi * 1e6), "p3_mhz": model["p3"] / (2 * np.pi * 1e6),
+        "zero_mhz": model["zero"] / (2 * np.pi * 1e6), "a0_db": 20 * np.log10(model["a0"]),
+        "gm1_ms": half.gm1 * 1e3, "gm_mx_ms": half.gm_mx * 1e3, "gm_out_ms": half.gm_out * 1e3,
+        "c_a_pf": c_a * 1e12, "c_b_pf": half.c_b * 1e12, "c_p_pf": half.c_p * 1e12, "c_f_pf": c_f * 1e12,
+        "c_l_pf": model["c_l"] * 1e12,
+        "noise_pair": shares["pair"], "noise_source": shares["source"], "noise_sink": shares["sink"],
+        "gm3_gm1": points["source"]["gm"] * w["source"] / half.gm1,
+        "gm5_gm1": points["sink"]["gm"] * w["sink"] / half.gm1,
+    }
+
+
+# sizing flow
+
+_WORK = {}
+
+
+def _corner_work(name):
+    design, tables, densities = _WORK["arguments"]
+    corner = corners.find(name)
+    points, voltages = operating_points(tables, design, corner, densities)
+    return name, points, voltages, stacks(tables, design, corner, points, densities)
+
+
+def _map_corners(design, tables, densities, study, jobs):
+    """Operating points and stacks of every corner, in worker processes when jobs > 1."""
+    names = [corner.name for corner in study]
+    _WORK["arguments"] = (design, tables, densities)
+    if jobs <= 1:
+        return [_corner_work(name) for name in names]
+
+    # load the tables once, so every forked worker shares them
+    for spec in design["groups"].values():
+        for corner in study:
+            tables.table(spec["device"], corner.process)
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        return list(pool.map(_corner_work, names))
+
+class Context:
+    """Everything of one design that does not depend on the branch currents."""
+
+    def __init__(self, design, tables, densities=None, jobs=1):
+        self.design = design
+        self.tables = tables
+        try:
+            self.sizing_corner = corners.find(design["sizing"]["corner"])
+        except ValueError as error:
+            raise SizingError(f"{design['path']}: sizing.corner: {error}") from None
+        self.corners = corners.study()
+
+        # current densities at the sizing corner, then every corner at them
+        if densities is None:
+            points, _ = operating_points(tables, design, self.sizing_corner)
+            densities = {group: point["id_w"] for group, point in points.items()}
+        self.densities = densities
+        self.points, self.voltages, self.stacks, self.passives = {}, {}, {}, {}
+        for name, points, voltages, stack in _map_corners(design, tables, densities, self.corners, jobs):
+            self.points[name], self.voltages[name], self.stacks[name] = points, voltages, stack
+        for corner in self.corners:
+            self.passives[corner.name] = tables.passive(corner.passive, corner.temperature)
+        self.typ = tables.passive("typ", 27)
+        targets, margins = design["targets"], design["margins"]
+        self.aims = dict(targets)
+        for key, sense in (("pm_deg", 1), ("gm_db", 1), ("loop_gain_db", 1), ("noise_nv", -1), ("offset_mv", -1)):
+            self.aims[key] = targets[key] + sense * margins[key]
+        self.pelgrom = {group: tables.pelgrom(design["groups"][group]["device"]) for group in ("pair", "source", "sink")}
+
+
+def size_network(context, correction=1.0):
+    """Network whose -3 dB spread is centred in the target window, moved up by correction for the op-amp."""
+    design = context.design
+    net, targets, layout = design["network"], design["targets"], design["layout"]
+    passives = [(corner.name, context.passives[corner.name]) for corner in context.corners]
+    try:
+        return network.centre(targets["f0_min_mhz"] * 1e6 * correction, targets["f0_max_mhz"] * 1e6 * correction,
+                              net["q"], net["r2"],
+                              net["rmix"], net["cload"], net["c2"], passives, context.typ,
+                              (layout["c1_unit"], layout["c1_unit"]), (layout["c2_unit"], layout["c2_unit"]),
+                              layout["resistor_width"], layout["resistor_step"])
+    except ValueError as error:
+        raise SizingError(f"{design['path']}: network: {error}") from None
+
+
+def networks(context, drawn):
+    net = context.design["network"]
+    return {name: network.at_corner(drawn, passive, net["rmix"], net["cload"])
+            for name, passive in context.passives.items()}
+
+
+def ca_layout(context, c_a):
+    """Units and unit side of the four C_A capacitors for C_A per output at typ."""
+    layout, split = context.design["layout"], context.design["compensation"]["split_n"]
+    units = layout["ca_units"]
+    side = unit_side(c_a * max(split, 1 - split), units, context.typ)
+    if side > kit.DEVICES["cap_cmim"]["smax"]:
+        raise SizingError(f"C_A of {c_a * 1e12:.3f} pF needs units of {side:.2f} um, above the largest cap_cmim; "
+                          f"raise layout.ca_units above {units}")
+    if side < kit.DEVICES["cap_cmim"]["smin"]:
+        raise SizingError(f"C_A of {c_a * 1e12:.3f} pF needs units of {side:.2f} um, below the smallest cap_cmim; "
+                          f"lower layout.ca_units below {units}")
+    return {"units": units, "unit_w": side, "unit_l": side}
+
+
+def drawn_ca(context, ca, corner_name):
+    """C_A per output (F) and its plate area (um2) at one corner, split on the two cascode sources."""
+    area = 2 * ca["units"] * ca["unit_w"] * ca["unit_l"]
+    capacitance = 2 * ca["units"] * network.unit_capacitance(context.passives[corner_name], ca["unit_w"], ca["unit_l"])
+    return capacitance, area
+
+
+def evaluate(context, drawn, ca, w, flows, frequency=loop.FREQUENCY):
+    """Closed-form figures of every study corner for one set of widths."""
+    nets = networks(context, drawn)
+    c2_area = drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1]
+    rows = []
+    for corner in context.corners:
+        c_a, area = drawn_ca(context, ca, corner.name)
+        rows.append(corner_figures(context.design, corner, context.points[corner.name], context.voltages[corner.name],
+                                   w, nets[corner.name], c_a, area, c2_area, context.pelgrom, frequency))
+    return rows
+
+
+def worst(rows, key, sense):
+    """Row with the least (sense 'min') or greatest (sense 'max') value of key."""
+    if not rows:
+        raise SizingError(f"no corners to pick the worst {key} from")
+    for row in rows:
+        value = row.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise SizingError(f"{row.get('corner', '?')}: {key} is {value!r}, not a number")
+    pick = min if sense == "min" else max
+    return pick(rows, key=lambda row: row[key])
+
+
+def loop_rows(context, nets, ca, w, cache):
+    """Loop margins and C_A/C_P at every corner, without the filter figures."""
+    c2 = context.design["network"]
+    rows = []
+    for corner in context.corners:
+        points = context.points[corner.name]
+        c_a, area = drawn_ca(context, ca, corner.name)
+        drawn_c2 = cache["c2_area"]
+        half = stage(points, w, c_a, area, drawn_c2, context.design)
+        key = (corner.name, w["pair"])
+        if key not in cache:
+            c_f = points["pair"]["cgg"] * w["pair"]
+            cache[key] = (network.feedback(nets[corner.name], c_f, loop.FREQUENCY),
+                          network.load(nets[corner.name], c_f, loop.FREQUENCY))
+        beta, load = cache[key]
+        gain, _ = loop.loop_gain(half, beta, load, loop.FREQUENCY)
+        found = loop.margins(loop.FREQUENCY, gain)
+        density, _ = noise(points, w)
+        rows.append({"corner": corner.name, "pm_deg": found["pm"], "gm_db": found["gm"],
+                     "loop_gain_db": found["gain_db"], "ca_over_cp": c_a / half.c_p, "noise_nv": density * 1e9,
+                     "offset_mv": offset(points, w, {g: s["l"] for g, s in context.design["groups"].items()},
+                                         context.pelgrom) * 1e3})
+    del c2
+    return rows
+
+
+def _cascode_current(context, w_pair, pair_current, ca, nets, margin_trim):
+    """Least cascode current whose gm_MX/(2 pi fc (C_A + C_B)) meets the gain margin target at every corner."""
+    design, densities = context.design, context.densities
+    factor = 10 ** (context.aims["gm_db"] / 20) * margin_trim
+    wiring = 2 * design["sizing"]["wiring_b"]
+    need, binding = 0.0, None
+    for corner in context.corners:
+        p = context.points[corner.name]
+        c_a, _ = drawn_ca(context, ca, corner.name)
+        c_f = p["pair"]["cgg"] * w_pair
+        beta_high = abs(network.feedback(nets[corner.name], c_f, np.array([loop.FREQUENCY[-1]]))[0])
+        fc = beta_high * p["pair"]["gm"] * w_pair / (2 * np.pi * c_a)
+        k = factor * 2 * np.pi * fc
+
+        # gm_MX and C_B per ampere of cascode current
+        g = sum((p[group]["gm"] + p[group]["gmb"]) / densities[group] for group in ("cascode_p", "cascode_n"))
+        b = (sum((p[group]["cgs"] + p[group]["csb"]) / densities[group] for group in ("cascode_p", "cascode_n"))
+             + p["source"]["cdd"] / densities["source"] + p["sink"]["cdd"] / densities["sink"])
+        b0 = p["pair"]["cdd"] * w_pair + p["source"]["cdd"] * pair_current / densities["source"] + wiring
+        if g <= k * b:
+            raise SizingError(f"{corner.name}: the cascodes at their gm/ID add C_B faster than gm_MX and cannot reach "
+                              f"the {context.aims['gm_db']:g} dB gain margin; raise their gm/ID or shorten them")
+        current = k * (c_a + b0) / (g - k * b)
+        if current > need:
+            need, binding = current, corner.name
+    return need, binding
+
+
+def _output_current(context, nets, ca, pair_current, cascode_current, cache):
+    """Least quiescent output current that meets the phase margin target with C_A/C_P kept."""
+    design = context.design
+    targets = context.aims
+    share = design["groups"]["battery_p"]["share"]
+
+    def judge(quiescent):
+        w, _ = widths({"pair": pair_current, "cascode": cascode_current, "quiescent": quiescent},
+                      context.densities, share)
+        rows = loop_rows(context, nets, ca, w, cache)
+        return worst(rows, "pm_deg", "min"), worst(rows, "ca_over_cp", "min")
+
+    def good(quiescent):
+        pm, ratio = judge(quiescent)
+        return pm["pm_deg"] >= targets["pm_deg"] and ratio["ca_over_cp"] >= targets["ca_over_cp"]
+
+    # no less than the output current of the swing into R2
+    least = design["sizing"]["swing_vpp"] / 4 / design["network"]["r2"]
+    grid = np.geomspace(least, 3e-3, 16)
+    for index, quiescent in enumerate(grid):
+        if good(quiescent):
+            if index == 0:
+                return quiescent, "swing current"
+            low, high = grid[index - 1], quiescent
+            for _ in range(10):
+                middle = math.sqrt(low * high)
+                if good(middle):
+                    high = middle
+                else:
+                    low = middle
+            return high, "phase margin"
+
+    # no current meets both, so keep the best phase margin that holds C_A/C_P
+    best, best_pm = None, -math.inf
+    for quiescent in grid:
+        pm, ratio = judge(quiescent)
+        if ratio["ca_over_cp"] >= targets["ca_over_cp"] and pm["pm_deg"] > best_pm:
+            best, best_pm = quiescent, pm["pm_deg"]
+    if best is None:
+        raise SizingError(f"no output current from {least * 1e6:.0f} uA up keeps C_A/C_P at "
+                          f"{targets['ca_over_cp']:g} or more; C_A is too small against the output gates")
+    return best, "phase margin out of reach"
+
+
+def solve(context, drawn, pair_current, trims, cache):
+    """Branch currents and C_A for one pair current."""
+    design = context.design
+    densities = context.densities
+    nets = networks(context, drawn)
+    w_pair = pair_current / densities["pair"]
+
+    # C_A from the loop gain at 2 MHz
+    need = 10 ** (context.aims["loop_gain_db"] / 20) * trims["loop_gain"]
+    c_a_typ, ca_corner = math.inf, None
+    for corner in context.corners:
+        p = context.points[corner.name]
+        c_f = p["pair"]["cgg"] * w_pair
+        beta = abs(network.feedback(nets[corner.name], c_f, np.array([2e6]))[0])
+        c_a = p["pair"]["gm"] * w_pair * beta / (2 * np.pi * 2e6 * need)
+        c_a *= context.typ["carea"] / context.passives[corner.name]["carea"]
+        if c_a < c_a_typ:
+            c_a_typ, ca_corner = c_a, corner.name
+    ca = ca_layout(context, c_a_typ)
+
+    cascode, cascode_corner = _cascode_current(context, w_pair, pair_current, ca, nets, trims["gain_margin"])
+    quiescent, output_reason = _output_current(context, nets, ca, pair_current, cascode, cache)
+    return {"pair": pair_current, "cascode": cascode, "quiescent": quiescent, "ca": ca, "c_a_typ": c_a_typ,
+            "ca_corner": ca_corner, "cascode_corner": cascode_corner, "output_reason": output_reason, "nets": nets}
+
+
+def filter_spread(context, drawn, ca, w):
+    """Lowest and highest -3 dB frequency over the corners with the op-amp model, as (Hz, corner)."""
+    nets = networks(context, drawn)
+    c2_area = drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1]
+    found = []
+    for corner in context.corners:
+        points = context.points[corner.name]
+        c_a, area = drawn_ca(context, ca, corner.name)
+        half = stage(points, w, c_a, area, c2_area, context.design)
+        c_f = points["pair"]["cgg"] * w["pair"]
+        load = network.load(nets[corner.name], c_f, loop.FREQUENCY)
+        at = loop.crossover_estimate(half, abs(network.feedback(nets[corner.name], c_f, loop.FREQUENCY[-1:])[0]))
+        model = loop.closed_form(half, *loop.effective_load(half, load, loop.FREQUENCY, at))
+        found.append((network.corner_3db(nets[corner.name], lambda f: loop.opamp_gain(model, f)), corner.name))
+    return min(found), max(found)
+
+
+def size_design(design, tables, log=print, jobs=1):
+    """Branch currents, widths and C_A that meet the design targets at every study corner."""
+    context = Context(design, tables, jobs=jobs)
+    targets = context.aims
+    share = design["groups"]["battery_p"]["share"]
+
+    # the op-amp lowers the -3 dB frequency, so the ideal network is centred higher by that much
+    correction = 1.0
+    pair_current = 100e-6
+    trims = {"loop_gain": 1.0, "gain_margin": 1.0}
+    for _ in range(4):
+        centring = size_network(context, correction)
+        cache = {"c2_area": centring.drawn.c2_units * centring.drawn.c2_unit[0] * centring.drawn.c2_unit[1]}
+
+        # pair current from noise and offset, trims from the closed-form margins
+        for iteration in range(20):
+            result = solve(context, centring.drawn, pair_current, trims, cache)
+            w, flows = widths(result, context.densities, share)
+            rows = loop_rows(context, result["nets"], result["ca"], w, cache)
+            noise_row, offset_row = worst(rows, "noise_nv", "max"), worst(rows, "offset_mv", "max")
+            gain_row, margin_row = worst(rows, "loop_gain_db", "min"), worst(rows, "gm_db", "min")
+            scale = max((noise_row["noise_nv"] / targets["noise_nv"])**2,
+                        (offset_row["offset_mv"] / targets["offset_mv"])**2)
+            gain_short = targets["loop_gain_db"] - gain_row["loop_gain_db"]
+            margin_short = targets["gm_db"] - margin_row["gm_db"]
+            log(f"size: pass {iteration + 1}: pair {pair_current * 1e6:.1f} uA, cascode {result['cascode'] * 1e6:.1f} uA, "
+                f"output {result['quiescent'] * 1e6:.1f} uA, noise {noise_row['noise_nv']:.2f} nV/rtHz, "
+                f"loop gain {gain_row['loop_gain_db']:.2f} dB, gain margin {margin_row['gm_db']:.2f} dB")
+            if abs(scale - 1) < 2e-3 and abs(gain_short) < 0.02 and abs(margin_short) < 0.02:
+                break
+
+            # damped, since C_F moves beta and the cascode current moves the noise back
+            pair_current *= scale**0.6
+            trims["loop_gain"] *= 10 ** (gain_short / 20)
+            trims["gain_margin"] *= 10 ** (margin_short / 20)
+
+        # centre the spread of the filter with the op-amp
+        (low, _), (high, _) = filter_spread(context, centring.drawn, result["ca"], w)
+        step = math.sqrt(design["targets"]["f0_min_mhz"] * design["targets"]["f0_max_mhz"] * 1e12 / (low * high))
+        log(f"size: -3 dB spread with the op-amp {low / 1e6:.3f} to {high / 1e6:.3f} MHz, network moved by {step:.4f}")
+        if abs(step - 1) < 1e-3:
+            break
+        correction *= step
+    return context, centring, result, w, flows
+
+
+# drawing and the design point
+
+def fingers(width, finger_max, multiple=1):
+    """Fingers (a whole multiple of multiple) and finger width on the grid for a total width in um."""
+    count = multiple * max(1, math.ceil(width / (finger_max * multiple)))
+    finger = kit.snap(width / count)
+    return count, finger
+
+
+def draw_devices(design, w, flows):
+    """Drawn devices of one half (the tail serves both), each with its width, fingers and current."""
+    layout = design["layout"]
+    devices = {}
+    for group, spec in design["groups"].items():
+        multiple = 2 * layout["pair_rows"] if group == "pair" else 1
+        count, finger = fingers(w[group], layout["finger_max"], multiple)
+        if finger < kit.DEVICES[spec["device"]]["wmin"]:
+            raise SizingError(f"{NAMES[group]} ({group}) needs only {w[group]:.3f} um, under one finger of "
+                              f"{kit.DEVICES[spec['device']]['wmin']} um; lower its gm/ID")
+        devices[group] = {"name": NAMES[group], "device": spec["device"], "l": spec["l"], "fingers": count,
+                          "finger_w": finger, "w": kit.snap(count * finger), "m": count,
+                          "instances": 1 if group == "tail" else 2, "current": flows[group],
+                          "gm_id": spec["gm_id"], "sized_w": w[group]}
+    return devices
+
+
+def drawn_widths(point):
+    return {group: device["w"] for group, device in point["devices"].items()}
+
+
+def drawn_flows(point):
+    return {group: device["current"] for group, device in point["devices"].items()}
+
+
+def point_network(point):
+    drawn = dict(point["network"]["drawn"])
+    drawn["c1_unit"], drawn["c2_unit"] = tuple(drawn["c1_unit"]), tuple(drawn["c2_unit"])
+    return network.Drawn(**drawn)
+
+
+def headroom(context):
+    """Least VDS - VDSAT over the devices of every corner, as (volts, device, corner)."""
+    found = []
+    for corner in context.corners:
+        for group, point in context.points[corner.name].items():
+            found.append((point["vds"] - point["vdsat"], NAMES[group], corner.name))
+    return min(found)
+
+
+def predict(point, tables, jobs=1):
+    """Figures of every study corner from a design point, with no sizing."""
+    design = point["design"]
+    w, flows = drawn_widths(point), drawn_flows(point)
+    densities = {group: flows[group] / w[group] for group in w}
+    context = Context(design, tables, densities=densities, jobs=jobs)
+    drawn = point_network(point)
+    rows = evaluate(context, drawn, point["ota_ca"], w, flows)
+
+    # class-AB output and the differential path's supply current
+    swing = design["sizing"]["swing_vpp"] / 4
+    nets = networks(context, drawn)
+    for row, corner in zip(rows, context.corners):
+        c_f = context.points[corner.name]["pair"]["cgg"] * w["pair"]
+        load = abs(network.load(nets[corner.name], c_f, np.array([point["network"]["f0_design"]]))[0])
+        found = class_ab(context.stacks[corner.name], corner.vdd, w, flows["cascode_p"], swing * load)
+        row["quiescent_ua"] = found["quiescent"] * 1e6
+        row["off_current_ua"] = found["off_current"] * 1e6
+        row["idd_path_ma"] = 2 * (flows["source"] + found["quiescent"]) * 1e3
+        least = min((p["vds"] - p["vdsat"], NAMES[group]) for group, p in context.points[corner.name].items())
+        row["headroom_mv"], row["headroom_device"] = least[0] * 1e3, least[1]
+    return rows, context
+
+
+def design_point(design, context, centring, result, w, flows):
+    """The design point that the netlist, layout and prediction steps read."""
+    devices = draw_devices(design, w, flows)
+    pair = devices["pair"]
+    ca = dict(result["ca"])
+    rows = loop_rows(context, result["nets"], ca, {group: device["w"] for group, device in devices.items()},
+                     {"c2_area": centring.drawn.c2_units * centring.drawn.c2_unit[0] * centring.drawn.c2_unit[1]})
+    noise_row, offset_row = worst(rows, "noise_nv", "max"), worst(rows, "offset_mv", "max")
+    pair_reason = "noise" if noise_row["noise_nv"] / context.aims["noise_nv"] >= offset_row["offset_mv"] / context.aims["offset_mv"] else "offset"
+    pair_corner = noise_row["corner"] if pair_reason == "noise" else offset_row["corner"]
+    stages = [
+        {"stage": "network", "sets": "R1, R2, C1, C2",
+         "equation": "f0 = 1/(2 pi sqrt(C1 C2 R1 R2)), Q = sqrt(C1/(C2 R1 R2))/G, -3 dB spread centred",
+         "corner": f"{centring.low[1]} and {centring.high[1]}"},
+        {"stage": "pair", "sets": "I1, W1", "equation":
+         "vn^2 = 2 (S1 + (gm3/gm1)^2 S3 + (gm5/gm1)^2 S5)" if pair_reason == "noise" else
+         "sigma^2 = 2 sum (gm/gm1)^2 (Avt^2 + (Abeta/(gm/ID))^2)/(WL)",
+         "corner": pair_corner, "bound_by": pair_reason},
+        {"stage": "compensation", "sets": "C_A", "equation": "C_A = gm1 |beta(2 MHz)|/(2 pi 2 MHz 10^(LG/20))",
+         "corner": result["ca_corner"]},
+        {"stage": "cascodes", "sets": "I_MX, W_MXp, W_MXn", "equation": "gm_MX = 10^(GM/20) 2 pi fc (C_A + C_B)",
+         "corner": result["cascode_corner"]},
+        {"stage": "summing", "sets": "W_MP3, W_MN5", "equation": "I3 = I1 + I_MX, I5 = I_MX at their gm/ID",
+         "corner": context.sizing_corner.name},
+        {"stage": "output", "sets": "I_Q, W_MOp, W_MOn",
+         "equation": "p2 = gm_OUT/(2 pi C_OUT) min(C_A/C_P, gm_MX/gds_MX)",
+         "corner": worst(rows, "pm_deg", "min")["corner"], "bound_by": result["output_reason"]},
+        {"stage": "battery", "sets": "W_MBp, W_MBn", "equation": "translinear loop of the diode stacks",
+         "corner": context.sizing_corner.name},
+    ]
+    return {
+        "generated_by": f"sawless-sizer size {design['path']}",
+        "name": design["name"], "kit": design["kit"], "design": design,
+        "sizing_corner": context.sizing_corner.name,
+        "network": {"f0_design": centring.f0, "drawn": dataclasses.asdict(centring.drawn),
+                    "typ": dataclasses.asdict(centring.network),
+                    "f3db_low": list(centring.low), "f3db_high": list(centring.high)},
+        "ota_pair": {"device": pair["device"], "w": pair["w"], "l": pair["l"], "fingers": pair["fingers"],
+                     "rows": design["layout"]["pair_rows"]},
+        "ota_ca": {"device": "cap_cmim", "unit_w": ca["unit_w"], "unit_l": ca["unit_l"], "units": ca["units"],
+                   "dummy_width": design["layout"]["ca_dummy_width"], "split_n": design["compensation"]["split_n"],
+                   "c_a_typ": drawn_ca(context, ca, "tt_3v3_27")[0]},
+        "devices": devices,
+        "currents": {"pair": result["pair"], "cascode": result["cascode"], "quiescent": result["quiescent"]},
+        "voltages": context.voltages[context.sizing_corner.name],
+        "densities": context.densities,
+        "stages": stages,
+    }
+
+
+# figures of the specification that the prediction covers, and the design target of each
+FIGURES = {
+    "loop.gain_2meg_db": "loop_gain_db", "loop.pm_deg": "pm_deg", "loop.gm_db": "gm_db",
+    "noise.vn_1meg_nv": "noise_nv", "offset.vos_mv": "offset_mv", "ac.f0_mhz": "f0_mhz", "ac.zt_kohm": "zt_kohm",
+}
+TARGETS = {
+    "loop_gain_db": ("loop_gain_db", "min"), "pm_deg": ("pm_deg", "min"), "gm_db": ("gm_db", "min"),
+    "noise_nv": ("noise_nv", "max"), "offset_mv": ("offset_mv", "max"), "f0_mhz": (("f0_min_mhz", "f0_max_mhz"), "range"),
+    "ca_over_cp": ("ca_over_cp", "min"),
+}
+
+
+def limits(path):
+    """Binding rows of the specification's limits file, as (name, figure, low, high)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: the specification's limits file is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    rows = []
+    for spec in data.get("spec", []):
+        if spec.get("stretch"):
+            continue
+        if "name" not in spec or "figure" not in spec or not ("min" in spec or "max" in spec):
+            raise SizingError(f"{path}: a [[spec]] row lacks its name, figure or limit")
+        rows.append((spec["name"], spec["figure"], spec.get("min"), spec.get("max")))
+    if not rows:
+        raise SizingError(f"{path}: no binding [[spec]] rows")
+    return rows
+
+
+def margins(rows, targets):
+    """Least margin to every design target, as {key: (margin, corner)}; positive is met."""
+    found = {}
+    for key, (target, sense) in TARGETS.items():
+        if sense == "range":
+            low, high = targets[target[0]], targets[target[1]]
+            least = worst(rows, "f0_mhz", "min")
+            most = worst(rows, "f0_mhz", "max")
+            found[key] = min((least["f0_mhz"] - low, least["corner"]), (high - most["f0_mhz"], most["corner"]))
+        elif sense == "min":
+            row = worst(rows, key, "min")
+            found[key] = (row[key] - targets[target], row["corner"])
+        else:
+            row = worst(rows, key, "max")
+            found[key] = (targets[target] - row[key], row["corner"])
+    return found
+
+
+def misses(rows, specification):
+    """Specification rows that the prediction misses, as (name, figure value, corner, limit text)."""
+    missed = []
+    for name, figure, low, high in specification:
+        key = FIGURES.get(figure)
+        if key is None:
+            continue
+        if low is not None:
+            row = worst(rows, key, "min")
+            if row[key] < low:
+                missed.append((name, row[key], row["corner"], f">= {low:g}"))
+        if high is not None:
+            row = worst(rows, key, "max")
+            if row[key] > high:
+                missed.append((name, row[key], row["corner"], f"<= {high:g}"))
+    return missed

@@ -1,0 +1,319 @@
+"""Sizer and prediction against hand calculations and a direct nodal solve."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sawless_sizer import corners, design, loop, network, sizing
+from sawless_sizer.lookup import Tables
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+POINT = ROOT / "tests" / "cases" / "rauch_2m_point.json"
+REFERENCE = ROOT / "designs" / "rauch_2m.toml"
+JOBS = os.cpu_count() or 1
+K_BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def tables():
+    assert (TABLES / "index.json").is_file(), f"{TABLES} is not built, run make tables first"
+    return Tables(TABLES)
+
+
+@pytest.fixture(scope="module")
+def point():
+    return json.loads(POINT.read_text())
+
+
+@pytest.fixture(scope="module")
+def predicted(point, tables):
+    rows, context = sizing.predict(point, tables, jobs=JOBS)
+    return {row["corner"]: row for row in rows}, context
+
+
+def corner_parts(point, context, name):
+    w = sizing.drawn_widths(point)
+    drawn = sizing.point_network(point)
+    net = sizing.networks(context, drawn)[name]
+    c_a, area = sizing.drawn_ca(context, point["ota_ca"], name)
+    c2_area = drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1]
+    points = context.points[name]
+    half = sizing.stage(points, w, c_a, area, c2_area, point["design"])
+    return half, net, points["pair"]["cgg"] * w["pair"], points, w
+
+
+# closed form against the nodal solve (R5, case 3)
+
+@pytest.mark.parametrize("name", ["tt_3v3_27", "ff_3v6_m40", "ss_3v0_125"])
+def test_closed_form_against_nodal_solve(point, predicted, name):
+    _, context = predicted
+    half, net, c_f, _, _ = corner_parts(point, context, name)
+    frequency = loop.FREQUENCY
+    model, _ = loop.loop_gain(half, network.feedback(net, c_f, frequency), network.load(net, c_f, frequency), frequency)
+    closed = loop.margins(frequency, model)
+    nodal = loop.margins(frequency, loop.nodal_loop(half, net, c_f, frequency))
+    print(f"{name}: fc {closed['fc'] / 1e6:.2f} / {nodal['fc'] / 1e6:.2f} MHz, pm {closed['pm']:.2f} / {nodal['pm']:.2f} deg, "
+          f"gm {closed['gm']:.2f} / {nodal['gm']:.2f} dB, closed form / nodal")
+    assert closed["fc"] == pytest.approx(nodal["fc"], rel=0.02)
+    assert abs(closed["pm"] - nodal["pm"]) < 1.0
+    assert abs(closed["gm"] - nodal["gm"]) < 0.5
+    assert not nodal["gm_bound"]
+
+
+# R1 and R3
+
+@pytest.mark.parametrize("name", ["ff_3v6_125", "ss_3v0_m40"])
+def test_sizer_runs_at_the_grid_edges(tables, name):
+    values = design.load(REFERENCE)
+    values["sizing"]["corner"] = name
+    context, centring, result, w, flows = sizing.size_design(values, tables, log=lambda line: None, jobs=JOBS)
+    print(f"sized at {name}: pair {flows['pair'] * 1e6:.1f} uA, cascode {flows['cascode_p'] * 1e6:.1f} uA, "
+          f"output {flows['output_p'] * 1e6:.1f} uA, C_A {result['c_a_typ'] * 1e12:.3f} pF")
+    assert context.sizing_corner.name == name
+    assert all(width > 0 for width in w.values())
+
+
+def test_ca_over_cp_at_every_corner(predicted, point):
+    rows, _ = predicted
+    least = sizing.worst(list(rows.values()), "ca_over_cp", "min")
+    print(f"least C_A/C_P {least['ca_over_cp']:.3f} at {least['corner']}")
+    assert len(rows) == 21
+    assert least["ca_over_cp"] >= point["design"]["targets"]["ca_over_cp"]
+
+
+def test_prediction_meets_every_target(predicted, point):
+    rows, _ = predicted
+    found = sizing.margins(list(rows.values()), point["design"]["targets"])
+    for key, (margin, corner) in found.items():
+        print(f"{key}: {margin:+.3f} at {corner}")
+    assert all(margin >= 0 for margin, _ in found.values())
+
+
+# noise, offset and transimpedance by hand
+
+def test_noise_against_a_hand_sum(point, predicted):
+    rows, context = predicted
+    name = "ss_3v0_125"
+    _, _, _, points, w = corner_parts(point, context, name)
+
+    # each device's gate noise times its gain to the input, both halves
+    pair, source, sink = points["pair"], points["source"], points["sink"]
+    gm1 = pair["gm"] * w["pair"]
+    s1 = (pair["noise_thermal"] + pair["noise_flicker"]) / w["pair"]
+    s3 = (source["noise_thermal"] + source["noise_flicker"]) / w["source"]
+    s5 = (sink["noise_thermal"] + sink["noise_flicker"]) / w["sink"]
+    g3 = source["gm"] * w["source"] / gm1
+    g5 = sink["gm"] * w["sink"] / gm1
+    hand = math.sqrt(2 * s1 + 2 * s3 * g3**2 + 2 * s5 * g5**2)
+    print(f"{name}: predicted {rows[name]['noise_nv']:.3f} nV/rtHz, hand sum {hand * 1e9:.3f} nV/rtHz")
+    assert rows[name]["noise_nv"] == pytest.approx(hand * 1e9, rel=1e-6)
+
+    # the pair's thermal part sits near 4kT gamma/gm with gamma between 0.5 and 1.5
+    kt = K_BOLTZMANN * (125 + 273.15)
+    gamma = pair["noise_thermal"] / w["pair"] * gm1 / (4 * kt)
+    print(f"pair gamma {gamma:.3f}")
+    assert 0.5 < gamma < 1.5
+
+
+def test_offset_against_a_hand_sum(point, predicted, tables):
+    rows, context = predicted
+    name = "tt_3v3_27"
+    _, _, _, points, w = corner_parts(point, context, name)
+    lengths = {group: spec["l"] for group, spec in point["design"]["groups"].items()}
+    gm1 = points["pair"]["gm"] * w["pair"]
+    total = 0.0
+    for group in ("pair", "source", "sink"):
+        coefficients = tables.pelgrom(point["design"]["groups"][group]["device"])
+        area = w[group] * lengths[group]
+        threshold = coefficients["avt"] / math.sqrt(area)
+        current = coefficients["abeta"] / math.sqrt(area) / points[group]["gm_id"]
+        gain = points[group]["gm"] * w[group] / gm1
+        total += 2 * (threshold**2 + current**2) * gain**2
+    print(f"{name}: predicted {rows[name]['offset_mv']:.4f} mV, hand {math.sqrt(total) * 1e3:.4f} mV")
+    assert rows[name]["offset_mv"] == pytest.approx(math.sqrt(total) * 1e3, rel=1e-6)
+
+
+def test_transimpedance_and_unity_gain(point, predicted):
+    rows, context = predicted
+    name = "tt_3v3_27"
+    half, net, _, _, _ = corner_parts(point, context, name)
+    row = rows[name]
+    a0 = 10 ** (row["a0_db"] / 20)
+    print(f"{name}: zt {row['zt_kohm']:.4f} kOhm, R2/(1 + 1/A0) {net.r2 / (1 + 1 / a0) / 1e3:.4f} kOhm, "
+          f"GBW {row['gbw_mhz']:.1f} MHz, gm1/(2 pi C_A) {half.gm1 / (2 * np.pi * half.c_a) / 1e6:.1f} MHz")
+    assert row["zt_kohm"] == pytest.approx(net.r2 / (1 + 1 / a0) / 1e3, rel=1e-9)
+    assert row["gbw_mhz"] == pytest.approx(half.gm1 / (2 * np.pi * half.c_a) / 1e6, rel=1e-9)
+
+    # Loop gain at 2 MHz near GBW |beta| / 2 MHz. The load conductance at the output adds
+    # C_P G_L/gm_OUT to C_A in the dominant pole, so the model lies up to 1 dB under the estimate.
+    hand = 20 * math.log10(row["gbw_mhz"] * row["beta_2meg"] / 2.0)
+    print(f"{name}: loop gain {row['loop_gain_db']:.2f} dB, GBW |beta| / 2 MHz {hand:.2f} dB")
+    assert -1.0 < row["loop_gain_db"] - hand < 0.0
+
+
+# picks of the worst
+
+def test_worst_picks_in_both_orders():
+    rows = [{"corner": "a", "pm_deg": 60.0}, {"corner": "b", "pm_deg": 70.0}]
+    for order in (rows, rows[::-1]):
+        assert sizing.worst(order, "pm_deg", "min")["corner"] == "a"
+        assert sizing.worst(order, "pm_deg", "max")["corner"] == "b"
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "60", True])
+def test_worst_refuses_a_garbled_figure(value):
+    rows = [{"corner": "a", "pm_deg": 60.0}, {"corner": "b", "pm_deg": value}]
+    with pytest.raises(sizing.SizingError, match="b: pm_deg"):
+        sizing.worst(rows, "pm_deg", "min")
+
+
+def test_worst_refuses_no_corners():
+    with pytest.raises(sizing.SizingError, match="no corners"):
+        sizing.worst([], "pm_deg", "min")
+
+
+def rows_for_margins(first, second):
+    keys = ("loop_gain_db", "pm_deg", "gm_db", "noise_nv", "offset_mv", "f0_mhz", "ca_over_cp")
+    return [dict({"corner": "a"}, **dict(zip(keys, first))), dict({"corner": "b"}, **dict(zip(keys, second)))]
+
+
+def test_margins_pick_the_least_in_both_orders():
+    targets = {"loop_gain_db": 22, "pm_deg": 63, "gm_db": 13, "noise_nv": 17, "offset_mv": 1.55,
+               "f0_min_mhz": 1.45, "f0_max_mhz": 2.7, "ca_over_cp": 1.5}
+    rows = rows_for_margins((23, 70, 14, 16, 1.2, 1.50, 2.0), (25, 64, 15, 15, 1.4, 2.69, 1.6))
+    for order in (rows, rows[::-1]):
+        found = sizing.margins(order, targets)
+        print(found)
+        assert found["loop_gain_db"] == (pytest.approx(1.0), "a")
+        assert found["pm_deg"] == (pytest.approx(1.0), "b")
+        assert found["noise_nv"] == (pytest.approx(1.0), "a")
+        assert found["offset_mv"] == (pytest.approx(0.15), "b")
+        assert found["f0_mhz"] == (pytest.approx(0.01), "b")
+        assert found["ca_over_cp"] == (pytest.approx(0.1), "b")
+
+
+def test_misses_just_past_each_limit():
+    specification = [("pm_dm", "loop.pm_deg", 55, None), ("noise", "noise.vn_1meg_nv", None, 20),
+                     ("f0", "ac.f0_mhz", 1.4, 2.8), ("supply", "supply.idd_ma", None, 2.5)]
+    base = {"pm_deg": 55.01, "noise_nv": 19.99, "f0_mhz": 2.0}
+    for key, value, name in (("pm_deg", 54.99, "pm_dm"), ("noise_nv", 20.01, "noise"), ("f0_mhz", 2.81, "f0"),
+                             ("f0_mhz", 1.39, "f0")):
+        rows = [dict(base, corner="a"), dict(base, corner="b", **{key: value})]
+        for order in (rows, rows[::-1]):
+            missed = sizing.misses(order, specification)
+            print(missed)
+            assert [(entry[0], entry[2]) for entry in missed] == [(name, "b")]
+    assert sizing.misses([dict(base, corner="a")], specification) == []
+
+
+def test_limits_file_is_read(tmp_path):
+    found = sizing.limits(ROOT / "signoff" / "rauch_lpf.limits.toml")
+    names = [row[0] for row in found]
+    print(names)
+    assert "pm_dm" in names and "psrr" not in names
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.limits(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = 1\n")
+    with pytest.raises(sizing.SizingError, match="not valid TOML"):
+        sizing.limits(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text("kind = \"analog\"\n")
+    with pytest.raises(sizing.SizingError, match="no binding"):
+        sizing.limits(empty)
+
+
+# commands
+
+def run(*arguments):
+    done = subprocess.run([sys.executable, "-m", "sawless_sizer.cli", *arguments], capture_output=True, text=True,
+                          cwd=ROOT)
+    print(done.stdout[-3000:], done.stderr[-2000:])
+    return done
+
+
+def edited(tmp_path, old, new):
+    text = REFERENCE.read_text()
+    assert old in text
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_target_out_of_reach_reports_its_shortfall(tmp_path):
+    path = edited(tmp_path, "pm_deg = 63.0", "pm_deg = 80.0")
+    done = run("size", str(path), "--out", str(tmp_path / "point.json"), "--jobs", str(JOBS))
+    assert done.returncode == 0
+    line = next(line for line in done.stdout.splitlines() if line.startswith("margin: pm_deg"))
+    assert "SHORT" in line and " -" in line
+
+
+def strict_limits(tmp_path):
+    """A copy of the specification's limits with the noise row below the prediction."""
+    text = (ROOT / "signoff" / "rauch_lpf.limits.toml").read_text()
+    assert "max = 20\n" in text
+    path = tmp_path / "strict.limits.toml"
+    path.write_text(text.replace("max = 20\n", "max = 14\n"))
+    return path
+
+
+def test_predicted_miss_of_a_limit_fails(tmp_path):
+    path = edited(tmp_path, 'limits = "signoff/rauch_lpf.limits.toml"', f'limits = "{strict_limits(tmp_path)}"')
+    done = run("size", str(path), "--out", str(tmp_path / "point.json"), "--jobs", str(JOBS))
+    assert done.returncode == 1
+    assert "limit: noise predicted" in done.stdout and "limit is <= 14" in done.stdout
+    assert "rows of the specification are predicted to be missed" in done.stderr
+
+
+def test_prediction_of_a_point_fails_on_a_missed_limit(tmp_path, point):
+    changed = json.loads(json.dumps(point))
+    changed["design"]["limits"] = str(strict_limits(tmp_path))
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(changed))
+    done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"), "--jobs", str(JOBS))
+    assert done.returncode == 1
+    assert "limit: noise predicted" in done.stdout
+    rows = [line for line in (tmp_path / "rows.csv").read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == 22
+
+
+def test_size_names_a_bad_design_value(tmp_path):
+    path = edited(tmp_path, "gm_id = 12.0", "gm_id = \"high\"")
+    done = run("size", str(path), "--out", str(tmp_path / "point.json"))
+    assert done.returncode == 1
+    assert f"{path}: pair.gm_id: must be a number" in done.stderr
+    assert not (tmp_path / "point.json").exists()
+
+
+@pytest.mark.parametrize("text, message", [(None, "no such design point"), ("{", "not valid JSON"),
+                                           ("{}", "design: missing")])
+def test_predict_refuses_a_bad_point(tmp_path, text, message):
+    path = tmp_path / "point.json"
+    if text is not None:
+        path.write_text(text)
+    done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"))
+    assert done.returncode == 1
+    assert message in done.stderr
+
+
+def test_unknown_sizing_corner(tables):
+    values = design.load(REFERENCE)
+    values["sizing"]["corner"] = "tt_3v3_m40"
+    with pytest.raises(sizing.SizingError, match="sizing.corner"):
+        sizing.size_design(values, tables, log=lambda line: None)
+
+
+def test_study_has_21_corners():
+    names = [corner.name for corner in corners.study()]
+    print(names)
+    assert len(set(names)) == 21
+    assert {"tt_3v3_27", "ss_3v0_125", "ff_3v6_m40", "sf_3v0_125", "fs_3v6_m40"} <= set(names)
+    assert corners.find("ss_3v0_125").passive == "wcs"
+    assert corners.find("ff_3v6_m40").passive == "bcs"
