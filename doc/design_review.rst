@@ -8,9 +8,10 @@ plan now carries a fix for each. This page tracks which test or run covers
 each fix.
 
 So far the project holds the input pair cell ota_pair and the C_A capacitor
-array ota_ca through layout and sign-off, the guard ring rule, and the gm/ID
-tables with their mismatch and passive corner factors. The sizer, the
-prediction, the benches and the characterisation are not built yet, so most
+array ota_ca through layout and sign-off, the guard ring rule, the gm/ID
+tables with their mismatch and passive corner factors, and the sizer and
+prediction of the Rauch network and the differential path. The CMFB and bias
+sizing, the benches and the characterisation are not built yet, so several
 findings are still open. An open row names the step of the plan, section
 Delivery order, that will bring its cover. When you deliver that step, replace
 the entry with the name of the test or sign-off row that it added.
@@ -39,9 +40,10 @@ Findings
        tests/test_tables_built.py, which looks up the input pair at 2.3 V
        VDS, both outputs at 1.8 V VDS and a battery PMOS at 1.13 V VSB in
        the built tables at ff, 125 °C and ss, -40 °C without a grid error,
-       and by ``test_every_edge_of_the_full_grid`` in the same file. The
-       sizing test at ff_3v6_125 and ss_3v0_m40 comes with delivery step 3
-       (sizing).
+       and by ``test_every_edge_of_the_full_grid`` in the same file. For the
+       sizer by ``test_sizer_runs_at_the_grid_edges`` in tests/test_sizing.py,
+       which sizes the reference design with ff_3v6_125 and with ss_3v0_m40
+       as its sizing corner, each with every study corner looked up.
    * - R2
      - high
      - The comparison read the report.json of sign-off inside ``make test``,
@@ -60,8 +62,11 @@ Findings
        and the fault was not caught.
      - The fault re-runs only the prediction on the design point of the clean
        build. The design keeps C_A/C_P at 1.5 or more.
-     - Open. Delivery step 3 (sizing) adds a test on C_A/C_P, and step 4
-       (comparison) plants swap_ca_cp.
+     - The design side is covered by ``test_ca_over_cp_at_every_corner`` in
+       tests/test_sizing.py (C_A/C_P of at least 1.5 at all 21 study corners
+       of the committed design point), and the sizer holds the ratio while it
+       sizes the output stage. The swap_ca_cp fault is open and comes with
+       delivery step 4 (comparison).
    * - R4
      - high
      - The f0 row allowed 1.5 to 2.5 MHz. Even with an ideal op-amp the
@@ -69,9 +74,13 @@ Findings
        -40 °C), because rmix does not follow the passive corners.
      - The row allows 1.4 to 2.8 MHz. The tables carry the passive corner
        factors, and the sizer centres f0 for the least spread.
-     - Open. Delivery step 3 (prediction) adds a test of the predicted f0
-       spread against a hand calculation, and step 6 (rauch_lpf through
-       sign-off) checks the f0 row at all seven corners.
+     - The prediction is covered by ``test_corner_f0_and_q_by_hand`` and
+       ``test_corner_3db_against_second_order`` in tests/test_network.py (f0
+       and Q at typ, bcs and wcs at -40, 27 and 125 °C against the hand
+       formulas within 1 %) and ``test_centre`` (the centred spread).
+       ``test_feedback_at_2mhz_by_hand`` holds |β(2 MHz)| against a
+       hand-written two-node solve. The f0 row at all seven corners comes
+       with delivery step 6 (rauch_lpf through sign-off).
    * - R5
      - high
      - The op-amp model had two real poles. At the budget values the node-B
@@ -81,9 +90,13 @@ Findings
      - The model keeps the factor ``1 + s/p2 + s^2/(p2 p3)``, C_A is split,
        and the gain margin target is 13 dB. The placement of p3 is set by
        R12.
-     - Open. Delivery step 3 (prediction) adds a test of the closed form
-       against a direct nodal solve, and step 4 (comparison) runs the
-       comparison at 21 corners.
+     - The model is covered by ``test_closed_form_against_nodal_solve`` in
+       tests/test_sizing.py (the sized design at tt_3v3_27, ff_3v6_m40 and
+       ss_3v0_125) and ``test_closed_form_follows_the_nodal_solve`` in
+       tests/test_loop.py (three budget points). Each holds fc within 2 %,
+       phase margin within 1° and gain margin within 0.5 dB of a direct
+       solve of nodes A, B, C, X and V. The comparison with simulation at 21
+       corners is open and comes with delivery step 4.
    * - R6
      - high
      - The noise budget applied the device noise of the best corner
@@ -92,17 +105,22 @@ Findings
      - gm1 is sized at ss and 125 °C (about 1.2 mS with 100 µm² devices),
        with limits on gm3/gm1 and gm5/gm1. C_A and the currents follow
        from it.
-     - Open. Delivery step 6 (rauch_lpf through sign-off) checks the noise
-       row at ss_3v0_125 and sf_3v0_125.
+     - The sizer sizes the pair from the predicted noise at every study
+       corner, and ss_3v0_125 binds. ``test_noise_against_a_hand_sum`` in
+       tests/test_sizing.py holds the predicted noise at ss_3v0_125 against a
+       hand sum of the pair, MP3 and MN5 contributions from the tables. The
+       noise row at ss_3v0_125 and sf_3v0_125 comes with delivery step 6.
    * - R7
      - medium
      - The offset row had no design target. A σ of 1.7 to 1.8 mV estimated
        from 40 samples lies above 2 mV with a chance of 6 to 15 %, and the
        mismatch draw order of ngspice shifts when a device is added.
      - The predicted σ has a target of 1.55 mV.
-     - Open. Delivery step 3 (prediction) gives the predicted σ, step 4
-       (comparison) lists it in the comparison table, and step 6 (rauch_lpf
-       through sign-off) checks the offset row.
+     - The predicted σ is covered by ``test_offset_against_a_hand_sum`` and
+       ``test_prediction_meets_every_target`` in tests/test_sizing.py (σ at
+       most 1.55 mV less the design file's 0.1 mV guard band at all 21
+       corners). Delivery step 4 lists σ in the comparison table, and step 6
+       checks the offset row.
    * - R8
      - medium
      - The area budget left out the MIM unit pitch and gave C1 a dummy ring.
@@ -119,8 +137,8 @@ Findings
        collapses at ±0.5 V on each output, and the swing row fails.
      - The option is dropped. The sense pairs use source degeneration or a
        level shift, and the sizer checks the common-mode gain at ±0.5 V.
-     - Open. Delivery step 3 (sizing) adds a CMFB check to the sizer tests,
-       and step 6 (rauch_lpf through sign-off) checks the swing row.
+     - Open. The CMFB sizing adds a CMFB check to the sizer tests, and
+       delivery step 6 (rauch_lpf through sign-off) checks the swing row.
    * - R10
      - low
      - The supply budget counted the tail current a second time, although it
@@ -142,16 +160,21 @@ Findings
        10 dB at four of its five corners.
      - p3 is placed from the gain margin target (about 4.5 times fc for
        13 dB), and the split of C_A is a design variable.
-     - Open. Delivery step 4 (comparison) runs the comparison at 21 corners,
-       and step 6 (rauch_lpf through sign-off) checks the gm_dm row.
+     - The sizer places the cascodes from the gain margin target at every
+       study corner, with a guard band of 1 dB, and
+       ``test_prediction_meets_every_target`` in tests/test_sizing.py holds
+       the predicted gain margin at 13 dB or more at all 21 corners. The
+       comparison at 21 corners (delivery step 4) and the gm_dm row (step 6)
+       are open.
    * - R13
      - medium
      - The feasibility run found this one. MXp and MN5 kept only 0.06 V over
        VDSAT at ff and at ss, both at 125 °C, while the plan checked headroom
        only at ss, -40 °C and 3.0 V.
      - The headroom check runs at all 21 study corners.
-     - Open. Delivery step 3 (sizing) adds a sizer test that reports the
-       smallest headroom and its corner.
+     - Open. The prediction prints the smallest VDS - VDSAT with its device
+       and corner, but no check fails on it yet. The headroom check and its
+       test come with the CMFB and bias sizing.
    * - R14
      - medium
      - The feasibility run found this one. The noise budget of 12 to
@@ -167,8 +190,8 @@ Cases from the second review
 ----------------------------
 
 A second review of the plan raised three more cases, found from the plan
-alone. The parts that they concern are not built yet, and each must follow its
-rule when it is built. Cases 1 and 2 have not been simulated. Case 3 was
+alone. Each part must follow its rule when it is built. Cases 1 and 2 have not
+been simulated. Case 3 was
 checked with ``make study-ahuja-zeros``, an idealised nodal solve of nodes A,
 B and C for one half circuit at the budget values (C_A = 1.15 pF, C_B =
 0.3 pF, C_L = 1.6 pF, gm1 = 1.2 mS, a feedback factor of 0.85 at crossover,
@@ -215,7 +238,12 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        op-amp model lacks it. The gain margin then follows
        ``gm_MX / (2 pi fc (C_A + C_B))`` instead of p3/fc, which is about
        3.5 dB less at the budget values.
-     - holds in the study, model not built yet
+     - model and sizing hold, comparison not built yet
      - The op-amp model keeps the numerator. MXp and MXn are sized from
        ``gm_MX / (2 pi fc (C_A + C_B))``, and the comparison checks the gain
-       margin with a tolerance under 3 dB.
+       margin with a tolerance under 3 dB. The op-amp model keeps the
+       numerator (``opamp_gain`` in sawless_sizer/loop.py), the cascodes are
+       sized from that estimate, and ``test_closed_form_against_nodal_solve``
+       holds the model's gain margin within 0.5 dB of the three-node solve
+       with the pair current entering node B. The comparison with simulation
+       comes with delivery step 4.

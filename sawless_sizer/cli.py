@@ -89,11 +89,16 @@ def _size(args):
 
     # stage lines
     drawn = centring.drawn
-    print(f"size: network design f0 {centring.f0 / 1e6:.4f} MHz, -3 dB {centring.low[0] / 1e6:.3f} MHz at "
+    print(f"size: network design f0 {centring.f0 / 1e6:.4f} MHz, -3 dB with an ideal op-amp {centring.low[0] / 1e6:.3f} MHz at "
           f"{centring.low[1]} to {centring.high[0] / 1e6:.3f} MHz at {centring.high[1]}; R1 {drawn.r1_squares:g} sq, "
           f"R2 {drawn.r2_squares:g} sq of {drawn.resistor_width:g} um, C1 {drawn.c1_units} units, C2 {drawn.c2_units} units")
     for entry in point["stages"]:
         bound = f", bound by {entry['bound_by']}" if "bound_by" in entry else ""
+        if "taken" in entry:
+            bound += f", {entry['taken']} taken"
+        for label, name in (("gm3_gm1", "gm3/gm1"), ("gm5_gm1", "gm5/gm1")):
+            if label in entry:
+                bound += f", {name} {entry[label]:.2f} (noise limit {entry[label + '_limit']:.2f})"
         print(f"size: {entry['stage']}: {entry['sets']} from {entry['equation']} at {entry['corner']}{bound}")
     for group, device in point["devices"].items():
         print(f"size: {device['name']:4} {device['device']} W {device['w']:g} um ({device['fingers']} x "

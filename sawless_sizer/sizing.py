@@ -684,12 +684,41 @@ def predict(point, tables, jobs=1):
     return rows, context
 
 
+def summing_stage(context, w, name):
+    """gm3/gm1 and gm5/gm1 with the largest ratio each may take within the noise aim, at one corner.
+
+    At a fixed gm/ID a stage's noise power grows in proportion to its gm, so its limit is its
+    ratio scaled by the noise power left over for it.
+    """
+    points = context.points[name]
+    density, shares = noise(points, w)
+    aim = (context.aims["noise_nv"] * 1e-9)**2
+    total = density**2
+    entry = {"stage": "summing", "sets": "W_MP3, W_MN5", "equation": "I3 = I1 + I_MX, I5 = I_MX at their gm/ID",
+             "corner": name}
+    gm1 = points["pair"]["gm"] * w["pair"]
+    for group, label in (("source", "gm3_gm1"), ("sink", "gm5_gm1")):
+        ratio = points[group]["gm"] * w[group] / gm1
+        own = shares[group] * total
+        entry[label] = ratio
+        entry[f"{label}_limit"] = ratio * (aim - (total - own)) / own
+    return entry
+
+
+def taken(context, w, ca, name):
+    """Which of C_A/C_P and gm_MX/gds_MX is the smaller at one corner."""
+    c_a, area = drawn_ca(context, ca, name)
+    half = stage(context.points[name], w, c_a, area, 0.0, context.design)
+    return "C_A/C_P" if c_a / half.c_p <= gds_ratio(context.points[name], w) else "gm_MX/gds_MX"
+
+
 def design_point(design, context, centring, result, w, flows):
     """The design point that the netlist, layout and prediction steps read."""
     devices = draw_devices(design, w, flows)
     pair = devices["pair"]
     ca = dict(result["ca"])
-    rows = loop_rows(context, result["nets"], ca, {group: device["w"] for group, device in devices.items()},
+    widths_drawn = {group: device["w"] for group, device in devices.items()}
+    rows = loop_rows(context, result["nets"], ca, widths_drawn,
                      {"c2_area": centring.drawn.c2_units * centring.drawn.c2_unit[0] * centring.drawn.c2_unit[1]})
     noise_row, offset_row = worst(rows, "noise_nv", "max"), worst(rows, "offset_mv", "max")
     pair_reason = "noise" if noise_row["noise_nv"] / context.aims["noise_nv"] >= offset_row["offset_mv"] / context.aims["offset_mv"] else "offset"
@@ -706,11 +735,11 @@ def design_point(design, context, centring, result, w, flows):
          "corner": result["ca_corner"]},
         {"stage": "cascodes", "sets": "I_MX, W_MXp, W_MXn", "equation": "gm_MX = 10^(GM/20) 2 pi fc (C_A + C_B)",
          "corner": result["cascode_corner"]},
-        {"stage": "summing", "sets": "W_MP3, W_MN5", "equation": "I3 = I1 + I_MX, I5 = I_MX at their gm/ID",
-         "corner": context.sizing_corner.name},
+        summing_stage(context, widths_drawn, noise_row["corner"]),
         {"stage": "output", "sets": "I_Q, W_MOp, W_MOn",
          "equation": "p2 = gm_OUT/(2 pi C_OUT) min(C_A/C_P, gm_MX/gds_MX)",
-         "corner": worst(rows, "pm_deg", "min")["corner"], "bound_by": result["output_reason"]},
+         "corner": worst(rows, "pm_deg", "min")["corner"], "bound_by": result["output_reason"],
+         "taken": taken(context, widths_drawn, ca, worst(rows, "pm_deg", "min")["corner"])},
         {"stage": "battery", "sets": "W_MBp, W_MBn", "equation": "translinear loop of the diode stacks",
          "corner": context.sizing_corner.name},
     ]

@@ -2,7 +2,7 @@
 
 sawless-sizer sizes, draws and signs off receiver base-band blocks on IHP SG13G2 with the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos, rppd resistors and cap_cmim capacitors. The first block is a fully differential 2 MHz Rauch low-pass whose op-amp is a two-stage Ahuja-compensated amplifier with a class-AB output and a Degrauwe CMFB.
 
-The tool builds gm/ID tables of the two HV devices with batch ngspice, reads a design file, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it builds the tables and draws the op-amp's two central cells.
+The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the op-amp's differential path and draws the op-amp's two central cells. The CMFB and the bias generator are not sized yet.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -14,7 +14,7 @@ The tool builds gm/ID tables of the two HV devices with batch ngspice, reads a d
 You need ngspice, Magic, Netgen and KLayout on the PATH, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 or newer. Two commands do the rest:
 
 ```sh
-make        # virtual environment, netlists in views/, layouts in build/gds/
+make        # virtual environment, tables, design point, prediction, netlists in views/, layouts in build/gds/
 make test   # unit tests and the project's own checks
 ```
 
@@ -23,7 +23,9 @@ make test   # unit tests and the project's own checks
 | Target | What it does |
 |---|---|
 | `make tables` | builds the gm/ID tables, the Pelgrom coefficients and the passive corner factors in build/tables/ |
-| `make netlist` | writes views/ota_pair.spice and views/ota_ca.spice |
+| `make size` | sizes designs/rauch_2m.toml into the design point build/design/rauch_2m.json |
+| `make predict` | writes the figures of the 21 study corners to build/predict/rauch_2m.csv |
+| `make netlist` | writes views/ota_pair.spice and views/ota_ca.spice from the design point |
 | `make layout` | writes build/layout/CELL.tcl and build/gds/CELL.gds through Magic |
 | `make guard-ring` | runs the KLayout guard ring rule on build/gds/ota_pair.gds |
 | `make test` | builds, runs pytest and the guard ring rule |
@@ -108,19 +110,72 @@ The study prints where each largest error sits. The largest gds error is at VDS 
 
 The tests read a small slice of the tables, tests/cases/table_slice/, which tests/cases/make_table_slice.py writes from the grid in tests/cases/table_slice.toml. Run that script again after a change to the decks.
 
-## Design file
+## Sizing and prediction
 
-designs/rauch_2m.toml holds the sizes that the layout needs. Lengths and widths are in µm and must lie on the kit's 5 nm grid.
+`sawless-sizer size designs/rauch_2m.toml` (or `make size`) sizes the Rauch network and the op-amp's differential path from the design file and the tables, with no ngspice run, and writes the design point build/design/rauch_2m.json. `sawless-sizer predict` reads only the design point and the tables and writes one row per study corner to build/predict/rauch_2m.csv. The netlist and layout steps read only the design point.
 
-| Key | Meaning |
+The sizer works on one half of the op-amp. Every device group runs at the gm/ID that the design file gives at the sizing corner (ss_3v0_125), which fixes its current density. At every other corner the same densities are looked up again at that corner's node voltages, so a device's width and current stay fixed while its gm, capacitances and noise move. The steps are taken in this order.
+
+| Step | Sets | From | 
+|---|---|---|
+| network | R1, R2, C1, C2 | f0, Q, R2 and rmix, with C2 rounded to whole units first, and the -3 dB spread over the passive corners centred in the target window with the op-amp model |
+| pair | I1, W1 | the input-referred noise at 1 MHz, vn² = 2 (S1 + (gm3/gm1)² S3 + (gm5/gm1)² S5), or the offset from the Pelgrom coefficients, whichever binds at its worst corner |
+| compensation | C_A | C_A = gm1 \|β(2 MHz)\| / (2π · 2 MHz · 10^(LG/20)) at the worst corner, then rounded to cap_cmim units |
+| cascodes | I_MX, MXp, MXn | gm_MX = 10^(GM/20) · 2π fc (C_A + C_B), with C_B growing with the cascode width |
+| summing | MP3, MN5 | I3 = I1 + I_MX and I5 = I_MX at their gm/ID, with gm3/gm1 and gm5/gm1 held against their noise limits |
+| output | I_Q, MOp, MOn | the least quiescent current whose phase margin meets the target with C_A/C_P at 1.5 or more |
+| battery | MBp, MBn | half the cascode current each, gates from diode stacks that copy the output and battery devices |
+
+The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners. Each aim is the design target plus the guard band of the design file's [margins] table. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. The command exits non-zero only when a row of the specification's limits file is predicted to be missed.
+
+### Model
+
+The op-amp model is the closed form A(s) = A0/(1 + s/p1) · N(s)/(1 + s/p2 + s²/(p2 p3)) with N(s) = 1 - s² C_A C_P/(gm_MX gm_OUT), from a solve of nodes A (output), B (cascode sources) and C (output gates). The two cascodes are taken as one (gm_MX is the sum of both, C_A and C_B of both sources), and both output gates as one node C, because the floating battery ties them together. The network's load on the output is evaluated at the estimated crossover. The feedback factor β is the exact two-node solve of the Rauch network with the pair's gate capacitance C_F. The loop gain T = A β is read on a grid of 200 points per decade from 1 kHz to 10 GHz.
+
+The closed form is held against a direct solve of nodes A, B, C, X and V in the tests, within 2 % in fc, 1° in phase margin and 0.5 dB in gain margin. The noise and offset are held against hand sums, f0 and Q against the hand formulas, and the DC transimpedance against R2/(1 + 1/A0).
+
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, the Miller coupling of the output devices' gate-drain capacitance (it is counted in C_P), the difference between the two cascode time constants when the C_A split does not follow gm_MXp/gm_MXn, and the wiring beyond the 20 fF that the design file adds at each B and C node. The bias currents are ideal and equal at every corner. The quiescent output current comes from the stacks, while the loop figures use the design's quiescent current.
+
+### Design file
+
+designs/rauch_2m.toml holds the targets, the guard bands, the network values and the choices of the designer. A bad value is refused with a message that names the file and the key.
+
+| Table | Keys |
 |---|---|
-| ota_pair.w, ota_pair.l | width and length of each input device |
-| ota_pair.fingers, ota_pair.rows | fingers per device and rows of the array, fingers a multiple of twice the rows |
-| ota_ca.unit_w, ota_ca.unit_l | cap_cmim unit size, 2 to 30 µm |
-| ota_ca.units | units per capacitor, a multiple of 4 |
-| ota_ca.dummy_width | width of the narrow dummy units around the array, 2 to 30 µm |
+| targets | pm_deg, gm_db, loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp |
+| margins | guard bands that the sizer adds to pm_deg, gm_db, loop_gain_db, noise_nv and offset_mv |
+| network | f0, q, r2, rmix, cload, c2 in Hz, ohm and farad, one half |
+| sizing | sizing corner, vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT, wiring at nodes B and C, the swing and least off-side current of the class-AB check |
+| pair, tail, source, cascode_p, cascode_n, sink, battery_p, battery_n, output_p, output_n | l (a length of the tables) and gm_id at the sizing corner, share of the cascode current in MBp |
+| compensation | split_n, the part of C_A on the NMOS cascode source |
+| layout | finger_max, pair_rows, ca_units, ca_dummy_width, c1_unit, c2_unit, resistor_width, resistor_step in µm |
 
-A design file with a bad value is refused with a message that names the file and the key.
+The C_A array draws equal halves, so split_n must stay 0.5 until the array can draw unequal ones.
+
+### Design point
+
+build/design/rauch_2m.json holds every device's W, L, fingers and current, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py.
+
+### Figures
+
+These figures were printed by `make size` and `make predict` on this repository, on 8 cores, with the tables built.
+
+| Figure | Value | Worst corner |
+|---|---|---|
+| design f0 of the network | 2.067 MHz (R1 32 squares, R2 19.1 squares of 1 µm, C1 60 units of 20 µm, C2 36 units of 6 µm) | |
+| -3 dB frequency with the op-amp | 1.461 to 2.679 MHz | ss_3v0_125, ff_3v6_m40 |
+| pair current, W1 | 67.8 µA, 278.88 µm at L = 2 µm | |
+| cascode current, output quiescent current | 196.3 µA, 180.0 µA | |
+| C_A per output | 0.776 pF, 4 units of 7.99 µm per capacitor | |
+| phase margin | 67.0° | ff_3v6_m40 |
+| gain margin | 14.0 dB | ss_3v6_125 |
+| loop gain at 2 MHz | 22.5 dB | sf_3v0_125 |
+| noise at 1 MHz | 15.5 nV/√Hz | ss_3v0_125 |
+| offset σ | 1.23 mV | sf_3v0_m40 |
+| C_A/C_P | 1.80 | ff_3v0_m40 |
+| differential path current, both halves | 0.98 mA | ff_3v6_m40 |
+| least VDS - VDSAT | 130 mV (MXp) | ff_3v6_125 |
+| wall time | size 4.7 s, predict 2.3 s | |
 
 ## Sign-off
 
