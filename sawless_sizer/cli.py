@@ -69,7 +69,7 @@ def _report(point, rows, out=print):
         extra = f" ({row['headroom_device']})" if key == "headroom_mv" else ""
         out(f"predict: {'least' if sense == 'min' else 'most'} {key} {row[key]:.3f} {unit} at {row['corner']}{extra}")
     design_values = point["design"]
-    found = sizing.margins(rows, design_values["targets"])
+    found = sizing.margins(rows, design_values["targets"], design_values["sizing"]["off_current_min"])
     for key, (margin, corner) in found.items():
         state = "met" if margin >= 0 else "SHORT"
         out(f"margin: {key} {margin:+.3f} at {corner}, {state}")

@@ -176,14 +176,6 @@ def offset(points, w, lengths, pelgrom):
 
 # class-AB output
 
-def _current(curve, width, vgs):
-    """Drain current (A) of a device of width um at vgs, from a table curve."""
-    grid = curve["vgs"]
-    if vgs <= grid[0]:
-        return 0.0
-    return width * float(np.exp(np.interp(vgs, grid, np.log(np.maximum(curve["id"], 1e-30)))))
-
-
 def _diode(tables, design, group, corner, density, vsb=0.0):
     """VGS of a diode-connected copy at the group's density."""
     vgs = 1.0
@@ -255,11 +247,18 @@ def class_ab(stack, vdd, w, cascode, load_current):
                 low = cn
             else:
                 high = cn
+
+        # a search that ends at a rail has found no operating point
+        if abs(push - pull - load) > 0.01 * max(abs(load), cascode):
+            raise SizingError(f"the class-AB output cannot give {load * 1e6:.1f} uA with the battery at "
+                              f"{cascode * 1e6:.1f} uA, it reaches {(push - pull) * 1e6:.1f} uA")
         return push, pull
 
     push, pull = settle(0.0)
-    least = min(min(settle(load_current)), min(settle(-load_current)))
-    return {"quiescent": 0.5 * (push + pull), "off_current": least}
+    sourcing, sinking = settle(load_current), settle(-load_current)
+    sides = [(sourcing[1], "MOn"), (sinking[0], "MOp")]
+    least, side = min(sides)
+    return {"quiescent": 0.5 * (push + pull), "off_current": least, "off_side": side}
 
 
 # prediction of one corner
@@ -796,9 +795,15 @@ def limits(path):
     return rows
 
 
-def margins(rows, targets):
-    """Least margin to every design target, as {key: (margin, corner)}; positive is met."""
+def margins(rows, targets, off_current_min=None):
+    """Least margin to every design target, as {key: (margin, corner)}; positive is met.
+
+    With off_current_min (A) the least off-side output current is judged as well.
+    """
     found = {}
+    if off_current_min is not None:
+        row = worst(rows, "off_current_ua", "min")
+        found["off_current_ua"] = (row["off_current_ua"] - off_current_min * 1e6, row["corner"])
     for key, (target, sense) in TARGETS.items():
         if sense == "range":
             low, high = targets[target[0]], targets[target[1]]

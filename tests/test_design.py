@@ -123,7 +123,7 @@ def test_garbled_toml(tmp_path):
         ("split_n = 0.5", "split_n = 0.05", "compensation.split_n"),
         ("split_n = 0.5", "split_n = 0.955", "compensation.split_n"),
         # layout choices
-        ("finger_max = 10.0", "finger_max = 50.5", "layout.finger_max"),
+        ("finger_max = 5.0", "finger_max = 50.5", "layout.finger_max"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 1.995", "layout.ca_dummy_width"),
         ("c1_unit = 20.0", "c1_unit = 30.5", "layout.c1_unit"),
         ("resistor_step = 0.05", "resistor_step = 0.0", "layout.resistor_step"),
@@ -155,7 +155,7 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("[cascode_n]\nl = 0.5\ngm_id = 12.0", "[cascode_n]\nl = 0.5\ngm_id = 25.0"),
         ("share = 0.5", "share = 0.95"),
         ("split_n = 0.5", "split_n = 0.95"),
-        ("finger_max = 10.0", "finger_max = 50.0"),
+        ("finger_max = 5.0", "finger_max = 50.0"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 2.0"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 30.0"),
         ("resistor_step = 0.05", "resistor_step = 1.0"),
@@ -199,9 +199,9 @@ def test_missing_table(tmp_path, old, section):
 def test_committed_point_loads():
     point = design.load_point(POINT)
     assert point["kit"] == "ihp-sg13g2"
-    assert point["ota_pair"]["fingers"] == 28
+    assert point["ota_pair"]["fingers"] == 56
     assert point["ota_pair"]["rows"] == 2
-    assert point["ota_pair"]["finger_w"] == pytest.approx(9.96)
+    assert point["ota_pair"]["finger_w"] == pytest.approx(4.98)
     assert point["ota_ca"]["unit_w"] == pytest.approx(7.99)
     assert point["ota_ca"]["units"] == 4
 
@@ -225,8 +225,8 @@ def test_garbled_json(tmp_path):
         ("ota_pair", "w", "wide", "ota_pair.w"),
         ("ota_pair", "l", 0.3, "ota_pair.l"),
         ("ota_pair", "l", 0.445, "ota_pair.l"),
-        ("ota_pair", "fingers", 27, "ota_pair.fingers"),
-        ("ota_pair", "w", 8.26, "ota_pair.fingers"),
+        ("ota_pair", "fingers", 55, "ota_pair.fingers"),
+        ("ota_pair", "w", 16.52, "ota_pair.fingers"),
         ("ota_pair", "device", "sg13_hv_nfet", "ota_pair.device"),
         ("ota_ca", "unit_w", 31.0, "ota_ca.unit_w"),
         ("ota_ca", "unit_w", 30.005, "ota_ca.unit_w"),
@@ -249,7 +249,7 @@ def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
         ("ota_ca", "dummy_width", 2.0),
         ("ota_ca", "unit_w", 30.0),
         ("ota_pair", "l", 0.45),
-        ("ota_pair", "w", 8.4),
+        ("ota_pair", "w", 16.8),
     ],
 )
 def test_point_at_the_limits_loads(tmp_path, section, key, value):

@@ -199,6 +199,18 @@ def test_margins_pick_the_least_in_both_orders():
         assert found["ca_over_cp"] == (pytest.approx(0.1), "b")
 
 
+def test_off_current_margin_in_both_orders():
+    rows = [{"corner": "a", "off_current_ua": 12.0}, {"corner": "b", "off_current_ua": 9.5}]
+    targets = {"loop_gain_db": 0, "pm_deg": 0, "gm_db": 0, "noise_nv": 100, "offset_mv": 100, "f0_min_mhz": 0,
+               "f0_max_mhz": 100, "ca_over_cp": 0}
+    for order in (rows, rows[::-1]):
+        full = [dict(row, loop_gain_db=1, pm_deg=1, gm_db=1, noise_nv=1, offset_mv=1, f0_mhz=1, ca_over_cp=1)
+                for row in order]
+        found = sizing.margins(full, targets, 10e-6)
+        print(found["off_current_ua"])
+        assert found["off_current_ua"] == (pytest.approx(-0.5), "b")
+
+
 def test_misses_just_past_each_limit():
     specification = [("pm_dm", "loop.pm_deg", 55, None), ("noise", "noise.vn_1meg_nv", None, 20),
                      ("f0", "ac.f0_mhz", 1.4, 2.8), ("supply", "supply.idd_ma", None, 2.5)]

@@ -32,6 +32,7 @@ iqp gp 0 {{ quiescent }}
 * cascode currents
 * The op-amp's differential loop holds the output at the common mode by moving
 * cp and cn together. A transconductance from the output error into cp stands in for it.
+* It has no compensation and rings in a transient, so use the deck for operating points only.
 imxp vdd cp {{ cascode }}
 imxn cn 0 {{ cascode }}
 gloop 0 cp out cm {{ loop_gm }}

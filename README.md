@@ -164,7 +164,7 @@ These figures were printed by `make size` and `make predict` on this repository,
 |---|---|---|
 | design f0 of the network | 2.067 MHz (R1 32 squares, R2 19.1 squares of 1 µm, C1 60 units of 20 µm, C2 36 units of 6 µm) | |
 | -3 dB frequency with the op-amp | 1.461 to 2.679 MHz | ss_3v0_125, ff_3v6_m40 |
-| pair current, W1 | 67.8 µA, 278.88 µm at L = 2 µm | |
+| pair current, W1 | 67.8 µA, 278.88 µm (56 fingers of 4.98 µm) at L = 2 µm | |
 | cascode current, output quiescent current | 196.3 µA, 180.0 µA | |
 | C_A per output | 0.776 pF, 4 units of 7.99 µm per capacitor | |
 | phase margin | 67.0° | ff_3v6_m40 |
@@ -175,7 +175,11 @@ These figures were printed by `make size` and `make predict` on this repository,
 | C_A/C_P | 1.80 | ff_3v0_m40 |
 | differential path current, both halves | 0.98 mA | ff_3v6_m40 |
 | least VDS - VDSAT | 130 mV (MXp) | ff_3v6_125 |
-| wall time | size 4.7 s, predict 2.3 s | |
+| wall time | size 4.5 s, predict 2.3 s | |
+
+The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An ngspice run of one output device found its current density 2 to 4 % lower at fingers of 6 to 8 µm than at 5 µm, so wider fingers would make the prediction optimistic by that much.
+
+tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. The model gives 204.7 µA of quiescent current and 182.0 µA on the off side at ±46.5 µA of load, against 199.7 µA and 178.0 µA in ngspice. The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
 
 ## Sign-off
 
