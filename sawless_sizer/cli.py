@@ -149,19 +149,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="sawless-sizer", description="Sizes and draws receiver base-band blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("size", help="size the network and the op-amp from a design file")
-    command.add_argument("design", nargs="?", default="designs/rauch_2m.toml")
-    command.add_argument("--tables", default="build/tables")
-    command.add_argument("--out", default="build/design/rauch_2m.json")
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners at a time")
-    command.set_defaults(run=_size)
-
-    command = commands.add_parser("predict", help="predict every study corner from a design point")
-    command.add_argument("point", nargs="?", default="build/design/rauch_2m.json")
-    command.add_argument("--tables", default="build/tables")
-    command.add_argument("--out", default="build/predict/rauch_2m.csv")
-    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners at a time")
-    command.set_defaults(run=_predict)
+    for name, text, source, default, out, run in (
+            ("size", "size the network and the op-amp from a design file", "design", "designs/rauch_2m.toml",
+             "build/design/rauch_2m.json", _size),
+            ("predict", "predict every study corner from a design point", "point", "build/design/rauch_2m.json",
+             "build/predict/rauch_2m.csv", _predict)):
+        command = commands.add_parser(name, help=text)
+        command.add_argument(source, nargs="?", default=default)
+        command.add_argument("--tables", default="build/tables")
+        command.add_argument("--out", default=out)
+        command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners at a time")
+        command.set_defaults(run=run)
 
     command = commands.add_parser("netlist", help="write the SPICE netlists of the cells")
     command.add_argument("design", nargs="?", default="build/design/rauch_2m.json")

@@ -156,6 +156,13 @@ def _group(path, data, section, device):
     return group
 
 
+def _kit(path, data):
+    if "kit" not in data:
+        _fail(path, "kit", "missing")
+    if data["kit"] != kit.NAME:
+        _fail(path, "kit", f"unknown kit {data['kit']!r}, this tool draws for {kit.NAME}")
+
+
 def load(path):
     """Targets, network values and design choices of one design file."""
     path = Path(path)
@@ -167,10 +174,7 @@ def load(path):
         raise DesignError(f"{path}: not valid TOML ({error})") from None
 
     # kit and limits
-    if "kit" not in data:
-        _fail(path, "kit", "missing")
-    if data["kit"] != kit.NAME:
-        _fail(path, "kit", f"unknown kit {data['kit']!r}, this tool draws for {kit.NAME}")
+    _kit(path, data)
     limits = data.get("limits")
     if not isinstance(limits, str):
         _fail(path, "limits", "missing, give the specification's limits file")
@@ -221,10 +225,7 @@ def load_point(path):
         raise DesignError(f"{path}: not valid JSON ({error})") from None
     if not isinstance(data, dict):
         raise DesignError(f"{path}: not a design point")
-    if "kit" not in data:
-        _fail(path, "kit", "missing")
-    if data["kit"] != kit.NAME:
-        _fail(path, "kit", f"unknown kit {data['kit']!r}, this tool draws for {kit.NAME}")
+    _kit(path, data)
     return {
         "name": data.get("name", path.stem),
         "kit": data["kit"],
