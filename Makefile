@@ -16,6 +16,9 @@ JOBS ?= $(shell nproc)
 CELLS := ota_pair ota_ca
 GDS := $(CELLS:%=build/gds/%.gds)
 
+# a design point written before its prediction missed a limit must not count as built
+.DELETE_ON_ERROR:
+
 .PHONY: all tables size predict netlist layout test guard-ring study-ahuja-zeros study-table-accuracy clean
 
 all: tables size predict netlist layout

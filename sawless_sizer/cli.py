@@ -73,9 +73,11 @@ def _report(point, rows, out=print):
     for key, (margin, corner) in found.items():
         state = "met" if margin >= 0 else "SHORT"
         out(f"margin: {key} {margin:+.3f} at {corner}, {state}")
-    missed = sizing.misses(rows, sizing.limits(design_values["limits"]))
+    missed, unjudged = sizing.misses(rows, sizing.limits(design_values["limits"]))
     for name, value, corner, limit in missed:
         out(f"limit: {name} predicted {value:.3f} at {corner}, the specification's limit is {limit}")
+    if unjudged:
+        out(f"limit: not predicted, left to the benches: {', '.join(unjudged)}")
     return found, missed
 
 
@@ -130,7 +132,10 @@ def _predict(args):
     for key in ("design", "devices", "network", "ota_ca"):
         if key not in point:
             raise sizing.SizingError(f"{path}: {key}: missing")
-    rows, _ = sizing.predict(point, Tables(args.tables), jobs=args.jobs)
+    try:
+        rows, _ = sizing.predict(point, Tables(args.tables), jobs=args.jobs)
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise sizing.SizingError(f"{path}: garbled design point ({type(error).__name__}: {error})") from None
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w", newline="") as handle:

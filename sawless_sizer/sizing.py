@@ -12,8 +12,6 @@ import numpy as np
 from . import corners, kit, loop, network
 from .tables import TableError
 
-K_BOLTZMANN = 1.380649e-23
-
 # metal5 area capacitance to substrate of the kit's Magic extraction rules, F/um2,
 # which loads the cap_cmim bottom plate
 BOTTOM_PLATE = 7.136e-18
@@ -148,7 +146,7 @@ def gds_ratio(points, w):
     return gm / gds
 
 
-def noise(points, w, temperature=None):
+def noise(points, w):
     """Differential input-referred noise density at 1 MHz (V/rtHz) and each stage's share of its power."""
     gm1 = points["pair"]["gm"] * w["pair"]
     parts = {}
@@ -263,7 +261,7 @@ def class_ab(stack, vdd, w, cascode, load_current):
 
 # prediction of one corner
 
-def corner_figures(design, corner, points, voltages, w, net, c_a, c_a_area, c2_area, pelgrom, frequency=loop.FREQUENCY):
+def corner_figures(design, corner, points, w, net, c_a, c_a_area, c2_area, pelgrom, frequency=loop.FREQUENCY):
     """Loop, noise, offset and filter figures of one corner from the closed-form model."""
     lengths = {group: spec["l"] for group, spec in design["groups"].items()}
     half = stage(points, w, c_a, c_a_area, c2_area, design)
@@ -326,6 +324,7 @@ def _map_corners(design, tables, densities, study, jobs):
             tables.table(spec["device"], corner.process)
     with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
         return list(pool.map(_corner_work, names))
+
 
 class Context:
     """Everything of one design that does not depend on the branch currents."""
@@ -406,8 +405,8 @@ def evaluate(context, drawn, ca, w, flows, frequency=loop.FREQUENCY):
     rows = []
     for corner in context.corners:
         c_a, area = drawn_ca(context, ca, corner.name)
-        rows.append(corner_figures(context.design, corner, context.points[corner.name], context.voltages[corner.name],
-                                   w, nets[corner.name], c_a, area, c2_area, context.pelgrom, frequency))
+        rows.append(corner_figures(context.design, corner, context.points[corner.name], w, nets[corner.name], c_a,
+                                   area, c2_area, context.pelgrom, frequency))
     return rows
 
 
@@ -425,13 +424,11 @@ def worst(rows, key, sense):
 
 def loop_rows(context, nets, ca, w, cache):
     """Loop margins and C_A/C_P at every corner, without the filter figures."""
-    c2 = context.design["network"]
     rows = []
     for corner in context.corners:
         points = context.points[corner.name]
         c_a, area = drawn_ca(context, ca, corner.name)
-        drawn_c2 = cache["c2_area"]
-        half = stage(points, w, c_a, area, drawn_c2, context.design)
+        half = stage(points, w, c_a, area, cache["c2_area"], context.design)
         key = (corner.name, w["pair"])
         if key not in cache:
             c_f = points["pair"]["cgg"] * w["pair"]
@@ -445,7 +442,6 @@ def loop_rows(context, nets, ca, w, cache):
                      "loop_gain_db": found["gain_db"], "ca_over_cp": c_a / half.c_p, "noise_nv": density * 1e9,
                      "offset_mv": offset(points, w, {g: s["l"] for g, s in context.design["groups"].items()},
                                          context.pelgrom) * 1e3})
-    del c2
     return rows
 
 
@@ -650,12 +646,17 @@ def point_network(point):
     return network.Drawn(**drawn)
 
 
-def headroom(context):
-    """Least VDS - VDSAT over the devices of every corner, as (volts, device, corner)."""
+def headroom(points):
+    """Least VDS - VDSAT over the devices of one corner, as (volts, device name)."""
+    if not points:
+        raise SizingError("no devices to pick the least headroom from")
     found = []
-    for corner in context.corners:
-        for group, point in context.points[corner.name].items():
-            found.append((point["vds"] - point["vdsat"], NAMES[group], corner.name))
+    for group, point in points.items():
+        values = [point.get(key) for key in ("vds", "vdsat")]
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                   for value in values):
+            raise SizingError(f"{NAMES.get(group, group)}: VDS and VDSAT must be numbers, not {values!r}")
+        found.append((values[0] - values[1], NAMES.get(group, group)))
     return min(found)
 
 
@@ -678,8 +679,8 @@ def predict(point, tables, jobs=1):
         row["quiescent_ua"] = found["quiescent"] * 1e6
         row["off_current_ua"] = found["off_current"] * 1e6
         row["idd_path_ma"] = 2 * (flows["source"] + found["quiescent"]) * 1e3
-        least = min((p["vds"] - p["vdsat"], NAMES[group]) for group, p in context.points[corner.name].items())
-        row["headroom_mv"], row["headroom_device"] = least[0] * 1e3, least[1]
+        least, device = headroom(context.points[corner.name])
+        row["headroom_mv"], row["headroom_device"] = least * 1e3, device
     return rows, context
 
 
@@ -789,6 +790,10 @@ def limits(path):
             continue
         if "name" not in spec or "figure" not in spec or not ("min" in spec or "max" in spec):
             raise SizingError(f"{path}: a [[spec]] row lacks its name, figure or limit")
+        for key in ("min", "max"):
+            value = spec.get(key)
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise SizingError(f"{path}: {spec['name']}.{key} is {value!r}, not a number")
         rows.append((spec["name"], spec["figure"], spec.get("min"), spec.get("max")))
     if not rows:
         raise SizingError(f"{path}: no binding [[spec]] rows")
@@ -820,11 +825,13 @@ def margins(rows, targets, off_current_min=None):
 
 
 def misses(rows, specification):
-    """Specification rows that the prediction misses, as (name, figure value, corner, limit text)."""
-    missed = []
+    """Specification rows that the prediction misses, as (name, figure value, corner, limit text), and the
+    names of the rows whose figure the prediction does not cover."""
+    missed, unjudged = [], []
     for name, figure, low, high in specification:
         key = FIGURES.get(figure)
         if key is None:
+            unjudged.append(name)
             continue
         if low is not None:
             row = worst(rows, key, "min")
@@ -834,4 +841,4 @@ def misses(rows, specification):
             row = worst(rows, key, "max")
             if row[key] > high:
                 missed.append((name, row[key], row["corner"], f"<= {high:g}"))
-    return missed
+    return missed, unjudged

@@ -219,10 +219,11 @@ def test_misses_just_past_each_limit():
                              ("f0_mhz", 1.39, "f0")):
         rows = [dict(base, corner="a"), dict(base, corner="b", **{key: value})]
         for order in (rows, rows[::-1]):
-            missed = sizing.misses(order, specification)
+            missed, unjudged = sizing.misses(order, specification)
             print(missed)
             assert [(entry[0], entry[2]) for entry in missed] == [(name, "b")]
-    assert sizing.misses([dict(base, corner="a")], specification) == []
+            assert unjudged == ["supply"]
+    assert sizing.misses([dict(base, corner="a")], specification) == ([], ["supply"])
 
 
 def test_limits_file_is_read(tmp_path):
@@ -236,6 +237,11 @@ def test_limits_file_is_read(tmp_path):
     garbled.write_text("[[spec]\nname = 1\n")
     with pytest.raises(sizing.SizingError, match="not valid TOML"):
         sizing.limits(garbled)
+    text = (ROOT / "signoff" / "rauch_lpf.limits.toml").read_text()
+    bad = tmp_path / "bad.toml"
+    bad.write_text(text.replace("max = 20\n", 'max = "20"\n'))
+    with pytest.raises(sizing.SizingError, match="noise.max is '20', not a number"):
+        sizing.limits(bad)
     empty = tmp_path / "empty.toml"
     empty.write_text("kind = \"analog\"\n")
     with pytest.raises(sizing.SizingError, match="no binding"):
@@ -315,6 +321,21 @@ def test_predict_refuses_a_bad_point(tmp_path, text, message):
     assert message in done.stderr
 
 
+@pytest.mark.parametrize("group, key, value", [("pair", "w", "wide"), ("pair", "current", None), ("output_n", "w", 0)])
+def test_predict_refuses_a_garbled_device(tmp_path, point, group, key, value):
+    changed = json.loads(json.dumps(point))
+    if value is None:
+        del changed["devices"][group][key]
+    else:
+        changed["devices"][group][key] = value
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(changed))
+    done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"), "--jobs", "1")
+    assert done.returncode == 1
+    assert "garbled design point" in done.stderr
+    assert not (tmp_path / "rows.csv").exists()
+
+
 def test_unknown_sizing_corner(tables):
     values = design.load(REFERENCE)
     values["sizing"]["corner"] = "tt_3v3_m40"
@@ -329,3 +350,72 @@ def test_study_has_21_corners():
     assert {"tt_3v3_27", "ss_3v0_125", "ff_3v6_m40", "sf_3v0_125", "fs_3v6_m40"} <= set(names)
     assert corners.find("ss_3v0_125").passive == "wcs"
     assert corners.find("ff_3v6_m40").passive == "bcs"
+
+
+def test_size_names_the_rows_it_does_not_predict(tmp_path, point):
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(point))
+    done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"), "--jobs", str(JOBS))
+    assert done.returncode == 0
+    assert "limit: not predicted, left to the benches: pm_cm, gm_cm, supply, swing" in done.stdout
+
+
+# headroom, fingers and C_A units
+
+def test_headroom_picks_the_least_in_both_orders():
+    points = {"pair": {"vds": 2.0, "vdsat": 0.2}, "cascode_p": {"vds": 0.30, "vdsat": 0.2}}
+    for order in (points, dict(reversed(list(points.items())))):
+        least, device = sizing.headroom(order)
+        print(least, device)
+        assert (least, device) == (pytest.approx(0.1), "MXp")
+
+
+@pytest.mark.parametrize("points", [{}, {"pair": {"vds": 2.0}}, {"pair": {"vds": float("nan"), "vdsat": 0.2}},
+                                    {"pair": {"vds": "2", "vdsat": 0.2}}])
+def test_headroom_refuses_a_missing_or_garbled_point(points):
+    with pytest.raises(sizing.SizingError):
+        sizing.headroom(points)
+
+
+def test_tail_below_the_tables_is_refused(tables):
+    values = design.load(REFERENCE)
+    values["sizing"]["vcm"] = 0.3
+    with pytest.raises(sizing.SizingError, match="across its tail"):
+        sizing.operating_points(tables, values, corners.find("ss_3v0_m40"))
+
+
+@pytest.mark.parametrize("width, finger_max, multiple, count, finger", [
+    (10.0, 5.0, 1, 2, 5.0), (10.005, 5.0, 1, 3, 3.335), (278.88, 5.0, 4, 56, 4.98), (1.0, 5.0, 4, 4, 0.25)])
+def test_fingers(width, finger_max, multiple, count, finger):
+    found = sizing.fingers(width, finger_max, multiple)
+    print(width, found)
+    assert found == (count, pytest.approx(finger))
+
+
+def test_device_under_one_finger_is_refused():
+    values = design.load(REFERENCE)
+    w = {group: 100.0 for group in values["groups"]}
+    w["output_n"] = 0.25
+    with pytest.raises(sizing.SizingError, match="MOn"):
+        sizing.draw_devices(values, w, {group: 1e-4 for group in w})
+
+
+def test_unit_side_by_hand(tables):
+    typ = tables.passive("typ", 27)
+    side = sizing.unit_side(0.4e-12, 4, typ)
+    hand = 4 * (typ["carea"] * side**2 + typ["cperim"] * 4 * side)
+    print(f"side {side} um gives {hand * 1e15:.2f} fF for 400 fF")
+    assert hand == pytest.approx(0.4e-12, rel=2e-3)
+
+
+@pytest.mark.parametrize("c_a, message", [(10.85e-12, "above the largest"), (10.83e-12, None),
+                                           (50.0e-15, "below the smallest"), (51.0e-15, None)])
+def test_ca_units_just_past_the_kit_range(predicted, c_a, message):
+    _, context = predicted
+    if message is None:
+        found = sizing.ca_layout(context, c_a)
+        print(f"{c_a * 1e12:.4f} pF: units of {found['unit_w']} um")
+        assert 2.0 <= found["unit_w"] <= 30.0
+        return
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.ca_layout(context, c_a)

@@ -126,7 +126,7 @@ The sizer works on one half of the op-amp. Every device group runs at the gm/ID 
 | output | I_Q, MOp, MOn | the least quiescent current whose phase margin meets the target with C_A/C_P at 1.5 or more |
 | battery | MBp, MBn | half the cascode current each, gates from diode stacks that copy the output and battery devices |
 
-The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners. Each aim is the design target plus the guard band of the design file's [margins] table. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. The command exits non-zero only when a row of the specification's limits file is predicted to be missed.
+The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners. Each aim is the design target plus the guard band of the design file's [margins] table. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. The command exits non-zero only when a row of the specification's limits file is predicted to be missed, and it names the rows that the prediction does not cover yet (pm_cm, gm_cm, supply, swing), which are left to the benches.
 
 ### Model
 
@@ -177,7 +177,7 @@ These figures were printed by `make size` and `make predict` on this repository,
 | least VDS - VDSAT | 130 mV (MXp) | ff_3v6_125 |
 | wall time | size 4.5 s, predict 2.3 s | |
 
-The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An ngspice run of one output device found its current density 2 to 4 % lower at fingers of 6 to 8 µm than at 5 µm, so wider fingers would make the prediction optimistic by that much.
+The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
 tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. The model gives 204.7 µA of quiescent current and 182.0 µA on the off side at ±46.5 µA of load, against 199.7 µA and 178.0 µA in ngspice. The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
 
