@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 DESIGN := designs/rauch_2m.toml
 POINT := build/design/rauch_2m.json
 PREDICTION := build/predict/rauch_2m.csv
-SIZER_SOURCES := $(wildcard sawless_sizer/sizing.py sawless_sizer/network.py sawless_sizer/loop.py \
+SIZER_SOURCES := $(wildcard sawless_sizer/sizing.py sawless_sizer/network.py sawless_sizer/loop.py sawless_sizer/cmfb.py sawless_sizer/bias.py \
 	sawless_sizer/corners.py sawless_sizer/design.py sawless_sizer/lookup.py sawless_sizer/cli.py)
 SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/templates/*.j2)
 TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/runner.py sawless_sizer/mismatch.py \

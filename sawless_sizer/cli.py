@@ -55,7 +55,9 @@ COLUMNS = ("corner", "fc_mhz", "pm_deg", "gm_db", "gm_bound", "loop_gain_db", "n
            "f0_natural_mhz", "q", "zt_kohm", "beta_2meg", "gbw_mhz", "p2_mhz", "p3_mhz", "zero_mhz", "a0_db",
            "ca_over_cp", "gm_gds_mx", "p2_from", "gm1_ms", "gm_mx_ms", "gm_out_ms", "c_a_pf", "c_b_pf", "c_p_pf",
            "c_f_pf", "c_l_pf", "noise_pair", "noise_source", "noise_sink", "gm3_gm1", "gm5_gm1", "quiescent_ua",
-           "off_current_ua", "idd_path_ma", "headroom_mv", "headroom_device")
+           "off_current_ua", "idd_path_ma", "headroom_mv", "headroom_device", "fc_cm_mhz", "pm_cm_deg", "gm_cm_db",
+           "gm_cm_bound", "t0_cm_db", "p_cmc_mhz", "gm_sense_us", "cm_gain_ratio", "startup_ua", "startup_high_ua",
+           "sense_low_ua", "idd_ma", "swing_output_vpp", "swing_cmfb_vpp", "swing_vpp")
 
 
 def _report(point, rows, out=print):
@@ -64,7 +66,10 @@ def _report(point, rows, out=print):
                              ("loop_gain_db", "min", "dB"), ("noise_nv", "max", "nV/rtHz"), ("offset_mv", "max", "mV"),
                              ("f0_mhz", "min", "MHz"), ("f0_mhz", "max", "MHz"), ("zt_kohm", "min", "kOhm"),
                              ("zt_kohm", "max", "kOhm"), ("ca_over_cp", "min", ""), ("quiescent_ua", "min", "uA"),
-                             ("off_current_ua", "min", "uA"), ("idd_path_ma", "max", "mA"), ("headroom_mv", "min", "mV")):
+                             ("off_current_ua", "min", "uA"), ("idd_path_ma", "max", "mA"), ("headroom_mv", "min", "mV"),
+                             ("fc_cm_mhz", "min", "MHz"), ("fc_cm_mhz", "max", "MHz"), ("pm_cm_deg", "min", "deg"),
+                             ("gm_cm_db", "min", "dB"), ("cm_gain_ratio", "min", ""), ("startup_ua", "min", "uA"),
+                             ("startup_high_ua", "min", "uA"), ("idd_ma", "max", "mA"), ("swing_vpp", "min", "Vpp")):
         row = sizing.worst(rows, key, sense)
         extra = f" ({row['headroom_device']})" if key == "headroom_mv" else ""
         out(f"predict: {'least' if sense == 'min' else 'most'} {key} {row[key]:.3f} {unit} at {row['corner']}{extra}")
@@ -78,6 +83,10 @@ def _report(point, rows, out=print):
         out(f"limit: {name} predicted {value:.3f} at {corner}, the specification's limit is {limit}")
     if unjudged:
         out(f"limit: not predicted, left to the benches: {', '.join(unjudged)}")
+    sizing.check_headroom(rows, design_values["targets"]["headroom_mv"])
+    source = point["devices"]["source"]
+    sizing.check_startup(rows, source["control_w"] / source["w"], source["current"] * source["control_w"] / source["w"],
+                         point["devices"]["pair"]["current"])
     return found, missed
 
 
@@ -102,9 +111,16 @@ def _size(args):
             if label in entry:
                 bound += f", {name} {entry[label]:.2f} (noise limit {entry[label + '_limit']:.2f})"
         print(f"size: {entry['stage']}: {entry['sets']} from {entry['equation']} at {entry['corner']}{bound}")
-    for group, device in point["devices"].items():
+    for device in list(point["devices"].values()) + list(point["cmfb"]["devices"].values()):
         print(f"size: {device['name']:4} {device['device']} W {device['w']:g} um ({device['fingers']} x "
-              f"{device['finger_w']:g}) L {device['l']:g} um, {device['current'] * 1e6:.1f} uA")
+              f"{device['finger_w']:g}) L {device['l']:g} um, {device['current'] * 1e6:.1f} uA, {device['instances']} of them")
+    source, resistor = point["devices"]["source"], point["cmfb"]["resistor"]
+    print(f"size: MP3c {source['control_fingers']} of the {source['fingers']} MP3 fingers in each half, on cmc")
+    print(f"size: R_S  rppd {resistor['squares']:g} squares of {resistor['w']:g} um, one per sense pair")
+    for name, device in point["bias"]["devices"].items():
+        print(f"size: {name:4} {device['device']} W {device['w']:g} um ({device['fingers']} x {device['finger_w']:g}) "
+              f"L {device['l']:g} um, {device['current'] * 1e6:.1f} uA, gate {device['gate']}, drain {device['drain']}, "
+              f"source {device['source']}")
     ca = point["ota_ca"]
     print(f"size: C_A {ca['c_a_typ'] * 1e12:.3f} pF per output, 4 capacitors of {ca['units']} units of "
           f"{ca['unit_w']:g} um")

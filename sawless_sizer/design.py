@@ -93,19 +93,21 @@ def _ca(path, data):
 TARGETS = {
     "pm_deg": (0.0, 90.0), "gm_db": (0.0, 40.0), "loop_gain_db": (0.0, 60.0), "noise_nv": (0.0, None),
     "offset_mv": (0.0, None), "supply_ma": (0.0, None), "f0_min_mhz": (0.0, None), "f0_max_mhz": (0.0, None),
-    "ca_over_cp": (1.0, None),
+    "ca_over_cp": (1.0, None), "cm_gain_ratio": (0.0, 1.0), "headroom_mv": (0.0, None), "swing_vpp": (0.0, None),
 }
 MARGINS = {"pm_deg": (0.0, 30.0), "gm_db": (0.0, 10.0), "loop_gain_db": (0.0, 10.0), "noise_nv": (0.0, 10.0),
            "offset_mv": (0.0, 1.0)}
 NETWORK = {"f0": (0.0, None), "q": (0.5, 2.0), "r2": (0.0, None), "rmix": (0.0, None), "cload": (0.0, None),
            "c2": (0.0, None)}
 SIZING = {"vcm": (0.3, 0.7), "source_margin": (0.0, 1.0), "sink_margin": (0.0, 1.0), "wiring_b": (None, 1e-12),
-          "wiring_c": (None, 1e-12), "swing_vpp": (0.0, 4.0), "off_current_min": (None, 1e-3)}
+          "wiring_c": (None, 1e-12), "drive_vpp": (0.0, 4.0), "off_current_min": (None, 1e-3)}
 GROUPS = {
     "pair": "sg13_hv_nmos", "tail": "sg13_hv_nmos", "source": "sg13_hv_pmos", "cascode_p": "sg13_hv_pmos",
     "cascode_n": "sg13_hv_nmos", "sink": "sg13_hv_nmos", "battery_p": "sg13_hv_pmos", "battery_n": "sg13_hv_nmos",
-    "output_p": "sg13_hv_pmos", "output_n": "sg13_hv_nmos",
+    "output_p": "sg13_hv_pmos", "output_n": "sg13_hv_nmos", "sense": "sg13_hv_nmos",
 }
+CMFB = {"share": (0.0, 0.95), "ratio": (0.1, 10.0)}
+BIAS = {"iref": (0.0, 1e-3), "branch": (0.0, 1e-3), "diode_l": (0.0, None)}
 # lengths of the gm/ID tables, um
 LENGTHS = {"sg13_hv_nmos": (0.45, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0),
            "sg13_hv_pmos": (0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0)}
@@ -186,6 +188,8 @@ def load(path):
               "sizing": _values(path, data, "sizing", SIZING),
               "groups": {section: _group(path, data, section, device) for section, device in GROUPS.items()},
               "compensation": _values(path, data, "compensation", {"split_n": (0.05, 0.95)}),
+              "cmfb": _values(path, data, "cmfb", CMFB),
+              "bias": _values(path, data, "bias", BIAS),
               "layout": _values(path, data, "layout", LAYOUT, inclusive=True,
                                 grid=("ca_dummy_width", "c1_unit", "c2_unit", "resistor_width", "resistor_step"))}
     if result["targets"]["f0_min_mhz"] >= result["targets"]["f0_max_mhz"]:
@@ -207,6 +211,14 @@ def load(path):
         _fail(path, "layout.ca_units", f"{result['layout']['ca_units']} units per capacitor cannot be centred in two rows, use a multiple of 4")
     if result["layout"]["pair_rows"] % 2:
         _fail(path, "layout.pair_rows", f"{result['layout']['pair_rows']} rows cannot be mirrored in pairs, use an even number")
+    # cascode bias diodes, at a density that the sizer finds
+    length = result["bias"]["diode_l"]
+    for group, device in (("cascode_bias_p", GROUPS["cascode_p"]), ("cascode_bias_n", GROUPS["cascode_n"])):
+        if length not in LENGTHS[device]:
+            held = ", ".join(f"{item:g}" for item in LENGTHS[device])
+            _fail(path, "bias.diode_l", f"{length:g} um is not a length of the {device} tables, which hold {held} um")
+        result["groups"][group] = {"device": device, "l": length}
+
     for section, group in result["groups"].items():
         if ("share" in group) != (section == "battery_p"):
             _fail(path, f"{section}.share", "missing, give the part of the cascode current in MBp"

@@ -296,3 +296,34 @@ class Tables:
         row = corners.index(corner)
         column = _exact(data["temperature"], temperature, "temperature", "C")
         return {key: float(data[key][row, column]) for key in ("rsh", "rend", "carea", "cperim")}
+
+
+def drain_current(data, temperature, length, vgs, vds, vsb):
+    """Drain current per um (A/um) at one bias, for large-signal solves.
+
+    The ID curve is built at (VDS, VSB) the way Tables.curve builds it. Below the first VDS line the
+    device is taken as a resistor, so the current falls linearly to zero at VDS = 0, and below the VGS
+    grid it is zero. A VSB past the last grid line takes that line, which a sense device with its gate
+    at the supply needs.
+    """
+    t = _exact(data["temperature"], temperature, "temperature", "C")
+    l = _exact(data["length"], length, "L", "um")
+    grid = data["vgs"]
+    if vgs <= grid[0] or vds <= 0.0:
+        return 0.0
+    scale = 1.0
+    if vds < data["vds"][0]:
+        scale, vds = vds / data["vds"][0], float(data["vds"][0])
+    vsb = min(vsb, float(data["vsb"][-1]))
+    nodes, k = _neighbours(data["vds"], vds, "VDS", "V")
+    place = (_lagrange(data["vsb"], vsb, "VSB", "V"), data["vds"], nodes, k, vds)
+
+    # a window of VGS points wide enough for the threshold shift, fixed in place so the current stays
+    # continuous as VGS moves
+    index, _ = _bracket(grid, vgs, "VGS", "V")
+    start = min(max(0, (index // 8) * 8 - 8), len(grid) - 24)
+    window = slice(start, start + 24)
+    vth = data["vth"][t, l, :, :, window].astype(float)
+    target = _interpolate(vth, grid[window], place, False)
+    current = _interpolate(data["id"][t, l, :, :, window].astype(float), grid[window], place, True, vth, target)
+    return scale * float(np.exp(np.interp(vgs, grid[window], np.log(np.maximum(current, 1e-30)))))

@@ -27,6 +27,22 @@ class Stage:
     g_out_own: float
 
 
+@dataclass(frozen=True)
+class Control:
+    """Degrauwe CMFB amplifier shared by both halves, in siemens and farad.
+
+    gm_sense is the output-side sense current of both pairs per volt of output
+    common mode. c_cmc holds every capacitance at cmc, both MP3c gates included.
+    gm_control and c_sense belong to one half.
+    """
+
+    gm_sense: float
+    g_diode: float
+    c_cmc: float
+    gm_control: float
+    c_sense: float
+
+
 def closed_form(stage, c_l, g_l):
     c_out = c_l + stage.c_a
 
@@ -84,19 +100,20 @@ def loop_gain(stage, beta, load, frequency):
     return opamp_gain(model, frequency) * beta, model
 
 
-def nodal_loop(stage, network, c_f, frequency):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    a, b, c, x, v = range(5)
-    matrix = np.zeros((s.size, 5, 5), dtype=complex)
-
+def _stamper(matrix):
+    """Stamp of an admittance between two nodes, or from one node to ground."""
     def stamp(first, second, admittance):
         matrix[:, first, first] += admittance
         if second is not None:
             matrix[:, second, second] += admittance
             matrix[:, first, second] -= admittance
             matrix[:, second, first] -= admittance
+    return stamp
 
-    # op-amp half
+
+def _opamp_half(matrix, stamp, stage, s):
+    """Nodes A, B and C (indices 0, 1, 2) of one op-amp half."""
+    a, b, c = range(3)
     stamp(a, None, stage.g_out_own + s * stage.c_out_own)
     stamp(a, b, s * stage.c_a)
     stamp(b, None, s * stage.c_b)
@@ -104,6 +121,14 @@ def nodal_loop(stage, network, c_f, frequency):
     matrix[:, b, b] += stage.gm_mx
     matrix[:, c, b] -= stage.gm_mx
     matrix[:, a, c] += stage.gm_out
+
+
+def nodal_loop(stage, network, c_f, frequency):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    a, b, _, x, v = range(5)
+    matrix = np.zeros((s.size, 5, 5), dtype=complex)
+    stamp = _stamper(matrix)
+    _opamp_half(matrix, stamp, stage, s)
 
     # Rauch network and input capacitance
     stamp(x, None, 1 / network.rmix + s * network.c1)
@@ -118,6 +143,70 @@ def nodal_loop(stage, network, c_f, frequency):
     current[:, b, 0] = stage.gm1
     voltage = np.linalg.solve(matrix, current)[:, :, 0]
     return -voltage[:, v]
+
+
+def cm_crossover_estimate(stage, control):
+    return control.gm_control * control.gm_sense / (control.g_diode * 2 * np.pi * stage.c_a)
+
+
+def cm_loop_gain(stage, control, load, frequency):
+    """Common-mode loop gain, broken at the MP3c gates, and the model behind it."""
+    frequency = np.asarray(frequency, dtype=float)
+    s = 2j * np.pi * frequency
+
+    # take the load, sense gates included, near the crossover
+    load = np.asarray(load, dtype=complex) + s * control.c_sense
+    at = float(np.clip(cm_crossover_estimate(stage, control), frequency[0], frequency[-1]))
+    c_l, g_l = effective_load(stage, load, frequency, at)
+    model = closed_form(stage, c_l, g_l)
+    sense = control.gm_sense * control.gm_control / control.g_diode
+    model["p_cmc"] = control.g_diode / control.c_cmc
+    model["t0"] = model["a0"] / stage.gm1 * sense
+
+    def chain(model):
+        return opamp_gain(model, frequency) / stage.gm1 * sense / (1 + s / model["p_cmc"])
+
+    # Above the crossover C2 turns into a short onto R1 and rmix, so the load's capacitance falls by
+    # about a quarter by the -180 degree point. p2 and p3 take the load there.
+    gain = chain(model)
+    for _ in range(2):
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        turns = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))
+        if not turns.size:
+            break
+        high, _ = effective_load(stage, load, frequency, float(frequency[turns[0]]))
+        upper = closed_form(stage, high, g_l)
+        model.update({key: upper[key] for key in ("p2", "p3", "zero")})
+        model["c_l_high"] = high
+        gain = chain(model)
+    return gain, model
+
+
+def cm_nodal_loop(stage, control, network, c_f, frequency):
+    """Common-mode loop gain of one half and the shared node cmc, from a direct solve."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    a, b, _, x, v, cmc = range(6)
+    matrix = np.zeros((s.size, 6, 6), dtype=complex)
+    stamp = _stamper(matrix)
+    _opamp_half(matrix, stamp, stage, s)
+
+    # Rauch network in common mode, without C1
+    stamp(x, None, 1 / network.rmix)
+    stamp(x, v, 1 / network.r1)
+    stamp(x, a, 1 / network.r2)
+    stamp(a, v, s * network.c2)
+    stamp(a, None, s * (network.cload + control.c_sense))
+    stamp(v, None, s * c_f)
+
+    # sense pairs draw from the diode at cmc
+    stamp(cmc, None, control.g_diode + s * control.c_cmc)
+    matrix[:, cmc, a] += control.gm_sense
+
+    # raise the MP3c gates by 1 V, which cuts their current into node B
+    current = np.zeros((s.size, 6, 1), dtype=complex)
+    current[:, b, 0] = -control.gm_control
+    voltage = np.linalg.solve(matrix, current)[:, :, 0]
+    return -voltage[:, cmc]
 
 
 def through(grid, values, index, target):

@@ -1,7 +1,7 @@
 """Rauch network sizing and transfer functions."""
 
 import numbers
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import NamedTuple
 
 import numpy as np
@@ -212,6 +212,12 @@ def load(network, c_f, frequency):
     """Admittance (S) seen from the op-amp output A into R2, C2 and cload."""
     node_x, node_v, s = _solve_pair(network, c_f, frequency)
     return (1 - node_x) / network.r2 + s * network.c2 * (1 - node_v) + s * network.cload
+
+
+def cm_load(network, c_f, frequency):
+    """Common-mode admittance (S) seen from A into R2, C2, cload and the chain behind them."""
+    # Drop C1, because it is drawn between X+ and X- and carries no common-mode current.
+    return load(replace(network, c1=0.0), c_f, frequency)
 
 
 def unit_capacitance(passive, w, l):

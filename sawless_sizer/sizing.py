@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, kit, loop, network
+from . import bias, cmfb, corners, kit, loop, network
 from .tables import TableError
 
 # metal5 area capacitance to substrate of the kit's Magic extraction rules, F/um2,
@@ -20,7 +20,14 @@ BOTTOM_PLATE = 7.136e-18
 NAMES = {
     "pair": "M1", "tail": "M0", "source": "MP3", "cascode_p": "MXp", "cascode_n": "MXn", "sink": "MN5",
     "battery_p": "MBp", "battery_n": "MBn", "output_p": "MOp", "output_n": "MOn",
+    "sense": "MS", "cmfb_sink": "MT", "cmfb_load": "ML",
 }
+
+# CMFB devices that copy the geometry and current density of a core group
+COPIES = {"cmfb_sink": "tail", "cmfb_load": "source"}
+
+# groups of ota_core
+CORE = ("pair", "tail", "source", "cascode_p", "cascode_n", "sink", "battery_p", "battery_n", "output_p", "output_n")
 
 
 class SizingError(Exception):
@@ -29,44 +36,69 @@ class SizingError(Exception):
 
 # operating points
 
-def _point(tables, design, group, corner, vds, vsb, density):
+def _point(tables, design, group, corner, vds, vsb, density, name=None):
     spec = design["groups"][group]
+    name = name or f"{NAMES[group]} ({group})"
     try:
         if density is None:
             return tables.point(spec["device"], corner.process, corner.temperature, spec["l"], vds, vsb,
                                 gm_id=spec["gm_id"])
         return tables.point(spec["device"], corner.process, corner.temperature, spec["l"], vds, vsb, id_w=density)
     except TableError as error:
-        raise SizingError(f"{corner.name}: {NAMES[group]} ({group}): {error}") from None
+        raise SizingError(f"{corner.name}: {name}: {error}") from None
 
 
 def operating_points(tables, design, corner, densities=None):
-    """Per-um points of every group of one half, at the quiescent node voltages of one corner.
+    """Per-um points of every group of one half and of the CMFB, at the quiescent node voltages of one corner.
 
     Without densities every group sits at its gm/ID of the design file, which fixes the current
-    densities at the sizing corner. With densities (A/um) the same devices are found at another corner.
+    densities at the sizing corner, and MP3 and MN5 sit at their saturation voltage plus margin. With
+    densities (A/um) the same devices are found at another corner, where the cascode bias diodes place
+    MP3 and MN5.
     """
     sizing = design["sizing"]
     vdd = corner.vdd
     vcm = sizing["vcm"] * vdd
+    points = {}
+
+    def density(group):
+        return points[group]["id_w"] if densities is None else densities[group]
 
     def look(group, vds, vsb=0.0):
         return _point(tables, design, group, corner, vds, vsb, None if densities is None else densities[group])
 
     # output devices at the common mode
-    points = {"output_n": look("output_n", vcm), "output_p": look("output_p", vdd - vcm)}
+    points["output_n"], points["output_p"] = look("output_n", vcm), look("output_p", vdd - vcm)
     vgs_on, vsg_op = points["output_n"]["vgs"], points["output_p"]["vgs"]
 
-    # source and sink at their saturation voltage plus margin
-    for group, margin in (("source", sizing["source_margin"]), ("sink", sizing["sink_margin"])):
-        first = look(group, 0.5)
-        points[group] = look(group, first["vdsat"] + margin)
-        points[group] = look(group, points[group]["vdsat"] + margin)
-    vsd3, vds5 = points["source"]["vds"], points["sink"]["vds"]
-
-    # cascodes fill the rest of the output gate voltages
-    points["cascode_p"] = look("cascode_p", vsg_op - vsd3, vsd3)
-    points["cascode_n"] = look("cascode_n", vgs_on - vds5, vds5)
+    if densities is None or "cascode_bias_p" not in densities:
+        # source and sink at their saturation voltage plus margin
+        for group, margin in (("source", sizing["source_margin"]), ("sink", sizing["sink_margin"])):
+            first = look(group, 0.5)
+            points[group] = look(group, first["vdsat"] + margin)
+            points[group] = look(group, points[group]["vdsat"] + margin)
+        vsd3, vds5 = points["source"]["vds"], points["sink"]["vds"]
+        points["cascode_p"] = look("cascode_p", vsg_op - vsd3, vsd3)
+        points["cascode_n"] = look("cascode_n", vgs_on - vds5, vds5)
+        vbpc = vdd - vsd3 - points["cascode_p"]["vgs"]
+        vbnc = vds5 + points["cascode_n"]["vgs"]
+    else:
+        # cascodes follow their bias diodes, which leaves the rest to MP3 and MN5
+        vbpc = vdd - _diode(tables, design, "cascode_bias_p", corner, densities["cascode_bias_p"], name="MR9 (cascode_bias_p)")
+        vbnc = _diode(tables, design, "cascode_bias_n", corner, densities["cascode_bias_n"], name="MR14 (cascode_bias_n)")
+        vsd3, vds5 = 0.4, 0.4
+        for _ in range(6):
+            points["cascode_p"] = look("cascode_p", vsg_op - vsd3, vsd3)
+            points["cascode_n"] = look("cascode_n", vgs_on - vds5, vds5)
+            vsd3 = vdd - vbpc - points["cascode_p"]["vgs"]
+            vds5 = vbnc - points["cascode_n"]["vgs"]
+            for label, value in (("MP3", vsd3), ("MN5", vds5)):
+                if value < 0.1:
+                    raise SizingError(f"{corner.name}: the cascode bias leaves {label} {value:.3f} V, under the 0.1 V "
+                                      f"of the tables")
+        points["cascode_p"] = look("cascode_p", vsg_op - vsd3, vsd3)
+        points["cascode_n"] = look("cascode_n", vgs_on - vds5, vds5)
+        points["source"], points["sink"] = look("source", vsd3), look("sink", vds5)
 
     # floating battery between the output gates
     battery = vdd - vsg_op - vgs_on
@@ -84,21 +116,70 @@ def operating_points(tables, design, corner, densities=None):
     points["pair"] = look("pair", node_b - tail, tail)
     points["tail"] = look("tail", tail)
 
-    voltages = {"vdd": vdd, "vcm": vcm, "tail": tail, "bp": node_b, "bn": vds5, "cp": vdd - vsg_op, "cn": vgs_on}
+    # CMFB sense pairs at the common mode, over their sinks and under their diode loads
+    vbt = _diode(tables, design, "tail", corner, density("tail"), name="MR0 (tail bias)")
+    drain = vdd - _diode(tables, design, "source", corner, density("source"), name="ML (CMFB load)")
+    source = max(0.1, vcm - 1.0)
+    for _ in range(4):
+        points["sense"] = look("sense", drain - source, source)
+        source = vcm - points["sense"]["vgs"]
+        if source < 0.1:
+            raise SizingError(f"{corner.name}: the CMFB sense pairs leave {source:.3f} V across their sinks, under "
+                              f"the 0.1 V of the tables")
+    points["sense"] = look("sense", drain - source, source)
+    for group, vds in (("cmfb_sink", source), ("cmfb_load", vdd - drain)):
+        copy = COPIES[group]
+        points[group] = _point(tables, design, copy, corner, vds, 0.0, density(copy), name=f"{NAMES[group]} ({group})")
+
+    voltages = {"vdd": vdd, "vcm": vcm, "tail": tail, "bp": node_b, "bn": vds5, "cp": vdd - vsg_op, "cn": vgs_on,
+                "vbt": vbt, "vbp": vdd - points["source"]["vgs"], "vbpc": vbpc, "vbn": points["sink"]["vgs"],
+                "vbnc": vbnc, "cmfb_drain": drain, "cmfb_source": source}
     return points, voltages
+
+
+def cascode_bias(tables, design, corner, voltages):
+    """Densities (A/um) of the two cascode bias diodes, so they place MP3 and MN5 as the sizing corner has them."""
+    found = {}
+    for group, vgs in (("cascode_bias_p", voltages["vdd"] - voltages["vbpc"]), ("cascode_bias_n", voltages["vbnc"])):
+        spec = design["groups"][group]
+        try:
+            point = tables.point(spec["device"], corner.process, corner.temperature, spec["l"], vgs, 0.0, vgs=vgs)
+        except TableError as error:
+            raise SizingError(f"{corner.name}: {group}: {error}") from None
+        found[group] = point["id_w"]
+    return found
+
+
+def bias_points(tables, design, corner, voltages, stack, densities):
+    """Per-um points of every ota_bias device at one corner."""
+    node = bias.nets(voltages, stack)
+    points = {}
+    for name, (group, *_rest) in bias.DEVICES.items():
+        polarity = kit.DEVICES[design["groups"][group]["device"]]["polarity"]
+        vds, vsb = bias.terminals(name, node, polarity)
+        points[name] = _point(tables, design, group, corner, vds, vsb, densities[group], name=f"{name} ({group})")
+    return points
 
 
 # currents and widths
 
-def widths(currents, densities, share):
-    """Device widths of one half (um) from the branch currents (A)."""
+def widths(currents, densities, design):
+    """Device widths (um) of one half and of one CMFB sense device, sink and load, from the branch currents (A)."""
     pair, cascode, quiescent = currents["pair"], currents["cascode"], currents["quiescent"]
+    share = design["groups"]["battery_p"]["share"]
+    sense = design["cmfb"]["share"] * (pair + cascode) / design["cmfb"]["ratio"] / 2
     flows = {
         "pair": pair, "tail": 2 * pair, "source": pair + cascode, "cascode_p": cascode, "cascode_n": cascode,
         "sink": cascode, "battery_p": share * cascode, "battery_n": (1 - share) * cascode,
-        "output_p": quiescent, "output_n": quiescent,
+        "output_p": quiescent, "output_n": quiescent, "sense": sense, "cmfb_sink": sense, "cmfb_load": 2 * sense,
     }
     return {group: flows[group] / densities[group] for group in flows}, flows
+
+
+def bias_widths(design, densities):
+    """Device widths (um) and currents (A) of ota_bias."""
+    flows = bias.currents(design["bias"])
+    return {name: flows[name] / densities[group] for name, (group, *_rest) in bias.DEVICES.items()}, flows
 
 
 def unit_side(capacitance, units, passive):
@@ -135,7 +216,8 @@ def stage(points, w, c_a, c_a_area, c2_area, design):
     return loop.Stage(
         gm1=value("pair", "gm"), gm_mx=gm_mx, gm_out=value("output_p", "gm") + value("output_n", "gm"),
         c_a=c_a, c_b=c_b, c_p=c_p, g_c=g_cp + g_cn,
-        c_out_own=value("output_p", "cdd") + value("output_n", "cdd") + BOTTOM_PLATE * (c_a_area + c2_area),
+        c_out_own=(value("output_p", "cdd") + value("output_n", "cdd") + value("sense", "cgg")
+                   + BOTTOM_PLATE * (c_a_area + c2_area)),
         g_out_own=value("output_p", "gds") + value("output_n", "gds"))
 
 
@@ -174,11 +256,11 @@ def offset(points, w, lengths, pelgrom):
 
 # class-AB output
 
-def _diode(tables, design, group, corner, density, vsb=0.0):
-    """VGS of a diode-connected copy at the group's density."""
+def _diode(tables, design, group, corner, density, vsb=0.0, name=None):
+    """VGS of a diode-connected copy of a group at a density."""
     vgs = 1.0
     for _ in range(3):
-        vgs = _point(tables, design, group, corner, vgs, vsb, density)["vgs"]
+        vgs = _point(tables, design, group, corner, vgs, vsb, density, name=name)["vgs"]
     return vgs
 
 
@@ -205,7 +287,7 @@ def stacks(tables, design, corner, points, densities):
         except TableError as error:
             raise SizingError(f"{corner.name}: {NAMES[group]} ({group}): {error}") from None
         curves[group] = {"vgs": curve["vgs"], "log_id": np.log(np.maximum(curve["id"], 1e-30))}
-    return {"gate_p": gate_p, "gate_n": gate_n, "curves": curves}
+    return {"gate_p": gate_p, "gate_n": gate_n, "diode_p": vdd - vsg_op, "diode_n": vgs_on, "curves": curves}
 
 
 def _current(curve, width, vgs):
@@ -308,7 +390,8 @@ def _corner_work(name):
     design, tables, densities = _WORK["arguments"]
     corner = corners.find(name)
     points, voltages = operating_points(tables, design, corner, densities)
-    return name, points, voltages, stacks(tables, design, corner, points, densities)
+    stack = stacks(tables, design, corner, points, densities)
+    return name, points, voltages, stack, bias_points(tables, design, corner, voltages, stack, densities)
 
 
 def _map_corners(design, tables, densities, study, jobs):
@@ -340,12 +423,13 @@ class Context:
 
         # current densities at the sizing corner, then every corner at them
         if densities is None:
-            points, _ = operating_points(tables, design, self.sizing_corner)
+            points, voltages = operating_points(tables, design, self.sizing_corner)
             densities = {group: point["id_w"] for group, point in points.items()}
+            densities.update(cascode_bias(tables, design, self.sizing_corner, voltages))
         self.densities = densities
-        self.points, self.voltages, self.stacks, self.passives = {}, {}, {}, {}
-        for name, points, voltages, stack in _map_corners(design, tables, densities, self.corners, jobs):
-            self.points[name], self.voltages[name], self.stacks[name] = points, voltages, stack
+        self.points, self.voltages, self.stacks, self.bias, self.passives = {}, {}, {}, {}, {}
+        for name, points, voltages, stack, found in _map_corners(design, tables, densities, self.corners, jobs):
+            self.points[name], self.voltages[name], self.stacks[name], self.bias[name] = points, voltages, stack, found
         for corner in self.corners:
             self.passives[corner.name] = tables.passive(corner.passive, corner.temperature)
         self.typ = tables.passive("typ", 27)
@@ -481,7 +565,7 @@ def _output_current(context, nets, ca, pair_current, cascode_current, cache):
 
     def judge(quiescent):
         w, _ = widths({"pair": pair_current, "cascode": cascode_current, "quiescent": quiescent},
-                      context.densities, share)
+                      context.densities, design)
         rows = loop_rows(context, nets, ca, w, cache)
         return worst(rows, "pm_deg", "min"), worst(rows, "ca_over_cp", "min")
 
@@ -490,7 +574,7 @@ def _output_current(context, nets, ca, pair_current, cascode_current, cache):
         return pm["pm_deg"] >= targets["pm_deg"] and ratio["ca_over_cp"] >= targets["ca_over_cp"]
 
     # no less than the output current of the swing into R2
-    least = design["sizing"]["swing_vpp"] / 4 / design["network"]["r2"]
+    least = design["sizing"]["drive_vpp"] / 4 / design["network"]["r2"]
     grid = np.geomspace(least, 3e-3, 16)
     for index, quiescent in enumerate(grid):
         if good(quiescent):
@@ -564,7 +648,6 @@ def size_design(design, tables, log=print, jobs=1):
     """Branch currents, widths and C_A that meet the design targets at every study corner."""
     context = Context(design, tables, jobs=jobs)
     targets = context.aims
-    share = design["groups"]["battery_p"]["share"]
 
     # the op-amp lowers the -3 dB frequency, so the ideal network is centred higher by that much
     correction = 1.0
@@ -577,7 +660,7 @@ def size_design(design, tables, log=print, jobs=1):
         # pair current from noise and offset, trims from the closed-form margins
         for iteration in range(20):
             result = solve(context, centring.drawn, pair_current, trims, cache)
-            w, flows = widths(result, context.densities, share)
+            w, flows = widths(result, context.densities, design)
             rows = loop_rows(context, result["nets"], result["ca"], w, cache)
             noise_row, offset_row = worst(rows, "noise_nv", "max"), worst(rows, "offset_mv", "max")
             gain_row, margin_row = worst(rows, "loop_gain_db", "min"), worst(rows, "gm_db", "min")
@@ -603,7 +686,154 @@ def size_design(design, tables, log=print, jobs=1):
         if abs(step - 1) < 1e-3:
             break
         correction *= step
+
+    # common-mode feedback on the final differential path
+    result["cmfb"] = size_cmfb(context, result["nets"], result["ca"], w, flows, cache["c2_area"], log, jobs)
     return context, centring, result, w, flows
+
+
+# common-mode feedback
+
+def cm_control(points, w, resistance, control_w):
+    """CMFB small-signal values of one corner, with MP3c of control_w um in each half."""
+    load, sense, source = points["cmfb_load"], points["sense"], points["source"]
+    return loop.Control(
+        gm_sense=2 * cmfb.sense_gm(points, w, resistance),
+        g_diode=(load["gm"] + load["gds"]) * w["cmfb_load"],
+        c_cmc=((load["cgg"] + load["cdd"]) * w["cmfb_load"] + 2 * source["cgg"] * control_w
+               + 2 * sense["cdd"] * w["sense"]),
+        gm_control=source["gm"] * control_w,
+        c_sense=sense["cgg"] * w["sense"])
+
+
+def cm_rows(context, nets, ca, w, squares, control_w, c2_area, frequency=loop.FREQUENCY):
+    """Common-mode loop margins of every corner for a CMFB resistor of squares."""
+    width = context.design["layout"]["resistor_width"]
+    rows = []
+    for corner in context.corners:
+        name = corner.name
+        points = context.points[name]
+        c_a, area = drawn_ca(context, ca, name)
+        half = stage(points, w, c_a, area, c2_area, context.design)
+        control = cm_control(points, w, network.resistance(context.passives[name], squares, width), control_w)
+
+        # the pair's gate-source capacitance rides on its tail in common mode
+        c_f = (points["pair"]["cgg"] - points["pair"]["cgs"]) * w["pair"]
+        gain, model = loop.cm_loop_gain(half, control, network.cm_load(nets[name], c_f, frequency), frequency)
+        found = loop.margins(frequency, gain)
+        rows.append({"corner": name, "fc_cm_mhz": found["fc"] / 1e6, "pm_cm_deg": found["pm"], "gm_cm_db": found["gm"],
+                     "gm_cm_bound": found["gm_bound"], "gm_sense_us": control.gm_sense * 1e6,
+                     "p_cmc_mhz": model["p_cmc"] / (2 * np.pi * 1e6), "t0_cm_db": 20 * np.log10(model["t0"])})
+    return rows
+
+
+def _cmfb_work(name):
+    design, tables, w, squares, voltages, passives, swing = _WORK["cmfb"]
+    corner = corners.find(name)
+    resistance = network.resistance(passives[name], squares, design["layout"]["resistor_width"])
+    try:
+        pair = cmfb.Pair(tables, design, corner, w, resistance, voltages[name])
+        found = {"ratio": cmfb.gain_ratio(pair), "range": cmfb.control_range(pair, corner.vdd)}
+        if swing:
+            limit = min(pair.vcm, corner.vdd - pair.vcm) - 0.1
+            found["amplitude"] = cmfb.linear_swing(pair, limit, design["targets"]["cm_gain_ratio"])
+        return name, found
+    except cmfb.CmfbError as error:
+        raise SizingError(f"{error}, with a CMFB resistor of {squares:g} squares") from None
+
+
+def cmfb_large_signal(context, w, squares, jobs, swing=False):
+    """Common-mode gain ratio at +-0.5 V and the sense current range of every corner, by corner name.
+
+    With swing, also the largest amplitude on each output at which the common-mode gain keeps the
+    design file's part of its value at vcm.
+    """
+    names = [corner.name for corner in context.corners]
+    _WORK["cmfb"] = (context.design, context.tables, w, squares, context.voltages, context.passives, swing)
+    if jobs <= 1:
+        found = [_cmfb_work(name) for name in names]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+            found = list(pool.map(_cmfb_work, names))
+    return dict(found)
+
+
+def startup_rows(large, pair_current, control_current, ratio):
+    """Start-up margins (uA) at both rails of every corner."""
+    rows = []
+    for name, found in large.items():
+        margin = cmfb.startup(found["range"], pair_current, control_current, ratio)
+        rows.append({"corner": name, "startup_ua": margin["low"] * 1e6, "startup_high_ua": margin["high"] * 1e6})
+    return rows
+
+
+def check_startup(rows, share, control_current, pair_current):
+    """Refuse a CMFB that cannot release the outputs from either rail."""
+    low, high = worst(rows, "startup_ua", "min"), worst(rows, "startup_high_ua", "min")
+    if low["startup_ua"] < 0:
+        raise SizingError(f"start-up: cmc controls {share:.3f} of MP3 ({control_current * 1e6:.1f} uA per half), "
+                          f"which falls {-low['startup_ua']:.1f} uA short of the missing pair current of "
+                          f"{pair_current * 1e6:.1f} uA at {low['corner']}; raise cmfb.share")
+    if high["startup_high_ua"] < 0:
+        raise SizingError(f"start-up: the CMFB cannot raise MP3c above its quiescent current with both outputs at "
+                          f"the supply, it falls {-high['startup_high_ua']:.1f} uA short at {high['corner']}")
+
+
+def size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=1):
+    """CMFB resistor from the common-mode margins and the gain at +-0.5 V, then the start-up check."""
+    design, aims = context.design, context.aims
+    width, step = design["layout"]["resistor_width"], design["layout"]["resistor_step"]
+    share, ratio = design["cmfb"]["share"], design["cmfb"]["ratio"]
+    control_w = share * w["source"]
+
+    def judge(squares):
+        rows = cm_rows(context, nets, ca, w, squares, control_w, c2_area)
+        return worst(rows, "pm_cm_deg", "min"), worst(rows, "gm_cm_db", "min")
+
+    def good(squares):
+        pm, gm = judge(squares)
+        return pm["pm_cm_deg"] >= aims["pm_deg"] and gm["gm_cm_db"] >= aims["gm_db"]
+
+    # least resistor that meets the common-mode margins
+    low, high = 1.0, 4000.0
+    if not good(high):
+        pm, gm = judge(high)
+        raise SizingError(f"no CMFB resistor up to {high:g} squares meets the common-mode margins, "
+                          f"{pm['pm_cm_deg']:.1f} deg at {pm['corner']} and {gm['gm_cm_db']:.1f} dB at {gm['corner']}; "
+                          f"lower cmfb.share or raise cmfb.ratio")
+    if not good(low):
+        for _ in range(30):
+            middle = math.sqrt(low * high)
+            if good(middle):
+                high = middle
+            else:
+                low = middle
+        low = high
+    squares = math.ceil(low * width / step - 1e-9) * step / width
+    reason = "common-mode margins"
+
+    # widen the linear range until the gain at +-0.5 V holds
+    for _ in range(40):
+        large = cmfb_large_signal(context, w, squares, jobs)
+        least = min(large, key=lambda name: large[name]["ratio"])
+        if large[least]["ratio"] >= aims["cm_gain_ratio"]:
+            break
+        squares = math.ceil(1.1 * squares * width / step) * step / width
+        reason = "gain at +-0.5 V"
+    else:
+        raise SizingError(f"the CMFB keeps only {large[least]['ratio']:.2f} of its gain at +-0.5 V at {least}")
+    pm, gm = judge(squares)
+    log(f"size: CMFB resistor {squares:g} squares, bound by the {reason}, common-mode margins "
+        f"{pm['pm_cm_deg']:.1f} deg at {pm['corner']} and {gm['gm_cm_db']:.1f} dB at {gm['corner']}, "
+        f"gain at +-0.5 V {large[least]['ratio']:.2f} of its value at vcm at {least}")
+
+    # start-up from either rail
+    control_current = share * flows["source"]
+    rows = startup_rows(large, flows["pair"], control_current, ratio)
+    check_startup(rows, share, control_current, flows["pair"])
+    low_row = worst(rows, "startup_ua", "min")
+    log(f"size: start-up margin {low_row['startup_ua']:.1f} uA at {low_row['corner']}")
+    return {"squares": squares, "reason": reason, "pm_corner": pm["corner"], "ratio_corner": least}
 
 
 # drawing and the design point
@@ -615,29 +845,77 @@ def fingers(width, finger_max, multiple=1):
     return count, finger
 
 
+def _draw(design, group, name, w, current, instances, multiple=1, hint="lower its gm/ID"):
+    """One drawn device of a group's geometry, with its width, fingers and current."""
+    spec = design["groups"][group]
+    count, finger = fingers(w, design["layout"]["finger_max"], multiple)
+    if finger < kit.DEVICES[spec["device"]]["wmin"]:
+        raise SizingError(f"{name} ({group}) needs only {w:.3f} um, under one finger of "
+                          f"{kit.DEVICES[spec['device']]['wmin']} um; {hint}")
+    return {"name": name, "device": spec["device"], "l": spec["l"], "fingers": count, "finger_w": finger,
+            "w": kit.snap(count * finger), "m": count, "instances": instances, "current": current, "sized_w": w}
+
+
 def draw_devices(design, w, flows):
-    """Drawn devices of one half (the tail serves both), each with its width, fingers and current."""
-    layout = design["layout"]
+    """Drawn devices of ota_core, one half each except the tail, and MP3c as fingers of MP3."""
     devices = {}
-    for group, spec in design["groups"].items():
-        multiple = 2 * layout["pair_rows"] if group == "pair" else 1
-        count, finger = fingers(w[group], layout["finger_max"], multiple)
-        if finger < kit.DEVICES[spec["device"]]["wmin"]:
-            raise SizingError(f"{NAMES[group]} ({group}) needs only {w[group]:.3f} um, under one finger of "
-                              f"{kit.DEVICES[spec['device']]['wmin']} um; lower its gm/ID")
-        devices[group] = {"name": NAMES[group], "device": spec["device"], "l": spec["l"], "fingers": count,
-                          "finger_w": finger, "w": kit.snap(count * finger), "m": count,
-                          "instances": 1 if group == "tail" else 2, "current": flows[group],
-                          "gm_id": spec["gm_id"], "sized_w": w[group]}
+    for group in CORE:
+        multiple = 2 * design["layout"]["pair_rows"] if group == "pair" else 1
+        devices[group] = _draw(design, group, NAMES[group], w[group], flows[group], 1 if group == "tail" else 2,
+                               multiple)
+        devices[group]["gm_id"] = design["groups"][group]["gm_id"]
+
+    # cmc drives the share of MP3 fingers nearest the design file's
+    source = devices["source"]
+    count = min(source["fingers"] - 1, max(1, round(design["cmfb"]["share"] * source["fingers"])))
+    source["control_fingers"] = count
+    source["control_w"] = kit.snap(count * source["finger_w"])
     return devices
 
 
+def draw_cmfb(design, w, flows, squares):
+    """Drawn devices and resistors of ota_cmfb: two sense pairs with their sinks, and two diode loads."""
+    devices = {}
+    for group, instances in (("sense", 4), ("cmfb_sink", 4), ("cmfb_load", 2)):
+        devices[group] = _draw(design, COPIES.get(group, group), NAMES[group], w[group], flows[group], instances)
+        devices[group]["group"] = group
+    width = design["layout"]["resistor_width"]
+    return {"devices": devices, "resistor": {"device": "rppd", "squares": squares, "w": width,
+                                             "l": kit.snap(squares * width), "instances": 2},
+            "controls": "MP3c", "ratio": design["cmfb"]["ratio"]}
+
+
+def draw_bias(design, densities):
+    """Drawn devices of ota_bias, each with its nets."""
+    w, flows = bias_widths(design, densities)
+    devices = {}
+    for name, (group, gate, drain, source, _) in bias.DEVICES.items():
+        devices[name] = _draw(design, group, name, w[name], flows[name], 1, hint="raise bias.branch")
+        devices[name].update(group=group, gate=gate, drain=drain, source=source)
+    return {"iref": design["bias"]["iref"], "branch": design["bias"]["branch"], "devices": devices,
+            "nets": dict(bias.NETS)}
+
+
 def drawn_widths(point):
-    return {group: device["w"] for group, device in point["devices"].items()}
+    """Widths of the core groups and the CMFB devices of a design point."""
+    devices = {**point["devices"], **point["cmfb"]["devices"]}
+    return {group: device["w"] for group, device in devices.items()}
 
 
 def drawn_flows(point):
-    return {group: device["current"] for group, device in point["devices"].items()}
+    devices = {**point["devices"], **point["cmfb"]["devices"]}
+    return {group: device["current"] for group, device in devices.items()}
+
+
+def point_densities(point):
+    """Current densities (A/um) of every group of a design point, the cascode bias diodes included."""
+    w, flows = drawn_widths(point), drawn_flows(point)
+    densities = {group: flows[group] / w[group] for group in w}
+    for name, (group, *_rest) in bias.DEVICES.items():
+        if group in bias.DIODES:
+            device = point["bias"]["devices"][name]
+            densities[group] = device["current"] / device["w"]
+    return densities
 
 
 def point_network(point):
@@ -660,27 +938,98 @@ def headroom(points):
     return min(found)
 
 
+def swing(tables, design, corner, points, w, quiescent, r2):
+    """Differential swing (Vpp) at which the first output device reaches VDS = VDSAT with the DC load of R2.
+
+    The device that drives the load takes the quiescent current plus the current of R2.
+    """
+    vdd, vcm = corner.vdd, design["sizing"]["vcm"] * corner.vdd
+
+    def clear(amplitude):
+        current = quiescent + amplitude / r2
+        for group, vds in (("output_p", vdd - vcm - amplitude), ("output_n", vcm - amplitude)):
+            if vds < 0.1:
+                return False
+            if vds < _point(tables, design, group, corner, vds, 0.0, current / w[group])["vdsat"]:
+                return False
+        return True
+
+    low, high = 0.0, min(vcm, vdd - vcm)
+    if not clear(low):
+        raise SizingError(f"{corner.name}: an output device is out of saturation at the common mode")
+    for _ in range(16):
+        middle = 0.5 * (low + high)
+        if clear(middle):
+            low = middle
+        else:
+            high = middle
+    return 4 * low
+
+
+def _swing_work(name):
+    design, tables, points, w, quiescent, r2 = _WORK["swing"]
+    return swing(tables, design, corners.find(name), points[name], w, quiescent[name], r2[name])
+
+
+def supply(flows, quiescent, design):
+    """Supply current (A) of one corner, each branch once, iref included."""
+    core = 2 * flows["source"] + 2 * quiescent
+    return core + 2 * flows["cmfb_load"] + bias.supply(design["bias"]) + design["bias"]["iref"]
+
+
 def predict(point, tables, jobs=1):
     """Figures of every study corner from a design point, with no sizing."""
     design = point["design"]
     w, flows = drawn_widths(point), drawn_flows(point)
-    densities = {group: flows[group] / w[group] for group in w}
-    context = Context(design, tables, densities=densities, jobs=jobs)
+    context = Context(design, tables, densities=point_densities(point), jobs=jobs)
     drawn = point_network(point)
     rows = evaluate(context, drawn, point["ota_ca"], w, flows)
 
-    # class-AB output and the differential path's supply current
-    swing = design["sizing"]["swing_vpp"] / 4
+    # class-AB output, supply current and headroom of every device
+    amplitude = design["sizing"]["drive_vpp"] / 4
     nets = networks(context, drawn)
+    quiescent = {}
     for row, corner in zip(rows, context.corners):
         c_f = context.points[corner.name]["pair"]["cgg"] * w["pair"]
         load = abs(network.load(nets[corner.name], c_f, np.array([point["network"]["f0_design"]]))[0])
-        found = class_ab(context.stacks[corner.name], corner.vdd, w, flows["cascode_p"], swing * load)
+        found = class_ab(context.stacks[corner.name], corner.vdd, w, flows["cascode_p"], amplitude * load)
+        quiescent[corner.name] = found["quiescent"]
         row["quiescent_ua"] = found["quiescent"] * 1e6
         row["off_current_ua"] = found["off_current"] * 1e6
         row["idd_path_ma"] = 2 * (flows["source"] + found["quiescent"]) * 1e3
-        least, device = headroom(context.points[corner.name])
+        row["idd_ma"] = supply(flows, found["quiescent"], design) * 1e3
+        least, device = headroom({**context.points[corner.name], **context.bias[corner.name]})
         row["headroom_mv"], row["headroom_device"] = least * 1e3, device
+
+    # common-mode loop, CMFB range and start-up
+    source = point["devices"]["source"]
+    control_w = source["control_w"]
+    control_current = flows["source"] * control_w / source["w"]
+    squares = point["cmfb"]["resistor"]["squares"]
+    c2_area = drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1]
+    cm = {row["corner"]: row for row in cm_rows(context, nets, point["ota_ca"], w, squares, control_w, c2_area)}
+    large = cmfb_large_signal(context, w, squares, jobs, swing=True)
+    startup = {row["corner"]: row for row in startup_rows(large, flows["pair"], control_current,
+                                                          control_w / w["cmfb_load"])}
+    for row in rows:
+        name = row["corner"]
+        row.update({key: value for key, value in cm[name].items() if key != "corner"})
+        row["cm_gain_ratio"] = large[name]["ratio"]
+        row["startup_ua"], row["startup_high_ua"] = startup[name]["startup_ua"], startup[name]["startup_high_ua"]
+        row["sense_low_ua"] = large[name]["range"]["low"] * 1e6
+
+    # swing into R2
+    _WORK["swing"] = (design, tables, context.points, w, quiescent, {name: net.r2 for name, net in nets.items()})
+    names = [row["corner"] for row in rows]
+    if jobs <= 1:
+        swings = [_swing_work(name) for name in names]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+            swings = list(pool.map(_swing_work, names))
+    for row, value in zip(rows, swings):
+        row["swing_output_vpp"] = value
+        row["swing_cmfb_vpp"] = 4 * large[row["corner"]]["amplitude"]
+        row["swing_vpp"] = min(value, row["swing_cmfb_vpp"])
     return rows, context
 
 
@@ -715,9 +1064,10 @@ def taken(context, w, ca, name):
 def design_point(design, context, centring, result, w, flows):
     """The design point that the netlist, layout and prediction steps read."""
     devices = draw_devices(design, w, flows)
+    sensing = draw_cmfb(design, w, flows, result["cmfb"]["squares"])
     pair = devices["pair"]
     ca = dict(result["ca"])
-    widths_drawn = {group: device["w"] for group, device in devices.items()}
+    widths_drawn = {group: device["w"] for group, device in {**devices, **sensing["devices"]}.items()}
     rows = loop_rows(context, result["nets"], ca, widths_drawn,
                      {"c2_area": centring.drawn.c2_units * centring.drawn.c2_unit[0] * centring.drawn.c2_unit[1]})
     noise_row, offset_row = worst(rows, "noise_nv", "max"), worst(rows, "offset_mv", "max")
@@ -742,6 +1092,12 @@ def design_point(design, context, centring, result, w, flows):
          "taken": taken(context, widths_drawn, ca, worst(rows, "pm_deg", "min")["corner"])},
         {"stage": "battery", "sets": "W_MBp, W_MBn", "equation": "translinear loop of the diode stacks",
          "corner": context.sizing_corner.name},
+        {"stage": "cmfb", "sets": "R_S, W_MS, W_MT, W_ML", "equation":
+         "fc_cm = gm_MP3c/g_ML 2/(R_S + 2/gm_MS)/(2 pi C_A), p_cmc = g_ML/C_cmc",
+         "corner": result["cmfb"]["pm_corner"], "bound_by": result["cmfb"]["reason"]},
+        {"stage": "bias", "sets": "W_MR0 to W_MR16", "equation":
+         "mirrors at the group densities, VSG_MR9 = VSD3 + VSG_MXp, VGS_MR14 = VDS5 + VGS_MXn",
+         "corner": context.sizing_corner.name},
     ]
     return {
         "generated_by": f"sawless-sizer size {design['path']}",
@@ -756,6 +1112,8 @@ def design_point(design, context, centring, result, w, flows):
                    "dummy_width": design["layout"]["ca_dummy_width"], "split_n": design["compensation"]["split_n"],
                    "c_a_typ": drawn_ca(context, ca, "tt_3v3_27")[0]},
         "devices": devices,
+        "cmfb": sensing,
+        "bias": draw_bias(design, context.densities),
         "currents": {"pair": result["pair"], "cascode": result["cascode"], "quiescent": result["quiescent"]},
         "voltages": context.voltages[context.sizing_corner.name],
         "densities": context.densities,
@@ -766,12 +1124,16 @@ def design_point(design, context, centring, result, w, flows):
 # figures of the specification that the prediction covers, and the design target of each
 FIGURES = {
     "loop.gain_2meg_db": "loop_gain_db", "loop.pm_deg": "pm_deg", "loop.gm_db": "gm_db",
-    "noise.vn_1meg_nv": "noise_nv", "offset.vos_mv": "offset_mv", "ac.f0_mhz": "f0_mhz", "ac.zt_kohm": "zt_kohm",
+    "cmloop.pm_deg": "pm_cm_deg", "cmloop.gm_db": "gm_cm_db", "noise.vn_1meg_nv": "noise_nv",
+    "supply.idd_ma": "idd_ma", "offset.vos_mv": "offset_mv", "swing.vout_pp": "swing_vpp", "ac.f0_mhz": "f0_mhz",
+    "ac.zt_kohm": "zt_kohm",
 }
 TARGETS = {
     "loop_gain_db": ("loop_gain_db", "min"), "pm_deg": ("pm_deg", "min"), "gm_db": ("gm_db", "min"),
+    "pm_cm_deg": ("pm_deg", "min"), "gm_cm_db": ("gm_db", "min"),
     "noise_nv": ("noise_nv", "max"), "offset_mv": ("offset_mv", "max"), "f0_mhz": (("f0_min_mhz", "f0_max_mhz"), "range"),
-    "ca_over_cp": ("ca_over_cp", "min"),
+    "ca_over_cp": ("ca_over_cp", "min"), "idd_ma": ("supply_ma", "max"), "swing_vpp": ("swing_vpp", "min"),
+    "cm_gain_ratio": ("cm_gain_ratio", "min"), "headroom_mv": ("headroom_mv", "min"),
 }
 
 
@@ -803,12 +1165,16 @@ def limits(path):
 def margins(rows, targets, off_current_min=None):
     """Least margin to every design target, as {key: (margin, corner)}; positive is met.
 
-    With off_current_min (A) the least off-side output current is judged as well.
+    With off_current_min (A) the least off-side output current and the start-up margins at both rails
+    are judged as well.
     """
     found = {}
     if off_current_min is not None:
         row = worst(rows, "off_current_ua", "min")
         found["off_current_ua"] = (row["off_current_ua"] - off_current_min * 1e6, row["corner"])
+        for key in ("startup_ua", "startup_high_ua"):
+            row = worst(rows, key, "min")
+            found[key] = (row[key], row["corner"])
     for key, (target, sense) in TARGETS.items():
         if sense == "range":
             low, high = targets[target[0]], targets[target[1]]
@@ -822,6 +1188,15 @@ def margins(rows, targets, off_current_min=None):
             row = worst(rows, key, "max")
             found[key] = (targets[target] - row[key], row["corner"])
     return found
+
+
+def check_headroom(rows, least_mv):
+    """Refuse a prediction in which a device keeps less than least_mv over its VDSAT."""
+    row = worst(rows, "headroom_mv", "min")
+    if row["headroom_mv"] < least_mv:
+        raise SizingError(f"headroom: {row['headroom_device']} keeps {row['headroom_mv']:.1f} mV over VDSAT at "
+                          f"{row['corner']}, under the {least_mv:g} mV that every device needs")
+    return row
 
 
 def misses(rows, specification):

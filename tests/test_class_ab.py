@@ -43,7 +43,7 @@ def model(point):
                             design["network"]["rmix"], design["network"]["cload"])
     c_f = points["pair"]["cgg"] * w["pair"]
     admittance = abs(network.load(net, c_f, np.array([point["network"]["f0_design"]]))[0])
-    load = design["sizing"]["swing_vpp"] / 4 * admittance
+    load = design["sizing"]["drive_vpp"] / 4 * admittance
 
     found = sizing.class_ab(stack, corner.vdd, w, flows["cascode_p"], load)
     print(f"\nmodel at {CORNER}: load {load * 1e6:.2f} uA, quiescent {found['quiescent'] * 1e6:.2f} uA, "

@@ -103,7 +103,7 @@ def test_garbled_toml(tmp_path):
         ("vcm = 0.5", "vcm = 0.3", "sizing.vcm"),
         ("vcm = 0.5", "vcm = 0.75", "sizing.vcm"),
         ("source_margin = 0.15", "source_margin = 1.05", "sizing.source_margin"),
-        ("swing_vpp = 1.0", "swing_vpp = 4.5", "sizing.swing_vpp"),
+        ("drive_vpp = 1.0", "drive_vpp = 4.5", "sizing.drive_vpp"),
         ("wiring_b = 20.0e-15", "wiring_b = -1.0e-15", "sizing.wiring_b"),
         ('corner = "ss_3v0_125"\n', "", "sizing.corner"),
         ('corner = "ss_3v0_125"', "corner = 125", "sizing.corner"),
@@ -117,8 +117,17 @@ def test_garbled_toml(tmp_path):
         ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 2.95", "pair.gm_id"),
         ("[cascode_n]\nl = 0.5\ngm_id = 12.0", "[cascode_n]\nl = 0.5\ngm_id = 25.5", "cascode_n.gm_id"),
         ("[tail]\nl = 2.0\ngm_id = 8.0", "[tail]\nl = 2.0\ngm_id = true", "tail.gm_id"),
-        ("share = 0.5", "share = 0.96", "battery_p.share"),
-        ("share = 0.5\n", "", "battery_p.share"),
+        ("gm_id = 6.0\nshare = 0.5", "gm_id = 6.0\nshare = 0.96", "battery_p.share"),
+        ("gm_id = 6.0\nshare = 0.5\n", "gm_id = 6.0\n", "battery_p.share"),
+        ("[sense]\nl = 1.0", "[sense]\nl = 1.2", "sense.l"),
+        ("[cmfb]\nshare = 0.5", "[cmfb]\nshare = 0.0", "cmfb.share"),
+        ("[cmfb]\nshare = 0.5", "[cmfb]\nshare = 0.955", "cmfb.share"),
+        ("ratio = 1.0", "ratio = 10.5", "cmfb.ratio"),
+        ("ratio = 1.0", 'ratio = "1"', "cmfb.ratio"),
+        ("iref = 10.0e-6", "iref = 0.0", "bias.iref"),
+        ("branch = 10.0e-6", "branch = 1.5e-3", "bias.branch"),
+        ("cm_gain_ratio = 0.5", "cm_gain_ratio = 1.05", "targets.cm_gain_ratio"),
+        ("headroom_mv = 50.0", "headroom_mv = 0.0", "targets.headroom_mv"),
         # compensation
         ("split_n = 0.5", "split_n = 0.05", "compensation.split_n"),
         ("split_n = 0.5", "split_n = 0.955", "compensation.split_n"),
@@ -153,7 +162,9 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("[output_n]\nl = 0.45", "[output_n]\nl = 0.5"),
         ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 3.0"),
         ("[cascode_n]\nl = 0.5\ngm_id = 12.0", "[cascode_n]\nl = 0.5\ngm_id = 25.0"),
-        ("share = 0.5", "share = 0.95"),
+        ("gm_id = 6.0\nshare = 0.5", "gm_id = 6.0\nshare = 0.95"),
+        ("[cmfb]\nshare = 0.5", "[cmfb]\nshare = 0.95"),
+        ("ratio = 1.0", "ratio = 10.0"),
         ("split_n = 0.5", "split_n = 0.95"),
         ("finger_max = 5.0", "finger_max = 50.0"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 2.0"),
@@ -173,7 +184,9 @@ def test_values_at_the_limits_load(tmp_path, old, new):
         ("supply_ma = 2.3\n", "", "targets.supply_ma"),
         ("r2 = 5000.0\n", "", "network.r2"),
         ("[pair]\nl = 2.0\n", "[pair]\n", "pair.l"),
-        ("gm_id = 8.0\n", "", "tail.gm_id"),
+        ("[tail]\nl = 2.0\ngm_id = 8.0\n", "[tail]\nl = 2.0\n", "tail.gm_id"),
+        ("swing_vpp = 2.2\n", "", "targets.swing_vpp"),
+        ("branch = 10.0e-6\n", "", "bias.branch"),
         ("resistor_width = 1.0\n", "", "layout.resistor_width"),
     ],
 )
@@ -187,6 +200,9 @@ def test_missing_key(tmp_path, old, new, key):
     [
         ("[compensation]\nsplit_n = 0.5\n", "compensation"),
         ("[tail]\nl = 2.0\ngm_id = 8.0\n", "tail"),
+        ("[cmfb]\nshare = 0.5\nratio = 1.0\n", "cmfb"),
+        ("[bias]\niref = 10.0e-6\nbranch = 10.0e-6\n", "bias"),
+        ("[sense]\nl = 1.0\ngm_id = 8.0\n", "sense"),
     ],
 )
 def test_missing_table(tmp_path, old, section):
@@ -202,7 +218,7 @@ def test_committed_point_loads():
     assert point["ota_pair"]["fingers"] == 56
     assert point["ota_pair"]["rows"] == 2
     assert point["ota_pair"]["finger_w"] == pytest.approx(4.98)
-    assert point["ota_ca"]["unit_w"] == pytest.approx(7.99)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(8.0)
     assert point["ota_ca"]["units"] == 4
 
 

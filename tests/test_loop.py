@@ -4,12 +4,13 @@ import numpy as np
 import pytest
 
 from sawless_sizer import loop
-from sawless_sizer.network import Network
+from sawless_sizer.network import Network, cm_load
 
 NETWORK = Network(r1=8.5e3, r2=5e3, c1=74e-12, c2=2e-12, rmix=1e3, cload=1e-12)
 C_F = 0.3e-12
 GM1 = 1.2e-3
 C_A = 1.2e-12
+C_F_CM = 0.1e-12
 
 
 def stage(gm_mx_ratio=4.5, gm_out=10e-3, c_a_over_c_p=2.0):
@@ -24,6 +25,10 @@ def stage(gm_mx_ratio=4.5, gm_out=10e-3, c_a_over_c_p=2.0):
         c_out_own=0.3e-12,
         g_out_own=1 / 50e3,
     )
+
+
+def control(gm_sense=85e-6):
+    return loop.Control(gm_sense=gm_sense, g_diode=0.8e-3, c_cmc=1.4e-12, gm_control=0.8e-3, c_sense=50e-15)
 
 
 def network_solve(network, c_f, frequency):
@@ -198,3 +203,111 @@ def test_dc_gain_without_the_network():
     print(f"\nDC gain: closed form {closed.real:.5g}, nodal {-nodal.real:.5g}")
     assert closed.real == pytest.approx(-nodal.real, rel=0.01)
     assert abs(closed.imag) < 1e-9 * abs(closed)
+
+
+@pytest.mark.parametrize(
+    "gm_mx_ratio, gm_out, c_a_over_c_p, gm_sense",
+    [
+        pytest.param(4.5, 10e-3, 2.0, 85e-6, id="typical"),
+        pytest.param(3.0, 6e-3, 1.5, 60e-6, id="slow"),
+        pytest.param(6.0, 15e-3, 4.0, 110e-6, id="fast"),
+    ],
+)
+def test_cm_closed_form_follows_the_nodal_solve(gm_mx_ratio, gm_out, c_a_over_c_p, gm_sense):
+    half = stage(gm_mx_ratio, gm_out, c_a_over_c_p)
+    cmfb = control(gm_sense)
+    load = cm_load(NETWORK, C_F_CM, loop.FREQUENCY)
+    closed, model = loop.cm_loop_gain(half, cmfb, load, loop.FREQUENCY)
+    expected = loop.margins(loop.FREQUENCY, loop.cm_nodal_loop(half, cmfb, NETWORK, C_F_CM, loop.FREQUENCY))
+    found = loop.margins(loop.FREQUENCY, closed)
+
+    # compare margins
+    print(f"\ngm_MX {gm_mx_ratio} gm1, gm_OUT {gm_out * 1e3:g} mS, C_A/C_P {c_a_over_c_p}, gm_sense {gm_sense * 1e6:g} uS")
+    print(f"load at {loop.cm_crossover_estimate(half, cmfb) / 1e6:.1f} MHz: C_L {model['c_l'] * 1e12:.3f} pF, G_L {model['g_l'] * 1e6:.1f} uS, "
+          f"at -180 degrees C_L {model['c_l_high'] * 1e12:.3f} pF")
+    show("closed form", found)
+    show("nodal", expected)
+    gaps = (found["fc"] / expected["fc"] - 1, found["pm"] - expected["pm"], found["gm"] - expected["gm"])
+    print(f"{'gap':>12}: fc {100 * gaps[0]:+.2f} %, pm {gaps[1]:+.2f} deg, gm {gaps[2]:+.2f} dB")
+    assert abs(gaps[0]) < 0.02
+    assert abs(gaps[1]) < 1.0
+    assert not found["gm_bound"] and not expected["gm_bound"]
+    assert abs(gaps[2]) < 0.5
+
+
+def test_cm_load_by_hand():
+    frequency = np.array([1e3, 2e6, 30e6, 1e9])
+    s = 2j * np.pi * frequency
+    found = cm_load(NETWORK, C_F_CM, frequency)
+
+    # turn the C2, R2, R1 triangle round A, V and X into a star
+    z_av, z_ax, z_vx = 1 / (s * NETWORK.c2), NETWORK.r2, NETWORK.r1
+    total = z_av + z_ax + z_vx
+    z_a, z_v, z_x = z_av * z_ax / total, z_av * z_vx / total, z_ax * z_vx / total
+
+    # hang c_f below V and rmix below X
+    leg_v = z_v + 1 / (s * C_F_CM)
+    leg_x = z_x + NETWORK.rmix
+    hand = 1 / (z_a + leg_v * leg_x / (leg_v + leg_x)) + s * NETWORK.cload
+
+    for point, value, reference in zip(frequency, found, hand):
+        print(f"\n{point / 1e6:10.3f} MHz: {value.real * 1e6:9.3f} {value.imag * 1e6:+10.3f}j uS, hand {reference.real * 1e6:9.3f} {reference.imag * 1e6:+10.3f}j uS", end="")
+    print()
+    assert np.allclose(found, hand, rtol=1e-9, atol=0)
+
+
+def test_cm_dc_loop_gain_by_hand():
+    half, cmfb = stage(), control()
+    frequency = np.logspace(-2, 10, 2401)
+    load = cm_load(NETWORK, C_F_CM, frequency)
+    closed, model = loop.cm_loop_gain(half, cmfb, load, frequency)
+    nodal = loop.cm_nodal_loop(half, cmfb, NETWORK, C_F_CM, frequency)
+    sense = cmfb.gm_sense * cmfb.gm_control / cmfb.g_diode
+
+    # the closed form carries G_L from the crossover
+    hand = half.gm_out / (half.g_c * model["g_l"]) * sense
+    print(f"\nclosed form at {frequency[0]:g} Hz {closed[0].real:.6g}, t0 {model['t0']:.6g}, hand {hand:.6g} with G_L {model['g_l'] * 1e6:.2f} uS")
+    assert model["t0"] == pytest.approx(hand, rel=1e-12)
+    assert closed[0].real == pytest.approx(hand, rel=1e-6)
+    assert abs(closed[0].imag) < 1e-3 * hand
+
+    # the nodal solve carries G_L from low frequency
+    g_l = half.g_out_own + load[0].real
+    hand = half.gm_out / (half.g_c * g_l) * sense
+    print(f"nodal at {frequency[0]:g} Hz {nodal[0].real:.6g}, hand {hand:.6g} with G_L {g_l * 1e6:.2f} uS")
+    assert nodal[0].real == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "frequency, edge",
+    [(np.logspace(3, 6, 601), -1), (np.logspace(8, 10, 401), 0)],
+    ids=["above", "below"],
+)
+def test_cm_crossover_estimate_outside_the_grid_is_clamped(frequency, edge):
+    half, cmfb = stage(), control()
+    load = cm_load(NETWORK, C_F_CM, frequency)
+    _, model = loop.cm_loop_gain(half, cmfb, load, frequency)
+    estimate = loop.cm_crossover_estimate(half, cmfb)
+
+    # expect the load taken at the nearer grid edge
+    c_l, g_l = loop.effective_load(half, load + 2j * np.pi * frequency * cmfb.c_sense, frequency, frequency[edge])
+    print(f"\nestimate {estimate / 1e6:.2f} MHz, grid {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+          f"C_L {model['c_l'] * 1e12:.3f} pF, G_L {model['g_l'] * 1e6:.2f} uS")
+    assert not frequency[0] <= estimate <= frequency[-1]
+    assert model["c_l"] == pytest.approx(c_l, rel=1e-12)
+    assert model["g_l"] == pytest.approx(g_l, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "c_f, frequency, message",
+    [
+        (-0.1e-12, loop.FREQUENCY, "must not be negative"),
+        (float("nan"), loop.FREQUENCY, "finite number"),
+        (C_F_CM, [-1.0, 1e3], "not negative"),
+    ],
+    ids=["negative c_f", "nan c_f", "negative frequency"],
+)
+def test_cm_load_refuses(c_f, frequency, message):
+    with pytest.raises(ValueError, match=message) as caught:
+        cm_load(NETWORK, c_f, frequency)
+    print(f"\nrefused: {caught.value}")

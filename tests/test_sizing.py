@@ -11,31 +11,11 @@ import numpy as np
 import pytest
 
 from sawless_sizer import corners, design, loop, network, sizing
-from sawless_sizer.lookup import Tables
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "build" / "tables"
-POINT = ROOT / "tests" / "cases" / "rauch_2m_point.json"
 REFERENCE = ROOT / "designs" / "rauch_2m.toml"
 JOBS = os.cpu_count() or 1
 K_BOLTZMANN = 1.380649e-23
-
-
-@pytest.fixture(scope="module")
-def tables():
-    assert (TABLES / "index.json").is_file(), f"{TABLES} is not built, run make tables first"
-    return Tables(TABLES)
-
-
-@pytest.fixture(scope="module")
-def point():
-    return json.loads(POINT.read_text())
-
-
-@pytest.fixture(scope="module")
-def predicted(point, tables):
-    rows, context = sizing.predict(point, tables, jobs=JOBS)
-    return {row["corner"]: row for row in rows}, context
 
 
 def corner_parts(point, context, name):
@@ -179,17 +159,22 @@ def test_worst_refuses_no_corners():
         sizing.worst([], "pm_deg", "min")
 
 
+MARGIN_KEYS = ("loop_gain_db", "pm_deg", "gm_db", "noise_nv", "offset_mv", "f0_mhz", "ca_over_cp", "pm_cm_deg",
+               "gm_cm_db", "idd_ma", "swing_vpp", "cm_gain_ratio", "headroom_mv")
+MARGIN_TARGETS = {"loop_gain_db": 22, "pm_deg": 63, "gm_db": 13, "noise_nv": 17, "offset_mv": 1.55,
+                  "f0_min_mhz": 1.45, "f0_max_mhz": 2.7, "ca_over_cp": 1.5, "supply_ma": 2.3, "swing_vpp": 2.2,
+                  "cm_gain_ratio": 0.5, "headroom_mv": 50}
+
+
 def rows_for_margins(first, second):
-    keys = ("loop_gain_db", "pm_deg", "gm_db", "noise_nv", "offset_mv", "f0_mhz", "ca_over_cp")
-    return [dict({"corner": "a"}, **dict(zip(keys, first))), dict({"corner": "b"}, **dict(zip(keys, second)))]
+    return [dict({"corner": "a"}, **dict(zip(MARGIN_KEYS, first))), dict({"corner": "b"}, **dict(zip(MARGIN_KEYS, second)))]
 
 
 def test_margins_pick_the_least_in_both_orders():
-    targets = {"loop_gain_db": 22, "pm_deg": 63, "gm_db": 13, "noise_nv": 17, "offset_mv": 1.55,
-               "f0_min_mhz": 1.45, "f0_max_mhz": 2.7, "ca_over_cp": 1.5}
-    rows = rows_for_margins((23, 70, 14, 16, 1.2, 1.50, 2.0), (25, 64, 15, 15, 1.4, 2.69, 1.6))
+    rows = rows_for_margins((23, 70, 14, 16, 1.2, 1.50, 2.0, 66, 20, 1.2, 4.0, 0.9, 80),
+                            (25, 64, 15, 15, 1.4, 2.69, 1.6, 70, 18, 1.4, 3.0, 0.8, 90))
     for order in (rows, rows[::-1]):
-        found = sizing.margins(order, targets)
+        found = sizing.margins(order, MARGIN_TARGETS)
         print(found)
         assert found["loop_gain_db"] == (pytest.approx(1.0), "a")
         assert found["pm_deg"] == (pytest.approx(1.0), "b")
@@ -197,33 +182,45 @@ def test_margins_pick_the_least_in_both_orders():
         assert found["offset_mv"] == (pytest.approx(0.15), "b")
         assert found["f0_mhz"] == (pytest.approx(0.01), "b")
         assert found["ca_over_cp"] == (pytest.approx(0.1), "b")
+        assert found["pm_cm_deg"] == (pytest.approx(3.0), "a")
+        assert found["gm_cm_db"] == (pytest.approx(5.0), "b")
+        assert found["idd_ma"] == (pytest.approx(0.9), "b")
+        assert found["swing_vpp"] == (pytest.approx(0.8), "b")
+        assert found["cm_gain_ratio"] == (pytest.approx(0.3), "b")
+        assert found["headroom_mv"] == (pytest.approx(30), "a")
 
 
-def test_off_current_margin_in_both_orders():
-    rows = [{"corner": "a", "off_current_ua": 12.0}, {"corner": "b", "off_current_ua": 9.5}]
-    targets = {"loop_gain_db": 0, "pm_deg": 0, "gm_db": 0, "noise_nv": 100, "offset_mv": 100, "f0_min_mhz": 0,
-               "f0_max_mhz": 100, "ca_over_cp": 0}
+def test_off_current_and_startup_margins_in_both_orders():
+    rows = [{"corner": "a", "off_current_ua": 12.0, "startup_ua": 3.0, "startup_high_ua": 40.0},
+            {"corner": "b", "off_current_ua": 9.5, "startup_ua": 5.0, "startup_high_ua": 30.0}]
+    targets = dict(MARGIN_TARGETS, loop_gain_db=0, pm_deg=0, gm_db=0, noise_nv=100, offset_mv=100, f0_min_mhz=0,
+                   f0_max_mhz=100, ca_over_cp=0, supply_ma=100, swing_vpp=0, cm_gain_ratio=0, headroom_mv=0)
     for order in (rows, rows[::-1]):
-        full = [dict(row, loop_gain_db=1, pm_deg=1, gm_db=1, noise_nv=1, offset_mv=1, f0_mhz=1, ca_over_cp=1)
-                for row in order]
+        full = [dict(row, **{key: 1 for key in MARGIN_KEYS}) for row in order]
         found = sizing.margins(full, targets, 10e-6)
-        print(found["off_current_ua"])
+        print(found["off_current_ua"], found["startup_ua"], found["startup_high_ua"])
         assert found["off_current_ua"] == (pytest.approx(-0.5), "b")
+        assert found["startup_ua"] == (pytest.approx(3.0), "a")
+        assert found["startup_high_ua"] == (pytest.approx(30.0), "b")
 
 
 def test_misses_just_past_each_limit():
     specification = [("pm_dm", "loop.pm_deg", 55, None), ("noise", "noise.vn_1meg_nv", None, 20),
-                     ("f0", "ac.f0_mhz", 1.4, 2.8), ("supply", "supply.idd_ma", None, 2.5)]
-    base = {"pm_deg": 55.01, "noise_nv": 19.99, "f0_mhz": 2.0}
+                     ("f0", "ac.f0_mhz", 1.4, 2.8), ("supply", "supply.idd_ma", None, 2.5),
+                     ("pm_cm", "cmloop.pm_deg", 55, None), ("gm_cm", "cmloop.gm_db", 10, None),
+                     ("swing", "swing.vout_pp", 2, None), ("psrr", "psrr.psrr_db", 40, None)]
+    base = {"pm_deg": 55.01, "noise_nv": 19.99, "f0_mhz": 2.0, "idd_ma": 2.49, "pm_cm_deg": 55.01,
+            "gm_cm_db": 10.01, "swing_vpp": 2.01}
     for key, value, name in (("pm_deg", 54.99, "pm_dm"), ("noise_nv", 20.01, "noise"), ("f0_mhz", 2.81, "f0"),
-                             ("f0_mhz", 1.39, "f0")):
+                             ("f0_mhz", 1.39, "f0"), ("idd_ma", 2.51, "supply"), ("pm_cm_deg", 54.99, "pm_cm"),
+                             ("gm_cm_db", 9.99, "gm_cm"), ("swing_vpp", 1.99, "swing")):
         rows = [dict(base, corner="a"), dict(base, corner="b", **{key: value})]
         for order in (rows, rows[::-1]):
             missed, unjudged = sizing.misses(order, specification)
             print(missed)
             assert [(entry[0], entry[2]) for entry in missed] == [(name, "b")]
-            assert unjudged == ["supply"]
-    assert sizing.misses([dict(base, corner="a")], specification) == ([], ["supply"])
+            assert unjudged == ["psrr"]
+    assert sizing.misses([dict(base, corner="a")], specification) == ([], ["psrr"])
 
 
 def test_limits_file_is_read(tmp_path):
@@ -352,12 +349,12 @@ def test_study_has_21_corners():
     assert corners.find("ff_3v6_m40").passive == "bcs"
 
 
-def test_size_names_the_rows_it_does_not_predict(tmp_path, point):
+def test_predict_covers_every_binding_row(tmp_path, point):
     path = tmp_path / "point.json"
     path.write_text(json.dumps(point))
     done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"), "--jobs", str(JOBS))
     assert done.returncode == 0
-    assert "limit: not predicted, left to the benches: pm_cm, gm_cm, supply, swing" in done.stdout
+    assert "limit: not predicted, left to the benches" not in done.stdout
 
 
 # headroom, fingers and C_A units

@@ -112,7 +112,7 @@ The tests read a small slice of the tables, tests/cases/table_slice/, which test
 
 ## Sizing and prediction
 
-`sawless-sizer size designs/rauch_2m.toml` (or `make size`) sizes the Rauch network and the op-amp's differential path from the design file and the tables, with no ngspice run, and writes the design point build/design/rauch_2m.json. `sawless-sizer predict` reads only the design point and the tables and writes one row per study corner to build/predict/rauch_2m.csv. The netlist and layout steps read only the design point.
+`sawless-sizer size designs/rauch_2m.toml` (or `make size`) sizes the Rauch network and every device of the op-amp (ota_core, ota_cmfb and ota_bias) from the design file and the tables, with no ngspice run, and writes the design point build/design/rauch_2m.json. `sawless-sizer predict` reads only the design point and the tables and writes one row per study corner to build/predict/rauch_2m.csv. The netlist and layout steps read only the design point.
 
 The sizer works on one half of the op-amp. Every device group runs at the gm/ID that the design file gives at the sizing corner (ss_3v0_125), which fixes its current density. At every other corner the same densities are looked up again at that corner's node voltages, so a device's width and current stay fixed while its gm, capacitances and noise move. The steps are taken in this order.
 
@@ -125,8 +125,14 @@ The sizer works on one half of the op-amp. Every device group runs at the gm/ID 
 | summing | MP3, MN5 | I3 = I1 + I_MX and I5 = I_MX at their gm/ID, with gm3/gm1 and gm5/gm1 held against their noise limits |
 | output | I_Q, MOp, MOn | the least quiescent current whose phase margin meets the target with C_A/C_P at 1.5 or more |
 | battery | MBp, MBn | half the cascode current each, gates from diode stacks that copy the output and battery devices |
+| CMFB | R_S, MS, MT, ML | the least degeneration resistor whose common-mode loop meets the phase and gain margin aims, widened until the common-mode gain at ±0.5 V keeps its target part of the gain at vcm |
+| bias | MR0 to MR16 | mirrors of iref at the densities of the groups they bias, and cascode bias diodes that put MP3 and MN5 at VDSAT plus margin at the sizing corner |
 
-The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners. Each aim is the design target plus the guard band of the design file's [margins] table. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. The command exits non-zero only when a row of the specification's limits file is predicted to be missed, and it names the rows that the prediction does not cover yet (pm_cm, gm_cm, supply, swing), which are left to the benches.
+The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare outp and outn with vcm. Each pair has a sink under each source and an rppd resistor R_S between the sources, so no DC current flows in R_S and the pair stays linear well past ±0.5 V. The drains of the two output-side devices are tied into the PMOS diode ML at the net cmc, and the vcm-side drains into a second ML. cmc drives MP3c, which is cmfb.share of the MP3 fingers in each half, so the output common mode falls when cmc falls. At power-up the outputs and the inputs sit at 0 V and the pair takes none of its current (case 1 of the second review). The output-side sense devices are then off, so MP3c carries almost no current, and MP3 less MP3c must be below the current that MN5 sinks. The start-up margin is therefore MP3c's quiescent current less the pair current, and the sizer stops when it is negative at any corner.
+
+The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
+
+The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
 
 ### Model
 
@@ -134,7 +140,11 @@ The op-amp model is the closed form A(s) = A0/(1 + s/p1) · N(s)/(1 + s/p2 + s²
 
 The closed form is held against a direct solve of nodes A, B, C, X and V in the tests, within 2 % in fc, 1° in phase margin and 0.5 dB in gain margin. The noise and offset are held against hand sums, f0 and Q against the hand formulas, and the DC transimpedance against R2/(1 + 1/A0).
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, the Miller coupling of the output devices' gate-drain capacitance (it is counted in C_P), the difference between the two cascode time constants when the C_A split does not follow gm_MXp/gm_MXn, and the wiring beyond the 20 fF that the design file adds at each B and C node. The bias currents are ideal and equal at every corner. The quiescent output current comes from the stacks, while the loop figures use the design's quiescent current.
+The common-mode loop is broken at the MP3c gates. Its closed form chains the op-amp's transimpedance from node B to the output, A(s)/gm1 with the common-mode load of the network (C1 carries no common-mode current), the small-signal transconductance of the two degenerated sense pairs and the pole of the diode at cmc. Between the crossover and the -180° point the common-mode load falls by about a quarter, so p2 and p3 take the load at the -180° point. The closed form is held against a direct solve of nodes A, B, C, X, V and cmc within the same tolerances as the differential loop.
+
+The CMFB's large-signal transfer solves both source voltages of one sense pair with the table currents of the sense devices and their sinks, including the sinks' triode region, and walks the input out from vcm. It gives the common-mode gain at ±0.5 V, the sense current with the outputs at either rail, and the amplitude on each output at which the common-mode gain falls to targets.cm_gain_ratio of its value at vcm. The predicted swing is the smaller of that amplitude and the one at which the output device that drives R2 reaches VDS = VDSAT with the quiescent current plus the current of R2, times four for the differential peak-to-peak value. The supply current counts MP3 (which carries the tail and MN5 currents), the output quiescent current of the stacks at each corner, both CMFB loads, the six bias branches and iref, each once.
+
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, the Miller coupling of the output devices' gate-drain capacitance (it is counted in C_P), the difference between the two cascode time constants when the C_A split does not follow gm_MXp/gm_MXn, and the wiring beyond the 20 fF that the design file adds at each B and C node. The mirrors copy their currents at exact width ratios. The VDS of M0, the CMFB sinks and the bias mirrors differs from that of their diodes, which moves their currents by a few per cent, and the resulting shift of the output common mode is not predicted. The quiescent output current comes from the stacks, while the loop figures use the design's quiescent current.
 
 ### Design file
 
@@ -142,11 +152,13 @@ designs/rauch_2m.toml holds the targets, the guard bands, the network values and
 
 | Table | Keys |
 |---|---|
-| targets | pm_deg, gm_db, loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp |
+| targets | pm_deg and gm_db (both loops), loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp, cm_gain_ratio, headroom_mv, swing_vpp |
 | margins | guard bands that the sizer adds to pm_deg, gm_db, loop_gain_db, noise_nv and offset_mv |
 | network | f0, q, r2, rmix, cload, c2 in Hz, ohm and farad, one half |
-| sizing | sizing corner, vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT, wiring at nodes B and C, the swing and least off-side current of the class-AB check |
-| pair, tail, source, cascode_p, cascode_n, sink, battery_p, battery_n, output_p, output_n | l (a length of the tables) and gm_id at the sizing corner, share of the cascode current in MBp |
+| sizing | sizing corner, vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT at the sizing corner, wiring at nodes B and C, the swing (drive_vpp) and least off-side current of the class-AB check |
+| pair, tail, source, cascode_p, cascode_n, sink, battery_p, battery_n, output_p, output_n, sense | l (a length of the tables) and gm_id at the sizing corner, share of the cascode current in MBp |
+| cmfb | share, the part of MP3 that cmc drives, and ratio, MP3c of one half over the current of the diode at cmc |
+| bias | iref and the branch current in A, diode_l of the cascode bias diodes in µm |
 | compensation | split_n, the part of C_A on the NMOS cascode source |
 | layout | finger_max, pair_rows, ca_units, ca_dummy_width, c1_unit, c2_unit, resistor_width, resistor_step in µm |
 
@@ -154,7 +166,7 @@ The C_A array draws equal halves, so split_n must stay 0.5 until the array can d
 
 ### Design point
 
-build/design/rauch_2m.json holds every device's W, L, fingers and current, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py.
+build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py.
 
 ### Figures
 
@@ -164,18 +176,25 @@ These figures were printed by `make size` and `make predict` on this repository,
 |---|---|---|
 | design f0 of the network | 2.067 MHz (R1 32 squares, R2 19.1 squares of 1 µm, C1 60 units of 20 µm, C2 36 units of 6 µm) | |
 | -3 dB frequency with the op-amp | 1.461 to 2.679 MHz | ss_3v0_125, ff_3v6_m40 |
-| pair current, W1 | 67.8 µA, 278.88 µm (56 fingers of 4.98 µm) at L = 2 µm | |
-| cascode current, output quiescent current | 196.3 µA, 180.0 µA | |
-| C_A per output | 0.776 pF, 4 units of 7.99 µm per capacitor | |
-| phase margin | 67.0° | ff_3v6_m40 |
-| gain margin | 14.0 dB | ss_3v6_125 |
+| pair current, W1 | 67.9 µA, 278.88 µm (56 fingers of 4.98 µm) at L = 2 µm | |
+| cascode current, output quiescent current | 197.0 µA, 193.3 µA | |
+| C_A per output | 0.778 pF, 4 units of 8 µm per capacitor | |
+| phase margin, differential loop | 67.0° | ff_3v6_m40 |
+| gain margin, differential loop | 14.0 dB | ss_3v6_125 |
 | loop gain at 2 MHz | 22.5 dB | sf_3v0_125 |
 | noise at 1 MHz | 15.5 nV/√Hz | ss_3v0_125 |
 | offset σ | 1.23 mV | sf_3v0_m40 |
-| C_A/C_P | 1.80 | ff_3v0_m40 |
-| differential path current, both halves | 0.98 mA | ff_3v6_m40 |
-| least VDS - VDSAT | 130 mV (MXp) | ff_3v6_125 |
-| wall time | size 4.5 s, predict 2.3 s | |
+| C_A/C_P | 1.77 | ff_3v0_m40 |
+| CMFB | R_S 43.55 squares of 1 µm, sense devices 66.2 µA each, MP3c 30 of 60 MP3 fingers | |
+| common-mode crossover | 18.1 to 28.9 MHz | ss_3v0_125, ff_3v0_m40 |
+| phase margin, common-mode loop | 67.0° | ff_3v6_125 |
+| gain margin, common-mode loop | 19.6 dB | ff_3v0_125 |
+| common-mode gain at ±0.5 V over its value at vcm | 0.97 | fs_3v6_125 |
+| start-up margin with both outputs at 0 V | 64.6 µA | equal at every corner |
+| supply current, iref included | 1.35 mA | ff_3v6_m40 |
+| differential swing | 3.28 Vpp, bound by the CMFB (the output devices alone allow 4.22 Vpp) | ss_3v0_m40 |
+| least VDS - VDSAT | 93 mV (MR8, the MXp copy in the MP3 bias stack) | ff_3v0_125 |
+| wall time | size 26 s, predict 16 s | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
