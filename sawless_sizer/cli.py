@@ -57,7 +57,8 @@ COLUMNS = ("corner", "fc_mhz", "pm_deg", "gm_db", "gm_bound", "loop_gain_db", "n
            "c_f_pf", "c_l_pf", "noise_pair", "noise_source", "noise_sink", "gm3_gm1", "gm5_gm1", "quiescent_ua",
            "off_current_ua", "idd_path_ma", "headroom_mv", "headroom_device", "fc_cm_mhz", "pm_cm_deg", "gm_cm_db",
            "gm_cm_bound", "t0_cm_db", "p_cmc_mhz", "gm_sense_us", "cm_gain_ratio", "startup_ua", "startup_high_ua",
-           "sense_low_ua", "idd_ma", "swing_output_vpp", "swing_cmfb_vpp", "swing_vpp")
+           "sense_low_ua", "idd_ma", "swing_output_vpp", "swing_cmfb_vpp", "swing_vpp",
+           "swing_bound")
 
 
 def _report(point, rows, out=print):
@@ -71,7 +72,8 @@ def _report(point, rows, out=print):
                              ("gm_cm_db", "min", "dB"), ("cm_gain_ratio", "min", ""), ("startup_ua", "min", "uA"),
                              ("startup_high_ua", "min", "uA"), ("idd_ma", "max", "mA"), ("swing_vpp", "min", "Vpp")):
         row = sizing.worst(rows, key, sense)
-        extra = f" ({row['headroom_device']})" if key == "headroom_mv" else ""
+        extra = {"headroom_mv": f" ({row['headroom_device']})",
+                 "swing_vpp": f" (bound by the {row['swing_bound']})"}.get(key, "")
         out(f"predict: {'least' if sense == 'min' else 'most'} {key} {row[key]:.3f} {unit} at {row['corner']}{extra}")
     design_values = point["design"]
     found = sizing.margins(rows, design_values["targets"], design_values["sizing"]["off_current_min"])

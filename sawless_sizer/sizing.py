@@ -815,17 +815,17 @@ def size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=1):
     # widen the linear range until the gain at +-0.5 V holds
     for _ in range(40):
         large = cmfb_large_signal(context, w, squares, jobs)
-        least = min(large, key=lambda name: large[name]["ratio"])
-        if large[least]["ratio"] >= aims["cm_gain_ratio"]:
+        least = worst([{"corner": name, "ratio": found["ratio"]} for name, found in large.items()], "ratio", "min")
+        if least["ratio"] >= aims["cm_gain_ratio"]:
             break
         squares = math.ceil(1.1 * squares * width / step) * step / width
         reason = "gain at +-0.5 V"
     else:
-        raise SizingError(f"the CMFB keeps only {large[least]['ratio']:.2f} of its gain at +-0.5 V at {least}")
+        raise SizingError(f"the CMFB keeps only {least['ratio']:.2f} of its gain at +-0.5 V at {least['corner']}")
     pm, gm = judge(squares)
     log(f"size: CMFB resistor {squares:g} squares, bound by the {reason}, common-mode margins "
         f"{pm['pm_cm_deg']:.1f} deg at {pm['corner']} and {gm['gm_cm_db']:.1f} dB at {gm['corner']}, "
-        f"gain at +-0.5 V {large[least]['ratio']:.2f} of its value at vcm at {least}")
+        f"gain at +-0.5 V {least['ratio']:.2f} of its value at vcm at {least['corner']}")
 
     # start-up from either rail
     control_current = share * flows["source"]
@@ -833,7 +833,7 @@ def size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=1):
     check_startup(rows, share, control_current, flows["pair"])
     low_row = worst(rows, "startup_ua", "min")
     log(f"size: start-up margin {low_row['startup_ua']:.1f} uA at {low_row['corner']}")
-    return {"squares": squares, "reason": reason, "pm_corner": pm["corner"], "ratio_corner": least}
+    return {"squares": squares, "reason": reason, "pm_corner": pm["corner"], "ratio_corner": least["corner"]}
 
 
 # drawing and the design point
@@ -1029,8 +1029,13 @@ def predict(point, tables, jobs=1):
     for row, value in zip(rows, swings):
         row["swing_output_vpp"] = value
         row["swing_cmfb_vpp"] = 4 * large[row["corner"]]["amplitude"]
-        row["swing_vpp"] = min(value, row["swing_cmfb_vpp"])
+        row["swing_vpp"], row["swing_bound"] = swing_bound(value, row["swing_cmfb_vpp"])
     return rows, context
+
+
+def swing_bound(output, sensing):
+    """The smaller of the output devices' and the CMFB's swing (Vpp), and which one it is."""
+    return (output, "output") if output <= sensing else (sensing, "CMFB")
 
 
 def summing_stage(context, w, name):

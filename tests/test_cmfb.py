@@ -162,6 +162,19 @@ def test_quarter_of_mp3_is_refused(tmp_path, tables):
     assert any(f" at {corner.name};" in message for corner in corners.study())
 
 
+@pytest.mark.parametrize("output, sensing, expected", [(4.2, 3.3, (3.3, "CMFB")), (3.3, 4.2, (3.3, "output"))])
+def test_swing_takes_the_smaller_bound(output, sensing, expected):
+    assert sizing.swing_bound(output, sensing) == expected
+
+
+def test_swing_is_the_smaller_bound_at_every_corner(predicted):
+    rows, _ = predicted
+    for row in rows.values():
+        assert row["swing_vpp"] == min(row["swing_output_vpp"], row["swing_cmfb_vpp"])
+    least = min(rows.values(), key=lambda row: row["swing_vpp"])
+    print(f"\nleast swing {least['swing_vpp']:.2f} Vpp at {least['corner']}, bound by the {least['swing_bound']}")
+
+
 # supply (R10)
 
 def test_supply_at_tt_against_a_hand_sum(point, predicted):

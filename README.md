@@ -194,7 +194,7 @@ These figures were printed by `make size` and `make predict` on this repository,
 | supply current, iref included | 1.35 mA | ff_3v6_m40 |
 | differential swing | 3.28 Vpp, bound by the CMFB (the output devices alone allow 4.22 Vpp) | ss_3v0_m40 |
 | least VDS - VDSAT | 93 mV (MR8, the MXp copy in the MP3 bias stack) | ff_3v0_125 |
-| wall time | size 26 s, predict 16 s | |
+| wall time | size 26 to 36 s, predict 16 to 18 s | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
