@@ -126,6 +126,7 @@ def test_garbled_toml(tmp_path):
         ("ratio = 1.0", 'ratio = "1"', "cmfb.ratio"),
         ("iref = 10.0e-6", "iref = 0.0", "bias.iref"),
         ("branch = 10.0e-6", "branch = 1.5e-3", "bias.branch"),
+        ("diode_l = 5.0", "diode_l = 4.0", "bias.diode_l"),
         ("cm_gain_ratio = 0.5", "cm_gain_ratio = 1.05", "targets.cm_gain_ratio"),
         ("headroom_mv = 50.0", "headroom_mv = 0.0", "targets.headroom_mv"),
         # compensation
