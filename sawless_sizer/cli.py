@@ -147,7 +147,7 @@ def _predict(args):
         point = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise sizing.SizingError(f"{path}: not valid JSON ({error})") from None
-    for key in ("design", "devices", "network", "ota_ca"):
+    for key in ("design", "devices", "network", "ota_ca", "cmfb", "bias"):
         if key not in point:
             raise sizing.SizingError(f"{path}: {key}: missing")
     try:

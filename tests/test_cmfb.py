@@ -300,3 +300,109 @@ def test_design_point_holds_every_device(point):
     for device in list(point["bias"]["devices"].values()) + list(point["cmfb"]["devices"].values()):
         assert device["w"] >= 0.3 and device["fingers"] >= 1
     assert np.isfinite(point["cmfb"]["resistor"]["squares"])
+
+
+# CMFB amplitude limit, gain ratio and solve on a pair with a known transfer
+
+class TanhPair(cmfb.Pair):
+    """Stand-in pair whose output-side current is I (1 + tanh((v - vcm)/knee))."""
+
+    def __init__(self, knee, current=50e-6, vcm=1.5, flat=False):
+        self.knee, self.current, self.vcm, self.flat = knee, current, vcm, flat
+        self.quiescent = np.array([0.5, 0.5])
+        self.name = "tanh"
+
+    def solve(self, vin, guess):
+        return guess
+
+    def _sense(self, vin, source):
+        return self.current * (1.0 if self.flat else 1 + math.tanh((vin - self.vcm) / self.knee))
+
+
+@pytest.mark.parametrize("knee", [0.4, 0.9])
+def test_linear_swing_of_a_tanh_pair(knee):
+    # the common-mode gain at +-a over its value at vcm is sech(a/knee)^2, half at a = knee acosh(sqrt 2)
+    expected = knee * math.acosh(math.sqrt(2))
+    found = cmfb.linear_swing(TanhPair(knee), limit=1.4, floor=0.5, step=0.01)
+    print(f"\nknee {knee} V: amplitude {found:.3f} V, hand {expected:.3f} V")
+    assert expected - 0.02 <= found <= expected + 1e-9
+
+    # a limit just under the half-gain amplitude takes the limit
+    assert cmfb.linear_swing(TanhPair(knee), limit=expected - 0.05, floor=0.5, step=0.01) == pytest.approx(
+        expected - 0.05, abs=0.011)
+
+
+def test_gain_ratio_of_a_tanh_pair_by_hand():
+    found = cmfb.gain_ratio(TanhPair(0.6), swing=0.5, step=0.001)
+    assert found == pytest.approx(1 / math.cosh(0.5 / 0.6) ** 2, rel=1e-4)
+
+
+def test_gain_ratio_refuses_a_pair_without_gain():
+    with pytest.raises(cmfb.CmfbError, match="no common-mode gain at vcm"):
+        cmfb.gain_ratio(TanhPair(0.6, flat=True))
+
+
+def test_sense_pair_without_an_operating_point_is_refused(point, predicted, tables, monkeypatch):
+    _, context = predicted
+    pair, _, _ = sense_pair(point, context, tables, "tt_3v3_27")
+    monkeypatch.setattr(pair, "_residual", lambda vin, sources: np.array([1e-3, 1e-3]))
+    with pytest.raises(cmfb.CmfbError, match="no operating point with its input at 2.000 V"):
+        pair.solve(2.0, pair.quiescent)
+
+
+# output swing bound
+
+def test_output_swing_against_the_saturation_edge(point, predicted, tables):
+    rows, context = predicted
+    name = "ff_3v0_125"
+    corner = corners.find(name)
+    values = point["design"]
+    w = sizing.drawn_widths(point)
+    r2 = sizing.networks(context, sizing.point_network(point))[name].r2
+    quiescent = rows[name]["quiescent_ua"] * 1e-6
+    amplitude = rows[name]["swing_output_vpp"] / 4
+    vcm = values["sizing"]["vcm"] * corner.vdd
+
+    # the tighter device sits at VDS = VDSAT there, 5 mV further it is out of saturation
+    def excess(level):
+        current = quiescent + level / r2
+        found = []
+        for group, vds in (("output_p", corner.vdd - vcm - level), ("output_n", vcm - level)):
+            spec = values["groups"][group]
+            vdsat = tables.point(spec["device"], corner.process, corner.temperature, spec["l"], vds, 0.0,
+                                 id_w=current / w[group])["vdsat"]
+            found.append(vds - vdsat)
+        return min(found)
+
+    print(f"\n{name}: amplitude {amplitude:.4f} V, VDS - VDSAT {excess(amplitude) * 1e3:.2f} mV, "
+          f"5 mV further {excess(amplitude + 0.005) * 1e3:.2f} mV")
+    assert excess(amplitude - 0.005) > 0
+    assert excess(amplitude + 0.005) < 0
+
+
+# CMFB resistor sizing on the committed differential path
+
+def cmfb_inputs(point, predicted):
+    _, context = predicted
+    drawn = sizing.point_network(point)
+    return (context, sizing.networks(context, drawn), point["ota_ca"], sizing.drawn_widths(point),
+            sizing.drawn_flows(point), drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1])
+
+
+def test_cmfb_resistor_widens_for_a_higher_gain_ratio(point, predicted, monkeypatch):
+    context, nets, ca, w, flows, c2_area = cmfb_inputs(point, predicted)
+    monkeypatch.setattr(context, "aims", dict(context.aims, cm_gain_ratio=0.98))
+    found = sizing.size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=JOBS)
+    large = sizing.cmfb_large_signal(context, w, found["squares"], JOBS)
+    least = min(value["ratio"] for value in large.values())
+    print(f"{found['squares']:g} squares against {point['cmfb']['resistor']['squares']:g}, least ratio {least:.3f}")
+    assert found["reason"] == "gain at +-0.5 V"
+    assert found["squares"] > point["cmfb"]["resistor"]["squares"]
+    assert least >= 0.98
+
+
+def test_cmfb_resistor_out_of_reach_is_refused(point, predicted, monkeypatch):
+    context, nets, ca, w, flows, c2_area = cmfb_inputs(point, predicted)
+    monkeypatch.setattr(context, "aims", dict(context.aims, pm_deg=89.5))
+    with pytest.raises(sizing.SizingError, match="no CMFB resistor up to 4000 squares meets the common-mode margins"):
+        sizing.size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=JOBS)

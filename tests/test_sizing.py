@@ -333,6 +333,27 @@ def test_predict_refuses_a_garbled_device(tmp_path, point, group, key, value):
     assert not (tmp_path / "rows.csv").exists()
 
 
+@pytest.mark.parametrize("section, key, value, message", [
+    ("cmfb", None, None, "cmfb: missing"), ("bias", None, None, "bias: missing"),
+    ("cmfb", "resistor", None, "garbled design point"), ("bias", "devices", {}, "garbled design point"),
+])
+def test_predict_refuses_a_point_without_its_cmfb_or_bias(tmp_path, point, section, key, value, message):
+    changed = json.loads(json.dumps(point))
+    if key is None:
+        del changed[section]
+    elif value is None:
+        del changed[section][key]
+    else:
+        changed[section][key] = value
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(changed))
+    done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"), "--jobs", "1")
+    print(done.stderr)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert not (tmp_path / "rows.csv").exists()
+
+
 def test_unknown_sizing_corner(tables):
     values = design.load(REFERENCE)
     values["sizing"]["corner"] = "tt_3v3_m40"

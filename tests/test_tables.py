@@ -301,34 +301,33 @@ def test_sweep_parses(tiny_run):
     assert np.all(values["id"][0, 0, 1:] > values["id"][0, 0, :-1])
 
 
-def test_truncated_sweep_fails(tiny_run, tmp_path):
-    grid, folder, name = tiny_run
-    copy = shutil.copytree(folder, tmp_path / "copy")
-    lines = (copy / "dc.txt").read_text().splitlines()
-    (copy / "dc.txt").write_text("\n".join(lines[:-3]) + "\n")
-    with pytest.raises(tables.TableError, match="rows where"):
-        tables.parse_sweep(copy, grid, "sg13_hv_nmos", name)
+def drop_last_rows(lines):
+    return lines[:-3]
 
 
-def test_garbled_sweep_fails(tiny_run, tmp_path):
-    grid, folder, name = tiny_run
-    copy = shutil.copytree(folder, tmp_path / "copy")
-    lines = (copy / "noise.txt").read_text().splitlines()
+def garble_a_number(lines):
     lines[5] = lines[5].replace("e", "x", 1)
-    (copy / "noise.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(tables.TableError, match="not numeric"):
-        tables.parse_sweep(copy, grid, "sg13_hv_nmos", name)
+    return lines
 
 
-def test_sweep_with_a_value_that_is_not_finite_fails(tiny_run, tmp_path):
-    grid, folder, name = tiny_run
-    copy = shutil.copytree(folder, tmp_path / "copy")
-    lines = (copy / "dc.txt").read_text().splitlines()
+def put_a_nan(lines):
     words = lines[7].split()
     words[2] = "-nan"
     lines[7] = " ".join(words)
-    (copy / "dc.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(tables.TableError, match="not finite"):
+    return lines
+
+
+@pytest.mark.parametrize("file, damage, message", [
+    ("dc.txt", drop_last_rows, "rows where"),
+    ("noise.txt", garble_a_number, "not numeric"),
+    ("dc.txt", put_a_nan, "not finite"),
+], ids=["truncated", "garbled", "not finite"])
+def test_damaged_sweep_fails(tiny_run, tmp_path, file, damage, message):
+    grid, folder, name = tiny_run
+    copy = shutil.copytree(folder, tmp_path / "copy")
+    lines = damage((copy / file).read_text().splitlines())
+    (copy / file).write_text("\n".join(lines) + "\n")
+    with pytest.raises(tables.TableError, match=message):
         tables.parse_sweep(copy, grid, "sg13_hv_nmos", name)
 
 

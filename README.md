@@ -198,7 +198,7 @@ These figures were printed by `make size` and `make predict` on this repository,
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
-tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. The model gives 204.7 µA of quiescent current and 182.0 µA on the off side at ±46.5 µA of load, against 199.7 µA and 178.0 µA in ngspice. The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
+tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. On the committed design point the model gives 219.9 µA of quiescent current and 197.0 µA on the off side at ±46.5 µA of load, against 214.2 µA and 192.4 µA in ngspice (the printout of `pytest -s tests/test_class_ab.py`). The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
 
 ## Sign-off
 
