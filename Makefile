@@ -5,6 +5,8 @@ PY := $(VENV)/bin/python
 DESIGN := designs/rauch_2m.toml
 POINT := build/design/rauch_2m.json
 PREDICTION := build/predict/rauch_2m.csv
+CHARACTERISATION := build/characterise/rauch_2m.csv
+COMPARISON := build/compare/rauch_2m.csv
 SIZER_SOURCES := $(wildcard sawless_sizer/sizing.py sawless_sizer/network.py sawless_sizer/loop.py sawless_sizer/cmfb.py sawless_sizer/bias.py \
 	sawless_sizer/corners.py sawless_sizer/design.py sawless_sizer/lookup.py sawless_sizer/cli.py)
 SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/templates/*.j2)
@@ -19,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 # a design point written before its prediction missed a limit must not count as built
 .DELETE_ON_ERROR:
 
-.PHONY: all tables size predict netlist layout test guard-ring study-ahuja-zeros study-table-accuracy clean
+.PHONY: all tables size predict netlist layout characterise compare test guard-ring study-ahuja-zeros study-table-accuracy clean
 
 all: tables size predict netlist layout
 
@@ -51,6 +53,18 @@ $(PREDICTION): $(POINT) $(SIZER_SOURCES)
 netlist: $(POINT)
 	$(PY) -m sawless_sizer.cli netlist $(POINT)
 
+# benches on the schematics at the 21 study corners, and the comparison with the prediction
+characterise: $(CHARACTERISATION)
+
+$(CHARACTERISATION): $(PREDICTION) $(wildcard views/*.spice benches/*) signoff/rauch_lpf.toml \
+		signoff/rauch_lpf.limits.toml signoff/pending $(SOURCES)
+	$(PY) -m sawless_sizer.cli characterise $(POINT) --jobs $(JOBS)
+
+compare: $(COMPARISON)
+
+$(COMPARISON): $(PREDICTION) $(CHARACTERISATION) signoff/pending $(SOURCES)
+	$(PY) -m sawless_sizer.cli compare $(POINT)
+
 layout: $(GDS)
 
 build/gds/%.gds: $(POINT) $(SOURCES)
@@ -63,6 +77,7 @@ guard-ring: $(VENV)/installed
 test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory guard-ring
+	$(MAKE) --no-print-directory characterise compare
 
 # three-node loop model with and without the Ahuja zeros
 study-ahuja-zeros: $(VENV)/installed

@@ -38,6 +38,7 @@ let tv = ac1.tv
 * loop gain (Middlebrook's combination of the two return ratios) and its margins
 let t = (tv * ti - 1) / (tv + ti + 2)
 meas ac gain_1k_db find vdb(t) at=1e3
+meas ac gain_2meg_db find vdb(t) at=2e6
 source $ROOT/benches/margins.ctl
 print fc_mhz pm_deg gm_db
 .endc

@@ -108,8 +108,8 @@ Findings
        tests/test_loop.py (three budget points). Each holds fc within 2 %,
        phase margin within 1° and gain margin within 0.5 dB of a direct
        solve of nodes A, B, C, X and V. The loop bench shows that this is not
-       enough (R15). The comparison with simulation at 21 corners is open
-       and comes with delivery step 4.
+       enough (R15). ``make compare`` holds the model against the benches at
+       the 21 study corners and lists the misses of R15 as pending.
    * - R6
      - high
      - The noise budget applied the device noise of the best corner
@@ -203,8 +203,9 @@ Findings
        ``test_prediction_meets_every_target`` in tests/test_sizing.py holds
        the predicted gain margin at 13 dB or more at all 21 corners. On the
        schematics the loop bench gives only 4.4 dB (ff_3v6_m40) to 6.0 dB
-       (ss_3v0_125), so the row is missed (R15). The comparison at 21
-       corners (delivery step 4) and the gm_dm row (step 6) are open.
+       (ss_3v0_125), so the row is missed (R15). ``make compare`` puts the
+       predicted gain margin 8.05 to 10.03 dB above the bench at the 21 study
+       corners, and the gm_dm row (step 6) is open.
    * - R13
      - medium
      - The feasibility run found this one. MXp and MN5 kept only 0.06 V over
@@ -252,8 +253,12 @@ Findings
        tests/test_loop_benches.py holds the loop bench against an LC break
        with a replica load at tt_3v3_27 (113.4 against 113.3 MHz, 45.12
        against 45.17°), so the miss is the model's, not the probe's. The
-       model and the re-sizing come with the loop model step after the
-       comparison (delivery step 4).
+       model and the re-sizing come with the loop model step. ``make
+       compare`` at the 21 study corners puts the predicted phase margin
+       20.7 to 27.5° and the gain margin 8.1 to 10.0 dB above the loop
+       bench, and the characterisation finds both rows missed at every
+       study corner (39.66° and 4.437 dB at ff_3v0_m40, a corner that
+       sign-off does not run).
    * - R16
      - medium
      - The benches found this one. Both outputs sit 114 to 126 mV above vcm
@@ -304,7 +309,7 @@ Cases from the second review
 
 A second review of the plan raised three more cases, found from the plan
 alone. Each part must follow its rule when it is built. Case 1 was simulated
-with the startup bench, and case 2 has not been checked yet. Case 3 was
+with the startup bench, and case 2 is built into ``make characterise``. Case 3 was
 checked with ``make study-ahuja-zeros``, an idealised nodal solve of nodes A,
 B and C for one half circuit at the budget values (C_A = 1.15 pF, C_B =
 0.3 pF, C_L = 1.6 pF, gm1 = 1.2 mS, a feedback factor of 0.85 at crossover,
@@ -390,10 +395,26 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
      - Sign-off runs 7 corners and the characterisation runs 21. When a
        figure other than crossover and phase margin misses its limit at one
        of the 14 corners that only the characterisation runs, no step fails.
-     - not built yet
+     - built, misses pm_dm and gm_dm at all 21 corners (pending)
      - The characterisation step must fail when a binding figure misses its
        limit at a study corner that sign-off does not run. That corner is
        listed as pending until sign-off includes it.
+
+       ``sawless-sizer characterise`` holds every binding row and the
+       project's row startup at each of the 21 study corners, and fails on a
+       miss that signoff/pending does not list under
+       ``sizer:study:CORNER:ROW``, or on a pending row that covers no miss.
+       ``test_noise_just_past_its_limit_at_a_study_corner_fails`` and the
+       tests beside it in tests/test_characterise.py put noise at 20.1 and
+       19.9 nV/√Hz at tt_3v6_125, with and without a pending row. On the
+       committed design the characterisation finds pm_dm and gm_dm missed at
+       every study corner (R15) and no other binding row missed at any of
+       the 14 corners outside sign-off. The least figures lie at corners
+       that sign-off does not run for the common-mode loop (59.68° and
+       15.69 dB at ff_3v0_125, against 60.08° and 15.89 dB at ff_3v6_125),
+       for pm_dm (39.66° at ff_3v0_m40) and for zt (4.4699 kΩ at
+       ff_3v0_m40 against 4.4700 kΩ at ff_3v6_m40), and each is inside its
+       row except the two of R15.
    * - 3
      - Ahuja zeros
      - When nodes A, B and C are solved with the pair current entering node
@@ -401,12 +422,17 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        op-amp model lacks it. The gain margin then follows
        ``gm_MX / (2 pi fc (C_A + C_B))`` instead of p3/fc, which is about
        3.5 dB less at the budget values.
-     - model and sizing hold, comparison not built yet
+     - model and sizing hold, comparison built, gain margin missed (R15)
      - The op-amp model keeps the numerator. MXp and MXn are sized from
        ``gm_MX / (2 pi fc (C_A + C_B))``, and the comparison checks the gain
        margin with a tolerance under 3 dB. The op-amp model keeps the
        numerator (``opamp_gain`` in sawless_sizer/loop.py), the cascodes are
        sized from that estimate, and ``test_closed_form_against_nodal_solve``
        holds the model's gain margin within 0.5 dB of the three-node solve
-       with the pair current entering node B. The comparison with simulation
-       comes with delivery step 4.
+       with the pair current entering node B. ``sawless-sizer compare``
+       holds the gain margin of both loops within 3 dB of the benches at the
+       21 study corners. The differential gain margin is predicted 8.05 to
+       10.03 dB above the loop bench and the common-mode one 3.61 to 5.08 dB
+       above the cmloop bench, so both are pending misses
+       (``sizer:compare:gm_dm`` and ``sizer:compare:gm_cm``) until the loop
+       model holds what R15 found.

@@ -8,7 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import design, layout, magic, netlist, placement, runner, sizing, tables
+from . import (bench, characterise, compare, corners, design, layout, magic, netlist, pending, placement, runner,
+               sizing, tables)
 from .lookup import Tables
 
 CELLS = ("ota_pair", "ota_ca")
@@ -56,7 +57,7 @@ COLUMNS = ("corner", "fc_mhz", "pm_deg", "gm_db", "gm_bound", "loop_gain_db", "n
            "ca_over_cp", "gm_gds_mx", "p2_from", "gm1_ms", "gm_mx_ms", "gm_out_ms", "c_a_pf", "c_b_pf", "c_p_pf",
            "c_f_pf", "c_l_pf", "noise_pair", "noise_source", "noise_sink", "gm3_gm1", "gm5_gm1", "quiescent_ua",
            "off_current_ua", "idd_path_ma", "headroom_mv", "headroom_device", "fc_cm_mhz", "pm_cm_deg", "gm_cm_db",
-           "gm_cm_bound", "t0_cm_db", "p_cmc_mhz", "gm_sense_us", "cm_gain_ratio", "startup_ua", "startup_high_ua",
+           "gm_cm_bound", "loop_gain_cm_db", "t0_cm_db", "p_cmc_mhz", "gm_sense_us", "cm_gain_ratio", "startup_ua", "startup_high_ua",
            "sense_low_ua", "idd_ma", "swing_output_vpp", "swing_cmfb_vpp", "swing_vpp",
            "swing_bound")
 
@@ -168,6 +169,21 @@ def _predict(args):
         raise sizing.SizingError(f"{len(missed)} rows of the specification are predicted to be missed")
 
 
+def _characterise(args):
+    # the offset samples run at tt and where the prediction puts the largest offset
+    predicted = compare.read(args.prediction, args.point, "predict", ["offset_mv"])
+    missing = [corner.name for corner in corners.study() if corner.name not in predicted]
+    if missing:
+        raise compare.CompareError(f"{args.prediction}: no row for corner {', '.join(missing)}")
+    largest = max(predicted, key=lambda name: predicted[name]["offset_mv"])
+    characterise.characterise(args.config, args.views, args.runs, args.out, largest, args.jobs,
+                              pending_path=args.pending)
+
+
+def _compare(args):
+    compare.compare(args.prediction, args.characterisation, args.point, args.out, pending_path=args.pending)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sawless-sizer", description="Sizes and draws receiver base-band blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -202,11 +218,31 @@ def main(argv=None):
     command.add_argument("--grid", type=Path, help="TOML file that overrides the default grid")
     command.set_defaults(run=_tables)
 
+    command = commands.add_parser("characterise", help="run the benches on the schematics at every study corner")
+    command.add_argument("point", nargs="?", default="build/design/rauch_2m.json")
+    command.add_argument("--prediction", default="build/predict/rauch_2m.csv")
+    command.add_argument("--config", default="signoff/rauch_lpf.toml")
+    command.add_argument("--views", default="views")
+    command.add_argument("--pending", default=str(pending.PATH))
+    command.add_argument("--runs", default="build/characterise/runs", help="one folder per ngspice run in here")
+    command.add_argument("--out", default="build/characterise/rauch_2m.csv")
+    command.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time")
+    command.set_defaults(run=_characterise)
+
+    command = commands.add_parser("compare", help="compare the prediction with the characterisation")
+    command.add_argument("point", nargs="?", default="build/design/rauch_2m.json")
+    command.add_argument("--prediction", default="build/predict/rauch_2m.csv")
+    command.add_argument("--characterisation", default="build/characterise/rauch_2m.csv")
+    command.add_argument("--pending", default=str(pending.PATH))
+    command.add_argument("--out", default="build/compare/rauch_2m.csv")
+    command.set_defaults(run=_compare)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (design.DesignError, netlist.NetlistError, placement.PlacementError, magic.MagicError, runner.RunError,
-            tables.TableError, sizing.SizingError) as error:
+            tables.TableError, sizing.SizingError, bench.BenchError, characterise.CharacteriseError,
+            compare.CompareError, pending.PendingError) as error:
         print(f"sawless-sizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -727,7 +727,7 @@ def cm_rows(context, nets, ca, w, squares, control_w, c2_area, frequency=loop.FR
         gain, model = loop.cm_loop_gain(half, control, network.cm_load(nets[name], c_f, frequency), frequency)
         found = loop.margins(frequency, gain)
         rows.append({"corner": name, "fc_cm_mhz": found["fc"] / 1e6, "pm_cm_deg": found["pm"], "gm_cm_db": found["gm"],
-                     "gm_cm_bound": found["gm_bound"], "gm_sense_us": control.gm_sense * 1e6,
+                     "gm_cm_bound": found["gm_bound"], "loop_gain_cm_db": found["gain_db"], "gm_sense_us": control.gm_sense * 1e6,
                      "p_cmc_mhz": model["p_cmc"] / (2 * np.pi * 1e6), "t0_cm_db": 20 * np.log10(model["t0"])})
     return rows
 

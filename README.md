@@ -18,7 +18,7 @@ make        # virtual environment, tables, design point, prediction, netlists in
 make test   # unit tests and the project's own checks
 ```
 
-`make test` runs about 520 tests, many of them ngspice runs of the benches, and took 8 min 54 s on 8 cores with everything built (520 passed and 4 expected failures, on the commit that fitted the rppd tables on 1 µm strips). `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
+`make test` runs about 590 tests, many of them ngspice runs of the benches, then the characterisation and the comparison at the 21 study corners. On 8 cores with the tables built it took 15 min 57 s on the commit that added the characterisation: pytest 10 min 0 s (590 passed and 4 expected failures), the re-run of the netlists and layouts, and characterise and compare about 2.5 min. `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
 
 | Target | What it does |
 |---|---|
@@ -28,7 +28,9 @@ make test   # unit tests and the project's own checks
 | `make netlist` | writes the netlists of the eight cells to views/ from the design point |
 | `make layout` | writes build/layout/CELL.tcl and build/gds/CELL.gds through Magic |
 | `make guard-ring` | runs the KLayout guard ring rule on build/gds/ota_pair.gds |
-| `make test` | builds, runs pytest and the guard ring rule |
+| `make characterise` | runs the benches on the netlists in views/ at the 21 study corners into build/characterise/rauch_2m.csv and holds every binding row at each of them |
+| `make compare` | compares build/predict/rauch_2m.csv with the characterisation into build/compare/rauch_2m.csv |
+| `make test` | builds, runs pytest, the guard ring rule, characterise and compare |
 | `make study-ahuja-zeros` | prints the three-node loop model's margins with and without the Ahuja zeros |
 | `make study-table-accuracy` | compares 240 random table lookups with direct ngspice operating points |
 
@@ -220,7 +222,7 @@ Each row of the specification has a bench under benches/, a plain ngspice deck w
 | Bench | Holds | Prints | Method |
 |---|---|---|---|
 | loop | ahuja_ota, rauch_net | gain_2meg_db, fc_mhz, pm_deg, gm_db | Tian probe at the op-amp outputs. A series voltage source and a shunt current source at each output are driven in antiphase, two AC runs from 1 Hz to 10 GHz give the two return ratios, and Middlebrook's formula combines them. |
-| cmloop | ota_core, ota_cmfb, ota_bias, rauch_net | gain_1k_db, fc_mhz, pm_deg, gm_db | the same probe in cmc, between the CMFB's diode and the MP3c gates |
+| cmloop | ota_core, ota_cmfb, ota_bias, rauch_net | gain_1k_db, gain_2meg_db, fc_mhz, pm_deg, gm_db | the same probe in cmc, between the CMFB's diode and the MP3c gates |
 | noise | ahuja_ota | vn_1meg_nv | open loop at 1 MHz, each output servoed to the opposite input through a noiseless low-pass at 0.16 mHz, .noise referred to a source in series with inp |
 | offset | ahuja_ota | vos_mv | each output fed back to the opposite input, v(outp) - v(outn) of an operating point; sign-off takes σ over 40 fixed-seed mismatch samples |
 | supply | rauch_lpf | idd_ma | operating point, current of the supply that also feeds iref |
@@ -258,6 +260,43 @@ These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repos
 | start-up, distance from vcm | 119.5 mV | 126.0 mV (fs_3v6_m40) | not predicted |  | ≤ 300 (own row) |
 
 The differential loop misses both margin rows at every corner (finding R15 of doc/design_review.rst), while crossover, loop gain, noise, supply current, f0 and zt land beside the prediction. The common-mode loop meets its rows but falls 3° short of the phase margin target at ff_3v6_125. The offset σ is inside its row but above the design target, because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 114 to 126 mV above vcm at every corner (R16). The -3 dB frequency lands inside the target window. Before the rppd tables were fitted on 1 µm strips, a fit on 2 µm strips read the network's resistors 0.6 % high and put f0 at 2.722 MHz at ff_3v6_m40. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3) does not latch the outputs at any of the 21 study corners, so the startup bench does not catch it. signoff/pending lists each of these.
+
+## Characterisation and comparison
+
+`sawless-sizer characterise` (or `make characterise`) runs every bench of the [[bench]] entries of signoff/rauch_lpf.toml on the netlists in views/ at all 21 study corners, with the passive corner that follows each process, through the project's own runner. It adds benches/op.spice, an operating point of the whole filter that prints the gm, current and terminal voltages of the input device and the other devices of one half, the supply current and the output common mode (op.vocm_mv, the mean of the two outputs less vcm). That bench uses device parameters, which only a schematic has, so it is not a sign-off bench. The offset bench runs 40 mismatch samples (seeds 1 to 40) at tt_3v3_27 and at the corner where the prediction puts the largest offset, and nowhere else. Every run has its own folder under build/characterise/runs/ and one ngspice thread, `--jobs` sets the runs at a time, and a line is printed as each run finishes. A run that ngspice rejects, that prints an error line, that leaves out a figure that the comparison or a row needs, or that is killed stops the command with a non-zero exit and a message that names the bench and the corner.
+
+build/characterise/rauch_2m.csv holds one row per corner with every figure that the benches print, as BENCH.NAME, and the notes that they log. offset.vos_sigma_mv, offset.vos_mean_mv and offset.samples are filled at the two sampled corners only, and the header says which they are. build/characterise/rauch_2m_offset.csv holds the samples.
+
+The command then holds every binding row of the specification, and the project's own row startup, at each of the 21 corners, including the 14 that sign-off does not run (case 2 of the second design review). A miss names the row, the corner and the figure, and the command fails. The stretch rows are printed but not held, and area is a layout figure that sign-off judges. A miss that is known is listed in signoff/pending under `sizer:study:CORNER:ROW` (`*` matches any corner) with its best figure in the reason. It is then printed as pending and passes. A pending row under which nothing misses fails, as sign-off does with its own rows.
+
+`sawless-sizer compare` (or `make compare`) reads build/predict/rauch_2m.csv and build/characterise/rauch_2m.csv, prints one line per corner and loop with the predicted and simulated crossover, phase margin, gain margin and loop gain at 2 MHz, then one line per corner with noise, supply current, swing, f0, zt and, where sampled, the offset σ. It writes build/compare/rauch_2m.csv and ends with the worst mismatch of each figure and its corner. The mismatch is the prediction less the simulation, in percent of the simulation for crossover, noise, supply current, swing, f0, zt and offset. The command fails when a file, a corner or a figure is missing, when a number cannot be read, when either table is older than the design point, and when either loop's crossover differs by more than 20 %, its phase margin by more than 8° or its gain margin by more than 3 dB at any corner. A tolerance miss that is known is listed under `sizer:compare:FIGURE` or `sizer:compare:FIGURE:CORNER` (figures fc_dm, pm_dm, gm_dm, fc_cm, pm_cm, gm_cm). The other figures are printed with no tolerance.
+
+`make test` runs both after pytest. On this machine's 8 cores, characterise made 290 runs (21.5 min of CPU time) in 130 to 170 s of wall time, and compare takes under a second.
+
+### Comparison at the 21 study corners
+
+These are the worst mismatches printed by `make compare` on this repository's design point.
+
+| Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
+|---|---|---|---|---|---|---|
+| crossover, differential | -5.90 % | ff_3v6_m40 | 127.2 MHz | 135.2 MHz | 20 % | met at 21 corners |
+| phase margin, differential | +27.48° | ff_3v0_m40 | 67.15° | 39.66° | 8° | missed at 21 corners, pending |
+| gain margin, differential | +10.03 dB | ff_3v0_m40 | 14.46 dB | 4.437 dB | 3 dB | missed at 21 corners, pending |
+| loop gain at 2 MHz, differential | +0.13 dB | ss_3v0_m40 | 25.38 dB | 25.25 dB | | |
+| crossover, common mode | -21.19 % | ss_3v6_m40 | 20.76 MHz | 26.34 MHz | 20 % | missed at ss_3v6_m40, pending |
+| phase margin, common mode | +7.07° | ff_3v0_m40 | 70.08° | 63.01° | 8° | met at 21 corners |
+| gain margin, common mode | +5.08 dB | ss_3v0_m40 | 24.49 dB | 19.4 dB | 3 dB | missed at 21 corners, pending |
+| loop gain at 2 MHz, common mode | -2.47 dB | ss_3v6_m40 | 20.47 dB | 22.93 dB | | |
+| noise at 1 MHz | +1.06 % | fs_3v0_m40 | 10.06 nV/√Hz | 9.956 nV/√Hz | | |
+| supply current | +3.68 % | fs_3v0_m40 | 1.286 mA | 1.241 mA | | |
+| swing | -44.2 % | sf_3v0_m40 | 3.28 Vpp | 5.878 Vpp | | |
+| f0 | -0.85 % | ff_3v6_125 | 2.53 MHz | 2.551 MHz | | |
+| zt | +0.07 % | ff_3v0_125 | 4.593 kΩ | 4.59 kΩ | | |
+| offset σ | -34.0 % | tt_3v3_27 | 1.21 mV | 1.833 mV | | |
+
+Crossover, loop gain, noise, f0 and zt land beside the prediction at every corner. The differential phase and gain margins are the misses of finding R15. The prediction puts the common-mode crossover 11.6 to 21.2 % below the simulated one and its gain margin 3.6 to 5.1 dB above it. The prediction draws 1.7 to 3.7 % more supply current than the bench at -40 °C and 1.0 to 2.3 % less at 125 °C. The swing prediction is a pessimistic bound, and the offset prediction leaves out the per-instance W and L draw (R17). At the study corners the characterisation finds no miss of a binding row other than pm_dm and gm_dm, which miss at all 21. The least figures of the other rows over the 21 corners are loop gain 22.47 dB (sf_3v0_125), PM of the common-mode loop 59.68° (ff_3v0_125), its gain margin 15.69 dB (ff_3v0_125), noise 15.55 nV/√Hz (ss_3v0_125), swing 5.795 Vpp (ss_3v0_125), f0 1.47 to 2.697 MHz, zt 4.47 to 5.598 kΩ, supply at most 1.36 mA (ff_3v6_125), offset σ 1.833 mV (tt_3v3_27) and 1.791 mV (sf_3v0_m40), and start-up error at most 136.7 mV (ss_3v6_m40). The stretch row psrr falls under 40 dB at 6 of the 21 corners, least 39.33 dB at ss_3v6_m40.
+
+The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, the supply current with the prediction within 2 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance.
 
 ## Sign-off
 
