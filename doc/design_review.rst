@@ -13,9 +13,9 @@ array ota_ca through layout and sign-off, the guard ring rule, the gm/ID
 tables with their mismatch and passive corner factors, and the sizer and
 prediction of the Rauch network, the differential path, the Degrauwe CMFB and
 the bias generator, the schematic netlists of every cell and the benches of
-every row, which run on those netlists. The layouts of the other cells, the
-characterisation and the comparison are not built yet, so several findings are
-still open. An open row names the step of the plan, section Delivery order,
+every row, which run on those netlists, the characterisation at the 21 study
+corners and its comparison with the prediction. The layouts of the other cells
+are not built yet, so several findings are still open. An open row names the step of the plan, section Delivery order,
 that will bring its cover. When you deliver that step, replace the entry with
 the name of the test or sign-off row that it added. Bench figures on this page
 come from ``signoff sim signoff/rauch_lpf.toml BENCH --schematic`` at the seven
@@ -70,8 +70,14 @@ Findings
      - The design side is covered by ``test_ca_over_cp_at_every_corner`` in
        tests/test_sizing.py (C_A/C_P of at least 1.5 at all 21 study corners
        of the committed design point), and the sizer holds the ratio while it
-       sizes the output stage. The swap_ca_cp fault is open and comes with
-       delivery step 4 (comparison).
+       sizes the output stage (1.91 or more on the re-sized design). The
+       fault swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the
+       output gates' capacitance in the half circuit of a copy, re-runs only
+       ``predict`` on the clean build's design point and must make
+       ``sawless-sizer compare`` fail. It is a [[fault]] entry of
+       signoff/rauch_lpf.toml, run by sign-off's faults check. In a copy
+       run by hand the swapped prediction missed the gain margin of the
+       differential loop by 16.0 dB at fs_3v6_125.
    * - R4
      - high
      - The f0 row allowed 1.5 to 2.5 MHz. Even with an ideal op-amp the
@@ -90,8 +96,9 @@ Findings
        ``test_zt_against_r2`` holds zt at tt_3v3_27 within 3 % of R2, and
        ``test_f0_against_the_prediction_with_the_op_amp_model`` holds f0
        within 3 % of the prediction (+0.6 %). ``test_f0_against_hand_formula``
-       holds f0 against the hand formula with an ideal op-amp and is a strict
-       xfail at -3.03 %, because the op-amp's finite gain lowers f0 by 3.1 %.
+       holds f0 against the hand formula with an ideal op-amp within 3 %. It
+       was a strict xfail at -3.03 % on the first design point, and passes
+       since the network is centred with the half circuit's transimpedance.
        The row on the extracted netlists comes with delivery step 6.
    * - R5
      - high
@@ -108,8 +115,9 @@ Findings
        tests/test_loop.py (three budget points). Each holds fc within 2 %,
        phase margin within 1° and gain margin within 0.5 dB of a direct
        solve of nodes A, B, C, X and V. The loop bench shows that this is not
-       enough (R15). ``make compare`` holds the model against the benches at
-       the 21 study corners and lists the misses of R15 as pending.
+       enough (R15), so the loop figures now come from a nodal solve of the
+       half circuit, which ``make compare`` holds against the benches at the
+       21 study corners.
    * - R6
      - high
      - The noise budget applied the device noise of the best corner
@@ -202,10 +210,11 @@ Findings
        study corner, with a guard band of 1 dB, and
        ``test_prediction_meets_every_target`` in tests/test_sizing.py holds
        the predicted gain margin at 13 dB or more at all 21 corners. On the
-       schematics the loop bench gives only 4.4 dB (ff_3v6_m40) to 6.0 dB
-       (ss_3v0_125), so the row is missed (R15). ``make compare`` puts the
-       predicted gain margin 8.05 to 10.03 dB above the bench at the 21 study
-       corners, and the gm_dm row (step 6) is open.
+       first design point the loop bench gave only 4.4 to 6.0 dB (R15). On
+       the re-sized design, with the gain margin from the half circuit and
+       the cascodes at their floor, the bench gives 15.38 dB or more at the
+       21 study corners, and the gm_dm row on the extracted netlists (step
+       6) is open.
    * - R13
      - medium
      - The feasibility run found this one. MXp and MN5 kept only 0.06 V over
@@ -235,40 +244,89 @@ Findings
        checks the row on the extracted netlists.
    * - R15
      - high
-     - The loop bench found this one on the schematic netlists of the
-       committed design point. Crossover, loop gain at 2 MHz, noise and
-       supply current agree with the prediction, but the differential loop
-       has 40.1° (ff_3v6_m40) to 50.3° (ss_3v0_125) of phase margin and 4.4
-       to 6.0 dB of gain margin, where the model predicts 67.0 to 71.4° and
-       14.0 to 14.4 dB. At tt_3v3_27 the bench gives 113.5 MHz, 45.1° and
-       5.1 dB against 109.2 MHz, 69.0° and 14.1 dB. Both rows are missed at
-       every sign-off corner. The common-mode loop meets its rows (60.1° and
-       15.9 dB at ff_3v6_125) but crosses over 14 to 25 % above its
-       prediction with 4.4 to 6.4° less phase margin and 3.6 to 5.1 dB less
-       gain margin, and its return ratio in cmc is negative at DC.
-     - The plan holds the model against the transistor-level
-       characterisation at all 21 corners, extends it until it lands within
-       the comparison's tolerances, and re-sizes the design with it.
-     - Open. ``test_tian_probe_against_lc_break`` in
-       tests/test_loop_benches.py holds the loop bench against an LC break
-       with a replica load at tt_3v3_27 (113.4 against 113.3 MHz, 45.12
-       against 45.17°), so the miss is the model's, not the probe's. The
-       model and the re-sizing come with the loop model step. ``make
-       compare`` at the 21 study corners puts the predicted phase margin
-       20.7 to 27.5° and the gain margin 8.1 to 10.0 dB above the loop
-       bench, and the characterisation finds both rows missed at every
-       study corner (39.66° and 4.437 dB at ff_3v0_m40, a corner that
-       sign-off does not run).
+     - The loop bench found this one on the schematic netlists of the first
+       sized design point. Crossover, loop gain at 2 MHz, noise and supply
+       current agreed with the prediction, but the differential loop had
+       40.1° (ff_3v6_m40) to 50.3° (ss_3v0_125) of phase margin and 4.4 to
+       6.0 dB of gain margin, where the model predicted 67.0 to 71.4° and
+       14.0 to 14.4 dB (113.5 MHz, 45.1° and 5.1 dB against 109.2 MHz, 69.0°
+       and 14.1 dB at tt_3v3_27). Both rows were missed at every corner. The
+       common-mode loop crossed over 14 to 25 % above its prediction with 3.6
+       to 5.1 dB less gain margin.
+
+       Runs that changed one part at a time found the cause. A nodal solve of
+       the half circuit with every device's conductances and charge matrix
+       from an ngspice operating point gave 114.5 MHz, 44.75° and 5.05 dB at
+       tt_3v3_27, beside the bench, so the transistors' small-signal values
+       hold the miss. Making the input device's charge matrix reciprocal
+       raised the phase margin by 9.6° and the gain margin by 2.7 dB: its
+       drain charge follows its gate (Cdg 0.40 pF plus 0.10 pF of overlap
+       against gm1 = 1.02 mS), which feeds the input forward into node B as a
+       right-half-plane zero near 330 MHz, three times the crossover, and the
+       closed form had no such term. Joining the two cascode sources raised
+       the phase margin by 4.9°, joining the two output gates by 0.6°. In
+       common mode the bench with every bias net held by a 1 F capacitor gave
+       23.0 MHz, 74.1° and 21.8 dB, beside the old model, because the tail
+       bias net (a 10 µA diode) moves with the tail.
+     - The prediction is a nodal solve of the half circuit with every
+       device's conductances and whole charge matrix from the tables (which
+       now store Cdg, Cds, Csg, Csd, Css and the overlaps), the two cascode
+       sources and the two output gates apart, the loop probed as the benches
+       probe it, and in common mode the bias generator stamped on its nets.
+       The sizer iterates with it. The design adds a neutralising capacitor
+       C_N from each input to the other half's pair drain (1.6 times Cdg plus
+       overlap at the sizing corner, 0.86 pF) and an input capacitor C_IN
+       between the inputs (3 pF), which lowers the loop's crossover to 40 to
+       65 MHz at the same loop gain at 2 MHz, and it was re-sized with the
+       noise target at 12 nV/√Hz, the cascodes at no less than the pair
+       current and cmc on 0.75 of MP3.
+     - Closed. ``make compare`` holds both loops at the 21 study corners,
+       now within 1.9 % in crossover, 2.1° in phase margin and 1.6 dB in gain
+       margin, with no pending row, and the characterisation meets every
+       binding row at all 21 corners (least 68.66° and 15.38 dB at
+       ff_3v0_m40). tests/test_halfcircuit.py holds the nodal solve with the
+       simulated operating point against both loop benches at tt_3v3_27
+       (53.63 against 53.44 MHz, 72.65 against 72.69°, 18.64 against
+       18.65 dB, and 14.60 against 14.63 MHz, 69.82 against 70.26°, 23.51
+       against 23.68 dB in common mode), one device's admittances against an
+       AC run of that device alone, the reciprocal input device against the
+       measured one, and Middlebrook's combination against a loop known by
+       hand. The LC-break replica of ``test_tian_probe_against_lc_break`` now
+       reads the gain margin 0.75 dB above the Tian probe, because its
+       far-end op-amp runs open loop and C_N ties its input to its node B, so
+       that test is a strict expected failure.
+
+       A helper who saw only the plan, the specification and a description of
+       the changed model looked for cases where it fails. It found these:
+       C_IN is missing from the plan's loop budget, area budget and cells (the
+       plan's step 2 and budget still assume no input capacitor); C_N tracks
+       a transcapacitance that moves with bias, temperature and layout wiring,
+       so an extraction that changes the couplings between the inputs and
+       the pair drains can move the gain margin by 1 to 3 dB; the cold
+       quiescent current is predicted high (8 to 28 % at -40 °C), which makes
+       the phase margin look better than it is once the output current is
+       trimmed to the target; the operating points are the sizer's estimates,
+       not a solved operating point, so a device near the edge of saturation
+       would be misjudged; the wiring allowance at nodes B and C may be too
+       small for the drawn cells; the loops are never run under mismatch;
+       and a linearised model cannot see start-up or large-signal states. It
+       could not decide how the MXp well is tied. None of these is a failing
+       case on the schematics today, and each is open until the layout and
+       the extracted comparison exist.
    * - R16
      - medium
-     - The benches found this one. Both outputs sit 114 to 126 mV above vcm
-       at every sign-off corner (119.5 mV at tt_3v3_27),
-       because the bias mirrors run at a larger VSD than their diodes and
-       copy more than their ratio.
+     - The benches found this one. Both outputs sat 114 to 126 mV above vcm
+       at every sign-off corner (119.5 mV at tt_3v3_27), because the bias
+       mirrors run at a larger VSD than their diodes and copy more than their
+       ratio.
      - The mirrors copy within 3 % at every corner, and the output common
        mode is predicted and held within 30 mV.
-     - Open. The startup bench prints the error at the end of its run
-       (114.2 to 126.0 mV) and the mirrors come with the loop model step.
+     - Open. On the re-sized design the outputs sit 76.7 to 108.9 mV above
+       vcm at the 21 study corners (op.vocm_mv of ``make characterise``), and
+       MXp and MN5 carry 88 to 92 µA against the 81.6 µA designed. The
+       mirrors of ota_bias are still drawn as before and the output common
+       mode is not predicted (signoff/pending, sizer:bias_mirrors and
+       sizer:output_common_mode).
    * - R17
      - medium
      - The offset bench found this one. Over 40 fixed-seed samples at
@@ -336,11 +394,12 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        output gates to where MOn holds both outputs low. Only the CMFB can
        release them.
      - sized, settles on schematics at the sign-off corners, planted fault
-       not caught
+       caught
      - The CMFB must overcome the whole missing pair current with the outputs
        and inputs at either rail, or a start-up device is added. A transient
        with the supply ramped from 0 V must show both outputs settling to
-       vcm at every corner. cmc drives half of MP3 (MP3c), and the sizer
+       vcm at every corner. cmc drives a share of MP3 (MP3c, 0.75 of it on the
+       re-sized design), and the sizer
        refuses a design whose MP3c falls short of the pair current at any
        corner with both outputs at 0 V, or cannot rise with both at the
        supply. ``test_quarter_of_mp3_is_refused`` in tests/test_cmfb.py sizes
@@ -380,22 +439,23 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        operating point of the same circuit and under 300 mV, the limit of
        the project's own row startup in signoff/rauch_lpf.toml.
 
-       The planted fault quarter_mp3c puts 15 of the 59 MP3 fingers of each
-       half on cmc without re-sizing. It latches at none of the 21 study
-       corners. Its error_mv stays between 130 and 178 mV, and it settles in
-       15.2 to 27.8 µs against 9.8 to 16.2 µs for the committed design. On
-       the design point before the 1 µm rppd fit, the outputs were held near
-       0.75 V rather than at a rail at tt_3v3_27 and ss_3v0_m40 while the
-       inputs were low, and the pair turned on as the inputs followed them
-       through R2.
-       ``test_quarter_of_mp3_latches`` in the same file is therefore a strict
-       xfail, and the fault is a miss.
+       The table above is from the first design point. On the re-sized
+       design the error is 76.7 to 108.9 mV at the 21 study corners.
+
+       The planted fault quarter_mp3c puts a quarter of the MP3 fingers of
+       each half on cmc without re-sizing. On the first design point (15 of
+       59 fingers, 0.6 µA short of the pair current) it latched at none of
+       the 21 study corners, with error_mv between 130 and 178 mV. On the
+       re-sized design (9 of 37 fingers, 41.9 µA short) it latches both
+       outputs at a rail, error_mv 1800 mV at ss_3v6_125, so
+       ``test_quarter_of_mp3_latches`` passes and the fault is a [[fault]]
+       entry of signoff/rauch_lpf.toml that must fail the startup row.
    * - 2
      - Corners outside sign-off
      - Sign-off runs 7 corners and the characterisation runs 21. When a
        figure other than crossover and phase margin misses its limit at one
        of the 14 corners that only the characterisation runs, no step fails.
-     - built, misses pm_dm and gm_dm at all 21 corners (pending)
+     - built, no miss at any of the 21 corners
      - The characterisation step must fail when a binding figure misses its
        limit at a study corner that sign-off does not run. That corner is
        listed as pending until sign-off includes it.
@@ -407,14 +467,14 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        ``test_noise_just_past_its_limit_at_a_study_corner_fails`` and the
        tests beside it in tests/test_characterise.py put noise at 20.1 and
        19.9 nV/√Hz at tt_3v6_125, with and without a pending row. On the
-       committed design the characterisation finds pm_dm and gm_dm missed at
+       first design point the characterisation found pm_dm and gm_dm missed at
        every study corner (R15) and no other binding row missed at any of
-       the 14 corners outside sign-off. The least figures lie at corners
-       that sign-off does not run for the common-mode loop (59.68° and
-       15.69 dB at ff_3v0_125, against 60.08° and 15.89 dB at ff_3v6_125),
-       for pm_dm (39.66° at ff_3v0_m40) and for zt (4.4699 kΩ at
-       ff_3v0_m40 against 4.4700 kΩ at ff_3v6_m40), and each is inside its
-       row except the two of R15.
+       the 14 corners outside sign-off. On the re-sized design it finds no
+       miss at any of the 21. There the least figures lie at corners that
+       sign-off does not run for pm_dm and gm_dm (68.66° and 15.38 dB at
+       ff_3v0_m40, against 68.95° and 15.63 dB at ff_3v6_m40) and for the
+       common-mode loop (67.83° and 21.07 dB at ff_3v0_125, against 68.06°
+       and 21.39 dB at ff_3v6_125), and each is inside its row.
    * - 3
      - Ahuja zeros
      - When nodes A, B and C are solved with the pair current entering node
@@ -431,8 +491,8 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        holds the model's gain margin within 0.5 dB of the three-node solve
        with the pair current entering node B. ``sawless-sizer compare``
        holds the gain margin of both loops within 3 dB of the benches at the
-       21 study corners. The differential gain margin is predicted 8.05 to
-       10.03 dB above the loop bench and the common-mode one 3.61 to 5.08 dB
-       above the cmloop bench, so both are pending misses
-       (``sizer:compare:gm_dm`` and ``sizer:compare:gm_cm``) until the loop
-       model holds what R15 found.
+       21 study corners. On the first design point the differential gain
+       margin was predicted 8.05 to 10.03 dB above the loop bench (R15). The
+       half circuit that replaced the closed form for the prediction holds
+       the numerator and every other coupling, and lands within 1.6 dB of
+       both loop benches at every corner.

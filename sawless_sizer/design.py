@@ -170,6 +170,25 @@ def _network(path, data):
     return found
 
 
+def _compensation(path, data):
+    """Neutralising and input capacitors, each as units of one cap_cmim unit size."""
+    found = {}
+    for name in ("c_n", "c_in"):
+        section = f"compensation.{name}"
+        table = data.get("compensation", {}).get(name) if isinstance(data.get("compensation"), dict) else None
+        if not isinstance(table, dict):
+            _fail(path, section, "missing table")
+        values = {"device": _device(path, table, section, "mim")}
+        for key in ("unit_w", "unit_l"):
+            values[key] = _number(path, table, section, key, grid=True)
+            limits = kit.DEVICES[values["device"]]
+            if not limits["smin"] <= values[key] <= limits["smax"]:
+                _fail(path, f"{section}.{key}", f"{values[key]} um is outside {limits['smin']} to {limits['smax']} um")
+        values["units"] = _integer(path, table, section, "units")
+        found[name] = values
+    return found
+
+
 def _ca(path, data):
     section = "ota_ca"
     ca, limits = _section(path, data, section, "mim", ("unit_w", "unit_l", "dummy_width"), ("units",))
@@ -189,9 +208,10 @@ TARGETS = {
 }
 MARGINS = {"pm_deg": (0.0, 30.0), "gm_db": (0.0, 10.0), "loop_gain_db": (0.0, 10.0), "noise_nv": (0.0, 10.0),
            "offset_mv": (0.0, 1.0)}
+COMPENSATION = {"split_n": (0.05, 0.95), "c_in": (0.0, 20e-12), "neutralise": (0.0, 2.0)}
 NETWORK = {"f0": (0.0, None), "q": (0.5, 2.0), "r2": (0.0, None), "rmix": (0.0, None), "cload": (0.0, None),
            "c2": (0.0, None)}
-SIZING = {"vcm": (0.3, 0.7), "source_margin": (0.0, 1.0), "sink_margin": (0.0, 1.0), "wiring_b": (None, 1e-12),
+SIZING = {"cascode_floor": (0.0, 10.0), "vcm": (0.3, 0.7), "source_margin": (0.0, 1.0), "sink_margin": (0.0, 1.0), "wiring_b": (None, 1e-12),
           "wiring_c": (None, 1e-12), "drive_vpp": (0.0, 4.0), "off_current_min": (None, 1e-3)}
 GROUPS = {
     "pair": "sg13_hv_nmos", "tail": "sg13_hv_nmos", "source": "sg13_hv_pmos", "cascode_p": "sg13_hv_pmos",
@@ -283,7 +303,7 @@ def load(path):
               "network": _values(path, data, "network", NETWORK),
               "sizing": _values(path, data, "sizing", SIZING),
               "groups": {section: _group(path, data, section, device) for section, device in GROUPS.items()},
-              "compensation": _values(path, data, "compensation", {"split_n": (0.05, 0.95)}),
+              "compensation": _values(path, data, "compensation", COMPENSATION),
               "cmfb": _values(path, data, "cmfb", CMFB),
               "bias": _values(path, data, "bias", BIAS),
               "layout": _values(path, data, "layout", LAYOUT, inclusive=True,
@@ -339,6 +359,7 @@ def load_point(path):
         "kit": data["kit"],
         "ota_pair": _pair(path, data),
         "ota_ca": _ca(path, data),
+        "compensation": _compensation(path, data),
         "devices": _core(path, data),
         "cmfb": _cmfb(path, data),
         "bias": _bias(path, data),

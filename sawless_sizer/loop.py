@@ -243,6 +243,11 @@ def margins(frequency, loop, at=2e6):
         raise ValueError("The loop gain never falls through unity on the grid, so it has no crossover and no margins.")
     index = falls[0]
     crossover = through(grid, level, index, 0.0)
+
+    # Turn the phase by whole turns into (-360, 0] at the crossover, as the loop benches do, because a
+    # return ratio that is negative at DC starts near -180 deg.
+    phase_fc = np.interp(crossover, grid[index : index + 2], phase[index : index + 2])
+    phase = phase + 360 * np.floor(-phase_fc / 360)
     pm = 180 + np.interp(crossover, grid[index : index + 2], phase[index : index + 2])
 
     # locate the first -180 degree crossing above it

@@ -73,7 +73,7 @@ def render(cell, design, design_path):
             caps = [(f"CA{index + 1}", nets) for index, nets in enumerate(placement.CA_NETS.values())]
             return template.render(ca=ca, caps=caps, dummies=dummies, **common)
         if cell == "ota_core":
-            return template.render(devices=design["devices"], **common)
+            return template.render(devices=design["devices"], compensation=design["compensation"], **common)
         if cell == "ota_cmfb":
             cmfb = design["cmfb"]
             resistor = {"device": cmfb["resistor"]["device"], "w": f"{cmfb['resistor']['w']:g}",

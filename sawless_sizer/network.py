@@ -154,12 +154,17 @@ def dc_transimpedance(network, a0=None):
     return float(network.r2 / (1 + 1 / a0))
 
 
-def corner_3db(network, gain_function=None):
-    """Frequency (Hz) where |Zt| first falls 3 dB below its low-frequency value."""
+def corner_3db(network, gain_function=None, impedance=None):
+    """Frequency (Hz) where |Zt| first falls 3 dB below its low-frequency value.
+
+    impedance, a function of the frequency grid, replaces the network's own Zt with the op-amp gain.
+    """
     f0, _ = natural(network)
     grid = np.geomspace(f0 * 10**-SEARCH_DECADES, f0 * 10**SEARCH_DECADES, SEARCH_POINTS)
 
     def magnitude(frequency):
+        if impedance is not None:
+            return np.abs(impedance(frequency))
         gain = None if gain_function is None else gain_function(frequency)
         return np.abs(transimpedance(network, frequency, gain))
 

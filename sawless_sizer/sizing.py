@@ -4,12 +4,12 @@ import dataclasses
 import math
 import multiprocessing
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import bias, cmfb, corners, kit, loop, network
+from . import bias, cmfb, corners, halfcircuit, kit, loop, network
 from .passives import RESISTOR_W
 from .tables import TableError
 
@@ -222,6 +222,25 @@ def stage(points, w, c_a, c_a_area, c2_area, design):
         g_out_own=value("output_p", "gds") + value("output_n", "gds"))
 
 
+def half_circuit(context, name, w, c_a, c_a_area, c2_area, comp, control_w=0.0, squares=None, common=False):
+    """Small-signal half circuit of one corner, every device from the tables at its operating point."""
+    design = context.design
+    c_in, c_n = compensation_at(context, comp, name)
+    widths = dict(w)
+    widths["source"], widths["control"] = w["source"] - control_w, control_w
+    width = design["layout"]["resistor_width"]
+    r_s = network.resistance(context.passives[name], squares, width) if squares else math.inf
+    wiring = {"bp": design["sizing"]["wiring_b"], "bn": design["sizing"]["wiring_b"],
+              "cp": design["sizing"]["wiring_c"], "cn": design["sizing"]["wiring_c"]}
+    found = None
+    if common:
+        bias_w, _ = bias_widths(design, context.densities)
+        found = {device: (context.bias[name][device], bias_w[device], gate, drain, source)
+                 for device, (_, gate, drain, source, _) in bias.DEVICES.items()}
+    return halfcircuit.build(context.points[name], widths, c_a, design["compensation"]["split_n"], r_s,
+                             BOTTOM_PLATE * (c_a_area + c2_area), found, wiring, c_in, c_n)
+
+
 def gds_ratio(points, w):
     """gm_MX/gds_MX of the two cascodes together, the limit of the node-C expression when C_P is small."""
     gm = sum(points[g]["gm"] * w[g] for g in ("cascode_p", "cascode_n"))
@@ -344,20 +363,16 @@ def class_ab(stack, vdd, w, cascode, load_current):
 
 # prediction of one corner
 
-def corner_figures(design, corner, points, w, net, c_a, c_a_area, c2_area, pelgrom, frequency=loop.FREQUENCY):
-    """Loop, noise, offset and filter figures of one corner from the closed-form model."""
+def corner_figures(design, corner, points, w, net, c_a, c_a_area, c2_area, pelgrom, circuit, c_f,
+                   frequency=loop.FREQUENCY):
+    """Loop figures of one corner from the half circuit, and noise, offset and filter figures from the closed form."""
     lengths = {group: spec["l"] for group, spec in design["groups"].items()}
     half = stage(points, w, c_a, c_a_area, c2_area, design)
-    c_f = points["pair"]["cgg"] * w["pair"]
     beta = network.feedback(net, c_f, frequency)
     load = network.load(net, c_f, frequency)
-    gain, model = loop.loop_gain(half, beta, load, frequency)
-    found = loop.margins(frequency, gain)
+    _, model = loop.loop_gain(half, beta, load, frequency)
+    found = loop.margins(halfcircuit.FREQUENCY, halfcircuit.differential_loop(circuit, net, halfcircuit.FREQUENCY))
     density, shares = noise(points, w)
-
-    # filter with the op-amp model
-    def opamp(f):
-        return loop.opamp_gain(model, f)
 
     f0, q = network.natural(net)
     ratio = gds_ratio(points, w)
@@ -365,8 +380,9 @@ def corner_figures(design, corner, points, w, net, c_a, c_a_area, c2_area, pelgr
         "corner": corner.name, "fc_mhz": found["fc"] / 1e6, "pm_deg": found["pm"], "gm_db": found["gm"],
         "gm_bound": found["gm_bound"], "loop_gain_db": found["gain_db"],
         "noise_nv": density * 1e9, "offset_mv": offset(points, w, lengths, pelgrom) * 1e3,
-        "f0_mhz": network.corner_3db(net, opamp) / 1e6, "f0_natural_mhz": f0 / 1e6, "q": q,
-        "zt_kohm": network.dc_transimpedance(net, model["a0"]) / 1e3,
+        "f0_mhz": network.corner_3db(net, impedance=lambda f: halfcircuit.transimpedance(circuit, net, f)) / 1e6,
+        "f0_natural_mhz": f0 / 1e6, "q": q,
+        "zt_kohm": abs(halfcircuit.transimpedance(circuit, net, np.array([0.0]))[0]) / 1e3,
         "ca_over_cp": c_a / half.c_p, "gm_gds_mx": ratio,
         "p2_from": "C_A/C_P" if c_a / half.c_p <= ratio else "gm_MX/gds_MX",
         "beta_2meg": float(abs(network.feedback(net, c_f, np.array([2e6]))[0])),
@@ -416,6 +432,7 @@ class Context:
     def __init__(self, design, tables, densities=None, jobs=1):
         self.design = design
         self.tables = tables
+        self.jobs = jobs
         try:
             self.sizing_corner = corners.find(design["sizing"]["corner"])
         except ValueError as error:
@@ -480,6 +497,53 @@ def ca_layout(context, c_a):
     return {"units": units, "unit_w": side, "unit_l": side}
 
 
+def neutralising(context, w_pair):
+    """Neutralising capacitance (F) from each input to the pair drain of the other half.
+
+    It cancels the part compensation.neutralise of the gate-drain transcapacitance and overlap of the input device
+    at the sizing corner, whose feedforward into node B otherwise adds a right-half-plane zero near the loop's
+    crossover.
+    """
+    point = context.points[context.sizing_corner.name]["pair"]
+    return context.design["compensation"]["neutralise"] * (point["cdg"] + point["cgdo"]) * w_pair
+
+
+def draw_compensation(context, c_n):
+    """cap_cmim units of one neutralising capacitor and of each half of the input capacitor, at typ.
+
+    The input capacitor is drawn between the inputs as two halves turned opposite ways, like C1, so its
+    half-circuit value is four times the capacitance of one half.
+    """
+    largest = network.unit_capacitance(context.typ, kit.DEVICES["cap_cmim"]["smax"], kit.DEVICES["cap_cmim"]["smax"])
+    found = {}
+    for name, capacitance in (("c_n", c_n), ("c_in", context.design["compensation"]["c_in"] / 4)):
+        units = max(1, math.ceil(capacitance / largest))
+        side = unit_side(capacitance, units, context.typ)
+        found[name] = {"device": "cap_cmim", "units": units, "unit_w": side, "unit_l": side}
+    return found
+
+
+def compensation_at(context, comp, corner_name):
+    """Half-circuit input capacitance and neutralising capacitance (F) of the drawn units at one corner."""
+    passive = context.passives[corner_name]
+    c_in = 4 * comp["c_in"]["units"] * network.unit_capacitance(passive, comp["c_in"]["unit_w"], comp["c_in"]["unit_l"])
+    c_n = comp["c_n"]["units"] * network.unit_capacitance(passive, comp["c_n"]["unit_w"], comp["c_n"]["unit_l"])
+    return c_in, c_n
+
+
+def input_capacitance(context, comp, corner_name, w_pair, common=False):
+    """Capacitance (F) that the op-amp puts at each input node of the network.
+
+    The neutralising capacitor ends on node B, which is near AC ground. In common mode the pair's gate-source
+    capacitance rides on its tail and the differential input capacitor carries no current.
+    """
+    pair = context.points[corner_name]["pair"]
+    c_in, c_n = compensation_at(context, comp, corner_name)
+    if common:
+        return (pair["cgg"] - pair["cgs"]) * w_pair + c_n
+    return pair["cgg"] * w_pair + c_in + c_n
+
+
 def drawn_ca(context, ca, corner_name):
     """C_A per output (F) and its plate area (um2) at one corner, split on the two cascode sources."""
     area = 2 * ca["units"] * ca["unit_w"] * ca["unit_l"]
@@ -487,16 +551,18 @@ def drawn_ca(context, ca, corner_name):
     return capacitance, area
 
 
-def evaluate(context, drawn, ca, w, flows, frequency=loop.FREQUENCY):
-    """Closed-form figures of every study corner for one set of widths."""
+def evaluate(context, drawn, ca, w, flows, frequency=loop.FREQUENCY, control_w=0.0, squares=None):
+    """Figures of every study corner for one set of widths."""
     nets = networks(context, drawn)
     c2_area = drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1]
-    rows = []
-    for corner in context.corners:
+
+    def work(corner):
         c_a, area = drawn_ca(context, ca, corner.name)
-        rows.append(corner_figures(context.design, corner, context.points[corner.name], w, nets[corner.name], c_a,
-                                   area, c2_area, context.pelgrom, frequency))
-    return rows
+        circuit = half_circuit(context, corner.name, w, c_a, area, c2_area, ca["compensation"], control_w, squares)
+        c_f = input_capacitance(context, ca["compensation"], corner.name, w["pair"])
+        return corner_figures(context.design, corner, context.points[corner.name], w, nets[corner.name], c_a,
+                              area, c2_area, context.pelgrom, circuit, c_f, frequency)
+    return each_corner(context, work)
 
 
 def worst(rows, key, sense):
@@ -511,27 +577,29 @@ def worst(rows, key, sense):
     return pick(rows, key=lambda row: row[key])
 
 
+def each_corner(context, work):
+    """work(corner) of every study corner, in threads, because NumPy's solver runs outside the interpreter lock."""
+    if context.jobs <= 1:
+        return [work(corner) for corner in context.corners]
+    with ThreadPoolExecutor(max_workers=context.jobs) as pool:
+        return list(pool.map(work, context.corners))
+
+
 def loop_rows(context, nets, ca, w, cache):
     """Loop margins and C_A/C_P at every corner, without the filter figures."""
-    rows = []
-    for corner in context.corners:
+    def work(corner):
         points = context.points[corner.name]
         c_a, area = drawn_ca(context, ca, corner.name)
         half = stage(points, w, c_a, area, cache["c2_area"], context.design)
-        key = (corner.name, w["pair"])
-        if key not in cache:
-            c_f = points["pair"]["cgg"] * w["pair"]
-            cache[key] = (network.feedback(nets[corner.name], c_f, loop.FREQUENCY),
-                          network.load(nets[corner.name], c_f, loop.FREQUENCY))
-        beta, load = cache[key]
-        gain, _ = loop.loop_gain(half, beta, load, loop.FREQUENCY)
-        found = loop.margins(loop.FREQUENCY, gain)
+        circuit = half_circuit(context, corner.name, w, c_a, area, cache["c2_area"], ca["compensation"])
+        found = loop.margins(halfcircuit.FREQUENCY,
+                             halfcircuit.differential_loop(circuit, nets[corner.name], halfcircuit.FREQUENCY))
         density, _ = noise(points, w)
-        rows.append({"corner": corner.name, "pm_deg": found["pm"], "gm_db": found["gm"],
-                     "loop_gain_db": found["gain_db"], "ca_over_cp": c_a / half.c_p, "noise_nv": density * 1e9,
-                     "offset_mv": offset(points, w, {g: s["l"] for g, s in context.design["groups"].items()},
-                                         context.pelgrom) * 1e3})
-    return rows
+        return {"corner": corner.name, "pm_deg": found["pm"], "gm_db": found["gm"],
+                "loop_gain_db": found["gain_db"], "ca_over_cp": c_a / half.c_p, "noise_nv": density * 1e9,
+                "offset_mv": offset(points, w, {g: s["l"] for g, s in context.design["groups"].items()},
+                                    context.pelgrom) * 1e3}
+    return each_corner(context, work)
 
 
 def _cascode_current(context, w_pair, pair_current, ca, nets, margin_trim):
@@ -543,7 +611,7 @@ def _cascode_current(context, w_pair, pair_current, ca, nets, margin_trim):
     for corner in context.corners:
         p = context.points[corner.name]
         c_a, _ = drawn_ca(context, ca, corner.name)
-        c_f = p["pair"]["cgg"] * w_pair
+        c_f = input_capacitance(context, ca["compensation"], corner.name, w_pair)
         beta_high = abs(network.feedback(nets[corner.name], c_f, np.array([loop.FREQUENCY[-1]]))[0])
         fc = beta_high * p["pair"]["gm"] * w_pair / (2 * np.pi * c_a)
         k = factor * 2 * np.pi * fc
@@ -559,6 +627,11 @@ def _cascode_current(context, w_pair, pair_current, ca, nets, margin_trim):
         current = k * (c_a + b0) / (g - k * b)
         if current > need:
             need, binding = current, corner.name
+
+    # the cascodes carry at least their floor, a part of the pair current
+    floor = design["sizing"]["cascode_floor"] * pair_current
+    if need < floor:
+        return floor, "floor"
     return need, binding
 
 
@@ -614,17 +687,19 @@ def solve(context, drawn, pair_current, trims, cache):
     w_pair = pair_current / densities["pair"]
 
     # C_A from the loop gain at 2 MHz
+    comp = draw_compensation(context, neutralising(context, w_pair))
     need = 10 ** (context.aims["loop_gain_db"] / 20) * trims["loop_gain"]
     c_a_typ, ca_corner = math.inf, None
     for corner in context.corners:
         p = context.points[corner.name]
-        c_f = p["pair"]["cgg"] * w_pair
+        c_f = input_capacitance(context, comp, corner.name, w_pair)
         beta = abs(network.feedback(nets[corner.name], c_f, np.array([2e6]))[0])
         c_a = p["pair"]["gm"] * w_pair * beta / (2 * np.pi * 2e6 * need)
         c_a *= context.typ["carea"] / context.passives[corner.name]["carea"]
         if c_a < c_a_typ:
             c_a_typ, ca_corner = c_a, corner.name
     ca = ca_layout(context, c_a_typ)
+    ca["compensation"] = comp
 
     cascode, cascode_corner = _cascode_current(context, w_pair, pair_current, ca, nets, trims["gain_margin"])
     quiescent, output_reason = _output_current(context, nets, ca, pair_current, cascode, cache)
@@ -638,14 +713,11 @@ def filter_spread(context, drawn, ca, w):
     c2_area = drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1]
     found = []
     for corner in context.corners:
-        points = context.points[corner.name]
         c_a, area = drawn_ca(context, ca, corner.name)
-        half = stage(points, w, c_a, area, c2_area, context.design)
-        c_f = points["pair"]["cgg"] * w["pair"]
-        load = network.load(nets[corner.name], c_f, loop.FREQUENCY)
-        at = loop.crossover_estimate(half, abs(network.feedback(nets[corner.name], c_f, loop.FREQUENCY[-1:])[0]))
-        model = loop.closed_form(half, *loop.effective_load(half, load, loop.FREQUENCY, at))
-        found.append((network.corner_3db(nets[corner.name], lambda f: loop.opamp_gain(model, f)), corner.name))
+        circuit = half_circuit(context, corner.name, w, c_a, area, c2_area, ca["compensation"])
+        net = nets[corner.name]
+        found.append((network.corner_3db(net, impedance=lambda f: halfcircuit.transimpedance(circuit, net, f)),
+                      corner.name))
     return min(found), max(found)
 
 
@@ -676,13 +748,16 @@ def size_design(design, tables, log=print, jobs=1):
             log(f"size: pass {iteration + 1}: pair {pair_current * 1e6:.1f} uA, cascode {result['cascode'] * 1e6:.1f} uA, "
                 f"output {result['quiescent'] * 1e6:.1f} uA, noise {noise_row['noise_nv']:.2f} nV/rtHz, "
                 f"loop gain {gain_row['loop_gain_db']:.2f} dB, gain margin {margin_row['gm_db']:.2f} dB")
-            if abs(scale - 1) < 2e-3 and abs(gain_short) < 0.02 and abs(margin_short) < 0.02:
+            # a gain margin above its aim needs no trim while the cascodes sit at their floor
+            floored = result["cascode_corner"] == "floor" and margin_short <= 0
+            if abs(scale - 1) < 2e-3 and abs(gain_short) < 0.02 and (abs(margin_short) < 0.02 or floored):
                 break
 
             # damped, since C_F moves beta and the cascode current moves the noise back
             pair_current *= scale**0.6
             trims["loop_gain"] *= 10 ** (gain_short / 20)
-            trims["gain_margin"] *= 10 ** (margin_short / 20)
+            if not floored:
+                trims["gain_margin"] *= 10 ** (margin_short / 20)
 
         # centre the spread of the filter with the op-amp
         (low, _), (high, _) = filter_spread(context, centring.drawn, result["ca"], w)
@@ -714,22 +789,24 @@ def cm_control(points, w, resistance, control_w):
 def cm_rows(context, nets, ca, w, squares, control_w, c2_area, frequency=loop.FREQUENCY):
     """Common-mode loop margins of every corner for a CMFB resistor of squares."""
     width = context.design["layout"]["resistor_width"]
-    rows = []
-    for corner in context.corners:
+
+    def work(corner):
         name = corner.name
         points = context.points[name]
         c_a, area = drawn_ca(context, ca, name)
         half = stage(points, w, c_a, area, c2_area, context.design)
         control = cm_control(points, w, network.resistance(context.passives[name], squares, width), control_w)
 
-        # the pair's gate-source capacitance rides on its tail in common mode
-        c_f = (points["pair"]["cgg"] - points["pair"]["cgs"]) * w["pair"]
-        gain, model = loop.cm_loop_gain(half, control, network.cm_load(nets[name], c_f, frequency), frequency)
-        found = loop.margins(frequency, gain)
-        rows.append({"corner": name, "fc_cm_mhz": found["fc"] / 1e6, "pm_cm_deg": found["pm"], "gm_cm_db": found["gm"],
-                     "gm_cm_bound": found["gm_bound"], "loop_gain_cm_db": found["gain_db"], "gm_sense_us": control.gm_sense * 1e6,
-                     "p_cmc_mhz": model["p_cmc"] / (2 * np.pi * 1e6), "t0_cm_db": 20 * np.log10(model["t0"])})
-    return rows
+        c_f = input_capacitance(context, ca["compensation"], name, w["pair"], common=True)
+        _, model = loop.cm_loop_gain(half, control, network.cm_load(nets[name], c_f, frequency), frequency)
+        circuit = half_circuit(context, name, w, c_a, area, c2_area, ca["compensation"], control_w, squares,
+                               common=True)
+        found = loop.margins(halfcircuit.FREQUENCY, halfcircuit.common_loop(circuit, nets[name], halfcircuit.FREQUENCY))
+        return {"corner": name, "fc_cm_mhz": found["fc"] / 1e6, "pm_cm_deg": found["pm"], "gm_cm_db": found["gm"],
+                "gm_cm_bound": found["gm_bound"], "loop_gain_cm_db": found["gain_db"],
+                "gm_sense_us": control.gm_sense * 1e6, "p_cmc_mhz": model["p_cmc"] / (2 * np.pi * 1e6),
+                "t0_cm_db": 20 * np.log10(model["t0"])}
+    return each_corner(context, work)
 
 
 def _cmfb_work(name):
@@ -988,14 +1065,16 @@ def predict(point, tables, jobs=1):
     w, flows = drawn_widths(point), drawn_flows(point)
     context = Context(design, tables, densities=point_densities(point), jobs=jobs)
     drawn = point_network(point)
-    rows = evaluate(context, drawn, point["ota_ca"], w, flows)
+    ca = dict(point["ota_ca"], compensation=point["compensation"])
+    rows = evaluate(context, drawn, ca, w, flows, control_w=point["devices"]["source"]["control_w"],
+                    squares=point["cmfb"]["resistor"]["squares"])
 
     # class-AB output, supply current and headroom of every device
     amplitude = design["sizing"]["drive_vpp"] / 4
     nets = networks(context, drawn)
     quiescent = {}
     for row, corner in zip(rows, context.corners):
-        c_f = context.points[corner.name]["pair"]["cgg"] * w["pair"]
+        c_f = input_capacitance(context, ca["compensation"], corner.name, w["pair"])
         load = abs(network.load(nets[corner.name], c_f, np.array([point["network"]["f0_design"]]))[0])
         found = class_ab(context.stacks[corner.name], corner.vdd, w, flows["cascode_p"], amplitude * load)
         quiescent[corner.name] = found["quiescent"]
@@ -1012,7 +1091,7 @@ def predict(point, tables, jobs=1):
     control_current = flows["source"] * control_w / source["w"]
     squares = point["cmfb"]["resistor"]["squares"]
     c2_area = drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1]
-    cm = {row["corner"]: row for row in cm_rows(context, nets, point["ota_ca"], w, squares, control_w, c2_area)}
+    cm = {row["corner"]: row for row in cm_rows(context, nets, ca, w, squares, control_w, c2_area)}
     large = cmfb_large_signal(context, w, squares, jobs, swing=True)
     startup = {row["corner"]: row for row in startup_rows(large, flows["pair"], control_current,
                                                           control_w / w["cmfb_load"])}
@@ -1093,6 +1172,8 @@ def design_point(design, context, centring, result, w, flows):
          "corner": pair_corner, "bound_by": pair_reason},
         {"stage": "compensation", "sets": "C_A", "equation": "C_A = gm1 |beta(2 MHz)|/(2 pi 2 MHz 10^(LG/20))",
          "corner": result["ca_corner"]},
+        {"stage": "neutralisation", "sets": "C_N, C_IN", "equation":
+         "C_N = k (C_dg + C_gdo) of M1, C_IN from the design file", "corner": context.sizing_corner.name},
         {"stage": "cascodes", "sets": "I_MX, W_MXp, W_MXn", "equation": "gm_MX = 10^(GM/20) 2 pi fc (C_A + C_B)",
          "corner": result["cascode_corner"]},
         summing_stage(context, widths_drawn, noise_row["corner"]),
@@ -1121,6 +1202,9 @@ def design_point(design, context, centring, result, w, flows):
         "ota_ca": {"device": "cap_cmim", "unit_w": ca["unit_w"], "unit_l": ca["unit_l"], "units": ca["units"],
                    "dummy_width": design["layout"]["ca_dummy_width"], "split_n": design["compensation"]["split_n"],
                    "c_a_typ": drawn_ca(context, ca, "tt_3v3_27")[0]},
+        "compensation": {name: {**values, "c_typ": values["units"] * network.unit_capacitance(
+                             context.typ, values["unit_w"], values["unit_l"]) * (4 if name == "c_in" else 1)}
+                         for name, values in ca["compensation"].items()},
         "devices": devices,
         "cmfb": sensing,
         "bias": draw_bias(design, context.densities),

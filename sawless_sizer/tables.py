@@ -15,15 +15,17 @@ TEMPLATES = Environment(loader=PackageLoader("sawless_sizer", "templates"), unde
 
 # operating-point outputs of the kit's PSP model, saved in this order
 OPERATING = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdss",
-             "cgsol", "cgdol", "lp_cgbov", "cjs", "cjd")
+             "cgsol", "cgdol", "lp_cgbov", "cjs", "cjd", "cdg", "cds", "csg", "csd", "css")
 
 # white generators of the PSP model; flicker is what the device total holds besides them
 WHITE = ("idid", "igig", "ididedge", "ibd", "ibs", "igs", "igd", "rgate", "rbulk", "rwell",
          "rjund", "rjuns", "rdrain", "rsource")
 
 # stored quantities; currents, conductances and capacitances are per um of width
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "csb", "cdb", "vth", "vdsat")
-PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "csb", "cdb")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "csb", "cdb", "vth", "vdsat",
+              "cdg", "cds", "csg", "csd", "css", "cgso", "cgdo", "cgbo")
+PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "csb", "cdb",
+             "cdg", "cds", "csg", "csd", "css", "cgso", "cgdo", "cgbo")
 NOISE = ("thermal", "flicker")
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -185,6 +187,16 @@ def parse_sweep(folder, grid, device, name):
         "cdb": raw["cjd"],
         "vth": np.abs(raw["vth"]),
         "vdsat": np.abs(raw["vdss"]),
+
+        # intrinsic charge matrix, Cxy = -dQx/dVy and Cxx = dQx/dVx, and the overlaps apart
+        "cdg": raw["cdg"],
+        "cds": raw["cds"],
+        "csg": raw["csg"],
+        "csd": raw["csd"],
+        "css": raw["css"],
+        "cgso": raw["cgsol"],
+        "cgdo": raw["cgdol"],
+        "cgbo": raw["lp_cgbov"],
     }
     for key in PER_WIDTH:
         values[key] = values[key] / grid.finger_w

@@ -84,8 +84,8 @@ def test_garbled_toml(tmp_path):
         ("pm_deg = 63.0", "pm_deg = 0.0", "targets.pm_deg"),
         ("gm_db = 13.0", "gm_db = 40.5", "targets.gm_db"),
         ("loop_gain_db = 22.0", "loop_gain_db = 60.5", "targets.loop_gain_db"),
-        ("noise_nv = 17.0", "noise_nv = 0.0", "targets.noise_nv"),
-        ("noise_nv = 17.0", 'noise_nv = "17"', "targets.noise_nv"),
+        ("noise_nv = 12.0", "noise_nv = 0.0", "targets.noise_nv"),
+        ("noise_nv = 12.0", 'noise_nv = "12"', "targets.noise_nv"),
         ("supply_ma = 2.3", "supply_ma = -2.3", "targets.supply_ma"),
         ("ca_over_cp = 1.5", "ca_over_cp = 1.0", "targets.ca_over_cp"),
         ("f0_min_mhz = 1.45", "f0_min_mhz = 2.75", "targets.f0_min_mhz"),
@@ -120,8 +120,8 @@ def test_garbled_toml(tmp_path):
         ("gm_id = 6.0\nshare = 0.5", "gm_id = 6.0\nshare = 0.96", "battery_p.share"),
         ("gm_id = 6.0\nshare = 0.5\n", "gm_id = 6.0\n", "battery_p.share"),
         ("[sense]\nl = 1.0", "[sense]\nl = 1.2", "sense.l"),
-        ("[cmfb]\nshare = 0.5", "[cmfb]\nshare = 0.0", "cmfb.share"),
-        ("[cmfb]\nshare = 0.5", "[cmfb]\nshare = 0.955", "cmfb.share"),
+        ("[cmfb]\nshare = 0.75", "[cmfb]\nshare = 0.0", "cmfb.share"),
+        ("[cmfb]\nshare = 0.75", "[cmfb]\nshare = 0.955", "cmfb.share"),
         ("ratio = 1.0", "ratio = 10.5", "cmfb.ratio"),
         ("ratio = 1.0", 'ratio = "1"', "cmfb.ratio"),
         ("iref = 10.0e-6", "iref = 0.0", "bias.iref"),
@@ -132,6 +132,10 @@ def test_garbled_toml(tmp_path):
         # compensation
         ("split_n = 0.5", "split_n = 0.05", "compensation.split_n"),
         ("split_n = 0.5", "split_n = 0.955", "compensation.split_n"),
+        ("c_in = 6.0e-12", "c_in = 0.0", "compensation.c_in"),
+        ("c_in = 6.0e-12", "c_in = 2.1e-11", "compensation.c_in"),
+        ("neutralise = 1.6", "neutralise = 0.0", "compensation.neutralise"),
+        ("neutralise = 1.6", "neutralise = 2.01", "compensation.neutralise"),
         # layout choices
         ("finger_max = 5.0", "finger_max = 50.5", "layout.finger_max"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 1.995", "layout.ca_dummy_width"),
@@ -164,7 +168,7 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 3.0"),
         ("[cascode_n]\nl = 0.5\ngm_id = 12.0", "[cascode_n]\nl = 0.5\ngm_id = 25.0"),
         ("gm_id = 6.0\nshare = 0.5", "gm_id = 6.0\nshare = 0.95"),
-        ("[cmfb]\nshare = 0.5", "[cmfb]\nshare = 0.95"),
+        ("[cmfb]\nshare = 0.75", "[cmfb]\nshare = 0.95"),
         ("ratio = 1.0", "ratio = 10.0"),
         ("split_n = 0.5", "split_n = 0.95"),
         ("finger_max = 5.0", "finger_max = 50.0"),
@@ -201,7 +205,7 @@ def test_missing_key(tmp_path, old, new, key):
     [
         ("[compensation]\nsplit_n = 0.5\n", "compensation"),
         ("[tail]\nl = 2.0\ngm_id = 8.0\n", "tail"),
-        ("[cmfb]\nshare = 0.5\nratio = 1.0\n", "cmfb"),
+        ("[cmfb]\nshare = 0.75\nratio = 1.0\n", "cmfb"),
         ("[bias]\niref = 10.0e-6\nbranch = 10.0e-6\n", "bias"),
         ("[sense]\nl = 1.0\ngm_id = 8.0\n", "sense"),
     ],
@@ -216,10 +220,10 @@ def test_missing_table(tmp_path, old, section):
 def test_committed_point_loads():
     point = design.load_point(POINT)
     assert point["kit"] == "ihp-sg13g2"
-    assert point["ota_pair"]["fingers"] == 56
+    assert point["ota_pair"]["fingers"] == 68
     assert point["ota_pair"]["rows"] == 2
-    assert point["ota_pair"]["finger_w"] == pytest.approx(4.98)
-    assert point["ota_ca"]["unit_w"] == pytest.approx(8.005)
+    assert point["ota_pair"]["finger_w"] == pytest.approx(4.935)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(7.3)
     assert point["ota_ca"]["units"] == 4
 
 
@@ -266,7 +270,7 @@ def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
         ("ota_ca", "dummy_width", 2.0),
         ("ota_ca", "unit_w", 30.0),
         ("ota_pair", "l", 0.45),
-        ("ota_pair", "w", 16.8),
+        ("ota_pair", "w", 20.4),
     ],
 )
 def test_point_at_the_limits_loads(tmp_path, section, key, value):

@@ -50,10 +50,6 @@ def test_zt_against_r2(tmp_path, typical):
     assert found["zt_kohm"] == pytest.approx(zt, rel=0.03)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "f0 at tt_3v3_27 is 2.0027 MHz against 2.0652 MHz by hand with an ideal op-amp, -3.03 %: the op-amp's "
-    "finite gain lowers the -3 dB frequency by 3.0 %, and the rppd strips now read within 0.05 % of the "
-    "table, so nothing offsets it"))
 def test_f0_against_hand_formula(tmp_path, typical):
     found = run(BENCHES / "ac.spice", tmp_path, ("zt_kohm", "f0_mhz"))
     f0, q = network.natural(typical)

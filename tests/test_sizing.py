@@ -128,7 +128,8 @@ def test_transimpedance_and_unity_gain(point, predicted):
     a0 = 10 ** (row["a0_db"] / 20)
     print(f"{name}: zt {row['zt_kohm']:.4f} kOhm, R2/(1 + 1/A0) {net.r2 / (1 + 1 / a0) / 1e3:.4f} kOhm, "
           f"GBW {row['gbw_mhz']:.1f} MHz, gm1/(2 pi C_A) {half.gm1 / (2 * np.pi * half.c_a) / 1e6:.1f} MHz")
-    assert row["zt_kohm"] == pytest.approx(net.r2 / (1 + 1 / a0) / 1e3, rel=1e-9)
+    # zt comes from the half circuit, whose DC gain agrees with A0 of the closed form to six digits
+    assert row["zt_kohm"] == pytest.approx(net.r2 / (1 + 1 / a0) / 1e3, rel=1e-6)
     assert row["gbw_mhz"] == pytest.approx(half.gm1 / (2 * np.pi * half.c_a) / 1e6, rel=1e-9)
 
     # Loop gain at 2 MHz near GBW |beta| / 2 MHz. The load conductance at the output adds
@@ -263,10 +264,10 @@ def edited(tmp_path, old, new):
 
 
 def test_target_out_of_reach_reports_its_shortfall(tmp_path):
-    path = edited(tmp_path, "pm_deg = 63.0", "pm_deg = 80.0")
+    path = edited(tmp_path, "swing_vpp = 2.2", "swing_vpp = 9.0")
     done = run("size", str(path), "--out", str(tmp_path / "point.json"), "--jobs", str(JOBS))
     assert done.returncode == 0
-    line = next(line for line in done.stdout.splitlines() if line.startswith("margin: pm_deg"))
+    line = next(line for line in done.stdout.splitlines() if line.startswith("margin: swing_vpp"))
     assert "SHORT" in line and " -" in line
 
 
@@ -275,7 +276,7 @@ def strict_limits(tmp_path):
     text = (ROOT / "signoff" / "rauch_lpf.limits.toml").read_text()
     assert "max = 20\n" in text
     path = tmp_path / "strict.limits.toml"
-    path.write_text(text.replace("max = 20\n", "max = 14\n"))
+    path.write_text(text.replace("max = 20\n", "max = 10\n"))
     return path
 
 
@@ -283,7 +284,7 @@ def test_predicted_miss_of_a_limit_fails(tmp_path):
     path = edited(tmp_path, 'limits = "signoff/rauch_lpf.limits.toml"', f'limits = "{strict_limits(tmp_path)}"')
     done = run("size", str(path), "--out", str(tmp_path / "point.json"), "--jobs", str(JOBS))
     assert done.returncode == 1
-    assert "limit: noise predicted" in done.stdout and "limit is <= 14" in done.stdout
+    assert "limit: noise predicted" in done.stdout and "limit is <= 10" in done.stdout
     assert "rows of the specification are predicted to be missed" in done.stderr
 
 
@@ -446,3 +447,26 @@ def test_ca_units_just_past_the_kit_range(predicted, c_a, message):
         return
     with pytest.raises(sizing.SizingError, match=message):
         sizing.ca_layout(context, c_a)
+
+
+# neutralising and input capacitors
+
+def test_compensation_capacitors_by_hand(point, predicted):
+    _, context = predicted
+    design = point["design"]
+    pair = context.points[design["sizing"]["corner"]]["pair"]
+    expected = design["compensation"]["neutralise"] * (pair["cdg"] + pair["cgdo"]) * point["devices"]["pair"]["w"]
+    c_in, c_n = sizing.compensation_at(context, point["compensation"], "tt_3v3_27")
+    print(f"C_N {c_n * 1e12:.4f} pF against {expected * 1e12:.4f} pF by hand, C_IN {c_in * 1e12:.4f} pF against "
+          f"{design['compensation']['c_in'] * 1e12:.4f} pF")
+    assert c_n == pytest.approx(expected, rel=0.01)
+    assert c_in == pytest.approx(design["compensation"]["c_in"], rel=0.01)
+
+    # the network sees both at each input, and in common mode only C_N and the pair's gate to drain and bulk
+    w_pair = point["devices"]["pair"]["w"]
+    typical = context.points["tt_3v3_27"]["pair"]
+    comp = point["compensation"]
+    assert sizing.input_capacitance(context, comp, "tt_3v3_27", w_pair) == pytest.approx(
+        typical["cgg"] * w_pair + c_in + c_n)
+    assert sizing.input_capacitance(context, comp, "tt_3v3_27", w_pair, common=True) == pytest.approx(
+        (typical["cgg"] - typical["cgs"]) * w_pair + c_n)

@@ -150,19 +150,15 @@ def test_clean_design_settles_near_its_operating_point(tmp_path):
 
 # planted fault
 
-def test_quarter_patch_puts_15_fingers_on_cmc(tmp_path):
+def test_quarter_patch_puts_9_fingers_on_cmc(tmp_path):
     assert FAULT.read_text().startswith("Deliberate test bug")
     views = quarter_views(tmp_path)
     core = (views / "ota_core.spice").read_text()
     print(f"\n{[line for line in core.splitlines() if line.startswith('XMP3')]}")
-    assert core.count("sg13_hv_pmos w=5.0u l=1.0u ng=1 m=44") == 2
-    assert core.count("sg13_hv_pmos w=5.0u l=1.0u ng=1 m=15") == 2
+    assert core.count("sg13_hv_pmos w=4.915u l=1.0u ng=1 m=28") == 2
+    assert core.count("sg13_hv_pmos w=4.915u l=1.0u ng=1 m=9") == 2
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the quarter version does not latch at any of the 21 study corners: error_mv 130 to 178 mV "
-    "(178.0 at ss_3v6_125, 153.0 at tt_3v3_27) against 104 to 137 mV for the clean design, settle_us 15.2 to "
-    "27.8 us against 9.8 to 16.2 us"))
 def test_quarter_of_mp3_latches(tmp_path):
     views = quarter_views(tmp_path / "fault")
     found = run(BENCH, tmp_path / "run", views=views, corner="ss_3v6_125")

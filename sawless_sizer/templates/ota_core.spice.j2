@@ -10,6 +10,16 @@ xpair inp inn bpp bpn tail vss ota_pair
 
 * Ahuja capacitors from each output to its two cascode sources
 xca outp outn bpp bnp bpn bnn vss ota_ca
+
+* neutralising capacitors from each input to the pair drain of the other half
+{%- set cn = compensation.c_n %}
+XCNa bpp inn cap_cmim w={{ cn.unit_w }}u l={{ cn.unit_l }}u m={{ cn.units }}
+XCNb bpn inp cap_cmim w={{ cn.unit_w }}u l={{ cn.unit_l }}u m={{ cn.units }}
+
+* input capacitor between the inputs, in two halves turned opposite ways
+{%- set ci = compensation.c_in %}
+XCIa inp inn cap_cmim w={{ ci.unit_w }}u l={{ ci.unit_l }}u m={{ ci.units }}
+XCIb inn inp cap_cmim w={{ ci.unit_w }}u l={{ ci.unit_l }}u m={{ ci.units }}
 {%- for half, out in (("a", "p"), ("b", "n")) %}
 
 * summing circuit of out{{ out }}, MP3c on cmc

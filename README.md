@@ -18,7 +18,7 @@ make        # virtual environment, tables, design point, prediction, netlists in
 make test   # unit tests and the project's own checks
 ```
 
-`make test` runs about 590 tests, many of them ngspice runs of the benches, then the characterisation and the comparison at the 21 study corners. On 8 cores with the tables built it took 15 min 57 s on the commit that added the characterisation: pytest 10 min 0 s (590 passed and 4 expected failures), the re-run of the netlists and layouts, and characterise and compare about 2.5 min. `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
+`make test` runs about 600 tests, many of them ngspice runs of the benches, then the characterisation and the comparison at the 21 study corners. On 8 cores with the tables built it took 17 min 51 s on the commit that brought the half-circuit model: pytest 15 min 42 s (601 passed and 6 expected failures), the re-run of the netlists and layouts, and characterise and compare about 2 min. `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
 
 | Target | What it does |
 |---|---|
@@ -57,6 +57,8 @@ Voltages are magnitudes, so a PMOS table reads like an NMOS one. Currents, condu
 | cgs, cgd | gate-source and gate-drain capacitance with their overlaps |
 | cdd | drain capacitance: intrinsic, gate-drain overlap and drain junction |
 | csb, cdb | source and drain junction capacitance |
+| cdg, cds, csg, csd, css | intrinsic terms of the charge matrix, Cxy = -dQx/dVy and Cxx = dQx/dVx, without overlaps |
+| cgso, cgdo, cgbo | gate-source, gate-drain and gate-bulk overlap capacitance |
 | vth, vdsat | threshold and saturation voltage of the PSP model |
 | noise_thermal, noise_flicker | gate-referred density at 1 MHz from ngspice noise analysis, in V²/Hz times µm of width |
 
@@ -122,10 +124,11 @@ The sizer works on one half of the op-amp. Every device group runs at the gm/ID 
 |---|---|---|
 | network | R1, R2, C1, C2 | f0, Q, R2 and rmix, with C2 rounded to whole units first, and the -3 dB spread over the passive corners centred in the target window with the op-amp model |
 | pair | I1, W1 | the input-referred noise at 1 MHz, vn² = 2 (S1 + (gm3/gm1)² S3 + (gm5/gm1)² S5), or the offset from the Pelgrom coefficients, whichever binds at its worst corner |
-| compensation | C_A | C_A = gm1 \|β(2 MHz)\| / (2π · 2 MHz · 10^(LG/20)) at the worst corner, then rounded to cap_cmim units |
-| cascodes | I_MX, MXp, MXn | gm_MX = 10^(GM/20) · 2π fc (C_A + C_B), with C_B growing with the cascode width |
+| neutralisation | C_N, C_IN | C_N = compensation.neutralise · (Cdg + Cgdo) of M1 at the sizing corner, C_IN from the design file, each drawn as cap_cmim units |
+| compensation | C_A | C_A = gm1 \|β(2 MHz)\| / (2π · 2 MHz · 10^(LG/20)) at the worst corner, with C_IN and C_N at the op-amp inputs, then rounded to cap_cmim units |
+| cascodes | I_MX, MXp, MXn | gm_MX = 10^(GM/20) · 2π fc (C_A + C_B), with C_B growing with the cascode width, and no less than sizing.cascode_floor times the pair current |
 | summing | MP3, MN5 | I3 = I1 + I_MX and I5 = I_MX at their gm/ID, with gm3/gm1 and gm5/gm1 held against their noise limits |
-| output | I_Q, MOp, MOn | the least quiescent current whose phase margin meets the target with C_A/C_P at 1.5 or more |
+| output | I_Q, MOp, MOn | the least quiescent current whose phase margin, from the half circuit, meets the target with C_A/C_P at 1.5 or more |
 | battery | MBp, MBn | half the cascode current each, gates from diode stacks that copy the output and battery devices |
 | CMFB | R_S, MS, MT, ML | the least degeneration resistor whose common-mode loop meets the phase and gain margin aims, widened until the common-mode gain at ±0.5 V keeps its target part of the gain at vcm |
 | bias | MR0 to MR16 | mirrors of iref at the densities of the groups they bias, and cascode bias diodes that put MP3 and MN5 at VDSAT plus margin at the sizing corner |
@@ -134,19 +137,21 @@ The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare o
 
 The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
 
-The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
+The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners, with the margins taken from the half circuit below. A gain margin above its aim needs no trim once the cascodes sit at their floor. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
 
 ### Model
 
-The op-amp model is the closed form A(s) = A0/(1 + s/p1) · N(s)/(1 + s/p2 + s²/(p2 p3)) with N(s) = 1 - s² C_A C_P/(gm_MX gm_OUT), from a solve of nodes A (output), B (cascode sources) and C (output gates). The two cascodes are taken as one (gm_MX is the sum of both, C_A and C_B of both sources), and both output gates as one node C, because the floating battery ties them together. The network's load on the output is evaluated at the estimated crossover. The feedback factor β is the exact two-node solve of the Rauch network with the pair's gate capacitance C_F. The loop gain T = A β is read on a grid of 200 points per decade from 1 kHz to 10 GHz.
+The loop figures come from a nodal solve of one half of the op-amp in its network (sawless_sizer/halfcircuit.py), on a grid of 60 points per decade from 10 kHz to 10 GHz. Every device of the outp half is stamped with its conductances gm, gds and gmb and with its whole charge matrix, the intrinsic terms of the kit's PSP model plus the overlaps and junctions, all from the tables at its operating point and scaled by its drawn width. The charge matrix is not symmetric. The drain charge of the input device follows its gate (Cdg), which feeds the input forward into node B. The nodes are the output, the two cascode sources bp and bn (each with its half of C_A, the pair current entering bp only), the two output gates cp and cn joined by the floating battery, the sources of the CMFB sense pair and the network nodes X and V. The input device's gate is the other half's node V, so its gate terminal enters with the opposite sign. The loop gain is probed between the output and the network with a series voltage and a shunt current, and combined as the loop bench does (Middlebrook's formula), and its margins are read as benches/margins.ctl reads them.
 
-The closed form is held against a direct solve of nodes A, B, C, X and V in the tests, within 2 % in fc, 1° in phase margin and 0.5 dB in gain margin. The noise and offset are held against hand sums, f0 and Q against the hand formulas, and the DC transimpedance against R2/(1 + 1/A0).
+The common-mode loop is the same half with the tail, cmc, the reference diode and the nets of the bias generator free to move, the shared devices at half width and every ota_bias device stamped on its nets, probed in cmc between the MP3c gates and the CMFB. The filter's -3 dB frequency and DC transimpedance come from the same differential half driven by a current at X. The closed form A0/(1 + s/p1) · N(s)/(1 + s/p2 + s²/(p2 p3)) of nodes A, B and C is kept for the sizing equations and for the printed p2, p3 and zero, and the noise and offset are hand sums.
 
-The common-mode loop is broken at the MP3c gates. Its closed form chains the op-amp's transimpedance from node B to the output, A(s)/gm1 with the common-mode load of the network (C1 carries no common-mode current), the small-signal transconductance of the two degenerated sense pairs and the pole of the diode at cmc. Between the crossover and the -180° point the common-mode load falls by about a quarter, so p2 and p3 take the load at the -180° point. The closed form is held against a direct solve of nodes A, B, C, X, V and cmc within the same tolerances as the differential loop.
+The nodal solve with the operating point of an ngspice run instead of the tables gives the loop bench's crossover within 0.4 %, its phase margin within 0.1° and its gain margin within 0.1 dB at tt_3v3_27 (tests/test_halfcircuit.py), so the half circuit holds what the transistor loop holds. One device's admittances from the tables agree with an AC run of that device alone within 0.1 %.
+
+The numbers forced four choices on the design. The input device's gate-drain transcapacitance and overlap (0.5 pF at tt_3v3_27 on the first design point) put a right-half-plane zero near three times the crossover, which cost about 10° of phase margin and 3 dB of gain margin, so a neutralising capacitor C_N runs from each input to the pair drain of the other half, at 1.6 times that capacitance at the sizing corner (0.86 pF), because at 1.0 times it the gain margin at ff_3v6_m40 stayed 0.7 dB under its aim in a scan of the sizer's first pass. The 2 MHz loop gain needs a GBW at which the loop crossed over near 110 MHz, too close to the op-amp's own poles, so an input capacitor C_IN between the inputs (3 pF, 6 pF in half-circuit terms) lowers the feedback factor above the band from 0.56 to 0.19 while it lowers it at 2 MHz from 0.17 to 0.12 (typ, 27 °C), and the loop now crosses over at 40 to 65 MHz. The smaller C_A that the same loop gain then needs fell short of C_A/C_P = 1.5 at the noise target of 17 nV/√Hz, so the noise target is 12 nV/√Hz, which sizes a larger pair and C_A. The gain margin no longer follows the cascode current, so the cascodes carry at least the pair current (sizing.cascode_floor = 1), and cmc drives 0.75 of MP3 so that MP3c covers the pair current at start-up.
 
 The CMFB's large-signal transfer solves both source voltages of one sense pair with the table currents of the sense devices and their sinks, including the sinks' triode region, and walks the input out from vcm. It gives the common-mode gain at ±0.5 V, the sense current with the outputs at either rail, and the amplitude on each output at which the common-mode gain falls to targets.cm_gain_ratio of its value at vcm. The predicted swing is the smaller of that amplitude and the one at which the output device that drives R2 reaches VDS = VDSAT with the quiescent current plus the current of R2, times four for the differential peak-to-peak value. The supply current counts MP3 (which carries the tail and MN5 currents), the output quiescent current of the stacks at each corner, both CMFB loads, the six bias branches and iref, each once.
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, the Miller coupling of the output devices' gate-drain capacitance (it is counted in C_P), the difference between the two cascode time constants when the C_A split does not follow gm_MXp/gm_MXn, and the wiring beyond the 20 fF that the design file adds at each B and C node. The mirrors copy their currents at exact width ratios. The VDS of M0, the CMFB sinks and the bias mirrors differs from that of their diodes, which moves their currents by a few per cent, and the resulting shift of the output common mode is not predicted. The quiescent output current comes from the stacks, while the loop figures use the design's quiescent current.
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The mirrors copy their currents at exact width ratios, while the VDS of M0, the CMFB sinks and the bias mirrors differs from that of their diodes, which moves the branch currents by up to 10 % (finding R16), and the resulting shift of the output common mode is not predicted. The quiescent output current of the stacks is up to 28 % high at -40 °C, so the predicted supply current is up to 12 % high there.
 
 ### Design file
 
@@ -157,46 +162,48 @@ designs/rauch_2m.toml holds the targets, the guard bands, the network values and
 | targets | pm_deg and gm_db (both loops), loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp, cm_gain_ratio, headroom_mv, swing_vpp |
 | margins | guard bands that the sizer adds to pm_deg, gm_db, loop_gain_db, noise_nv and offset_mv |
 | network | f0, q, r2, rmix, cload, c2 in Hz, ohm and farad, one half |
-| sizing | sizing corner, vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT at the sizing corner, wiring at nodes B and C, the swing (drive_vpp) and least off-side current of the class-AB check |
+| sizing | sizing corner, cascode_floor (least cascode current over the pair current), vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT at the sizing corner, wiring at nodes B and C, the swing (drive_vpp) and least off-side current of the class-AB check |
 | pair, tail, source, cascode_p, cascode_n, sink, battery_p, battery_n, output_p, output_n, sense | l (a length of the tables) and gm_id at the sizing corner, share of the cascode current in MBp |
 | cmfb | share, the part of MP3 that cmc drives, and ratio, MP3c of one half over the current of the diode at cmc |
 | bias | iref and the branch current in A, diode_l of the cascode bias diodes in µm |
-| compensation | split_n, the part of C_A on the NMOS cascode source |
+| compensation | split_n, the part of C_A on the NMOS cascode source, c_in, the input capacitance in half-circuit terms in farad, and neutralise, C_N over Cdg + Cgdo of M1 at the sizing corner |
 | layout | finger_max, pair_rows, ca_units, ca_dummy_width, c1_unit, c2_unit, resistor_width, resistor_step in µm |
 
 The C_A array draws equal halves, so split_n must stay 0.5 until the array can draw unequal ones.
 
 ### Design point
 
-build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py.
+build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the units of C_N and C_IN, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py.
 
 ### Figures
 
-These figures were printed by `make size` and `make predict` on this repository, on 8 cores, with the tables built with 1 µm rppd strips.
+These figures were printed by `make size` and `make predict` on this repository, on 8 cores, on the design point re-sized with the half-circuit model.
 
 | Figure | Value | Worst corner |
 |---|---|---|
-| design f0 of the network | 2.066 MHz (R1 32.2 squares, R2 19.2 squares of 1 µm, C1 60 units of 20 µm, C2 36 units of 6 µm) | |
-| -3 dB frequency with the op-amp | 1.461 to 2.679 MHz | ss_3v0_125, ff_3v6_m40 |
-| pair current, W1 | 67.9 µA, 278.88 µm (56 fingers of 4.98 µm) at L = 2 µm | |
-| cascode current, output quiescent current | 196.8 µA, 192.4 µA | |
-| C_A per output | 0.779 pF, 4 units of 8.005 µm per capacitor | |
+| design f0 of the network | 2.000 MHz (R1 33.4 squares, R2 19.2 squares of 1 µm, C1 61 units of 20 µm, C2 36 units of 6 µm) | |
+| -3 dB frequency with the op-amp | 1.465 to 2.673 MHz | ss_3v0_125, ff_3v0_m40 |
+| pair current, W1 | 81.6 µA, 335.58 µm (68 fingers of 4.935 µm) at L = 2 µm | |
+| cascode current, output quiescent current | 81.6 µA (the floor), 318.7 µA | |
+| C_A per output | 0.649 pF, 4 units of 7.3 µm per capacitor | |
+| C_N, C_IN | 0.86 pF (one unit of 23.865 µm), 3.0 pF between the inputs (two halves of two units of 22.305 µm) | |
+| crossover, differential loop | 40.0 MHz | ss_3v0_125 |
 | phase margin, differential loop | 67.0° | ff_3v6_m40 |
-| gain margin, differential loop | 14.0 dB | ss_3v6_125 |
-| loop gain at 2 MHz | 22.5 dB | sf_3v0_125 |
-| noise at 1 MHz | 15.5 nV/√Hz | ss_3v0_125 |
-| offset σ | 1.23 mV | sf_3v0_m40 |
-| C_A/C_P | 1.77 | ff_3v0_m40 |
-| CMFB | R_S 43.75 squares of 1 µm, sense devices 66.2 µA each, MP3c 30 of 59 MP3 fingers | |
-| common-mode crossover | 18.4 to 29.3 MHz | ss_3v0_125, ff_3v0_m40 |
-| phase margin, common-mode loop | 66.5° | ff_3v6_125 |
-| gain margin, common-mode loop | 19.5 dB | ff_3v0_125 |
-| common-mode gain at ±0.5 V over its value at vcm | 0.97 | fs_3v6_125 |
-| start-up margin with both outputs at 0 V | 66.7 µA | equal at every corner |
-| supply current, iref included | 1.35 mA | ff_3v6_m40 |
-| differential swing | 3.28 Vpp, bound by the CMFB (the output devices alone allow 4.22 Vpp) | ss_3v0_m40 |
+| gain margin, differential loop | 14.7 dB | ff_3v6_m40 |
+| loop gain at 2 MHz | 22.5 dB | ss_3v0_125 |
+| noise at 1 MHz | 10.5 nV/√Hz | ss_3v0_125 |
+| offset σ | 0.78 mV | sf_3v0_m40 |
+| C_A/C_P | 1.91 | ff_3v0_m40 |
+| CMFB | R_S 61.15 squares of 1 µm, MP3c 28 of 37 MP3 fingers | |
+| common-mode crossover | 11.5 to 18.6 MHz | ss_3v6_125, ff_3v0_m40 |
+| phase margin, common-mode loop | 66.9° | ff_3v0_125 |
+| gain margin, common-mode loop | 20.0 dB | ff_3v0_125 |
+| common-mode gain at ±0.5 V over its value at vcm | 0.985 | ss_3v6_125 |
+| start-up margin with both outputs at 0 V | 41.9 µA | tt_3v3_27 |
+| supply current, iref included | 1.44 mA | ff_3v6_m40 |
+| differential swing | 3.44 Vpp, bound by the CMFB | ss_3v0_m40 |
 | least VDS - VDSAT | 93 mV (MR8, the MXp copy in the MP3 bias stack) | ff_3v0_125 |
-| wall time | size 61 s, predict 46 s, both while other runs shared the cores | |
+| wall time | size 119 s, predict 58 s | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
@@ -208,7 +215,7 @@ tests/test_class_ab.py holds the class-AB model against an ngspice operating poi
 
 | Cell | Contents | Ports |
 |---|---|---|
-| ota_core | ota_pair into the PMOS cascode sources, tail M0, ota_ca, and per half MP3 (MP3c, the share on cmc), MXp, MXn, MN5, the battery MBp and MBn and the outputs MOp and MOn | inp inn outp outn cmc vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
+| ota_core | ota_pair into the PMOS cascode sources, tail M0, ota_ca, the neutralising capacitors C_N from each input to the other half's pair drain, the input capacitor C_IN between the inputs in two halves turned opposite ways, and per half MP3 (MP3c, the share on cmc), MXp, MXn, MN5, the battery MBp and MBn and the outputs MOp and MOn | inp inn outp outn cmc vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
 | ota_cmfb | two sense pairs (outp and outn against vcm), each with a sink under each source and R_S between the sources, and the diode loads MLc (at cmc) and MLr | outp outn vcm cmc vbt vdd vss |
 | ota_bias | MR0 to MR16 | iref vbp vbpc vbatp vbn vbnc vbatn vdd vss |
 | ahuja_ota | ota_core, ota_cmfb, ota_bias | inp inn outp outn vcm iref vdd vss |
@@ -238,28 +245,28 @@ Run one bench while you design with `signoff sim signoff/rauch_lpf.toml BENCH --
 
 ### Figures on the schematics
 
-These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repository, which holds every row to the schematics because the cells that the benches hold are not drawn yet. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv.
+These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repository, on the design point re-sized with the half-circuit model, which holds every row to the schematics because the cells that the benches hold are not drawn yet. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv.
 
 | Figure | tt_3v3_27 | Worst of seven | Predicted worst | Target | Limit |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz | 24.2 dB | 22.47 dB (sf_3v0_125) | 22.5 dB (sf_3v0_125) | ≥ 22 | ≥ 20 |
-| phase margin, differential loop | 45.12 ° | 40.12 ° (ff_3v6_m40) | 67 ° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
-| gain margin, differential loop | 5.132 dB | 4.425 dB (ff_3v6_m40) | 14.07 dB (ss_3v0_125) | ≥ 13 | ≥ 10 |
-| phase margin, common-mode loop | 66.56 ° | 60.08 ° (ff_3v6_125) | 66.5 ° (ff_3v6_125) | ≥ 63 | ≥ 55 |
-| gain margin, common-mode loop | 17.96 dB | 15.89 dB (ff_3v6_125) | 19.5 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
-| noise at 1 MHz | 11.99 nV/√Hz | 15.55 nV/√Hz (ss_3v0_125) | 15.49 nV/√Hz (ss_3v0_125) | ≤ 17 | ≤ 20 |
-| supply current | 1.303 mA | 1.36 mA (ff_3v6_125) | 1.347 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
-| offset σ, 40 samples | 1.64 mV | 1.64 mV | 1.21 mV | ≤ 1.55 | ≤ 2 |
-| differential swing | 6.442 Vpp | 5.795 Vpp (ss_3v0_125) | 3.28 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
-| -3 dB frequency, lowest | 2.003 MHz | 1.47 MHz (ss_3v0_125) | 1.461 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
-| -3 dB frequency, highest | 2.003 MHz | 2.697 MHz (ff_3v6_m40) | 2.679 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
-| DC transimpedance, lowest | 5.001 kΩ | 4.47 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
-| DC transimpedance, highest | 5.001 kΩ | 5.597 kΩ (ss_3v0_125) | 5.6 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
-| PSRR at 1 MHz (stretch) | 40.69 dB | 39.69 dB (ss_3v0_m40) | not predicted |  | ≥ 40 |
-| HD3 suppression (stretch) | 120.8 dB | 117.1 dB (ff_3v6_125) | not predicted |  | ≥ 60 |
-| start-up, distance from vcm | 119.5 mV | 126.0 mV (fs_3v6_m40) | not predicted |  | ≤ 300 (own row) |
+| loop gain at 2 MHz | 24.48 dB | 22.53 dB (ss_3v0_125) | 22.49 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
+| phase margin, differential loop | 72.69° | 68.95° (ff_3v6_m40) | 66.98° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
+| gain margin, differential loop | 18.65 dB | 15.63 dB (ff_3v6_m40) | 14.72 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
+| phase margin, common-mode loop | 70.26° | 68.06° (ff_3v6_125) | 66.92° (ff_3v6_125) | ≥ 63 | ≥ 55 |
+| gain margin, common-mode loop | 23.68 dB | 21.39 dB (ff_3v6_125) | 20.01 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
+| noise at 1 MHz | 8.05 nV/√Hz | 10.43 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
+| supply current | 1.301 mA | 1.388 mA (ff_3v6_125) | 1.441 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
+| offset σ, 40 samples | 0.975 mV | 0.975 mV | 0.767 mV | ≤ 1.55 | ≤ 2 |
+| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.44 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
+| -3 dB frequency, lowest | 1.988 MHz | 1.465 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
+| -3 dB frequency, highest | 1.988 MHz | 2.673 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
+| DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
+| DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
+| PSRR at 1 MHz (stretch) | 33.51 dB | 31.74 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
+| HD3 suppression (stretch) | 148.7 dB | 137.4 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
+| start-up, distance from vcm | 92.2 mV | 101.3 mV (ss_3v0_m40) | not predicted |  | ≤ 300 (own row) |
 
-The differential loop misses both margin rows at every corner (finding R15 of doc/design_review.rst), while crossover, loop gain, noise, supply current, f0 and zt land beside the prediction. The common-mode loop meets its rows but falls 3° short of the phase margin target at ff_3v6_125. The offset σ is inside its row but above the design target, because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 114 to 126 mV above vcm at every corner (R16). The -3 dB frequency lands inside the target window. Before the rppd tables were fitted on 1 µm strips, a fit on 2 µm strips read the network's resistors 0.6 % high and put f0 at 2.722 MHz at ff_3v6_m40. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3) does not latch the outputs at any of the 21 study corners, so the startup bench does not catch it. signoff/pending lists each of these.
+Every binding row is met on the schematics at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The offset σ of sign-off's 40 samples is 0.975 mV, and the project's runner draws 1.087 mV with seeds 1 to 40, both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 83 to 101 mV above vcm at the sign-off corners (R16). The stretch row psrr, near 40 dB on the first design point, fell to 31.7 to 34.6 dB with the re-sizing and is missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) now latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
 
 ## Characterisation and comparison
 
@@ -275,26 +282,26 @@ The command then holds every binding row of the specification, and the project's
 
 ### Comparison at the 21 study corners
 
-These are the worst mismatches printed by `make compare` on this repository's design point.
+These are the worst mismatches printed by `make compare` on this repository's design point, re-sized with the half-circuit model.
 
 | Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
 |---|---|---|---|---|---|---|
-| crossover, differential | -5.90 % | ff_3v6_m40 | 127.2 MHz | 135.2 MHz | 20 % | met at 21 corners |
-| phase margin, differential | +27.48° | ff_3v0_m40 | 67.15° | 39.66° | 8° | missed at 21 corners, pending |
-| gain margin, differential | +10.03 dB | ff_3v0_m40 | 14.46 dB | 4.437 dB | 3 dB | missed at 21 corners, pending |
-| loop gain at 2 MHz, differential | +0.13 dB | ss_3v0_m40 | 25.38 dB | 25.25 dB | | |
-| crossover, common mode | -21.19 % | ss_3v6_m40 | 20.76 MHz | 26.34 MHz | 20 % | missed at ss_3v6_m40, pending |
-| phase margin, common mode | +7.07° | ff_3v0_m40 | 70.08° | 63.01° | 8° | met at 21 corners |
-| gain margin, common mode | +5.08 dB | ss_3v0_m40 | 24.49 dB | 19.4 dB | 3 dB | missed at 21 corners, pending |
-| loop gain at 2 MHz, common mode | -2.47 dB | ss_3v6_m40 | 20.47 dB | 22.93 dB | | |
-| noise at 1 MHz | +1.06 % | fs_3v0_m40 | 10.06 nV/√Hz | 9.956 nV/√Hz | | |
-| supply current | +3.68 % | fs_3v0_m40 | 1.286 mA | 1.241 mA | | |
-| swing | -44.2 % | sf_3v0_m40 | 3.28 Vpp | 5.878 Vpp | | |
-| f0 | -0.85 % | ff_3v6_125 | 2.53 MHz | 2.551 MHz | | |
-| zt | +0.07 % | ff_3v0_125 | 4.593 kΩ | 4.59 kΩ | | |
-| offset σ | -34.0 % | tt_3v3_27 | 1.21 mV | 1.833 mV | | |
+| crossover, differential | -1.92 % | ff_3v6_125 | 48.22 MHz | 49.16 MHz | 20 % | met at 21 corners |
+| phase margin, differential | -2.07° | ff_3v6_125 | 69.89° | 71.96° | 8° | met at 21 corners |
+| gain margin, differential | -1.57 dB | sf_3v6_125 | 18.84 dB | 20.42 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, differential | -0.17 dB | ff_3v6_125 | 23.71 dB | 23.88 dB | | |
+| crossover, common mode | +1.77 % | ss_3v0_m40 | 13.21 MHz | 12.98 MHz | 20 % | met at 21 corners |
+| phase margin, common mode | -1.14° | ff_3v6_125 | 66.92° | 68.06° | 8° | met at 21 corners |
+| gain margin, common mode | -1.39 dB | ff_3v6_125 | 20.01 dB | 21.39 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, common mode | +0.15 dB | ff_3v6_m40 | 24.19 dB | 24.05 dB | | |
+| noise at 1 MHz | +3.31 % | fs_3v0_m40 | 6.917 nV/√Hz | 6.695 nV/√Hz | | |
+| supply current | +11.78 % | ff_3v0_m40 | 1.364 mA | 1.220 mA | | |
+| swing | -41.96 % | sf_3v0_m40 | 3.44 Vpp | 5.927 Vpp | | |
+| f0 | +0.01 % | sf_3v0_m40 | 2.021 MHz | 2.021 MHz | | |
+| zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ | | |
+| offset σ | -29.45 % | tt_3v3_27 | 0.767 mV | 1.087 mV | | |
 
-Crossover, loop gain, noise, f0 and zt land beside the prediction at every corner. The differential phase and gain margins are the misses of finding R15. The prediction puts the common-mode crossover 11.6 to 21.2 % below the simulated one and its gain margin 3.6 to 5.1 dB above it. The prediction draws 1.7 to 3.7 % more supply current than the bench at -40 °C and 1.0 to 2.3 % less at 125 °C. The swing prediction is a pessimistic bound, and the offset prediction leaves out the per-instance W and L draw (R17). At the study corners the characterisation finds no miss of a binding row other than pm_dm and gm_dm, which miss at all 21. The least figures of the other rows over the 21 corners are loop gain 22.47 dB (sf_3v0_125), PM of the common-mode loop 59.68° (ff_3v0_125), its gain margin 15.69 dB (ff_3v0_125), noise 15.55 nV/√Hz (ss_3v0_125), swing 5.795 Vpp (ss_3v0_125), f0 1.47 to 2.697 MHz, zt 4.47 to 5.598 kΩ, supply at most 1.36 mA (ff_3v6_125), offset σ 1.833 mV (tt_3v3_27) and 1.791 mV (sf_3v0_m40), and start-up error at most 136.7 mV (ss_3v6_m40). The stretch row psrr falls under 40 dB at 6 of the 21 corners, least 39.33 dB at ss_3v6_m40.
+The half circuit lands within 1.9 % in crossover, 2.1° in phase margin and 1.6 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.53 dB (ss_3v0_125), phase margin 68.66° and gain margin 15.38 dB of the differential loop (ff_3v0_m40), 67.83° and 21.07 dB of the common-mode loop (ff_3v0_125), noise 10.43 nV/√Hz at most (ss_3v0_125), supply 1.388 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.087 mV (tt_3v3_27) and 1.067 mV (sf_3v0_m40), and start-up error 108.9 mV at most (ss_3v6_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (R16 and signoff/pending). characterise took 129 s on 8 cores for its 290 runs.
 
 The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, the supply current with the prediction within 2 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance.
 
@@ -306,6 +313,6 @@ The project needs the command `signoff`, which judges what the project builds an
 signoff run signoff/rauch_lpf.toml
 ```
 
-Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail.
+Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail.
 
 .ci/run installs what it uses, runs `make`, `make test` and the whole sign-off, prints signoff/pending and fails when any step fails.
