@@ -12,9 +12,9 @@ rmixn xn mn {rmix}
 cblkn mn 0 1
 
 * op-amp cells side by side, cmc split into the CMFB side and the MP3c side
-xcore vgn vgp outp outn cmcl iref vbp vbpc vbatp vbn vbnc vbatn vdd 0 ota_core
-xcmfb outp outn vcm cmcd iref vdd 0 ota_cmfb
-xbias iref vbp vbpc vbatp vbn vbnc vbatn vdd 0 ota_bias
+xcore vgn vgp outp outn cmcl vbt vbp vbpc vbatp vbn vbnc vbatn vdd 0 ota_core
+xcmfb outp outn vcm cmcd vbt vdd 0 ota_cmfb
+xbias iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd 0 ota_bias
 xnet xp xn vgp vgn outp outn 0 rauch_net
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}

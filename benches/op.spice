@@ -25,6 +25,10 @@ save all
 + @n.xdut.xota.xcore.xmopa.nsg13_hv_pmos[ids] @n.xdut.xota.xcore.xmn5a.nsg13_hv_nmos[ids]
 + @n.xdut.xota.xcore.xmp3a.nsg13_hv_pmos[ids] @n.xdut.xota.xcore.xmp3ca.nsg13_hv_pmos[ids]
 + @n.xdut.xota.xcore.xmxpa.nsg13_hv_pmos[ids]
++ @n.xdut.xota.xbias.xmr1.nsg13_hv_nmos[ids] @n.xdut.xota.xbias.xmr2.nsg13_hv_nmos[ids]
++ @n.xdut.xota.xbias.xmr3.nsg13_hv_nmos[ids] @n.xdut.xota.xbias.xmr4.nsg13_hv_pmos[ids]
++ @n.xdut.xota.xbias.xmr5.nsg13_hv_pmos[ids] @n.xdut.xota.xbias.xmr6.nsg13_hv_pmos[ids]
++ @n.xdut.xota.xbias.xmr7.nsg13_hv_pmos[ids]
 op
 
 * supply current and output common mode
@@ -50,5 +54,15 @@ let mn5_id_ua = @n.xdut.xota.xcore.xmn5a.nsg13_hv_nmos[ids] * 1e6
 let mp3_id_ua = abs(@n.xdut.xota.xcore.xmp3a.nsg13_hv_pmos[ids] + @n.xdut.xota.xcore.xmp3ca.nsg13_hv_pmos[ids]) * 1e6
 print idd_ma vocm_mv m1_id_ua m1_gm_ms m1_gds_us m1_vgs m1_vds m1_vsb
 print mxp_gm_ms mxn_gm_ms mop_gm_ms mon_gm_ms mop_id_ua mxp_id_ua mn5_id_ua mp3_id_ua
+
+* branch currents of the bias generator, each mirror of iref or of MR7
+let mr1_id_ua = @n.xdut.xota.xbias.xmr1.nsg13_hv_nmos[ids] * 1e6
+let mr2_id_ua = @n.xdut.xota.xbias.xmr2.nsg13_hv_nmos[ids] * 1e6
+let mr3_id_ua = @n.xdut.xota.xbias.xmr3.nsg13_hv_nmos[ids] * 1e6
+let mr4_id_ua = abs(@n.xdut.xota.xbias.xmr4.nsg13_hv_pmos[ids]) * 1e6
+let mr5_id_ua = abs(@n.xdut.xota.xbias.xmr5.nsg13_hv_pmos[ids]) * 1e6
+let mr6_id_ua = abs(@n.xdut.xota.xbias.xmr6.nsg13_hv_pmos[ids]) * 1e6
+let mr7_id_ua = abs(@n.xdut.xota.xbias.xmr7.nsg13_hv_pmos[ids]) * 1e6
+print mr1_id_ua mr2_id_ua mr3_id_ua mr4_id_ua mr5_id_ua mr6_id_ua mr7_id_ua
 .endc
 .end

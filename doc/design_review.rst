@@ -212,7 +212,7 @@ Findings
        the predicted gain margin at 13 dB or more at all 21 corners. On the
        first design point the loop bench gave only 4.4 to 6.0 dB (R15). On
        the re-sized design, with the gain margin from the half circuit and
-       the cascodes at their floor, the bench gives 15.38 dB or more at the
+       the cascodes at their floor, the bench gives 15.41 dB or more at the
        21 study corners, and the gm_dm row on the extracted netlists (step
        6) is open.
    * - R13
@@ -281,9 +281,9 @@ Findings
        noise target at 12 nV/√Hz, the cascodes at no less than the pair
        current and cmc on 0.75 of MP3.
      - Closed. ``make compare`` holds both loops at the 21 study corners,
-       now within 1.9 % in crossover, 2.1° in phase margin and 1.6 dB in gain
+       now within 1.8 % in crossover, 1.6° in phase margin and 1.4 dB in gain
        margin, with no pending row, and the characterisation meets every
-       binding row at all 21 corners (least 68.66° and 15.38 dB at
+       binding row at all 21 corners (least 68.12° and 15.41 dB at
        ff_3v0_m40). tests/test_halfcircuit.py holds the nodal solve with the
        simulated operating point against both loop benches at tt_3v3_27
        (53.63 against 53.44 MHz, 72.65 against 72.69°, 18.64 against
@@ -321,12 +321,21 @@ Findings
        ratio.
      - The mirrors copy within 3 % at every corner, and the output common
        mode is predicted and held within 30 mV.
-     - Open. On the re-sized design the outputs sit 76.7 to 108.9 mV above
-       vcm at the 21 study corners (op.vocm_mv of ``make characterise``), and
-       MXp and MN5 carry 88 to 92 µA against the 81.6 µA designed. The
-       mirrors of ota_bias are still drawn as before and the output common
-       mode is not predicted (signoff/pending, sizer:bias_mirrors and
-       sizer:output_common_mode).
+     - Partly closed. iref now enters a diode MR19 stacked on the tail
+       diode MR0, and copies of MR19 cascode MR1 and MR2 at the VDS of MR0.
+       Copies of MXp cascode MR4 and MR5 at the VSD of MR7. The op bench
+       (``make characterise``) puts MR1, MR2, MR4, MR5 and MR7 within 0.3 %
+       of their ratio at all 21 study corners and MR6 within 2.7 %, and
+       ``test_bias_mirror_copies_its_ratio`` in tests/test_characterise.py
+       holds every mirror within 3 % at ss_3v0_125 and ff_3v6_m40. MR3 and
+       MR6 have no cascode, because the battery diodes hold their drains at
+       vbatp and vbatn, too near the bias of a cascode (a cascode on MR6
+       left it 53 mV at ss_3v0_125 when the design is sized at ss_3v0_m40),
+       and MR3 carries 4.7 % over its ratio at ff_3v6_m40, a strict xfail.
+       The outputs now sit 20.9 to 43.7 mV above vcm at the 21 study
+       corners, against 104 to 137 mV before, 11 corners still above 30 mV,
+       and the output common mode is not predicted (signoff/pending,
+       sizer:bias_mirrors and sizer:output_common_mode).
    * - R17
      - medium
      - The offset bench found this one. Over 40 fixed-seed samples at
@@ -440,7 +449,8 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        the project's own row startup in signoff/rauch_lpf.toml.
 
        The table above is from the first design point. On the re-sized
-       design the error is 76.7 to 108.9 mV at the 21 study corners.
+       design with the cascoded bias mirrors the error is 20.9 to 43.7 mV at
+       the 21 study corners.
 
        The planted fault quarter_mp3c puts a quarter of the MP3 fingers of
        each half on cmc without re-sizing. On the first design point (15 of
@@ -471,10 +481,10 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        every study corner (R15) and no other binding row missed at any of
        the 14 corners outside sign-off. On the re-sized design it finds no
        miss at any of the 21. There the least figures lie at corners that
-       sign-off does not run for pm_dm and gm_dm (68.66° and 15.38 dB at
-       ff_3v0_m40, against 68.95° and 15.63 dB at ff_3v6_m40) and for the
-       common-mode loop (67.83° and 21.07 dB at ff_3v0_125, against 68.06°
-       and 21.39 dB at ff_3v6_125), and each is inside its row.
+       sign-off does not run for pm_dm and gm_dm (68.12° and 15.41 dB at
+       ff_3v0_m40, against 68.19° and 15.66 dB at ff_3v6_m40) and for the
+       common-mode loop (67.53° and 21.0 dB at ff_3v0_125, against 67.70°
+       and 21.30 dB at ff_3v6_125), and each is inside its row.
    * - 3
      - Ahuja zeros
      - When nodes A, B and C are solved with the pair current entering node
@@ -494,5 +504,5 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        21 study corners. On the first design point the differential gain
        margin was predicted 8.05 to 10.03 dB above the loop bench (R15). The
        half circuit that replaced the closed form for the prediction holds
-       the numerator and every other coupling, and lands within 1.6 dB of
+       the numerator and every other coupling, and lands within 1.4 dB of
        both loop benches at every corner.

@@ -83,22 +83,22 @@ class Pair:
                 return x
         raise CmfbError(f"{self.name}: the sense pair has no operating point with its input at {vin:.3f} V")
 
+    def walk(self, x, level, vin, step=0.1):
+        """Source voltages with the input at vin, walked from the solution x at input level."""
+        while level != vin:
+            target = vin if abs(vin - level) <= step else level + math.copysign(step, vin - level)
+            try:
+                x, level = self.solve(target, x), target
+            except CmfbError:
+                # halve the step where the solve loses its way
+                if step < 1e-3:
+                    raise
+                step /= 2
+        return x
+
     def currents(self, inputs):
         """Device a's current (A) at every input voltage, walked out from vcm in steps of 0.1 V at most."""
-        found = {}
-        for vin in inputs:
-            x, level, step = self.quiescent, self.vcm, 0.1
-            while level != vin:
-                target = vin if abs(vin - level) <= step else level + math.copysign(step, vin - level)
-                try:
-                    x, level = self.solve(target, x), target
-                except CmfbError:
-                    # halve the step where the solve loses its way
-                    if step < 1e-3:
-                        raise
-                    step /= 2
-            found[vin] = self._sense(vin, x[0])
-        return found
+        return {vin: self._sense(vin, self.walk(self.quiescent, self.vcm, vin)[0]) for vin in inputs}
 
 
 def transfer(pair, low, high, step=0.02):
@@ -107,9 +107,14 @@ def transfer(pair, low, high, step=0.02):
     downward = np.arange(pair.vcm, low - 1e-9, -step)
     found = {}
     for grid in (upward, downward):
-        x = pair.quiescent
+        x, level = pair.quiescent, pair.vcm
         for vin in grid:
-            x = pair.solve(vin, x)
+            # The curve ends where the sink runs out of the tables' least VDS, because the pair cannot
+            # follow its input further.
+            try:
+                x, level = pair.walk(x, level, vin, step), vin
+            except CmfbError:
+                break
             found[float(vin)] = pair._sense(vin, x[0])
     inputs = np.array(sorted(found))
     return inputs, np.array([found[vin] for vin in inputs])
@@ -124,6 +129,8 @@ def linear_swing(pair, limit, floor=0.5, step=0.02):
     amplitude = 0.0
     while amplitude + step <= limit:
         trial = amplitude + step
+        if pair.vcm - trial < inputs[0] or pair.vcm + trial > inputs[-1]:
+            break
         gain = np.interp(pair.vcm + trial, inputs, slope) + np.interp(pair.vcm - trial, inputs, slope)
         if gain < 2 * floor * at_zero:
             break

@@ -51,7 +51,8 @@ COMMON = {
 }
 
 # nets of ota_bias that are not at AC ground
-BIAS_NETS = ("vbt", "vbp", "vbpc", "vbatp", "vbn", "vbnc", "vbatn", "psrc", "pbat", "nsnk", "nbat")
+BIAS_NETS = ("vbt", "vbp", "vbpc", "vbatp", "vbn", "vbnc", "vbatn", "psrc", "pbat", "nsnk", "nbat", "pvbn", "pvbnc",
+             "vbtc", "nvbp", "nvbpc")
 
 
 @dataclass(frozen=True)

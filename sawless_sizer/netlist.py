@@ -14,7 +14,7 @@ PORTS = {
     "ota_ca": ["outp", "outn", "bpp", "bnp", "bpn", "bnn", "vss"],
     "ota_core": ["inp", "inn", "outp", "outn", "cmc", "vbt", *BIAS_NETS, "vdd", "vss"],
     "ota_cmfb": ["outp", "outn", "vcm", "cmc", "vbt", "vdd", "vss"],
-    "ota_bias": ["iref", *BIAS_NETS, "vdd", "vss"],
+    "ota_bias": ["iref", "vbt", *BIAS_NETS, "vdd", "vss"],
     "ahuja_ota": ["inp", "inn", "outp", "outn", "vcm", "iref", "vdd", "vss"],
     "rauch_net": ["xp", "xn", "vgp", "vgn", "outp", "outn", "vss"],
     "rauch_lpf": ["inp", "inn", "outp", "outn", "vcm", "iref", "vdd", "vss"],
@@ -31,10 +31,10 @@ def _strip(squares, width):
 
 
 def _bias_devices(design):
-    """ota_bias devices in order, the tail bias net named for the port that feeds it."""
+    """ota_bias devices in order, the net that iref enters named for its port."""
     found = []
     for name, device in design["bias"].items():
-        nets = {key: "iref" if device[key] == "vbt" else device[key] for key in ("gate", "drain", "source")}
+        nets = {key: "iref" if device[key] == "vbtc" else device[key] for key in ("gate", "drain", "source")}
         bulk = "vdd" if kit.DEVICES[device["device"]]["polarity"] == "p" else "vss"
         found.append((name, {**device, **nets, "bulk": bulk}))
     return found

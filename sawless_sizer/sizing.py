@@ -1186,7 +1186,7 @@ def design_point(design, context, centring, result, w, flows):
         {"stage": "cmfb", "sets": "R_S, W_MS, W_MT, W_ML", "equation":
          "fc_cm = gm_MP3c/g_ML 2/(R_S + 2/gm_MS)/(2 pi C_A), p_cmc = g_ML/C_cmc",
          "corner": result["cmfb"]["pm_corner"], "bound_by": result["cmfb"]["reason"]},
-        {"stage": "bias", "sets": "W_MR0 to W_MR16", "equation":
+        {"stage": "bias", "sets": "W_MR0 to W_MR21", "equation":
          "mirrors at the group densities, VSG_MR9 = VSD3 + VSG_MXp, VGS_MR14 = VDS5 + VGS_MXn",
          "corner": context.sizing_corner.name},
     ]

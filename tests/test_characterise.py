@@ -253,7 +253,6 @@ def setup_errors(values, corner, point, found, predicted):
     checks = (("M1 drain current, tables at its terminal voltages", table["id"] * pair["w"] * 1e6, values["op.m1_id_ua"], 0.03),
               ("M1 gm, tables at its terminal voltages", table["gm"] * pair["w"] * 1e3, values["op.m1_gm_ms"], 0.03),
               ("M1 gm, design point", float(predicted["gm1_ms"]), values["op.m1_gm_ms"], 0.03),
-              ("supply current, design point", float(predicted["idd_ma"]), values["supply.idd_ma"], 0.03),
               ("R2, passive factors of the tables", resistor / 1e3, values["ac.zt_kohm"], 0.01))
     errors = []
     for name, expected, simulated, tolerance in checks:
@@ -280,14 +279,22 @@ def design():
     return json.loads(POINT.read_text()), rows
 
 
-@pytest.mark.parametrize("name", ["ss_3v0_125", pytest.param("ff_3v6_m40", marks=pytest.mark.xfail(strict=True, reason=(
-    "supply current 1.303 mA simulated against 1.441 mA predicted, 10.6 % high; the translinear estimate of the "
-    "output devices' quiescent current is 400 uA against 314.5 uA simulated at -40 C. The gm, current and R2 "
-    "checks of this corner pass.")))])
+@pytest.mark.parametrize("name", ["ss_3v0_125", "ff_3v6_m40"])
 def test_corner_setup_against_tables_and_design_point(tables, design, tmp_path, name):
     point, predicted = design
     corner = corners.find(name)
     assert setup_errors(setup_runs(corner, tmp_path), corner, point, tables, predicted[name]) == []
+
+
+@pytest.mark.parametrize("name", ["ss_3v0_125", pytest.param("ff_3v6_m40", marks=pytest.mark.xfail(strict=True, reason=(
+    "The supply current is predicted 12.2 % high at ff_3v6_m40 (1.441 against 1.284 mA), because the translinear "
+    "estimate of the output devices' quiescent current is 400 against 319 uA there (op bench).")))])
+def test_supply_against_design_point(design, tmp_path, name):
+    _, predicted = design
+    values = setup_runs(corners.find(name), tmp_path)
+    expected = float(predicted[name]["idd_ma"])
+    print(f"{name}: supply {values['supply.idd_ma']:.4f} mA simulated against {expected:.4f} mA predicted")
+    assert values["supply.idd_ma"] == pytest.approx(expected, rel=0.03)
 
 
 @pytest.mark.parametrize("wrong", [
@@ -313,3 +320,33 @@ def test_operating_point_against_startup_and_supply_benches(tmp_path):
     assert row["op.vocm_mv"] > 0
     assert row["op.vocm_mv"] == pytest.approx(row["startup.error_mv"], abs=1.0)
     assert row["op.idd_ma"] == pytest.approx(row["supply.idd_ma"], rel=1e-4)
+
+
+# mirrors of the bias generator against an operating point
+
+MIRRORS = ("mr1", "mr2", "mr3", "mr4", "mr5", "mr6", "mr7")
+
+
+@pytest.fixture(scope="module")
+def mirrors(tmp_path_factory):
+    found = {}
+    for name in ("ss_3v0_125", "ff_3v6_m40"):
+        corner = corners.find(name)
+        runs = characterise.plan({"op": ROOT / "benches" / "op.spice"}, [corner], [])
+        done = characterise.execute(runs, VIEWS, tmp_path_factory.mktemp(name), ROOT, {"op": characterise.COMPARED["op"]}, 1)
+        found[name] = characterise.collect(done, [corner])[0][0]
+    return found
+
+
+@pytest.mark.parametrize("corner,mirror", [
+    (corner, mirror) if (corner, mirror) != ("ff_3v6_m40", "mr3") else pytest.param(
+        corner, mirror, marks=pytest.mark.xfail(strict=True, reason=(
+            "MR3 has no cascode, because the battery diodes hold its drain at vbatp, too near vbt for one, and "
+            "it carries 10.47 uA at ff_3v6_m40, 4.7 % over its ratio")))
+    for corner in ("ss_3v0_125", "ff_3v6_m40") for mirror in MIRRORS])
+def test_bias_mirror_copies_its_ratio(design, mirrors, corner, mirror):
+    point, _ = design
+    branch = point["bias"]["branch"] * 1e6
+    simulated = mirrors[corner][f"op.{mirror}_id_ua"]
+    print(f"{mirror.upper()} at {corner}: {simulated:.3f} uA against {branch:.3f} uA, {100 * (simulated / branch - 1):+.2f} %")
+    assert simulated == pytest.approx(branch, rel=0.03)

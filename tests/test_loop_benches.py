@@ -41,8 +41,8 @@ def test_tian_probe_against_lc_break(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "On the design point re-sized with the half-circuit model the supply bench gives 1.301 mA at tt_3v3_27 against "
-    "1.367 mA predicted, 5.1 % high: the output devices carry 319 uA against the 363 uA of the translinear "
+    "On the design point re-sized with the half-circuit model the supply bench gives 1.285 mA at tt_3v3_27 against "
+    "1.367 mA predicted, 6.4 % high: the output devices carry 322 uA against the 363 uA of the translinear "
     "estimate of the battery stacks (op bench, make characterise)"))
 def test_supply_against_the_branch_sum(tmp_path):
     lines = PREDICTION.read_text().splitlines()

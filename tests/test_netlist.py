@@ -154,11 +154,20 @@ def test_network_values(case):
     assert re.search(rf"^XC2p vgp outp cap_cmim .* m={drawn['c2_units']}$", text, re.M)
 
 
-def test_bias_tail_net_is_the_iref_port(case):
+def test_iref_enters_the_stack_on_the_tail_diode(case):
     text = netlist.render("ota_bias", case, SOURCE)
-    assert "vbt" not in text.split(".subckt")[1]
-    assert re.search(r"^XMR0 iref iref vss vss sg13_hv_nmos ", text, re.M)
-    assert re.search(r"^XMR3 vbatp iref vss vss ", text, re.M)
+    assert re.search(r"^\.subckt ota_bias iref vbt vbp ", text, re.M)
+    assert re.search(r"^XMR19 iref iref vbt vss sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^XMR0 vbt vbt vss vss sg13_hv_nmos ", text, re.M)
+
+    # MR1 and MR2 cascoded by copies of MR19, so they sit at the VDS of MR0
+    assert re.search(r"^XMR1 nvbp vbt vss vss ", text, re.M)
+    assert re.search(r"^XMR20 vbp iref nvbp vss ", text, re.M)
+    assert re.search(r"^XMR3 vbatp vbt vss vss ", text, re.M)
+
+    # MR4 cascoded by a copy of MXp, so it sits at the VSD of MR7
+    assert re.search(r"^XMR4 pvbn vbp vdd vdd ", text, re.M)
+    assert re.search(r"^XMR17 vbn vbpc pvbn vdd ", text, re.M)
 
 
 def test_filter_inverts_at_the_op_amp_inputs(case):

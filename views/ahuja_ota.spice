@@ -1,7 +1,6 @@
 * ahuja_ota, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
-* the net iref is the tail bias of ota_core and ota_cmfb
 .subckt ahuja_ota inp inn outp outn vcm iref vdd vss
-xcore inp inn outp outn cmc iref vbp vbpc vbatp vbn vbnc vbatn vdd vss ota_core
-xcmfb outp outn vcm cmc iref vdd vss ota_cmfb
-xbias iref vbp vbpc vbatp vbn vbnc vbatn vdd vss ota_bias
+xcore inp inn outp outn cmc vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss ota_core
+xcmfb outp outn vcm cmc vbt vdd vss ota_cmfb
+xbias iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss ota_bias
 .ends ahuja_ota

@@ -1,5 +1,5 @@
 * ota_bias, written by `sawless-sizer netlist` from {{ design }}; do not edit
-* iref enters the tail diode MR0, so the net iref is the tail bias vbt
+* iref enters MR19, stacked on the tail diode MR0, whose gate is the tail bias vbt
 .subckt ota_bias {{ ports | join(" ") }}
 {%- for name, device in devices %}
 X{{ name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.bulk }} {{ device.device }} w={{ device.finger_w }}u l={{ device.l }}u ng=1 m={{ device.fingers }}

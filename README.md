@@ -131,11 +131,11 @@ The sizer works on one half of the op-amp. Every device group runs at the gm/ID 
 | output | I_Q, MOp, MOn | the least quiescent current whose phase margin, from the half circuit, meets the target with C_A/C_P at 1.5 or more |
 | battery | MBp, MBn | half the cascode current each, gates from diode stacks that copy the output and battery devices |
 | CMFB | R_S, MS, MT, ML | the least degeneration resistor whose common-mode loop meets the phase and gain margin aims, widened until the common-mode gain at ±0.5 V keeps its target part of the gain at vcm |
-| bias | MR0 to MR16 | mirrors of iref at the densities of the groups they bias, and cascode bias diodes that put MP3 and MN5 at VDSAT plus margin at the sizing corner |
+| bias | MR0 to MR21 | mirrors of iref at the densities of the groups they bias, cascoded so that each mirror sits at the VDS of its diode, and cascode bias diodes that put MP3 and MN5 at VDSAT plus margin at the sizing corner |
 
 The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare outp and outn with vcm. Each pair has a sink under each source and an rppd resistor R_S between the sources, so no DC current flows in R_S and the pair stays linear well past ±0.5 V. The drains of the two output-side devices are tied into the PMOS diode ML at the net cmc, and the vcm-side drains into a second ML. cmc drives MP3c, which is cmfb.share of the MP3 fingers in each half, so the output common mode falls when cmc falls. At power-up the outputs and the inputs sit at 0 V and the pair takes none of its current (case 1 of the second review). The output-side sense devices are then off, so MP3c carries almost no current, and MP3 less MP3c must be below the current that MN5 sinks. The start-up margin is therefore MP3c's quiescent current less the pair current, and the sizer stops when it is negative at any corner.
 
-The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
+The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1 and MR2, so they sit at the VDS of MR0. Copies of MXp cascode MR4 and MR5, so they sit at the VSD of MR7. MR3 and MR6 have no cascode, because the battery diodes hold their drains at vbatp and vbatn, too near the bias of a cascode. The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
 
 The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners, with the margins taken from the half circuit below. A gain margin above its aim needs no trim once the cascodes sit at their floor. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
 
@@ -194,8 +194,8 @@ These figures were printed by `make size` and `make predict` on this repository,
 | noise at 1 MHz | 10.5 nV/√Hz | ss_3v0_125 |
 | offset σ | 0.78 mV | sf_3v0_m40 |
 | C_A/C_P | 1.91 | ff_3v0_m40 |
-| CMFB | R_S 61.15 squares of 1 µm, MP3c 28 of 37 MP3 fingers | |
-| common-mode crossover | 11.5 to 18.6 MHz | ss_3v6_125, ff_3v0_m40 |
+| CMFB | R_S 60.6 squares of 1 µm, MP3c 28 of 37 MP3 fingers | |
+| common-mode crossover | 11.6 to 18.8 MHz | ss_3v6_125, ff_3v0_m40 |
 | phase margin, common-mode loop | 66.9° | ff_3v0_125 |
 | gain margin, common-mode loop | 20.0 dB | ff_3v0_125 |
 | common-mode gain at ±0.5 V over its value at vcm | 0.985 | ss_3v6_125 |
@@ -203,7 +203,7 @@ These figures were printed by `make size` and `make predict` on this repository,
 | supply current, iref included | 1.44 mA | ff_3v6_m40 |
 | differential swing | 3.44 Vpp, bound by the CMFB | ss_3v0_m40 |
 | least VDS - VDSAT | 93 mV (MR8, the MXp copy in the MP3 bias stack) | ff_3v0_125 |
-| wall time | size 119 s, predict 58 s | |
+| wall time | size 110 s, predict 53 s | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
@@ -217,12 +217,12 @@ tests/test_class_ab.py holds the class-AB model against an ngspice operating poi
 |---|---|---|
 | ota_core | ota_pair into the PMOS cascode sources, tail M0, ota_ca, the neutralising capacitors C_N from each input to the other half's pair drain, the input capacitor C_IN between the inputs in two halves turned opposite ways, and per half MP3 (MP3c, the share on cmc), MXp, MXn, MN5, the battery MBp and MBn and the outputs MOp and MOn | inp inn outp outn cmc vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
 | ota_cmfb | two sense pairs (outp and outn against vcm), each with a sink under each source and R_S between the sources, and the diode loads MLc (at cmc) and MLr | outp outn vcm cmc vbt vdd vss |
-| ota_bias | MR0 to MR16 | iref vbp vbpc vbatp vbn vbnc vbatn vdd vss |
+| ota_bias | MR0 to MR21 | iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
 | ahuja_ota | ota_core, ota_cmfb, ota_bias | inp inn outp outn vcm iref vdd vss |
 | rauch_net | R1, R2 and C2 of each half, C1 between xp and xn in two halves turned opposite ways | xp xn vgp vgn outp outn vss |
 | rauch_lpf | rauch_net and ahuja_ota | inp inn outp outn vcm iref vdd vss |
 
-The op-amp gives outp - outn = A (inp - inn). The filter inverts, so in rauch_lpf the node vgp of the half of outp drives the op-amp's inn. iref enters the tail diode MR0, so the net iref is the tail bias of ota_core and ota_cmfb. The top plate of C_A is on the cascode source and that of C2 on the op-amp input, so both bottom plates load the outputs.
+The op-amp gives outp - outn = A (inp - inn). The filter inverts, so in rauch_lpf the node vgp of the half of outp drives the op-amp's inn. iref enters ota_bias, which gives the tail bias vbt of ota_core and ota_cmfb. The top plate of C_A is on the cascode source and that of C2 on the op-amp input, so both bottom plates load the outputs.
 
 Each row of the specification has a bench under benches/, a plain ngspice deck with a title line that instantiates the cells by name, feeds them from `{vdd}` and prints its figures as `name = number`. Sign-off supplies the models, the temperature, the parameters rmix and cload and the cells. Every bench puts rmix in series with a DC block to ground on each input and cload on each output. The loop benches hold the cells side by side and leave out the wire between them.
 
@@ -249,24 +249,24 @@ These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repos
 
 | Figure | tt_3v3_27 | Worst of seven | Predicted worst | Target | Limit |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz | 24.48 dB | 22.53 dB (ss_3v0_125) | 22.49 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
-| phase margin, differential loop | 72.69° | 68.95° (ff_3v6_m40) | 66.98° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
-| gain margin, differential loop | 18.65 dB | 15.63 dB (ff_3v6_m40) | 14.72 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
-| phase margin, common-mode loop | 70.26° | 68.06° (ff_3v6_125) | 66.92° (ff_3v6_125) | ≥ 63 | ≥ 55 |
-| gain margin, common-mode loop | 23.68 dB | 21.39 dB (ff_3v6_125) | 20.01 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
-| noise at 1 MHz | 8.05 nV/√Hz | 10.43 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
-| supply current | 1.301 mA | 1.388 mA (ff_3v6_125) | 1.441 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
-| offset σ, 40 samples | 0.975 mV | 0.975 mV | 0.767 mV | ≤ 1.55 | ≤ 2 |
+| loop gain at 2 MHz | 24.47 dB | 22.52 dB (ss_3v0_125) | 22.49 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
+| phase margin, differential loop | 72.11° | 68.19° (ff_3v6_m40) | 66.98° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
+| gain margin, differential loop | 18.61 dB | 15.66 dB (ff_3v6_m40) | 14.72 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
+| phase margin, common-mode loop | 70.23° | 67.70° (ff_3v6_125) | 66.91° (ff_3v6_125) | ≥ 63 | ≥ 55 |
+| gain margin, common-mode loop | 23.61 dB | 21.30 dB (ff_3v6_125) | 20.06 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
+| noise at 1 MHz | 7.95 nV/√Hz | 10.34 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
+| supply current | 1.285 mA | 1.367 mA (ff_3v6_125) | 1.441 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
+| offset σ, 40 samples | 0.939 mV | 0.939 mV | 0.767 mV (tt_3v3_27) | ≤ 1.55 | ≤ 2 |
 | differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.44 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
 | -3 dB frequency, lowest | 1.988 MHz | 1.465 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
 | -3 dB frequency, highest | 1.988 MHz | 2.673 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
 | DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
 | DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
-| PSRR at 1 MHz (stretch) | 33.51 dB | 31.74 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
-| HD3 suppression (stretch) | 148.7 dB | 137.4 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
-| start-up, distance from vcm | 92.2 mV | 101.3 mV (ss_3v0_m40) | not predicted |  | ≤ 300 (own row) |
+| PSRR at 1 MHz (stretch) | 34.03 dB | 32.12 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
+| HD3 suppression (stretch) | 148.5 dB | 138.3 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
+| start-up, distance from vcm | 31.1 mV | 43.7 mV (ss_3v0_m40) | not predicted |  | ≤ 300 (own row) |
 
-Every binding row is met on the schematics at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The offset σ of sign-off's 40 samples is 0.975 mV, and the project's runner draws 1.087 mV with seeds 1 to 40, both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 83 to 101 mV above vcm at the sign-off corners (R16). The stretch row psrr, near 40 dB on the first design point, fell to 31.7 to 34.6 dB with the re-sizing and is missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) now latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
+Every binding row is met on the schematics at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The offset σ of sign-off's 40 samples is 0.939 mV, and the project's runner draws 1.051 mV with seeds 1 to 40, both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 21 to 44 mV above vcm at the sign-off corners, against 114 to 126 mV before the bias mirrors were cascoded (R16). The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) now latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
 
 ## Characterisation and comparison
 
@@ -286,22 +286,22 @@ These are the worst mismatches printed by `make compare` on this repository's de
 
 | Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
 |---|---|---|---|---|---|---|
-| crossover, differential | -1.92 % | ff_3v6_125 | 48.22 MHz | 49.16 MHz | 20 % | met at 21 corners |
-| phase margin, differential | -2.07° | ff_3v6_125 | 69.89° | 71.96° | 8° | met at 21 corners |
-| gain margin, differential | -1.57 dB | sf_3v6_125 | 18.84 dB | 20.42 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, differential | -0.17 dB | ff_3v6_125 | 23.71 dB | 23.88 dB | | |
-| crossover, common mode | +1.77 % | ss_3v0_m40 | 13.21 MHz | 12.98 MHz | 20 % | met at 21 corners |
-| phase margin, common mode | -1.14° | ff_3v6_125 | 66.92° | 68.06° | 8° | met at 21 corners |
-| gain margin, common mode | -1.39 dB | ff_3v6_125 | 20.01 dB | 21.39 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, common mode | +0.15 dB | ff_3v6_m40 | 24.19 dB | 24.05 dB | | |
-| noise at 1 MHz | +3.31 % | fs_3v0_m40 | 6.917 nV/√Hz | 6.695 nV/√Hz | | |
-| supply current | +11.78 % | ff_3v0_m40 | 1.364 mA | 1.220 mA | | |
+| crossover, differential | -1.77 % | ff_3v6_125 | 48.22 MHz | 49.09 MHz | 20 % | met at 21 corners |
+| phase margin, differential | -1.59° | ff_3v6_125 | 69.89° | 71.48° | 8° | met at 21 corners |
+| gain margin, differential | -1.39 dB | fs_3v6_125 | 18.32 dB | 19.70 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, differential | -0.15 dB | ff_3v6_125 | 23.71 dB | 23.87 dB | | |
+| crossover, common mode | +1.21 % | ss_3v0_m40 | 13.29 MHz | 13.13 MHz | 20 % | met at 21 corners |
+| phase margin, common mode | -0.78° | ff_3v6_125 | 66.91° | 67.70° | 8° | met at 21 corners |
+| gain margin, common mode | -1.24 dB | tt_3v6_125 | 22.05 dB | 23.29 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, common mode | +0.05 dB | ff_3v0_125 | 22.43 dB | 22.38 dB | | |
+| noise at 1 MHz | +4.49 % | fs_3v0_m40 | 6.917 nV/√Hz | 6.620 nV/√Hz | | |
+| supply current | +12.88 % | ff_3v0_m40 | 1.364 mA | 1.208 mA | | |
 | swing | -41.96 % | sf_3v0_m40 | 3.44 Vpp | 5.927 Vpp | | |
-| f0 | +0.01 % | sf_3v0_m40 | 2.021 MHz | 2.021 MHz | | |
+| f0 | +0.02 % | ff_3v6_125 | 2.549 MHz | 2.548 MHz | | |
 | zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ | | |
-| offset σ | -29.45 % | tt_3v3_27 | 0.767 mV | 1.087 mV | | |
+| offset σ | -27.02 % | tt_3v3_27 | 0.767 mV | 1.051 mV | | |
 
-The half circuit lands within 1.9 % in crossover, 2.1° in phase margin and 1.6 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.53 dB (ss_3v0_125), phase margin 68.66° and gain margin 15.38 dB of the differential loop (ff_3v0_m40), 67.83° and 21.07 dB of the common-mode loop (ff_3v0_125), noise 10.43 nV/√Hz at most (ss_3v0_125), supply 1.388 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.087 mV (tt_3v3_27) and 1.067 mV (sf_3v0_m40), and start-up error 108.9 mV at most (ss_3v6_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (R16 and signoff/pending). characterise took 129 s on 8 cores for its 290 runs.
+The half circuit lands within 1.8 % in crossover, 1.6° in phase margin and 1.4 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.52 dB (ss_3v0_125), phase margin 68.12° and gain margin 15.41 dB of the differential loop (ff_3v0_m40), 67.53° and 21.0 dB of the common-mode loop (ff_3v0_125), noise 10.34 nV/√Hz at most (ss_3v0_125), supply 1.367 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.672 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.051 mV (tt_3v3_27) and 1.035 mV (sf_3v0_m40), and start-up error 43.7 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 129 to 213 s on 8 cores for its 290 runs, the longer time while a CI run shared the cores.
 
 The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, the supply current with the prediction within 2 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance.
 
