@@ -130,9 +130,10 @@ Findings
        corner, and ss_3v0_125 binds. ``test_noise_against_a_hand_sum`` in
        tests/test_sizing.py holds the predicted noise at ss_3v0_125 against a
        hand sum of the pair, MP3 and MN5 contributions from the tables. The
-       noise bench gives 15.55 nV/√Hz at ss_3v0_125 on the schematics, and
+       noise bench gives 10.34 nV/√Hz at ss_3v0_125 on the schematics of the
+       re-sized design (15.55 nV/√Hz on the first design point), and
        ``test_noise_against_stage_sum`` in tests/test_noise_offset.py holds it
-       within 15 % of the predicted 15.49 nV/√Hz. The row on the extracted
+       within 15 % of the predicted 10.49 nV/√Hz. The row on the extracted
        netlists comes with delivery step 6.
    * - R7
      - medium
@@ -143,10 +144,12 @@ Findings
      - The predicted σ is covered by ``test_offset_against_a_hand_sum`` and
        ``test_prediction_meets_every_target`` in tests/test_sizing.py (σ at
        most 1.55 mV less the design file's 0.1 mV guard band at all 21
-       corners). The offset bench gives σ = 1.64 mV over 40 samples at
-       tt_3v3_27 on the schematics, within the row but above the design
-       target (R17). Delivery step 4 lists σ in the comparison table, and
-       step 6 checks the row on the extracted netlists.
+       corners). The offset bench gave σ = 1.64 mV over 40 samples at
+       tt_3v3_27 on the schematics of the first design point, above the
+       design target (R17), and gives 0.939 mV (sign-off's samples) and
+       1.051 mV (seeds 1 to 40) on the re-sized design, whose larger pair
+       brings it under the target. ``make compare`` lists σ beside the
+       prediction, and step 6 checks the row on the extracted netlists.
    * - R8
      - medium
      - The area budget left out the MIM unit pitch and gave C1 a dummy ring.
@@ -238,9 +241,10 @@ Findings
        and sinks.
      - The budget states this, and the sizer trades cascode current against
        noise at the hot corners within the 2.3 mA target.
-     - On the schematics the noise bench gives 15.55 nV/√Hz at ss_3v0_125,
-       14.85 nV/√Hz at ff_3v6_125 and 15.46 nV/√Hz at sf_3v0_125, under
-       the 17 nV/√Hz target. Delivery step 6 (rauch_lpf through sign-off)
+     - On the schematics of the re-sized design the noise bench gives
+       10.34 nV/√Hz at ss_3v0_125, 9.81 nV/√Hz at ff_3v6_125 and
+       10.27 nV/√Hz at sf_3v0_125, under the 12 nV/√Hz target (17 nV/√Hz
+       before the re-sizing, when it gave 15.55, 14.85 and 15.46 nV/√Hz). Delivery step 6 (rauch_lpf through sign-off)
        checks the row on the extracted netlists.
    * - R15
      - high
@@ -339,8 +343,8 @@ Findings
    * - R17
      - medium
      - The offset bench found this one. Over 40 fixed-seed samples at
-       tt_3v3_27 σ is 1.64 mV on the schematics, above the 1.55 mV design
-       target, where the prediction gives 1.21 mV. The kit's mismatch
+       tt_3v3_27 σ was 1.64 mV on the schematics of the first design point,
+       above the 1.55 mV design target, where the prediction gave 1.21 mV. The kit's mismatch
        sections draw W and L of every instance with σ = 3 nm, not scaled by
        m, so an instance of 30 or 56 fingers keeps its whole length error.
        The Pelgrom coefficients, fitted on devices of one finger, leave that
@@ -352,7 +356,8 @@ Findings
        as the layout draws it. Which one stands depends on how the extracted
        netlist presents the fingers.
      - Open. ``test_offset_sigma_against_pelgrom`` in tests/test_noise_offset.py is
-       a strict xfail with these figures. The row itself is met on the
+       a strict xfail. On the re-sized design σ is 1.051 mV over seeds 1 to
+       40 against 0.767 mV predicted. The row itself is met on the
        schematics.
    * - R18
      - medium
