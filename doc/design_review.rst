@@ -258,7 +258,9 @@ Findings
        common-mode loop crossed over 14 to 25 % above its prediction with 3.6
        to 5.1 dB less gain margin.
 
-       Runs that changed one part at a time found the cause. A nodal solve of
+       Runs that changed one part at a time found the cause (uncommitted
+       study scripts, whose full-model case is now in
+       tests/test_halfcircuit.py). A nodal solve of
        the half circuit with every device's conductances and charge matrix
        from an ngspice operating point gave 114.5 MHz, 44.75° and 5.05 dB at
        tt_3v3_27, beside the bench, so the transistors' small-signal values

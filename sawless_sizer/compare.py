@@ -79,6 +79,8 @@ def read(path, point, what, columns, optional=()):
     rows = {}
     for entry in table:
         corner = entry["corner"]
+        if corner in rows:
+            raise CompareError(f"{path}: two rows for corner {corner}")
         values = {}
         for column in columns:
             text = (entry.get(column) or "").strip()

@@ -220,3 +220,12 @@ def test_missing_characterisation_fails(files, tmp_path):
     with pytest.raises(compare.CompareError, match="missing, run make characterise"):
         compare.compare(prediction, tmp_path / "none.csv", point, tmp_path / "out.csv",
                         pending_path=no_pending_file(tmp_path))
+
+
+def test_duplicated_corner_fails(files, tmp_path):
+    point, prediction, characterisation = files
+    lines = characterisation.read_text().splitlines()
+    row = next(line for line in lines if line.startswith("ss_3v0_125,"))
+    characterisation.write_text("\n".join(lines + [row.replace("100.0", "101.0", 1)]) + "\n")
+    with pytest.raises(compare.CompareError, match=f"{characterisation}: two rows for corner ss_3v0_125"):
+        compare.compare(prediction, characterisation, point, tmp_path / "out.csv", pending_path=no_pending_file(tmp_path))

@@ -311,3 +311,16 @@ def test_cm_load_refuses(c_f, frequency, message):
     with pytest.raises(ValueError, match=message) as caught:
         cm_load(NETWORK, c_f, frequency)
     print(f"\nrefused: {caught.value}")
+
+
+@pytest.mark.parametrize("lead", [1e-9, -1e-9], ids=["phase_starts_at_plus_180", "phase_starts_at_minus_180"])
+def test_margins_of_a_return_ratio_negative_at_dc(lead):
+    # a negative integrator and one pole, turned into (-360, 0] at the crossover whichever way the phase starts
+    unity, pole = 100e6, 200e6
+    gain = -analytic(loop.FREQUENCY, unity, [pole]) * np.exp(1j * lead)
+    result = loop.margins(loop.FREQUENCY, gain)
+    fc = crossover(unity, [pole])
+    pm = -90 - np.degrees(np.arctan(fc / pole))
+    print(f"\npm {result['pm']:.4f} deg, hand {pm:.4f} deg, fc {result['fc'] / 1e6:.4f} MHz")
+    assert result["fc"] == pytest.approx(fc, rel=1e-3)
+    assert abs(result["pm"] - pm) < 0.1

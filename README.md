@@ -145,13 +145,13 @@ The loop figures come from a nodal solve of one half of the op-amp in its networ
 
 The common-mode loop is the same half with the tail, cmc, the reference diode and the nets of the bias generator free to move, the shared devices at half width and every ota_bias device stamped on its nets, probed in cmc between the MP3c gates and the CMFB. The filter's -3 dB frequency and DC transimpedance come from the same differential half driven by a current at X. The closed form A0/(1 + s/p1) · N(s)/(1 + s/p2 + s²/(p2 p3)) of nodes A, B and C is kept for the sizing equations and for the printed p2, p3 and zero, and the noise and offset are hand sums.
 
-The nodal solve with the operating point of an ngspice run instead of the tables gives the loop bench's crossover within 0.4 %, its phase margin within 0.1° and its gain margin within 0.1 dB at tt_3v3_27 (tests/test_halfcircuit.py), so the half circuit holds what the transistor loop holds. One device's admittances from the tables agree with an AC run of that device alone within 0.1 %.
+The nodal solve with the operating point of an ngspice run instead of the tables gives the loop bench's crossover within 0.4 %, its phase margin within 0.1° and its gain margin within 0.1 dB at tt_3v3_27 (tests/test_halfcircuit.py), so the half circuit holds what the transistor loop holds. One device's admittances from the tables agree with an AC run of that device alone at 300 MHz within 0.1 %, except its drain conductance, which the tables give 7 % low (3.19 against 3.42 µS, the printout of `pytest -s tests/test_halfcircuit.py`).
 
-The numbers forced four choices on the design. The input device's gate-drain transcapacitance and overlap (0.5 pF at tt_3v3_27 on the first design point) put a right-half-plane zero near three times the crossover, which cost about 10° of phase margin and 3 dB of gain margin, so a neutralising capacitor C_N runs from each input to the pair drain of the other half, at 1.6 times that capacitance at the sizing corner (0.86 pF), because at 1.0 times it the gain margin at ff_3v6_m40 stayed 0.7 dB under its aim in a scan of the sizer's first pass. The 2 MHz loop gain needs a GBW at which the loop crossed over near 110 MHz, too close to the op-amp's own poles, so an input capacitor C_IN between the inputs (3 pF, 6 pF in half-circuit terms) lowers the feedback factor above the band from 0.56 to 0.19 while it lowers it at 2 MHz from 0.17 to 0.12 (typ, 27 °C), and the loop now crosses over at 40 to 65 MHz. The smaller C_A that the same loop gain then needs fell short of C_A/C_P = 1.5 at the noise target of 17 nV/√Hz, so the noise target is 12 nV/√Hz, which sizes a larger pair and C_A. The gain margin no longer follows the cascode current, so the cascodes carry at least the pair current (sizing.cascode_floor = 1), and cmc drives 0.75 of MP3 so that MP3c covers the pair current at start-up.
+The numbers forced four choices on the design. The input device's gate-drain transcapacitance and overlap (0.5 pF at tt_3v3_27 on the first design point) put a right-half-plane zero near three times the crossover, which cost about 10° of phase margin and 3 dB of gain margin, so a neutralising capacitor C_N runs from each input to the pair drain of the other half, at 1.6 times that capacitance at the sizing corner (0.86 pF), because at 1.0 times it the gain margin at ff_3v6_m40 stayed 0.7 dB under its aim in an uncommitted scan of the sizer's first pass with c_in at 6 pF. The 2 MHz loop gain needs a GBW at which the loop crossed over near 110 MHz, too close to the op-amp's own poles, so an input capacitor C_IN between the inputs (3 pF, 6 pF in half-circuit terms) lowers the feedback factor above the band from 0.56 to 0.19 while it lowers it at 2 MHz from 0.17 to 0.12 (typ, 27 °C, network.feedback on the design point), and the loop now crosses over at 40 to 65 MHz (build/predict/rauch_2m.csv). The smaller C_A that the same loop gain then needs fell short of C_A/C_P = 1.5 at the noise target of 17 nV/√Hz, so the noise target is 12 nV/√Hz, which sizes a larger pair and C_A. The gain margin no longer follows the cascode current, so the cascodes carry at least the pair current (sizing.cascode_floor = 1), and cmc drives 0.75 of MP3 so that MP3c covers the pair current at start-up.
 
 The CMFB's large-signal transfer solves both source voltages of one sense pair with the table currents of the sense devices and their sinks, including the sinks' triode region, and walks the input out from vcm. It gives the common-mode gain at ±0.5 V, the sense current with the outputs at either rail, and the amplitude on each output at which the common-mode gain falls to targets.cm_gain_ratio of its value at vcm. The predicted swing is the smaller of that amplitude and the one at which the output device that drives R2 reaches VDS = VDSAT with the quiescent current plus the current of R2, times four for the differential peak-to-peak value. The supply current counts MP3 (which carries the tail and MN5 currents), the output quiescent current of the stacks at each corner, both CMFB loads, the six bias branches and iref, each once.
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The mirrors copy their currents at exact width ratios, while the VDS of M0, the CMFB sinks and the bias mirrors differs from that of their diodes, which moves the branch currents by up to 10 % (finding R16), and the resulting shift of the output common mode is not predicted. The quiescent output current of the stacks is up to 28 % high at -40 °C, so the predicted supply current is up to 12 % high there.
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The mirrors copy their currents at exact width ratios, while the VDS of M0, the CMFB sinks and the bias mirrors differs from that of their diodes, which moves the branch currents by up to 10 % (finding R16), and the resulting shift of the output common mode is not predicted. The quiescent output current of the stacks is 5 to 27 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 12.9 % high there (make compare against make characterise).
 
 ### Design file
 
@@ -259,7 +259,7 @@ These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repos
 | offset σ, 40 samples | 0.939 mV | 0.939 mV | 0.767 mV (tt_3v3_27) | ≤ 1.55 | ≤ 2 |
 | differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.44 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
 | -3 dB frequency, lowest | 1.988 MHz | 1.465 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
-| -3 dB frequency, highest | 1.988 MHz | 2.673 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
+| -3 dB frequency, highest | 1.988 MHz | 2.672 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
 | DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
 | DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
 | PSRR at 1 MHz (stretch) | 34.03 dB | 32.12 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
@@ -303,7 +303,7 @@ These are the worst mismatches printed by `make compare` on this repository's de
 
 The half circuit lands within 1.8 % in crossover, 1.6° in phase margin and 1.4 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.52 dB (ss_3v0_125), phase margin 68.12° and gain margin 15.41 dB of the differential loop (ff_3v0_m40), 67.53° and 21.0 dB of the common-mode loop (ff_3v0_125), noise 10.34 nV/√Hz at most (ss_3v0_125), supply 1.367 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.672 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.051 mV (tt_3v3_27) and 1.035 mV (sf_3v0_m40), and start-up error 43.7 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 129 to 213 s on 8 cores for its 290 runs, the longer time while a CI run shared the cores.
 
-The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, the supply current with the prediction within 2 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance.
+The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own: within 3 % at ss_3v0_125 (2.8 %), and 12.2 % high at ff_3v6_m40, a strict xfail (sizer:supply_prediction in signoff/pending).
 
 ## Sign-off
 
