@@ -109,8 +109,8 @@ def transfer(pair, low, high, step=0.02):
     for grid in (upward, downward):
         x, level = pair.quiescent, pair.vcm
         for vin in grid:
-            # The curve ends where the sink runs out of the tables' least VDS, because the pair cannot
-            # follow its input further.
+            # The curve ends where the solve finds no operating point of the pair, and the linear range
+            # is taken to end there.
             try:
                 x, level = pair.walk(x, level, vin, step), vin
             except CmfbError:

@@ -412,3 +412,28 @@ def test_cmfb_resistor_out_of_reach_is_refused(point, predicted, monkeypatch):
     monkeypatch.setattr(context, "aims", dict(context.aims, pm_deg=89.5))
     with pytest.raises(sizing.SizingError, match="no CMFB resistor up to 4000 squares meets the common-mode margins"):
         sizing.size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=JOBS)
+
+
+class EndingPair:
+    """A sense pair whose current rises 1 uA per volt and which has no operating point below 1.2 V."""
+
+    vcm = 1.5
+    quiescent = (0.9, 0.9)
+
+    def walk(self, x, level, vin, step=0.1):
+        if vin < 1.2 - 1e-9:
+            raise cmfb.CmfbError("no operating point")
+        return (vin - 0.6, 0.9)
+
+    def _sense(self, vin, source):
+        return 1e-6 * vin
+
+
+def test_transfer_ends_where_the_pair_has_no_operating_point():
+    inputs, current = cmfb.transfer(EndingPair(), 1.0, 2.0, 0.1)
+    print(f"transfer from {inputs[0]:.2f} to {inputs[-1]:.2f} V")
+    assert inputs[0] == pytest.approx(1.2) and inputs[-1] == pytest.approx(2.0)
+    assert current == pytest.approx(1e-6 * inputs)
+
+    # the linear range stops at the end of the curve, 0.3 V below vcm, not at the 0.5 V asked for
+    assert cmfb.linear_swing(EndingPair(), 0.5, step=0.1) == pytest.approx(0.3)
