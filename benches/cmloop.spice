@@ -13,7 +13,7 @@ cblkn mn 0 1
 
 * op-amp cells side by side, cmc split into the CMFB side and the MP3c side
 xcore vgn vgp outp outn cmcl vbt vbp vbpc vbatp vbn vbnc vbatn vdd 0 ota_core
-xcmfb outp outn vcm cmcd vbt vdd 0 ota_cmfb
+xcmfb outp outn vcm cmcd vbt vbpc vdd 0 ota_cmfb
 xbias iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd 0 ota_bias
 xnet xp xn vgp vgn outp outn 0 rauch_net
 cloadp outp 0 {cload}

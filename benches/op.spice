@@ -29,6 +29,8 @@ save all
 + @n.xdut.xota.xbias.xmr3.nsg13_hv_nmos[ids] @n.xdut.xota.xbias.xmr4.nsg13_hv_pmos[ids]
 + @n.xdut.xota.xbias.xmr5.nsg13_hv_pmos[ids] @n.xdut.xota.xbias.xmr6.nsg13_hv_pmos[ids]
 + @n.xdut.xota.xbias.xmr7.nsg13_hv_pmos[ids]
++ @n.xdut.xota.xcore.xm0.nsg13_hv_nmos[ids] @n.xdut.xota.xcmfb.xmt1o.nsg13_hv_nmos[ids]
++ @n.xdut.xota.xcmfb.xmlc.nsg13_hv_pmos[ids]
 op
 
 * supply current and output common mode
@@ -64,5 +66,14 @@ let mr5_id_ua = abs(@n.xdut.xota.xbias.xmr5.nsg13_hv_pmos[ids]) * 1e6
 let mr6_id_ua = abs(@n.xdut.xota.xbias.xmr6.nsg13_hv_pmos[ids]) * 1e6
 let mr7_id_ua = abs(@n.xdut.xota.xbias.xmr7.nsg13_hv_pmos[ids]) * 1e6
 print mr1_id_ua mr2_id_ua mr3_id_ua mr4_id_ua mr5_id_ua mr6_id_ua mr7_id_ua
+
+* currents that set the output common mode: the tail, MP3 and MP3c of the half of outp apart, one CMFB sink
+* and the load on cmc
+let m0_id_ua = @n.xdut.xota.xcore.xm0.nsg13_hv_nmos[ids] * 1e6
+let mp3v_id_ua = abs(@n.xdut.xota.xcore.xmp3a.nsg13_hv_pmos[ids]) * 1e6
+let mp3c_id_ua = abs(@n.xdut.xota.xcore.xmp3ca.nsg13_hv_pmos[ids]) * 1e6
+let mt_id_ua = @n.xdut.xota.xcmfb.xmt1o.nsg13_hv_nmos[ids] * 1e6
+let ml_id_ua = abs(@n.xdut.xota.xcmfb.xmlc.nsg13_hv_pmos[ids]) * 1e6
+print m0_id_ua mp3v_id_ua mp3c_id_ua mt_id_ua ml_id_ua
 .endc
 .end

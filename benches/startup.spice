@@ -21,7 +21,11 @@ cloadn outn 0 {cload}
 
 .control
 * every node starts at 0 V, so no uic
-tran 10n 100u 0 10n
+* The largest step is 5 ns. With 10 ns the run lost its time step at node iref during the ramp (time step too
+* small near 1.6 us, where vbatp and nbatp of the bias generator sit at 0 V between two devices at VDS = 0) at
+* ff_3v6_m40 with the trapezoidal rule and at tt_3v0_m40 with Gear's; with 5 ns both ran at all 21 study corners and
+* ended where the 10 ns runs that finished did, to 0.01 mV.
+tran 10n 100u 0 5n
 let n = length(time)
 let band = 0.01
 let window = 25u

@@ -327,21 +327,38 @@ Findings
        ratio.
      - The mirrors copy within 3 % at every corner, and the output common
        mode is predicted and held within 30 mV.
-     - Partly closed. iref now enters a diode MR19 stacked on the tail
-       diode MR0, and copies of MR19 cascode MR1 and MR2 at the VDS of MR0.
-       Copies of MXp cascode MR4 and MR5 at the VSD of MR7. The op bench
-       (``make characterise``) puts MR1, MR2, MR4, MR5 and MR7 within 0.3 %
-       of their ratio at all 21 study corners and MR6 within 2.7 %, and
+     - Closed. iref enters a diode MR19 stacked on the tail diode MR0, and
+       copies of MR19 cascode MR1, MR2 and MR3 (MR20, MR21, MR22) at the VDS
+       of MR0; copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23) at
+       the VSD of MR7. The PMOS battery stack holds vbatp between 0.63 V
+       (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V
+       corners, so MR22 runs in triode there and limits MR3's VDS rather
+       than cascoding it. With the mirrors cascoded the outputs still sat
+       20.9 to 43.7 mV above vcm, 11 study corners over 30 mV. Probe runs of
+       the op bench (not committed) split the rest at tt_3v3_27 into two
+       parts of the CMFB: the sense current was sized for the design file's
+       share of MP3 (0.75), while cmc drives the nearest whole number of
+       fingers (28 of 37, 0.757), 1.1 µA short; and the diode load ML ran at
+       its VSG (0.88 V) while MP3c ran at the VSD of MP3 (0.34 V), so MP3c
+       copied 1.4 % less than ML per µm. The sense current now follows the
+       drawn share, each load ML is drawn in MP3's fingers and sits under a
+       cascode MK, a copy of MXp on vbpc, so it runs at the VSD of MP3, and
+       the outputs sit 3.2 to 18.3 mV above vcm at the 21 study corners
+       (op.vocm_mv of ``make characterise``). The op bench puts every mirror
+       of iref within 0.3 % of its ratio at all 21 corners except MR3, 1.55 %
+       low at ss_3v0_m40 where MR22 is in triode, and
        ``test_bias_mirror_copies_its_ratio`` in tests/test_characterise.py
-       holds every mirror within 3 % at ss_3v0_125 and ff_3v6_m40. MR3 and
-       MR6 have no cascode, because the battery diodes hold their drains at
-       vbatp and vbatn, too near the bias of a cascode (a cascode on MR6
-       left it 53 mV at ss_3v0_125 when the design is sized at ss_3v0_m40),
-       and MR3 carries 4.7 % over its ratio at ff_3v6_m40, a strict xfail.
-       The outputs now sit 20.9 to 43.7 mV above vcm at the 21 study
-       corners, against 104 to 137 mV before, 11 corners still above 30 mV,
-       and the output common mode is not predicted (signoff/pending,
-       sizer:bias_mirrors and sizer:output_common_mode).
+       holds all seven mirrors within 3 % at ss_3v0_125, ff_3v6_m40 and
+       ss_3v0_m40. The prediction (sawless_sizer/commonmode.py) gives the
+       output common mode from the mirror chains and the sense pairs'
+       transconductance, -1.4 to 16.7 mV, within 7.6 mV of the op bench at
+       every corner (``make compare``, tolerance 10 mV); it leaves out the
+       narrow fingers of the bias mirrors, which put MP3 0.4 to 1.0 % under
+       its width ratio. ``test_summing_currents_against_an_operating_point``
+       and ``test_cmfb_transconductance_against_a_current_step`` in
+       tests/test_commonmode.py hold the currents within 1 % of an operating
+       point and the transconductance within 10 % of a 2 µA step drawn out
+       of cmc (100.3 against 96.4 µS at tt_3v3_27).
    * - R17
      - medium
      - The offset bench found this one. Over 40 fixed-seed samples at
@@ -456,8 +473,10 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        the project's own row startup in signoff/rauch_lpf.toml.
 
        The table above is from the first design point. On the re-sized
-       design with the cascoded bias mirrors the error is 20.9 to 43.7 mV at
-       the 21 study corners.
+       design with the cascoded bias mirrors the error was 20.9 to 43.7 mV at
+       the 21 study corners, and with the CMFB loads under their cascodes
+       (R16) it is 3.2 to 18.3 mV (startup.error_mv of ``make
+       characterise``).
 
        The planted fault quarter_mp3c puts a quarter of the MP3 fingers of
        each half on cmc without re-sizing. On the first design point (15 of

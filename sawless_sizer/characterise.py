@@ -19,7 +19,8 @@ SEEDS = tuple(range(1, 41))
 COMPARED = {"loop": ("fc_mhz", "pm_deg", "gm_db", "gain_2meg_db"),
             "cmloop": ("fc_mhz", "pm_deg", "gm_db", "gain_2meg_db"),
             "op": ("idd_ma", "vocm_mv", "m1_id_ua", "m1_gm_ms", "m1_vgs", "m1_vds", "m1_vsb", "mr1_id_ua",
-                   "mr2_id_ua", "mr3_id_ua", "mr4_id_ua", "mr5_id_ua", "mr6_id_ua", "mr7_id_ua")}
+                   "mr2_id_ua", "mr3_id_ua", "mr4_id_ua", "mr5_id_ua", "mr6_id_ua", "mr7_id_ua", "m0_id_ua",
+                   "mp3v_id_ua", "mp3c_id_ua", "mt_id_ua", "ml_id_ua", "mn5_id_ua")}
 
 # seconds of one run, so the slow benches start first
 WEIGHT = {"hd3": 30, "startup": 16, "swing": 7, "loop": 3, "cmloop": 3, "ac": 2}

@@ -58,6 +58,7 @@ COLUMNS = ("corner", "fc_mhz", "pm_deg", "gm_db", "gm_bound", "loop_gain_db", "n
            "c_f_pf", "c_l_pf", "noise_pair", "noise_source", "noise_sink", "gm3_gm1", "gm5_gm1", "quiescent_ua",
            "off_current_ua", "idd_path_ma", "headroom_mv", "headroom_device", "fc_cm_mhz", "pm_cm_deg", "gm_cm_db",
            "gm_cm_bound", "loop_gain_cm_db", "t0_cm_db", "p_cmc_mhz", "gm_sense_us", "cm_gain_ratio", "startup_ua", "startup_high_ua",
+           "vocm_mv", "cmfb_excess_ua",
            "sense_low_ua", "idd_ma", "swing_output_vpp", "swing_cmfb_vpp", "swing_vpp",
            "swing_bound")
 
@@ -71,7 +72,8 @@ def _report(point, rows, out=print):
                              ("off_current_ua", "min", "uA"), ("idd_path_ma", "max", "mA"), ("headroom_mv", "min", "mV"),
                              ("fc_cm_mhz", "min", "MHz"), ("fc_cm_mhz", "max", "MHz"), ("pm_cm_deg", "min", "deg"),
                              ("gm_cm_db", "min", "dB"), ("cm_gain_ratio", "min", ""), ("startup_ua", "min", "uA"),
-                             ("startup_high_ua", "min", "uA"), ("idd_ma", "max", "mA"), ("swing_vpp", "min", "Vpp")):
+                             ("startup_high_ua", "min", "uA"), ("vocm_mv", "min", "mV"), ("vocm_mv", "max", "mV"),
+                             ("idd_ma", "max", "mA"), ("swing_vpp", "min", "Vpp")):
         row = sizing.worst(rows, key, sense)
         extra = {"headroom_mv": f" ({row['headroom_device']})",
                  "swing_vpp": f" (bound by the {row['swing_bound']})"}.get(key, "")

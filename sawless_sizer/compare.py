@@ -55,6 +55,7 @@ OTHERS = (Figure("noise", "noise", "noise_nv", "noise.vn_1meg_nv", "nV/rtHz", Tr
           Figure("swing", "swing", "swing_vpp", "swing.vout_pp", "Vpp", True),
           Figure("f0", "f0", "f0_mhz", "ac.f0_mhz", "MHz", True),
           Figure("zt", "zt", "zt_kohm", "ac.zt_kohm", "kOhm", True),
+          Figure("vocm", "vocm", "vocm_mv", "op.vocm_mv", "mV", False, 10.0),
           Figure("offset", "offset", "offset_mv", "offset.vos_sigma_mv", "mV", True, optional=True))
 
 FIGURES = LOOPS["dm"] + LOOPS["cm"] + OTHERS
@@ -214,7 +215,7 @@ def compare(prediction, characterisation, point, out, pending_path=pending.PATH,
     write(found, out)
     report(f"compare: wrote {out}")
     held = [line for line in found if line["figure"].tolerance is not None]
-    report(f"compare: {sum(line['state'] == 'met' for line in held)} of {len(held)} loop figures within their "
+    report(f"compare: {sum(line['state'] == 'met' for line in held)} of {len(held)} loop and common-mode figures within their "
            f"tolerances, {sum(line['state'] == 'pending' for line in held)} missed and pending, "
            f"{len(failures)} failures")
     if failures:

@@ -205,6 +205,7 @@ TARGETS = {
     "pm_deg": (0.0, 90.0), "gm_db": (0.0, 40.0), "loop_gain_db": (0.0, 60.0), "noise_nv": (0.0, None),
     "offset_mv": (0.0, None), "supply_ma": (0.0, None), "f0_min_mhz": (0.0, None), "f0_max_mhz": (0.0, None),
     "ca_over_cp": (1.0, None), "cm_gain_ratio": (0.0, 1.0), "headroom_mv": (0.0, None), "swing_vpp": (0.0, None),
+    "vocm_mv": (0.0, None),
 }
 MARGINS = {"pm_deg": (0.0, 30.0), "gm_db": (0.0, 10.0), "loop_gain_db": (0.0, 10.0), "noise_nv": (0.0, 10.0),
            "offset_mv": (0.0, 1.0)}
@@ -223,7 +224,7 @@ BIAS = {"iref": (0.0, 1e-3), "branch": (0.0, 1e-3), "diode_l": (0.0, None)}
 # drawn groups of a design point
 CORE_GROUPS = ("pair", "tail", "source", "cascode_p", "cascode_n", "sink", "battery_p", "battery_n", "output_p",
                "output_n")
-CMFB_GROUPS = ("sense", "cmfb_sink", "cmfb_load")
+CMFB_GROUPS = ("sense", "cmfb_sink", "cmfb_load", "cmfb_cascode")
 # lengths of the gm/ID tables, um
 LENGTHS = {"sg13_hv_nmos": (0.45, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0),
            "sg13_hv_pmos": (0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0)}

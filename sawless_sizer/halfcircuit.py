@@ -28,8 +28,9 @@ DIFFERENTIAL = {
     "sense_ref_sink": {"d": ("sr", 1)},
 }
 
-# In common mode the tail, cmc, the reference diode and the bias nets move. cmc is split by the probe
-# into the MP3c side (cmcl) and the diode side (cmcd), and the shared devices count half.
+# In common mode the tail, cmc, the reference load and the bias nets move. cmc is split by the probe
+# into the MP3c side (cmcl) and the load side (cmcd), and the shared devices count half. Each load ML has its
+# gate on its own net and its drain on mlc or mlr, below its cascode MK.
 COMMON = {
     "pair": {"g": ("v", 1), "d": ("bp", 1), "s": ("tail", 1)},
     "tail": {"d": ("tail", 1), "g": ("vbt", 1)},
@@ -46,13 +47,15 @@ COMMON = {
     "sense_sink": {"d": ("so", 1), "g": ("vbt", 1)},
     "sense_ref": {"s": ("sr", 1), "d": ("cmr", 1)},
     "sense_ref_sink": {"d": ("sr", 1), "g": ("vbt", 1)},
-    "load": {"d": ("cmcd", 1), "g": ("cmcd", 1)},
-    "load_ref": {"d": ("cmr", 1), "g": ("cmr", 1)},
+    "load": {"d": ("mlc", 1), "g": ("cmcd", 1)},
+    "load_cascode": {"s": ("mlc", 1), "d": ("cmcd", 1), "g": ("vbpc", 1)},
+    "load_ref": {"d": ("mlr", 1), "g": ("cmr", 1)},
+    "load_ref_cascode": {"s": ("mlr", 1), "d": ("cmr", 1), "g": ("vbpc", 1)},
 }
 
 # nets of ota_bias that are not at AC ground
 BIAS_NETS = ("vbt", "vbp", "vbpc", "vbatp", "vbn", "vbnc", "vbatn", "psrc", "pbat", "nsnk", "nbat", "pvbn", "pvbnc",
-             "vbtc", "nvbp", "nvbpc")
+             "vbtc", "nvbp", "nvbpc", "nbatp", "pbatn")
 
 
 @dataclass(frozen=True)
@@ -242,7 +245,7 @@ def common_loop(half, network, frequency):
 
     half.bias maps each ota_bias device to (Device, gate, drain, source), at half its width.
     """
-    circuit = Circuit(("out", "bp", "bn", "cp", "cn", "so", "sr", "x", "v", "tail", "cmcl", "cmcd", "cmr")
+    circuit = Circuit(("out", "bp", "bn", "cp", "cn", "so", "sr", "x", "v", "tail", "cmcl", "cmcd", "cmr", "mlc", "mlr")
                       + BIAS_NETS, frequency)
     _op_amp(circuit, half, COMMON, common=True)
     for found, *nets in (half.bias or {}).values():
@@ -260,7 +263,7 @@ GROUPS = {
     "output_p": ("output_p", 1.0), "output_n": ("output_n", 1.0),
     "sense": ("sense", 1.0), "sense_sink": ("cmfb_sink", 1.0), "sense_ref": ("sense", 1.0),
     "sense_ref_sink": ("cmfb_sink", 1.0), "tail": ("tail", 0.5), "load": ("cmfb_load", 0.5),
-    "load_ref": ("cmfb_load", 0.5),
+    "load_ref": ("cmfb_load", 0.5), "load_cascode": ("cmfb_cascode", 0.5), "load_ref_cascode": ("cmfb_cascode", 0.5),
 }
 
 

@@ -13,7 +13,7 @@ PORTS = {
     "ota_pair": ["inp", "inn", "dp", "dn", "tail", "vss"],
     "ota_ca": ["outp", "outn", "bpp", "bnp", "bpn", "bnn", "vss"],
     "ota_core": ["inp", "inn", "outp", "outn", "cmc", "vbt", *BIAS_NETS, "vdd", "vss"],
-    "ota_cmfb": ["outp", "outn", "vcm", "cmc", "vbt", "vdd", "vss"],
+    "ota_cmfb": ["outp", "outn", "vcm", "cmc", "vbt", "vbpc", "vdd", "vss"],
     "ota_bias": ["iref", "vbt", *BIAS_NETS, "vdd", "vss"],
     "ahuja_ota": ["inp", "inn", "outp", "outn", "vcm", "iref", "vdd", "vss"],
     "rauch_net": ["xp", "xn", "vgp", "vgn", "outp", "outn", "vss"],

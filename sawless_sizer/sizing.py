@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias, cmfb, corners, halfcircuit, kit, loop, network
+from . import bias, cmfb, commonmode, corners, halfcircuit, kit, loop, network
 from .passives import RESISTOR_W
 from .tables import TableError
 
@@ -21,11 +21,11 @@ BOTTOM_PLATE = 7.136e-18
 NAMES = {
     "pair": "M1", "tail": "M0", "source": "MP3", "cascode_p": "MXp", "cascode_n": "MXn", "sink": "MN5",
     "battery_p": "MBp", "battery_n": "MBn", "output_p": "MOp", "output_n": "MOn",
-    "sense": "MS", "cmfb_sink": "MT", "cmfb_load": "ML",
+    "sense": "MS", "cmfb_sink": "MT", "cmfb_load": "ML", "cmfb_cascode": "MK",
 }
 
 # CMFB devices that copy the geometry and current density of a core group
-COPIES = {"cmfb_sink": "tail", "cmfb_load": "source"}
+COPIES = {"cmfb_sink": "tail", "cmfb_load": "source", "cmfb_cascode": "cascode_p"}
 
 # groups of ota_core
 CORE = ("pair", "tail", "source", "cascode_p", "cascode_n", "sink", "battery_p", "battery_n", "output_p", "output_n")
@@ -117,9 +117,11 @@ def operating_points(tables, design, corner, densities=None):
     points["pair"] = look("pair", node_b - tail, tail)
     points["tail"] = look("tail", tail)
 
-    # CMFB sense pairs at the common mode, over their sinks and under their diode loads
+    # CMFB sense pairs at the common mode, over their sinks and under their loads. Each load ML is a copy of MP3
+    # whose gate is its cmc net and whose drain reaches cmc through MK, a copy of MXp on vbpc, so ML sits at the
+    # VSD of MP3 and MP3c copies its current at their width ratio.
     vbt = _diode(tables, design, "tail", corner, density("tail"), name="MR0 (tail bias)")
-    drain = vdd - _diode(tables, design, "source", corner, density("source"), name="ML (CMFB load)")
+    drain = vdd - points["source"]["vgs"]
     source = max(0.1, vcm - 1.0)
     for _ in range(4):
         points["sense"] = look("sense", drain - source, source)
@@ -128,9 +130,13 @@ def operating_points(tables, design, corner, densities=None):
             raise SizingError(f"{corner.name}: the CMFB sense pairs leave {source:.3f} V across their sinks, under "
                               f"the 0.1 V of the tables")
     points["sense"] = look("sense", drain - source, source)
-    for group, vds in (("cmfb_sink", source), ("cmfb_load", vdd - drain)):
+    for group, vds, vsb in (("cmfb_sink", source, 0.0), ("cmfb_load", vsd3, 0.0),
+                            ("cmfb_cascode", vdd - vsd3 - drain, vsd3)):
         copy = COPIES[group]
-        points[group] = _point(tables, design, copy, corner, vds, 0.0, density(copy), name=f"{NAMES[group]} ({group})")
+        if vds < 0.1:
+            raise SizingError(f"{corner.name}: {NAMES[group]} ({group}) is left {vds:.3f} V, under the 0.1 V of the "
+                              f"tables")
+        points[group] = _point(tables, design, copy, corner, vds, vsb, density(copy), name=f"{NAMES[group]} ({group})")
 
     voltages = {"vdd": vdd, "vcm": vcm, "tail": tail, "bp": node_b, "bn": vds5, "cp": vdd - vsg_op, "cn": vgs_on,
                 "vbt": vbt, "vbp": vdd - points["source"]["vgs"], "vbpc": vbpc, "vbn": points["sink"]["vgs"],
@@ -164,15 +170,34 @@ def bias_points(tables, design, corner, voltages, stack, densities):
 
 # currents and widths
 
+def control_fingers(design, fingers_source):
+    """Fingers of MP3 that cmc drives: the share of the design file nearest a whole finger, one at least and one
+    fewer than all."""
+    return min(fingers_source - 1, max(1, round(design["cmfb"]["share"] * fingers_source)))
+
+
+def control_share(design, w_source):
+    """Part of MP3 on cmc as drawn, from the width of MP3 (um)."""
+    count, _ = fingers(w_source, design["layout"]["finger_max"])
+    return control_fingers(design, count) / count
+
+
 def widths(currents, densities, design):
-    """Device widths (um) of one half and of one CMFB sense device, sink and load, from the branch currents (A)."""
+    """Device widths (um) of one half and of one CMFB sense device, sink, load and load cascode, from the branch
+    currents (A).
+
+    The sense current follows the part of MP3 that cmc drives as drawn, so the sinks of the CMFB hand MP3c the
+    current that the summing node needs with the outputs at vcm.
+    """
     pair, cascode, quiescent = currents["pair"], currents["cascode"], currents["quiescent"]
     share = design["groups"]["battery_p"]["share"]
-    sense = design["cmfb"]["share"] * (pair + cascode) / design["cmfb"]["ratio"] / 2
+    w_source = (pair + cascode) / densities["source"]
+    sense = control_share(design, w_source) * (pair + cascode) / design["cmfb"]["ratio"] / 2
     flows = {
         "pair": pair, "tail": 2 * pair, "source": pair + cascode, "cascode_p": cascode, "cascode_n": cascode,
         "sink": cascode, "battery_p": share * cascode, "battery_n": (1 - share) * cascode,
         "output_p": quiescent, "output_n": quiescent, "sense": sense, "cmfb_sink": sense, "cmfb_load": 2 * sense,
+        "cmfb_cascode": 2 * sense,
     }
     return {group: flows[group] / densities[group] for group in flows}, flows
 
@@ -775,13 +800,16 @@ def size_design(design, tables, log=print, jobs=1):
 # common-mode feedback
 
 def cm_control(points, w, resistance, control_w):
-    """CMFB small-signal values of one corner, with MP3c of control_w um in each half."""
+    """CMFB small-signal values of one corner, with MP3c of control_w um in each half.
+
+    MK holds the drain of ML, so cmc sees the gate of ML, the drain of MK and 1/gm of ML.
+    """
     load, sense, source = points["cmfb_load"], points["sense"], points["source"]
     return loop.Control(
         gm_sense=2 * cmfb.sense_gm(points, w, resistance),
-        g_diode=(load["gm"] + load["gds"]) * w["cmfb_load"],
-        c_cmc=((load["cgg"] + load["cdd"]) * w["cmfb_load"] + 2 * source["cgg"] * control_w
-               + 2 * sense["cdd"] * w["sense"]),
+        g_diode=load["gm"] * w["cmfb_load"],
+        c_cmc=(load["cgg"] * w["cmfb_load"] + points["cmfb_cascode"]["cdd"] * w["cmfb_cascode"]
+               + 2 * source["cgg"] * control_w + 2 * sense["cdd"] * w["sense"]),
         gm_control=source["gm"] * control_w,
         c_sense=sense["cgg"] * w["sense"])
 
@@ -865,7 +893,7 @@ def size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=1):
     """CMFB resistor from the common-mode margins and the gain at +-0.5 V, then the start-up check."""
     design, aims = context.design, context.aims
     width, step = design["layout"]["resistor_width"], design["layout"]["resistor_step"]
-    share, ratio = design["cmfb"]["share"], design["cmfb"]["ratio"]
+    share, ratio = control_share(design, w["source"]), design["cmfb"]["ratio"]
     control_w = share * w["source"]
 
     def judge(squares):
@@ -949,18 +977,25 @@ def draw_devices(design, w, flows):
 
     # cmc drives the share of MP3 fingers nearest the design file's
     source = devices["source"]
-    count = min(source["fingers"] - 1, max(1, round(design["cmfb"]["share"] * source["fingers"])))
+    count = control_fingers(design, source["fingers"])
     source["control_fingers"] = count
     source["control_w"] = kit.snap(count * source["finger_w"])
     return devices
 
 
-def draw_cmfb(design, w, flows, squares):
-    """Drawn devices and resistors of ota_cmfb: two sense pairs with their sinks, and two diode loads."""
+def draw_cmfb(design, w, flows, squares, source):
+    """Drawn devices and resistors of ota_cmfb: two sense pairs with their sinks, and two loads with their cascodes.
+
+    Each load ML is drawn in the fingers of MP3, as many as MP3c has over the CMFB ratio, so the two copy each
+    other at their finger count.
+    """
     devices = {}
-    for group, instances in (("sense", 4), ("cmfb_sink", 4), ("cmfb_load", 2)):
+    for group, instances in (("sense", 4), ("cmfb_sink", 4), ("cmfb_load", 2), ("cmfb_cascode", 2)):
         devices[group] = _draw(design, COPIES.get(group, group), NAMES[group], w[group], flows[group], instances)
         devices[group]["group"] = group
+    count = max(1, round(source["control_fingers"] / design["cmfb"]["ratio"]))
+    devices["cmfb_load"].update(fingers=count, m=count, finger_w=source["finger_w"],
+                                w=kit.snap(count * source["finger_w"]))
     width = design["layout"]["resistor_width"]
     return {"devices": devices, "resistor": {"device": "rppd", "squares": squares, "w": width,
                                              "l": kit.snap(squares * width), "instances": 2},
@@ -1082,8 +1117,15 @@ def predict(point, tables, jobs=1):
         row["off_current_ua"] = found["off_current"] * 1e6
         row["idd_path_ma"] = 2 * (flows["source"] + found["quiescent"]) * 1e3
         row["idd_ma"] = supply(flows, found["quiescent"], design) * 1e3
-        least, device = headroom({**context.points[corner.name], **context.bias[corner.name]})
+        saturated = {name: found for name, found in context.bias[corner.name].items() if name not in bias.LIMITERS}
+        least, device = headroom({**context.points[corner.name], **saturated})
         row["headroom_mv"], row["headroom_device"] = least * 1e3, device
+        try:
+            error, parts = commonmode.output_error(point, tables, corner, context.voltages[corner.name],
+                                                   context.points[corner.name], context.passives[corner.name])
+        except commonmode.CommonModeError as failure:
+            raise SizingError(str(failure)) from None
+        row["vocm_mv"], row["cmfb_excess_ua"] = error * 1e3, parts["excess"] * 1e6
 
     # common-mode loop, CMFB range and start-up
     source = point["devices"]["source"]
@@ -1153,7 +1195,7 @@ def taken(context, w, ca, name):
 def design_point(design, context, centring, result, w, flows):
     """The design point that the netlist, layout and prediction steps read."""
     devices = draw_devices(design, w, flows)
-    sensing = draw_cmfb(design, w, flows, result["cmfb"]["squares"])
+    sensing = draw_cmfb(design, w, flows, result["cmfb"]["squares"], devices["source"])
     pair = devices["pair"]
     ca = dict(result["ca"])
     widths_drawn = {group: device["w"] for group, device in {**devices, **sensing["devices"]}.items()}
@@ -1183,10 +1225,10 @@ def design_point(design, context, centring, result, w, flows):
          "taken": taken(context, widths_drawn, ca, worst(rows, "pm_deg", "min")["corner"])},
         {"stage": "battery", "sets": "W_MBp, W_MBn", "equation": "translinear loop of the diode stacks",
          "corner": context.sizing_corner.name},
-        {"stage": "cmfb", "sets": "R_S, W_MS, W_MT, W_ML", "equation":
+        {"stage": "cmfb", "sets": "R_S, W_MS, W_MT, W_ML, W_MK", "equation":
          "fc_cm = gm_MP3c/g_ML 2/(R_S + 2/gm_MS)/(2 pi C_A), p_cmc = g_ML/C_cmc",
          "corner": result["cmfb"]["pm_corner"], "bound_by": result["cmfb"]["reason"]},
-        {"stage": "bias", "sets": "W_MR0 to W_MR21", "equation":
+        {"stage": "bias", "sets": "W_MR0 to W_MR23", "equation":
          "mirrors at the group densities, VSG_MR9 = VSD3 + VSG_MXp, VGS_MR14 = VDS5 + VGS_MXn",
          "corner": context.sizing_corner.name},
     ]
@@ -1227,7 +1269,7 @@ TARGETS = {
     "pm_cm_deg": ("pm_deg", "min"), "gm_cm_db": ("gm_db", "min"),
     "noise_nv": ("noise_nv", "max"), "offset_mv": ("offset_mv", "max"), "f0_mhz": (("f0_min_mhz", "f0_max_mhz"), "range"),
     "ca_over_cp": ("ca_over_cp", "min"), "idd_ma": ("supply_ma", "max"), "swing_vpp": ("swing_vpp", "min"),
-    "cm_gain_ratio": ("cm_gain_ratio", "min"), "headroom_mv": ("headroom_mv", "min"),
+    "cm_gain_ratio": ("cm_gain_ratio", "min"), "headroom_mv": ("headroom_mv", "min"), "vocm_mv": ("vocm_mv", "size"),
 }
 
 
@@ -1275,6 +1317,9 @@ def margins(rows, targets, off_current_min=None):
             least = worst(rows, "f0_mhz", "min")
             most = worst(rows, "f0_mhz", "max")
             found[key] = min((least["f0_mhz"] - low, least["corner"]), (high - most["f0_mhz"], most["corner"]))
+        elif sense == "size":
+            least, most = worst(rows, key, "min"), worst(rows, key, "max")
+            found[key] = min((targets[target] + least[key], least["corner"]), (targets[target] - most[key], most["corner"]))
         elif sense == "min":
             row = worst(rows, key, "min")
             found[key] = (row[key] - targets[target], row["corner"])

@@ -1,6 +1,7 @@
 """CMFB, bias generator, start-up, supply and headroom against hand calculations."""
 
 import math
+import re
 import os
 from pathlib import Path
 
@@ -162,7 +163,9 @@ def test_quarter_of_mp3_is_refused(tmp_path, tables):
         sizing.size_design(values, tables, log=lambda line: None, jobs=JOBS)
     message = str(caught.value)
     print(message)
-    assert message.startswith("start-up: cmc controls 0.250 of MP3")
+    # cmc drives whole fingers of MP3, the nearest to a quarter of them
+    share = float(re.match(r"start-up: cmc controls (\d\.\d{3}) of MP3", message).group(1))
+    assert share == pytest.approx(0.25, abs=0.02)
     assert "uA short of the missing pair current" in message
     assert any(f" at {corner.name};" in message for corner in corners.study())
 
@@ -223,7 +226,7 @@ def test_headroom_covers_every_device(predicted, point):
     name = "tt_3v3_27"
     names = set(context.points[name]) | set(context.bias[name])
     assert set(bias.DEVICES) <= names
-    assert {"sense", "cmfb_sink", "cmfb_load", "source", "sink", "cascode_p", "cascode_n"} <= names
+    assert {"sense", "cmfb_sink", "cmfb_load", "cmfb_cascode", "source", "sink", "cascode_p", "cascode_n"} <= names
     least = min(rows.values(), key=lambda row: row["headroom_mv"])
     print(f"\nleast headroom {least['headroom_mv']:.1f} mV in {least['headroom_device']} at {least['corner']}")
     assert least["headroom_mv"] >= point["design"]["targets"]["headroom_mv"]
@@ -298,7 +301,7 @@ def test_sense_pair_refuses_missing_tables(point, predicted, tmp_path):
 
 def test_design_point_holds_every_device(point):
     assert set(point["devices"]) == set(sizing.CORE)
-    assert set(point["cmfb"]["devices"]) == {"sense", "cmfb_sink", "cmfb_load"}
+    assert set(point["cmfb"]["devices"]) == {"sense", "cmfb_sink", "cmfb_load", "cmfb_cascode"}
     assert set(point["bias"]["devices"]) == set(bias.DEVICES)
     source = point["devices"]["source"]
     assert 0 < source["control_fingers"] < source["fingers"]

@@ -14,11 +14,11 @@ FIGURES = {figure.name: figure for figure in compare.FIGURES}
 # predicted and simulated values that agree at every corner
 PREDICTED = {"fc_mhz": 100.0, "pm_deg": 60.0, "gm_db": 12.0, "loop_gain_db": 24.0, "fc_cm_mhz": 20.0,
              "pm_cm_deg": 70.0, "gm_cm_db": 18.0, "loop_gain_cm_db": -3.0, "noise_nv": 12.0, "idd_ma": 1.3,
-             "swing_vpp": 4.0, "f0_mhz": 2.0, "zt_kohm": 5.0, "offset_mv": 1.2}
+             "swing_vpp": 4.0, "f0_mhz": 2.0, "zt_kohm": 5.0, "offset_mv": 1.2, "vocm_mv": 12.0}
 SIMULATED = {"loop.fc_mhz": 100.0, "loop.pm_deg": 60.0, "loop.gm_db": 12.0, "loop.gain_2meg_db": 24.0,
              "cmloop.fc_mhz": 20.0, "cmloop.pm_deg": 70.0, "cmloop.gm_db": 18.0, "cmloop.gain_2meg_db": -3.0,
              "noise.vn_1meg_nv": 12.0, "supply.idd_ma": 1.3, "swing.vout_pp": 4.0, "ac.f0_mhz": 2.0,
-             "ac.zt_kohm": 5.0, "offset.vos_sigma_mv": ""}
+             "ac.zt_kohm": 5.0, "op.vocm_mv": 12.0, "offset.vos_sigma_mv": ""}
 
 
 def line(name, predicted, simulated, corner="tt_3v3_27"):
@@ -65,6 +65,7 @@ def files(tmp_path):
     ("pm_cm", 65.0, (72.9, 57.1), (73.1, 56.9)),
     ("gm_dm", 6.0, (8.9, 3.1), (9.1, 2.9)),
     ("gm_cm", 16.0, (18.9, 13.1), (19.1, 12.9)),
+    ("vocm", 15.0, (24.9, 5.1), (25.1, 4.9)),
 ])
 def test_tolerance_edges(tmp_path, name, simulated, inside, outside):
     for predicted in inside:
@@ -157,7 +158,7 @@ def test_agreeing_files_pass(files, tmp_path, capsys):
     assert len([item for item in found if item["figure"].name == "offset"]) == 1
     written = list(csv.DictReader(line for line in (tmp_path / "out.csv").read_text().splitlines()
                                   if not line.startswith("#")))
-    assert len(written) == len(found) == 21 * 13 + 1
+    assert len(written) == len(found) == 21 * 14 + 1
 
 
 def no_pending_file(tmp_path):

@@ -25,7 +25,8 @@ INSTANCES = {
     "battery_p": "xota.xcore.xmbpa", "battery_n": "xota.xcore.xmbna", "output_p": "xota.xcore.xmopa",
     "output_n": "xota.xcore.xmona", "sense": "xota.xcmfb.xms1o", "sense_sink": "xota.xcmfb.xmt1o",
     "sense_ref": "xota.xcmfb.xms1r", "sense_ref_sink": "xota.xcmfb.xmt1r", "tail": "xota.xcore.xm0",
-    "load": "xota.xcmfb.xmlc", "load_ref": "xota.xcmfb.xmlr",
+    "load": "xota.xcmfb.xmlc", "load_ref": "xota.xcmfb.xmlr", "load_cascode": "xota.xcmfb.xmkc",
+    "load_ref_cascode": "xota.xcmfb.xmkr",
     **{name: f"xota.xbias.x{name.lower()}" for name in bias.DEVICES},
 }
 

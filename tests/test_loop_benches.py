@@ -41,8 +41,8 @@ def test_tian_probe_against_lc_break(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "On the design point re-sized with the half-circuit model the supply bench gives 1.285 mA at tt_3v3_27 against "
-    "1.367 mA predicted, 6.4 % high: the output devices carry 322 uA against the 363 uA of the translinear "
+    "With the CMFB loads under their cascodes and MR3 and MR6 cascoded the supply bench gives 1.265 mA at tt_3v3_27 "
+    "against 1.369 mA predicted, 8.2 % high: the output devices carry 311 uA against the 363 uA of the translinear "
     "estimate of the battery stacks (op bench, make characterise)"))
 def test_supply_against_the_branch_sum(tmp_path):
     lines = PREDICTION.read_text().splitlines()

@@ -160,14 +160,29 @@ def test_iref_enters_the_stack_on_the_tail_diode(case):
     assert re.search(r"^XMR19 iref iref vbt vss sg13_hv_nmos ", text, re.M)
     assert re.search(r"^XMR0 vbt vbt vss vss sg13_hv_nmos ", text, re.M)
 
-    # MR1 and MR2 cascoded by copies of MR19, so they sit at the VDS of MR0
+    # MR1, MR2 and MR3 cascoded by copies of MR19, so they sit at the VDS of MR0
     assert re.search(r"^XMR1 nvbp vbt vss vss ", text, re.M)
     assert re.search(r"^XMR20 vbp iref nvbp vss ", text, re.M)
-    assert re.search(r"^XMR3 vbatp vbt vss vss ", text, re.M)
+    assert re.search(r"^XMR3 nbatp vbt vss vss ", text, re.M)
+    assert re.search(r"^XMR22 vbatp iref nbatp vss ", text, re.M)
 
-    # MR4 cascoded by a copy of MXp, so it sits at the VSD of MR7
+    # MR4 and MR6 cascoded by copies of MXp, so they sit at the VSD of MR7
     assert re.search(r"^XMR4 pvbn vbp vdd vdd ", text, re.M)
     assert re.search(r"^XMR17 vbn vbpc pvbn vdd ", text, re.M)
+    assert re.search(r"^XMR6 pbatn vbp vdd vdd ", text, re.M)
+    assert re.search(r"^XMR23 vbatn vbpc pbatn vdd ", text, re.M)
+
+
+def test_cmfb_loads_sit_under_their_cascodes(case):
+    text = netlist.render("ota_cmfb", case, SOURCE)
+    assert re.search(r"^\.subckt ota_cmfb outp outn vcm cmc vbt vbpc vdd vss$", text, re.M)
+    assert re.search(r"^XMLc mlc cmc vdd vdd sg13_hv_pmos ", text, re.M)
+    assert re.search(r"^XMKc cmc vbpc mlc vdd sg13_hv_pmos ", text, re.M)
+    assert re.search(r"^XMLr mlr cmr vdd vdd sg13_hv_pmos ", text, re.M)
+    assert re.search(r"^XMKr cmr vbpc mlr vdd sg13_hv_pmos ", text, re.M)
+    # ML is drawn in the fingers of MP3, as many as MP3c has
+    load, source = case["cmfb"]["devices"]["cmfb_load"], case["devices"]["source"]
+    assert load["finger_w"] == source["finger_w"] and load["fingers"] == source["control_fingers"]
 
 
 def test_filter_inverts_at_the_op_amp_inputs(case):

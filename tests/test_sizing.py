@@ -161,10 +161,10 @@ def test_worst_refuses_no_corners():
 
 
 MARGIN_KEYS = ("loop_gain_db", "pm_deg", "gm_db", "noise_nv", "offset_mv", "f0_mhz", "ca_over_cp", "pm_cm_deg",
-               "gm_cm_db", "idd_ma", "swing_vpp", "cm_gain_ratio", "headroom_mv")
+               "gm_cm_db", "idd_ma", "swing_vpp", "cm_gain_ratio", "headroom_mv", "vocm_mv")
 MARGIN_TARGETS = {"loop_gain_db": 22, "pm_deg": 63, "gm_db": 13, "noise_nv": 17, "offset_mv": 1.55,
                   "f0_min_mhz": 1.45, "f0_max_mhz": 2.7, "ca_over_cp": 1.5, "supply_ma": 2.3, "swing_vpp": 2.2,
-                  "cm_gain_ratio": 0.5, "headroom_mv": 50}
+                  "cm_gain_ratio": 0.5, "headroom_mv": 50, "vocm_mv": 30}
 
 
 def rows_for_margins(first, second):
@@ -172,8 +172,8 @@ def rows_for_margins(first, second):
 
 
 def test_margins_pick_the_least_in_both_orders():
-    rows = rows_for_margins((23, 70, 14, 16, 1.2, 1.50, 2.0, 66, 20, 1.2, 4.0, 0.9, 80),
-                            (25, 64, 15, 15, 1.4, 2.69, 1.6, 70, 18, 1.4, 3.0, 0.8, 90))
+    rows = rows_for_margins((23, 70, 14, 16, 1.2, 1.50, 2.0, 66, 20, 1.2, 4.0, 0.9, 80, 12),
+                            (25, 64, 15, 15, 1.4, 2.69, 1.6, 70, 18, 1.4, 3.0, 0.8, 90, -25))
     for order in (rows, rows[::-1]):
         found = sizing.margins(order, MARGIN_TARGETS)
         print(found)
@@ -189,6 +189,7 @@ def test_margins_pick_the_least_in_both_orders():
         assert found["swing_vpp"] == (pytest.approx(0.8), "b")
         assert found["cm_gain_ratio"] == (pytest.approx(0.3), "b")
         assert found["headroom_mv"] == (pytest.approx(30), "a")
+        assert found["vocm_mv"] == (pytest.approx(5), "b")
 
 
 def test_off_current_and_startup_margins_in_both_orders():

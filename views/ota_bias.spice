@@ -4,10 +4,10 @@
 XMR0 vbt vbt vss vss sg13_hv_nmos w=4.845u l=2.0u ng=1 m=3
 XMR1 nvbp vbt vss vss sg13_hv_nmos w=4.845u l=2.0u ng=1 m=3
 XMR2 nvbpc vbt vss vss sg13_hv_nmos w=4.845u l=2.0u ng=1 m=3
-XMR3 vbatp vbt vss vss sg13_hv_nmos w=4.845u l=2.0u ng=1 m=3
+XMR3 nbatp vbt vss vss sg13_hv_nmos w=4.845u l=2.0u ng=1 m=3
 XMR4 pvbn vbp vdd vdd sg13_hv_pmos w=3.715u l=1.0u ng=1 m=3
 XMR5 pvbnc vbp vdd vdd sg13_hv_pmos w=3.715u l=1.0u ng=1 m=3
-XMR6 vbatn vbp vdd vdd sg13_hv_pmos w=3.715u l=1.0u ng=1 m=3
+XMR6 pbatn vbp vdd vdd sg13_hv_pmos w=3.715u l=1.0u ng=1 m=3
 XMR7 psrc vbp vdd vdd sg13_hv_pmos w=3.715u l=1.0u ng=1 m=3
 XMR8 vbp vbpc psrc vdd sg13_hv_pmos w=4.85u l=0.5u ng=1 m=1
 XMR9 vbpc vbpc vdd vdd sg13_hv_pmos w=3.955u l=5.0u ng=1 m=2
@@ -23,4 +23,6 @@ XMR18 vbnc vbpc pvbnc vdd sg13_hv_pmos w=4.85u l=0.5u ng=1 m=1
 XMR19 iref iref vbt vss sg13_hv_nmos w=3.695u l=0.5u ng=1 m=2
 XMR20 vbp iref nvbp vss sg13_hv_nmos w=3.695u l=0.5u ng=1 m=2
 XMR21 vbpc iref nvbpc vss sg13_hv_nmos w=3.695u l=0.5u ng=1 m=2
+XMR22 vbatp iref nbatp vss sg13_hv_nmos w=3.695u l=0.5u ng=1 m=2
+XMR23 vbatn vbpc pbatn vdd sg13_hv_pmos w=4.85u l=0.5u ng=1 m=1
 .ends ota_bias

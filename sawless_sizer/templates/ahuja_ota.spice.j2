@@ -1,6 +1,6 @@
 * ahuja_ota, written by `sawless-sizer netlist` from {{ design }}; do not edit
 .subckt ahuja_ota {{ ports | join(" ") }}
 xcore inp inn outp outn cmc vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss ota_core
-xcmfb outp outn vcm cmc vbt vdd vss ota_cmfb
+xcmfb outp outn vcm cmc vbt vbpc vdd vss ota_cmfb
 xbias iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss ota_bias
 .ends ahuja_ota

@@ -13,7 +13,10 @@ X{{ name }} {{ nodes }} {{ spec.device }} w={{ spec.finger_w }}u l={{ spec.l }}u
 XRS{{ index }} s{{ index }}o s{{ index }}r vss {{ resistor.device }} w={{ resistor.w }}u l={{ resistor.l }}u b=0 m=1
 {%- endfor %}
 
-* diode loads, cmc drives MP3c in ota_core
-{{- mos("MLc", "cmc cmc vdd vdd", devices.cmfb_load) }}
-{{- mos("MLr", "cmr cmr vdd vdd", devices.cmfb_load) }}
+* loads, each a copy of MP3 with its gate on its net and its drain under a copy of MXp on vbpc, so it runs at
+* the VSD of MP3; cmc drives MP3c in ota_core
+{{- mos("MLc", "mlc cmc vdd vdd", devices.cmfb_load) }}
+{{- mos("MKc", "cmc vbpc mlc vdd", devices.cmfb_cascode) }}
+{{- mos("MLr", "mlr cmr vdd vdd", devices.cmfb_load) }}
+{{- mos("MKr", "cmr vbpc mlr vdd", devices.cmfb_cascode) }}
 .ends ota_cmfb

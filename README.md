@@ -130,12 +130,12 @@ The sizer works on one half of the op-amp. Every device group runs at the gm/ID 
 | summing | MP3, MN5 | I3 = I1 + I_MX and I5 = I_MX at their gm/ID, with gm3/gm1 and gm5/gm1 held against their noise limits |
 | output | I_Q, MOp, MOn | the least quiescent current whose phase margin, from the half circuit, meets the target with C_A/C_P at 1.5 or more |
 | battery | MBp, MBn | half the cascode current each, gates from diode stacks that copy the output and battery devices |
-| CMFB | R_S, MS, MT, ML | the least degeneration resistor whose common-mode loop meets the phase and gain margin aims, widened until the common-mode gain at ±0.5 V keeps its target part of the gain at vcm |
-| bias | MR0 to MR21 | mirrors of iref at the densities of the groups they bias, cascoded so that each mirror sits at the VDS of its diode, and cascode bias diodes that put MP3 and MN5 at VDSAT plus margin at the sizing corner |
+| CMFB | R_S, MS, MT, ML, MK | the least degeneration resistor whose common-mode loop meets the phase and gain margin aims, widened until the common-mode gain at ±0.5 V keeps its target part of the gain at vcm; the sense current follows the part of MP3 that cmc drives as drawn (whole fingers), and ML is drawn in MP3's fingers |
+| bias | MR0 to MR23 | mirrors of iref at the densities of the groups they bias, cascoded so that each mirror sits at the VDS of its diode, and cascode bias diodes that put MP3 and MN5 at VDSAT plus margin at the sizing corner |
 
-The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare outp and outn with vcm. Each pair has a sink under each source and an rppd resistor R_S between the sources, so no DC current flows in R_S and the pair stays linear well past ±0.5 V. The drains of the two output-side devices are tied into the PMOS diode ML at the net cmc, and the vcm-side drains into a second ML. cmc drives MP3c, which is cmfb.share of the MP3 fingers in each half, so the output common mode falls when cmc falls. At power-up the outputs and the inputs sit at 0 V and the pair takes none of its current (case 1 of the second review). The output-side sense devices are then off, so MP3c carries almost no current, and MP3 less MP3c must be below the current that MN5 sinks. The start-up margin is therefore MP3c's quiescent current less the pair current, and the sizer stops when it is negative at any corner.
+The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare outp and outn with vcm. Each pair has a sink under each source and an rppd resistor R_S between the sources, so no DC current flows in R_S and the pair stays linear well past ±0.5 V. The drains of the two output-side devices are tied into the PMOS load ML at the net cmc, and the vcm-side drains into a second ML. Each ML is a copy of MP3 whose gate is its own net and whose drain reaches that net through MK, a copy of MXp on vbpc, so ML sits at the VSD of MP3 and MP3c copies its current at their finger ratio at every corner. cmc drives MP3c, which is cmfb.share of the MP3 fingers in each half, so the output common mode falls when cmc falls. At power-up the outputs and the inputs sit at 0 V and the pair takes none of its current (case 1 of the second review). The output-side sense devices are then off, so MP3c carries almost no current, and MP3 less MP3c must be below the current that MN5 sinks. The start-up margin is therefore MP3c's quiescent current less the pair current, and the sizer stops when it is negative at any corner.
 
-The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1 and MR2, so they sit at the VDS of MR0. Copies of MXp cascode MR4 and MR5, so they sit at the VSD of MR7. MR3 and MR6 have no cascode, because the battery diodes hold their drains at vbatp and vbatn, too near the bias of a cascode. The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
+The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1, MR2 and MR3 (MR20, MR21, MR22), so they sit at the VDS of MR0. Copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23), so they sit at the VSD of MR7. The PMOS battery stack holds vbatp, the drain of MR22, between 0.63 V (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V corners, so there MR22 runs in triode as a small series resistance and MR3 sits at nearly all of vbatp; MR22 limits MR3's VDS rather than cascoding it, and the headroom check passes over it. MR23 is treated the same way, because a design sized at ss_3v0_m40 leaves it 53 mV at ss_3v0_125; on this design point it keeps 220 mV over VDSAT or more at every corner (sizer's operating points). The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
 
 The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners, with the margins taken from the half circuit below. A gain margin above its aim needs no trim once the cascodes sit at their floor. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
 
@@ -151,7 +151,9 @@ The numbers forced four choices on the design. The input device's gate-drain tra
 
 The CMFB's large-signal transfer solves both source voltages of one sense pair with the table currents of the sense devices and their sinks, including the sinks' triode region, and walks the input out from vcm. It gives the common-mode gain at ±0.5 V, the sense current with the outputs at either rail, and the amplitude on each output at which the common-mode gain falls to targets.cm_gain_ratio of its value at vcm. The predicted swing is the smaller of that amplitude and the one at which the output device that drives R2 reaches VDS = VDSAT with the quiescent current plus the current of R2, times four for the differential peak-to-peak value. The supply current counts MP3 (which carries the tail and MN5 currents), the output quiescent current of the stacks at each corner, both CMFB loads, the six bias branches and iref, each once.
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The mirrors copy their currents at exact width ratios, while the VDS of M0, the CMFB sinks and the bias mirrors differs from that of their diodes, which moves the branch currents by up to 10 % (finding R16), and the resulting shift of the output common mode is not predicted. The quiescent output current of the stacks is 5 to 27 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 12.9 % high there (make compare against make characterise).
+The output common mode (sawless_sizer/commonmode.py) is the current that the CMFB loads must carry less what the sense pairs hand them with both outputs at vcm, over the transconductance of the two sense pairs into cmc. MP3c must carry the pair current plus the current of MN5 less that of MP3, and ML carries MP3c's current at their finger ratio. Each of those currents is iref scaled by the drawn width ratios along its mirror chain and, for the tail M0 and the sinks MT, by the table current at their own VDS over the current of MR0 at its diode voltage; the cascoded mirrors sit at the VDS of their diodes and are taken at their width ratio. `predict` prints the output common mode less vcm at each corner (vocm_mv) with the current that sets it (cmfb_excess_ua), and holds it within targets.vocm_mv of vcm on both sides.
+
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in fingers of 3.7 µm against MP3's 4.9 µm), which carry about 0.8 % more current per µm in the kit's model at tt_3v3_27; that part of the mirror ratios is left out, so MP3 is predicted 0.4 to 1.0 % high (op bench of make characterise) and the output common mode 1.1 to 7.6 mV low (make compare, worst at sf_3v6_125). The quiescent output current of the stacks is 7 to 33 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 15.6 % high there (make compare against make characterise).
 
 ### Design file
 
@@ -159,7 +161,7 @@ designs/rauch_2m.toml holds the targets, the guard bands, the network values and
 
 | Table | Keys |
 |---|---|
-| targets | pm_deg and gm_db (both loops), loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp, cm_gain_ratio, headroom_mv, swing_vpp |
+| targets | pm_deg and gm_db (both loops), loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp, cm_gain_ratio, headroom_mv, swing_vpp, vocm_mv (the output common mode's largest distance from vcm) |
 | margins | guard bands that the sizer adds to pm_deg, gm_db, loop_gain_db, noise_nv and offset_mv |
 | network | f0, q, r2, rmix, cload, c2 in Hz, ohm and farad, one half |
 | sizing | sizing corner, cascode_floor (least cascode current over the pair current), vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT at the sizing corner, wiring at nodes B and C, the swing (drive_vpp) and least off-side current of the class-AB check |
@@ -216,8 +218,8 @@ tests/test_class_ab.py holds the class-AB model against an ngspice operating poi
 | Cell | Contents | Ports |
 |---|---|---|
 | ota_core | ota_pair into the PMOS cascode sources, tail M0, ota_ca, the neutralising capacitors C_N from each input to the other half's pair drain, the input capacitor C_IN between the inputs in two halves turned opposite ways, and per half MP3 (MP3c, the share on cmc), MXp, MXn, MN5, the battery MBp and MBn and the outputs MOp and MOn | inp inn outp outn cmc vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
-| ota_cmfb | two sense pairs (outp and outn against vcm), each with a sink under each source and R_S between the sources, and the diode loads MLc (at cmc) and MLr | outp outn vcm cmc vbt vdd vss |
-| ota_bias | MR0 to MR21 | iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
+| ota_cmfb | two sense pairs (outp and outn against vcm), each with a sink under each source and R_S between the sources, and the loads MLc (at cmc) and MLr, each under its cascode MKc or MKr on vbpc | outp outn vcm cmc vbt vbpc vdd vss |
+| ota_bias | MR0 to MR23 | iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
 | ahuja_ota | ota_core, ota_cmfb, ota_bias | inp inn outp outn vcm iref vdd vss |
 | rauch_net | R1, R2 and C2 of each half, C1 between xp and xn in two halves turned opposite ways | xp xn vgp vgn outp outn vss |
 | rauch_lpf | rauch_net and ahuja_ota | inp inn outp outn vcm iref vdd vss |
@@ -245,28 +247,28 @@ Run one bench while you design with `signoff sim signoff/rauch_lpf.toml BENCH --
 
 ### Figures on the schematics
 
-These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repository, on the design point re-sized with the half-circuit model, which holds every row to the schematics because the cells that the benches hold are not drawn yet. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv.
+These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repository, on the design point with the CMFB loads under their cascodes (finding R16), which holds every row to the schematics because the cells that the benches hold are not drawn yet. The worst of the seven sign-off corners is sign-off's; the tt_3v3_27 column is from `make characterise`, which runs the same benches on the same netlists, because sign-off prints only the worst corner. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv.
 
 | Figure | tt_3v3_27 | Worst of seven | Predicted worst | Target | Limit |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz | 24.47 dB | 22.52 dB (ss_3v0_125) | 22.49 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
-| phase margin, differential loop | 72.11° | 68.19° (ff_3v6_m40) | 66.98° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
-| gain margin, differential loop | 18.61 dB | 15.66 dB (ff_3v6_m40) | 14.72 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
-| phase margin, common-mode loop | 70.23° | 67.70° (ff_3v6_125) | 66.91° (ff_3v6_125) | ≥ 63 | ≥ 55 |
-| gain margin, common-mode loop | 23.61 dB | 21.30 dB (ff_3v6_125) | 20.06 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
-| noise at 1 MHz | 7.95 nV/√Hz | 10.34 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
-| supply current | 1.285 mA | 1.367 mA (ff_3v6_125) | 1.441 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
-| offset σ, 40 samples | 0.939 mV | 0.939 mV | 0.767 mV (tt_3v3_27) | ≤ 1.55 | ≤ 2 |
-| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.44 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
+| loop gain at 2 MHz | 24.46 dB | 22.51 dB (ss_3v0_125) | 22.49 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
+| phase margin, differential loop | 72.00° | 67.91° (ff_3v6_m40) | 66.98° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
+| gain margin, differential loop | 18.48 dB | 15.43 dB (ff_3v6_m40) | 14.72 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
+| phase margin, common-mode loop | 71.01° | 67.69° (ff_3v6_125) | 67.06° (ff_3v6_125) | ≥ 63 | ≥ 55 |
+| gain margin, common-mode loop | 22.15 dB | 20.27 dB (ff_3v6_125) | 19.42 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
+| noise at 1 MHz | 7.96 nV/√Hz | 10.35 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
+| supply current | 1.265 mA | 1.333 mA (ff_3v6_125) | 1.444 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
+| offset σ, 40 samples | 0.942 mV | 0.942 mV | 0.777 mV (sf_3v0_125) | ≤ 1.55 | ≤ 2 |
+| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.36 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
 | -3 dB frequency, lowest | 1.988 MHz | 1.465 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
-| -3 dB frequency, highest | 1.988 MHz | 2.672 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
+| -3 dB frequency, highest | 1.988 MHz | 2.673 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
 | DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
 | DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
-| PSRR at 1 MHz (stretch) | 34.03 dB | 32.12 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
-| HD3 suppression (stretch) | 148.5 dB | 138.3 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
-| start-up, distance from vcm | 31.1 mV | 43.7 mV (ss_3v0_m40) | not predicted |  | ≤ 300 (own row) |
+| PSRR at 1 MHz (stretch) | 34.80 dB | 32.88 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
+| HD3 suppression (stretch) | 147.4 dB | 138.9 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
+| start-up, distance from vcm | 10.6 mV | 18.3 mV (ss_3v0_125) | 16.7 mV (ss_3v0_m40), the output common mode | ≤ 30 (vocm_mv) | ≤ 300 (own row) |
 
-Every binding row is met on the schematics at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The offset σ of sign-off's 40 samples is 0.939 mV, and the project's runner draws 1.051 mV with seeds 1 to 40, both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 21 to 44 mV above vcm at the sign-off corners, against 114 to 126 mV before the bias mirrors were cascoded (R16). The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) now latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
+Every binding row is met on the schematics at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The offset σ of sign-off's 40 samples is 0.942 mV, and the project's runner draws 1.057 mV with seeds 1 to 40, both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 3.2 to 18.3 mV above vcm at the 21 study corners (op bench), against 20.9 to 43.7 mV with the diode loads and 104 to 137 mV before the bias mirrors were cascoded (R16), and the prediction gives -1.4 to 16.7 mV. The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is 32.9 to 36.2 dB now, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
 
 ## Characterisation and comparison
 
@@ -276,34 +278,35 @@ build/characterise/rauch_2m.csv holds one row per corner with every figure that 
 
 The command then holds every binding row of the specification, and the project's own row startup, at each of the 21 corners, including the 14 that sign-off does not run (case 2 of the second design review). A miss names the row, the corner and the figure, and the command fails. The stretch rows are printed but not held, and area is a layout figure that sign-off judges. A miss that is known is listed in signoff/pending under `sizer:study:CORNER:ROW` (`*` matches any corner) with its best figure in the reason. It is then printed as pending and passes. A pending row under which nothing misses fails, as sign-off does with its own rows.
 
-`sawless-sizer compare` (or `make compare`) reads build/predict/rauch_2m.csv and build/characterise/rauch_2m.csv, prints one line per corner and loop with the predicted and simulated crossover, phase margin, gain margin and loop gain at 2 MHz, then one line per corner with noise, supply current, swing, f0, zt and, where sampled, the offset σ. It writes build/compare/rauch_2m.csv and ends with the worst mismatch of each figure and its corner. The mismatch is the prediction less the simulation, in percent of the simulation for crossover, noise, supply current, swing, f0, zt and offset. The command fails when a file, a corner or a figure is missing, when a number cannot be read, when either table is older than the design point, and when either loop's crossover differs by more than 20 %, its phase margin by more than 8° or its gain margin by more than 3 dB at any corner. A tolerance miss that is known is listed under `sizer:compare:FIGURE` or `sizer:compare:FIGURE:CORNER` (figures fc_dm, pm_dm, gm_dm, fc_cm, pm_cm, gm_cm). The other figures are printed with no tolerance.
+`sawless-sizer compare` (or `make compare`) reads build/predict/rauch_2m.csv and build/characterise/rauch_2m.csv, prints one line per corner and loop with the predicted and simulated crossover, phase margin, gain margin and loop gain at 2 MHz, then one line per corner with noise, supply current, swing, f0, zt, the output common mode and, where sampled, the offset σ. It writes build/compare/rauch_2m.csv and ends with the worst mismatch of each figure and its corner. The mismatch is the prediction less the simulation, in percent of the simulation for crossover, noise, supply current, swing, f0, zt and offset. The command fails when a file, a corner or a figure is missing, when a number cannot be read, when either table is older than the design point, and when either loop's crossover differs by more than 20 %, its phase margin by more than 8° or its gain margin by more than 3 dB at any corner, or the output common mode (vocm, against op.vocm_mv of the op bench) by more than 10 mV. A tolerance miss that is known is listed under `sizer:compare:FIGURE` or `sizer:compare:FIGURE:CORNER` (figures fc_dm, pm_dm, gm_dm, fc_cm, pm_cm, gm_cm, vocm). The other figures are printed with no tolerance.
 
 `make test` runs both after pytest. On this machine's 8 cores, characterise made 290 runs (21.5 min of CPU time) in 130 to 170 s of wall time, and compare takes under a second.
 
 ### Comparison at the 21 study corners
 
-These are the worst mismatches printed by `make compare` on this repository's design point, re-sized with the half-circuit model.
+These are the worst mismatches printed by `make compare` on this repository's design point, re-sized with the half-circuit model and with the CMFB loads under their cascodes.
 
 | Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
 |---|---|---|---|---|---|---|
-| crossover, differential | -1.77 % | ff_3v6_125 | 48.22 MHz | 49.09 MHz | 20 % | met at 21 corners |
-| phase margin, differential | -1.59° | ff_3v6_125 | 69.89° | 71.48° | 8° | met at 21 corners |
-| gain margin, differential | -1.39 dB | fs_3v6_125 | 18.32 dB | 19.70 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, differential | -0.15 dB | ff_3v6_125 | 23.71 dB | 23.87 dB | | |
-| crossover, common mode | +1.21 % | ss_3v0_m40 | 13.29 MHz | 13.13 MHz | 20 % | met at 21 corners |
-| phase margin, common mode | -0.78° | ff_3v6_125 | 66.91° | 67.70° | 8° | met at 21 corners |
-| gain margin, common mode | -1.24 dB | tt_3v6_125 | 22.05 dB | 23.29 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, common mode | +0.05 dB | ff_3v0_125 | 22.43 dB | 22.38 dB | | |
-| noise at 1 MHz | +4.49 % | fs_3v0_m40 | 6.917 nV/√Hz | 6.620 nV/√Hz | | |
-| supply current | +12.88 % | ff_3v0_m40 | 1.364 mA | 1.208 mA | | |
-| swing | -41.96 % | sf_3v0_m40 | 3.44 Vpp | 5.927 Vpp | | |
-| f0 | +0.02 % | ff_3v6_125 | 2.549 MHz | 2.548 MHz | | |
+| crossover, differential | -1.60 % | ff_3v6_125 | 48.22 MHz | 49.00 MHz | 20 % | met at 21 corners |
+| phase margin, differential | -1.28° | ff_3v6_125 | 69.88° | 71.16° | 8° | met at 21 corners |
+| gain margin, differential | -1.24 dB | ss_3v6_125 | 20.16 dB | 21.41 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, differential | -0.15 dB | ff_3v6_125 | 23.71 dB | 23.86 dB | | |
+| crossover, common mode | -0.81 % | ff_3v6_125 | 17.84 MHz | 17.99 MHz | 20 % | met at 21 corners |
+| phase margin, common mode | -0.63° | ff_3v6_125 | 67.06° | 67.69° | 8° | met at 21 corners |
+| gain margin, common mode | -0.85 dB | ff_3v6_125 | 19.42 dB | 20.27 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, common mode | -0.08 dB | sf_3v6_m40 | 23.75 dB | 23.83 dB | | |
+| output common mode less vcm | -7.58 mV | sf_3v6_125 | 1.99 mV | 9.57 mV | 10 mV | met at 21 corners |
+| noise at 1 MHz | +4.38 % | fs_3v0_m40 | 6.917 nV/√Hz | 6.627 nV/√Hz | | |
+| supply current | +15.61 % | ff_3v6_m40 | 1.444 mA | 1.249 mA | | |
+| swing | -43.21 % | ss_3v0_m40 | 3.36 Vpp | 5.917 Vpp | | |
+| f0 | +0.02 % | sf_3v0_m40 | 2.021 MHz | 2.021 MHz | | |
 | zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ | | |
-| offset σ | -27.02 % | tt_3v3_27 | 0.767 mV | 1.051 mV | | |
+| offset σ | -27.39 % | tt_3v3_27 | 0.767 mV | 1.057 mV | | |
 
-The half circuit lands within 1.8 % in crossover, 1.6° in phase margin and 1.4 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.52 dB (ss_3v0_125), phase margin 68.12° and gain margin 15.41 dB of the differential loop (ff_3v0_m40), 67.53° and 21.0 dB of the common-mode loop (ff_3v0_125), noise 10.34 nV/√Hz at most (ss_3v0_125), supply 1.367 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.672 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.051 mV (tt_3v3_27) and 1.035 mV (sf_3v0_m40), and start-up error 43.7 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 129 to 213 s on 8 cores for its 290 runs, the longer time while a CI run shared the cores.
+The half circuit lands within 1.6 % in crossover, 1.3° in phase margin and 1.3 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 1.1 to 7.6 mV below the op bench, most at 125 °C, because the tables leave out the narrow fingers of the bias mirrors. The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.51 dB (ss_3v0_125), phase margin 67.91° (ff_3v6_m40) and gain margin 15.32 dB (ff_3v0_m40) of the differential loop, 67.55° and 20.07 dB of the common-mode loop (ff_3v0_125), noise 10.35 nV/√Hz at most (ss_3v0_125), supply 1.333 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.057 mV (tt_3v3_27) and 1.042 mV (sf_3v0_m40), and start-up error 18.3 mV at most (ss_3v0_125). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 225 s on 8 cores for its 290 runs while a pytest run shared the cores; the start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
-The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own: within 3 % at ss_3v0_125 (2.8 %), and 12.2 % high at ff_3v6_m40, a strict xfail (sizer:supply_prediction in signoff/pending).
+The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 3.7 % high at ss_3v0_125 and 15.6 % high at ff_3v6_m40, both strict xfails (sizer:supply_prediction in signoff/pending).
 
 ## Sign-off
 
