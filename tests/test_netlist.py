@@ -154,32 +154,31 @@ def test_network_values(case):
     assert re.search(rf"^XC2p vgp outp cap_cmim .* m={drawn['c2_units']}$", text, re.M)
 
 
+def missing_lines(cell, case, patterns):
+    text = netlist.render(cell, case, SOURCE)
+    return [pattern for pattern in patterns if not re.search(pattern, text, re.M)]
+
+
 def test_iref_enters_the_stack_on_the_tail_diode(case):
-    text = netlist.render("ota_bias", case, SOURCE)
-    assert re.search(r"^\.subckt ota_bias iref vbt vbp ", text, re.M)
-    assert re.search(r"^XMR19 iref iref vbt vss sg13_hv_nmos ", text, re.M)
-    assert re.search(r"^XMR0 vbt vbt vss vss sg13_hv_nmos ", text, re.M)
-
-    # MR1, MR2 and MR3 cascoded by copies of MR19, so they sit at the VDS of MR0
-    assert re.search(r"^XMR1 nvbp vbt vss vss ", text, re.M)
-    assert re.search(r"^XMR20 vbp iref nvbp vss ", text, re.M)
-    assert re.search(r"^XMR3 nbatp vbt vss vss ", text, re.M)
-    assert re.search(r"^XMR22 vbatp iref nbatp vss ", text, re.M)
-
-    # MR4 and MR6 cascoded by copies of MXp, so they sit at the VSD of MR7
-    assert re.search(r"^XMR4 pvbn vbp vdd vdd ", text, re.M)
-    assert re.search(r"^XMR17 vbn vbpc pvbn vdd ", text, re.M)
-    assert re.search(r"^XMR6 pbatn vbp vdd vdd ", text, re.M)
-    assert re.search(r"^XMR23 vbatn vbpc pbatn vdd ", text, re.M)
+    assert missing_lines("ota_bias", case, [
+        r"^\.subckt ota_bias iref vbt vbp ", r"^XMR19 iref iref vbt vss sg13_hv_nmos ",
+        r"^XMR0 vbt vbt vss vss sg13_hv_nmos ",
+        # MR1, MR2 and MR3 cascoded by copies of MR19, so they sit at the VDS of MR0
+        r"^XMR1 nvbp vbt vss vss ", r"^XMR20 vbp iref nvbp vss ", r"^XMR3 nbatp vbt vss vss ",
+        r"^XMR22 vbatp iref nbatp vss ",
+        # MR4 and MR6 cascoded by copies of MXp, so they sit at the VSD of MR7
+        r"^XMR4 pvbn vbp vdd vdd ", r"^XMR17 vbn vbpc pvbn vdd ", r"^XMR6 pbatn vbp vdd vdd ",
+        r"^XMR23 vbatn vbpc pbatn vdd ",
+    ]) == []
 
 
 def test_cmfb_loads_sit_under_their_cascodes(case):
-    text = netlist.render("ota_cmfb", case, SOURCE)
-    assert re.search(r"^\.subckt ota_cmfb outp outn vcm cmc vbt vbpc vdd vss$", text, re.M)
-    assert re.search(r"^XMLc mlc cmc vdd vdd sg13_hv_pmos ", text, re.M)
-    assert re.search(r"^XMKc cmc vbpc mlc vdd sg13_hv_pmos ", text, re.M)
-    assert re.search(r"^XMLr mlr cmr vdd vdd sg13_hv_pmos ", text, re.M)
-    assert re.search(r"^XMKr cmr vbpc mlr vdd sg13_hv_pmos ", text, re.M)
+    assert missing_lines("ota_cmfb", case, [
+        r"^\.subckt ota_cmfb outp outn vcm cmc vbt vbpc vdd vss$", r"^XMLc mlc cmc vdd vdd sg13_hv_pmos ",
+        r"^XMKc cmc vbpc mlc vdd sg13_hv_pmos ", r"^XMLr mlr cmr vdd vdd sg13_hv_pmos ",
+        r"^XMKr cmr vbpc mlr vdd sg13_hv_pmos ",
+    ]) == []
+
     # ML is drawn in the fingers of MP3, as many as MP3c has
     load, source = case["cmfb"]["devices"]["cmfb_load"], case["devices"]["source"]
     assert load["finger_w"] == source["finger_w"] and load["fingers"] == source["control_fingers"]
