@@ -21,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 # a design point written before its prediction missed a limit must not count as built
 .DELETE_ON_ERROR:
 
-.PHONY: all tables size predict netlist layout characterise compare test guard-ring study-ahuja-zeros study-table-accuracy clean
+.PHONY: all tables size predict netlist layout characterise compare test guard-ring bench study-ahuja-zeros study-table-accuracy clean
 
 all: tables size predict netlist layout
 
@@ -78,6 +78,10 @@ test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory guard-ring
 	$(MAKE) --no-print-directory characterise compare
+
+# wall time and peak memory of size and predict, with all cores and with one
+bench: tables
+	$(PY) studies/sizer_bench.py --jobs $(JOBS)
 
 # three-node loop model with and without the Ahuja zeros
 study-ahuja-zeros: $(VENV)/installed

@@ -1,11 +1,16 @@
 """Degrauwe common-mode feedback."""
 
+import bisect
 import math
 
 import numpy as np
 
-from .lookup import drain_current
+from .lookup import current_curves, drain_current
 from .tables import TableError
+
+# source grid of the dense current tables of a sense pair, and the gap at a step of the lookups, V
+STEP = 0.0025
+JUMP = 1e-9
 
 
 class CmfbError(Exception):
@@ -43,13 +48,86 @@ class Pair:
         self.resistance = resistance
         self.vcm, self.drain, self.gate = voltages["vcm"], voltages["cmfb_drain"], voltages["vbt"]
         self.name = corner.name
+        try:
+            self._tabulate()
+        except TableError as error:
+            raise CmfbError(f"{corner.name}: {error}") from None
         self.quiescent = self.solve(self.vcm, (voltages["cmfb_source"],) * 2)
 
+    def _tabulate(self):
+        """ln of the current per um of the sense device along VGS, and of the sink, on a grid of source voltages.
+
+        The drain of the sense device and the gate of the sink are fixed, so the source voltage alone sets the
+        VDS and VSB of both, and the solve reads these tables instead of building a curve at every bias.
+        """
+        # The tables' lookups bend where VDS reaches the first grid line and at every VSB line, and they step
+        # where the quadratic across VSB moves to other lines, so the grid has a row at each bend, a row on each
+        # side of each step, and no spline reaches across either.
+        grid = self.sense_data["vgs"].astype(float)
+        self.vgs_first, self.vgs_step, self.vgs_last = grid[0], grid[1] - grid[0], grid[-1]
+        self.vds_first = float(self.sense_data["vds"][0])
+        axis = [float(value) for value in self.sense_data["vsb"]]
+        steps = {(axis[index - 1] + axis[index + 2]) / 2 for index in range(1, len(axis) - 2)}
+        bends = {0.0, self.drain}
+        for bend in (self.vds_first, self.drain - self.vds_first, *axis, *steps):
+            if 0.0 < bend < self.drain:
+                bends.add(bend)
+        bends = sorted(bends)
+        rows, self.segment = [], []
+        for start, stop in zip(bends, bends[1:]):
+            count = max(1, int(np.ceil((stop - start) / STEP - 1e-9)))
+            points = list(np.linspace(start, stop - (JUMP if stop in steps else 0.0), count + 1))
+            if rows and rows[-1] == points[0]:
+                points = points[1:]
+            elif rows:
+                self.segment.append((len(rows) - 1, len(rows)))
+            first = len(rows) - 1 if rows and points[0] != start else len(rows)
+            rows += points
+            self.segment += [(first, len(rows) - 1)] * (len(rows) - 1 - len(self.segment))
+        self.sources = np.array(rows)
+        self.source_list = rows
+        self.sense_lines = current_curves(self.sense_data, self.temperature, self.sense_l, self.drain - self.sources,
+                                          self.sources)
+        self.sink_lines = current_curves(self.sink_data, self.temperature, self.sink_l, self.sources,
+                                         np.zeros_like(self.sources), vgs=self.gate)
+
+    def _rows(self, source):
+        """The four grid rows around a source voltage and its place between the middle two."""
+        row = min(max(bisect.bisect_right(self.source_list, source) - 1, 0), len(self.source_list) - 2)
+        first, last = self.segment[row]
+        low, high = self.source_list[row], self.source_list[row + 1]
+        return [max(row - 1, first), row, row + 1, min(row + 2, last)], (source - low) / (high - low)
+
+    @staticmethod
+    def _spline(values, t):
+        """Catmull-Rom spline through four values at a place t between the middle two."""
+        p0, p1, p2, p3 = values.tolist()
+        return p1 + 0.5 * t * (p2 - p0 + t * (2 * p0 - 5 * p1 + 4 * p2 - p3 + t * (3 * (p1 - p2) + p3 - p0)))
+
     def _sense(self, gate, source):
+        vgs, vds = gate - source, self.drain - source
+        if vgs <= self.vgs_first or vds <= 0.0:
+            return 0.0
+        if vgs > self.vgs_last:
+            raise TableError(f"VGS = {vgs:g} V is outside the table grid, {self.vgs_first:g} to {self.vgs_last:g} V")
+        position = (vgs - self.vgs_first) / self.vgs_step
+        column = min(int(position), self.sense_lines.shape[1] - 2)
+        rows, t = self._rows(source)
+        low, high = self.sense_lines[rows, column], self.sense_lines[rows, column + 1]
+        line = self._spline(low + (position - column) * (high - low), t)
+        return self.w_sense * min(1.0, vds / self.vds_first) * math.exp(line)
+
+    def _sink(self, source):
+        if source <= 0.0:
+            return 0.0
+        rows, t = self._rows(source)
+        return self.w_sink * min(1.0, source / self.vds_first) * math.exp(self._spline(self.sink_lines[rows], t))
+
+    def _sense_exact(self, gate, source):
         return self.w_sense * drain_current(self.sense_data, self.temperature, self.sense_l, gate - source,
                                             self.drain - source, source)
 
-    def _sink(self, source):
+    def _sink_exact(self, source):
         return self.w_sink * drain_current(self.sink_data, self.temperature, self.sink_l, self.gate, source, 0.0)
 
     def _residual(self, vin, sources):
@@ -78,7 +156,7 @@ class Pair:
             largest = np.max(np.abs(move))
             if largest > 0.1:
                 move *= 0.1 / largest
-            x = np.clip(x + move, 1e-4, self.drain)
+            x = np.minimum(np.maximum(x + move, 1e-4), self.drain)
             if largest < 1e-9:
                 return x
         raise CmfbError(f"{self.name}: the sense pair has no operating point with its input at {vin:.3f} V")

@@ -148,6 +148,57 @@ def _interpolate(array, grid, place, logarithmic, vth=None, target=None):
     return np.exp(total) if logarithmic else total
 
 
+def _uniform(grid):
+    steps = np.diff(grid)
+    return len(grid) > 1 and np.allclose(steps, steps[0], rtol=1e-9, atol=1e-12)
+
+
+def _shift(lines, grid, shift):
+    """Curves on a uniform VGS grid, each point moved by shift, continued straight past the grid ends.
+
+    lines is (..., VSB, VDS, VGS) and shift (VSB, VDS, VGS); the same as _resample on every curve at once.
+    """
+    position = (grid + shift - grid[0]) / (grid[1] - grid[0])
+    index = np.clip(np.floor(position).astype(int), 0, grid.size - 2)
+    fraction = position - index
+    index = np.broadcast_to(index, lines.shape)
+    low = np.take_along_axis(lines, index, axis=-1)
+    high = np.take_along_axis(lines, index + 1, axis=-1)
+    return low + fraction * (high - low)
+
+
+def _shift_shared(lines, grid, shift):
+    """_shift of one set of curves (VSB, VDS, VGS) by many shifts (bias, VSB, VDS, VGS), gathered from one flat copy."""
+    position = (grid + shift - grid[0]) / (grid[1] - grid[0])
+    index = np.clip(np.floor(position).astype(int), 0, grid.size - 2)
+    fraction = position - index
+    offset = (np.arange(lines.shape[0] * lines.shape[1]) * grid.size).reshape(lines.shape[:2] + (1,))
+    flat = lines.ravel()
+    low = flat[index + offset]
+    return low + fraction * (flat[index + offset + 1] - low)
+
+
+def _interpolate_stack(stack, grid, place, logarithmic, vth=None, target=None):
+    """Curves of several quantities at (VSB, VDS) at once, as _interpolate gives each of them.
+
+    stack is (quantity, VSB, VDS, VGS) and logarithmic a flag per quantity.
+    """
+    vsb_weights, vds_axis, nodes, k, vds = place
+    rows = [i for i, _ in vsb_weights]
+    block = stack[:, rows][:, :, nodes]
+    logarithmic = np.asarray(logarithmic) & np.all(block > 0, axis=(1, 2, 3))
+    lines = np.where(logarithmic[:, None, None, None], np.log(np.where(block > 0, block, 1.0)), block)
+    if target is not None:
+        lines = _shift(lines, grid, vth[rows][:, nodes] - target)
+    total = 0.0
+    for row, (_, weight) in enumerate(vsb_weights):
+        total = total + weight * _monotone(vds_axis[nodes], [lines[:, row, column] for column in range(len(nodes))],
+                                           k, vds)
+    total = np.array(total, dtype=float)
+    total[logarithmic] = np.exp(total[logarithmic])
+    return total
+
+
 def size(point, w):
     """Absolute values of a per-um point for a device of total width w (um)."""
     sized = dict(point)
@@ -165,6 +216,7 @@ class Tables:
     def __init__(self, folder="build/tables"):
         self.folder = Path(folder)
         self._tables = {}
+        self._stacks = {}
 
     def table(self, device, corner):
         if kit.DEVICES.get(device, {}).get("kind") != "mos":
@@ -182,6 +234,15 @@ class Tables:
             self._tables[key] = data
         return self._tables[key]
 
+    def _stack(self, device, corner, t, l):
+        """Every quantity and the noise of one temperature and length, stacked for the curve lookups."""
+        key = (device, corner, t, l)
+        if key not in self._stacks:
+            data = self.table(device, corner)
+            self._stacks[key] = (np.stack([data[name][t, l] for name in QUANTITIES]).astype(float),
+                                 np.stack([data[f"noise_{name}"][t, l] for name in NOISE]).astype(float))
+        return self._stacks[key]
+
     def curve(self, device, corner, temperature, length, vds, vsb=0.0):
         """Every quantity along the VGS grid at one VDS and VSB."""
         data = self.table(device, corner)
@@ -192,6 +253,8 @@ class Tables:
         vgs, noise_vgs = data["vgs"].astype(float), data["noise_vgs"].astype(float)
         vth = data["vth"][t, l].astype(float)
         target = _interpolate(vth, vgs, place, False)
+        if _uniform(vgs) and _uniform(noise_vgs):
+            return self._curve_stacked(device, corner, t, l, place, vgs, noise_vgs, vth, target)
         noise_vth = np.array([[np.interp(noise_vgs, vgs, vth[i, j]) for j in range(vth.shape[1])]
                               for i in range(vth.shape[0])])
         noise_target = np.interp(noise_vgs, vgs, target)
@@ -201,6 +264,27 @@ class Tables:
         for key in NOISE:
             curve[f"noise_{key}"] = _interpolate(data[f"noise_{key}"][t, l].astype(float), noise_vgs, place, True,
                                                  noise_vth, noise_target)
+
+        with np.errstate(divide="ignore", invalid="ignore"):
+            curve["gm_id"] = curve["gm"] / curve["id"]
+        return curve
+
+    def _curve_stacked(self, device, corner, t, l, place, vgs, noise_vgs, vth, target):
+        """curve() with every quantity moved and blended at once, for uniform VGS grids."""
+        quantities, noise = self._stack(device, corner, t, l)
+        rows = [i for i, _ in place[0]]
+        found = _interpolate_stack(quantities, vgs, place, [name in LOGARITHMIC for name in QUANTITIES], vth, target)
+        curve = {"vgs": vgs, "noise_vgs": noise_vgs}
+        curve.update(zip(QUANTITIES, found))
+
+        # thresholds on the coarser noise grid, for the used curves only
+        noise_vth = np.zeros(vth.shape[:2] + noise_vgs.shape)
+        for i in rows:
+            for j in place[2]:
+                noise_vth[i, j] = np.interp(noise_vgs, vgs, vth[i, j])
+        noise_target = np.interp(noise_vgs, vgs, target)
+        found = _interpolate_stack(noise, noise_vgs, place, [True] * len(NOISE), noise_vth, noise_target)
+        curve.update((f"noise_{name}", values) for name, values in zip(NOISE, found))
 
         with np.errstate(divide="ignore", invalid="ignore"):
             curve["gm_id"] = curve["gm"] / curve["id"]
@@ -253,6 +337,15 @@ class Tables:
         grid = curve["vgs"]
         index = int(np.clip(np.searchsorted(grid, vgs, side="right") - 1, 0, len(grid) - 2))
         low, high = grid[index], grid[index + 1]
+
+        # both ends positive: the blend is linear in ln, so the root is found directly
+        ends = curve["id"][index:index + 2]
+        if key == "gm_id":
+            ends = curve["gm"][index:index + 2] / ends if np.all(curve["gm"][index:index + 2] > 0) else np.zeros(2)
+        if np.all(ends > 0) and ends[0] != ends[1] and target > 0:
+            weight = min(1.0, max(0.0, float(np.log(target / ends[0]) / np.log(ends[1] / ends[0]))))
+            return low + weight * (high - low)
+
         rising = self._value(curve, high, key) > self._value(curve, low, key)
         for _ in range(60):
             middle = 0.5 * (low + high)
@@ -296,6 +389,57 @@ class Tables:
         row = corners.index(corner)
         column = _exact(data["temperature"], temperature, "temperature", "C")
         return {key: float(data[key][row, column]) for key in ("rsh", "rend", "carea", "cperim")}
+
+
+def current_curves(data, temperature, length, vds, vsb, vgs=None):
+    """ln of the drain current per um along the VGS grid at many (VDS, VSB) at once, or at one vgs of each.
+
+    Each curve is built as drain_current builds its own: VDS below the first grid line is taken at that
+    line (drain_current scales the current down from there) and VSB past the last line at the last line.
+    Biases that share their VDS interval and VSB lines are solved together. With vgs only the window of
+    VGS points that drain_current takes around it is built.
+    """
+    t = _exact(data["temperature"], temperature, "temperature", "C")
+    l = _exact(data["length"], length, "L", "um")
+    grid = data["vgs"].astype(float)
+    if not _uniform(grid):
+        raise TableError("the VGS grid of the tables is not uniform, so the current curves cannot be built at once")
+    vds = np.maximum(np.asarray(vds, dtype=float), float(data["vds"][0]))
+    vsb = np.minimum(np.asarray(vsb, dtype=float), float(data["vsb"][-1]))
+    window = slice(None)
+    if vgs is not None:
+        index, _ = _bracket(grid, vgs, "VGS", "V")
+        start = min(max(0, (index // 8) * 8 - 8), len(grid) - 24)
+        window = slice(start, start + 24)
+    vth = data["vth"][t, l, :, :, window].astype(float)
+    current = np.log(np.maximum(data["id"][t, l, :, :, window].astype(float), 1e-30))
+    grid = grid[window]
+
+    # group the biases by their grid lines
+    groups = {}
+    for index, (drain, bulk) in enumerate(zip(vds, vsb)):
+        nodes, k = _neighbours(data["vds"], drain, "VDS", "V")
+        weights = _lagrange(data["vsb"], bulk, "VSB", "V")
+        key = (tuple(nodes), k, tuple(row for row, _ in weights))
+        groups.setdefault(key, []).append((index, [weight for _, weight in weights]))
+
+    # move every curve to its own threshold, then blend across VDS and VSB
+    found = np.empty((vds.size, grid.size))
+    for (nodes, k, rows), members in groups.items():
+        index = np.array([member for member, _ in members])
+        weights = np.array([weight for _, weight in members])
+        axis, x = data["vds"][list(nodes)], vds[index][:, None]
+        thresholds = vth[list(rows)][:, list(nodes)]
+        target = sum(weights[:, [row]] * _monotone(axis, list(thresholds[row]), k, x) for row in range(len(rows)))
+        lines = _shift_shared(current[list(rows)][:, list(nodes)], grid, thresholds[None] - target[:, None, None, :])
+        found[index] = sum(weights[:, [row]] * _monotone(axis, [lines[:, row, column] for column in range(len(nodes))],
+                                                          k, x)
+                           for row in range(len(rows)))
+    if vgs is not None:
+        position = (vgs - grid[0]) / (grid[1] - grid[0])
+        index = int(np.clip(np.floor(position), 0, grid.size - 2))
+        return found[:, index] + (position - index) * (found[:, index + 1] - found[:, index])
+    return found
 
 
 def drain_current(data, temperature, length, vgs, vds, vsb):
