@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import (bench, characterise, compare, corners, design, layout, magic, netlist, pending, placement, runner,
-               sizing, tables)
+               sizing, tablebuild, tables)
 from .lookup import Tables
 
 CELLS = ("ota_pair", "ota_ca")
@@ -35,7 +35,7 @@ def _layout(args):
 
 def _tables(args):
     grid = tables.load_grid(args.grid) if args.grid else tables.Grid()
-    written, size = tables.build(grid, args.out, args.jobs)
+    written, size = tablebuild.build(grid, args.out, args.jobs)
     print(f"tables: wrote {len(written)} files, {size / 1e6:.1f} MB, into {args.out}")
 
     # summary of the small tables

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sawless_sizer import mismatch, passives, runner, tables
+from sawless_sizer import mismatch, passives, runner, tablebuild, tables
 from sawless_sizer.lookup import Tables, size
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -289,14 +289,14 @@ def tiny_grid(device="sg13_hv_nmos", polarity="n"):
 @pytest.fixture(scope="module")
 def tiny_run(tmp_path_factory):
     grid = tiny_grid()
-    deck = tables.sweep_deck(grid, "sg13_hv_nmos", "tt", 27, 1.0)
+    deck = tablebuild.sweep_deck(grid, "sg13_hv_nmos", "tt", 27, 1.0)
     folder = runner.run_one(deck, tmp_path_factory.mktemp("tiny") / deck.name, runner.spiceinit())
     return grid, folder, deck.name
 
 
 def test_sweep_parses(tiny_run):
     grid, folder, name = tiny_run
-    values, noise = tables.parse_sweep(folder, grid, "sg13_hv_nmos", name)
+    values, noise = tablebuild.parse_sweep(folder, grid, "sg13_hv_nmos", name)
     assert values["gm"].shape == (1, 1, len(grid.vgs))
     assert noise["thermal"].shape == (1, 1, len(grid.noise_vgs))
     assert np.all(values["id"][0, 0, 1:] > values["id"][0, 0, :-1])
@@ -329,7 +329,7 @@ def test_damaged_sweep_fails(tiny_run, tmp_path, file, damage, message):
     lines = damage((copy / file).read_text().splitlines())
     (copy / file).write_text("\n".join(lines) + "\n")
     with pytest.raises(tables.TableError, match=message):
-        tables.parse_sweep(copy, grid, "sg13_hv_nmos", name)
+        tablebuild.parse_sweep(copy, grid, "sg13_hv_nmos", name)
 
 
 def samples_file(folder, count, bad=None):
@@ -397,7 +397,7 @@ def test_bad_model_name_fails_the_command(tmp_path, capsys):
 
 def test_bad_model_name_is_named(tmp_path, capsys):
     grid = tiny_grid("nokit")
-    decks = [tables.sweep_deck(grid, "nokit", "tt", 27, 1.0)]
+    decks = [tablebuild.sweep_deck(grid, "nokit", "tt", 27, 1.0)]
     with pytest.raises(runner.RunError) as error:
         runner.run_all(decks, tmp_path, 1)
     print(error.value)

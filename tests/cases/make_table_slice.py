@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from sawless_sizer import tables
+from sawless_sizer import tablebuild, tables
 
 HERE = Path(__file__).resolve().parent
 GRID = HERE / "table_slice.toml"
@@ -17,7 +17,7 @@ NOTE = "written by tests/cases/make_table_slice.py from tests/cases/table_slice.
 def main():
     grid = tables.load_grid(GRID)
     with tempfile.TemporaryDirectory() as folder:
-        written, _ = tables.build(grid, folder, os.cpu_count() or 1, note=NOTE)
+        written, _ = tablebuild.build(grid, folder, os.cpu_count() or 1, note=NOTE)
 
         # keep the tables, not the runs or plots
         if SLICE.exists():
