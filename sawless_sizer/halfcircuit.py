@@ -158,11 +158,15 @@ class Circuit:
         if not listed:
             return
         ports = [TERMINALS.index(terminal) for terminal in listed]
-        nodes = np.array([self.index(terminals[terminal][0]) for terminal in listed])
+        nodes = [self.index(terminals[terminal][0]) for terminal in listed]
         signs = np.array([terminals[terminal][1] for terminal in listed], dtype=float)
         block = found.g[np.ix_(ports, ports)] + self.s[:, None, None] * found.c[np.ix_(ports, ports)]
         block = block * np.outer(signs, signs)
-        np.add.at(self.matrix, (slice(None), nodes[:, None], nodes[None, :]), block)
+
+        # one entry at a time, so two terminals on one node add up
+        for row, first in enumerate(nodes):
+            for column, second in enumerate(nodes):
+                self.matrix[:, first, second] += block[:, row, column]
 
     def probe(self, plus, minus):
         """Middlebrook's loop gain from a series voltage and a shunt current at plus, as the benches take it."""

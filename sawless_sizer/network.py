@@ -1,5 +1,6 @@
 """Rauch network sizing and transfer functions."""
 
+import math
 import numbers
 from dataclasses import dataclass, replace
 from typing import NamedTuple
@@ -177,14 +178,13 @@ def corner_3db(network, gain_function=None, impedance=None):
     if first == 0:
         raise ValueError(f"|Zt| is already 3 dB below its low-frequency value at {grid[0]:.4g} Hz.")
 
-    # bisect the crossing on a log scale
+    # narrow the crossing on a log scale, 64 intervals a step, to the width that BISECTIONS halvings leave
     low, high = np.log(grid[first - 1]), np.log(grid[first])
-    for _ in range(BISECTIONS):
-        middle = 0.5 * (low + high)
-        if magnitude(np.array([np.exp(middle)]))[0] < HALF_POWER * reference:
-            high = middle
-        else:
-            low = middle
+    for _ in range(math.ceil(BISECTIONS / 6)):
+        points = np.linspace(low, high, 65)
+        below = magnitude(np.exp(points[1:-1])) < HALF_POWER * reference
+        index = int(np.argmax(below)) if below.any() else 63
+        low, high = points[index], points[index + 1]
     return float(np.exp(0.5 * (low + high)))
 
 

@@ -179,7 +179,7 @@ build/design/rauch_2m.json holds every device's W, L, fingers and current, the M
 
 ### Figures
 
-These figures were printed by `make size` and `make predict` on this repository, on 8 cores, on the design point re-sized with the half-circuit model.
+These figures were printed by `make size` and `make predict` on this repository, on 8 cores, on the design point with the CMFB loads under their cascodes (finding R16).
 
 | Figure | Value | Worst corner |
 |---|---|---|
@@ -196,16 +196,17 @@ These figures were printed by `make size` and `make predict` on this repository,
 | noise at 1 MHz | 10.5 nV/√Hz | ss_3v0_125 |
 | offset σ | 0.78 mV | sf_3v0_m40 |
 | C_A/C_P | 1.91 | ff_3v0_m40 |
-| CMFB | R_S 60.6 squares of 1 µm, MP3c 28 of 37 MP3 fingers | |
-| common-mode crossover | 11.6 to 18.8 MHz | ss_3v6_125, ff_3v0_m40 |
-| phase margin, common-mode loop | 66.9° | ff_3v0_125 |
-| gain margin, common-mode loop | 20.0 dB | ff_3v0_125 |
-| common-mode gain at ±0.5 V over its value at vcm | 0.985 | ss_3v6_125 |
+| CMFB | R_S 56.15 squares of 1 µm, MP3c 28 of 37 MP3 fingers, ML 28 fingers of MP3, MK 12 fingers of 4.995 µm | |
+| common-mode crossover | 12.6 to 20.4 MHz | ss_3v6_125, ff_3v0_m40 |
+| phase margin, common-mode loop | 67.0° | ff_3v0_125 |
+| gain margin, common-mode loop | 19.4 dB | ff_3v0_125 |
+| common-mode gain at ±0.5 V over its value at vcm | 0.982 | sf_3v6_125 |
+| output common mode less vcm | -1.4 to 16.7 mV | ff_3v6_125, ss_3v0_m40 |
 | start-up margin with both outputs at 0 V | 41.9 µA | tt_3v3_27 |
 | supply current, iref included | 1.44 mA | ff_3v6_m40 |
-| differential swing | 3.44 Vpp, bound by the CMFB | ss_3v0_m40 |
+| differential swing | 3.36 Vpp, bound by the CMFB | ss_3v0_m40 |
 | least VDS - VDSAT | 93 mV (MR8, the MXp copy in the MP3 bias stack) | ff_3v0_125 |
-| wall time | size 110 s, predict 53 s | |
+| wall time | size 91 s, predict 22 s (with the dense CMFB tables, while other jobs shared the cores) | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
