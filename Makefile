@@ -7,9 +7,9 @@ POINT := build/design/rauch_2m.json
 PREDICTION := build/predict/rauch_2m.csv
 CHARACTERISATION := build/characterise/rauch_2m.csv
 COMPARISON := build/compare/rauch_2m.csv
-SIZER_SOURCES := $(wildcard sawless_sizer/sizing.py sawless_sizer/network.py sawless_sizer/loop.py sawless_sizer/cmfb.py sawless_sizer/bias.py sawless_sizer/halfcircuit.py sawless_sizer/commonmode.py \
+SIZER_SOURCES := $(wildcard sawless_sizer/sizing/*.py) $(wildcard sawless_sizer/network.py sawless_sizer/loop.py sawless_sizer/cmfb.py sawless_sizer/bias.py sawless_sizer/halfcircuit.py sawless_sizer/commonmode.py \
 	sawless_sizer/corners.py sawless_sizer/design.py sawless_sizer/lookup.py sawless_sizer/cli.py)
-SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/templates/*.j2)
+SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/sizing/*.py sawless_sizer/templates/*.j2)
 TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/runner.py sawless_sizer/mismatch.py \
 	sawless_sizer/passives.py sawless_sizer/plots.py sawless_sizer/lookup.py sawless_sizer/kit.py \
 	sawless_sizer/templates/sweep.spice.j2 sawless_sizer/templates/mismatch.spice.j2 \
