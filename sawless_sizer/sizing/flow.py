@@ -12,6 +12,17 @@ from .prediction import (Context, cm_rows, cmfb_large_signal, drawn_ca, input_ca
                          startup_rows)
 
 
+def least_good(good, low, high, count):
+    """Least value between low and high (which must be good) at which good holds, by geometric bisection."""
+    for _ in range(count):
+        middle = math.sqrt(low * high)
+        if good(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 # network and capacitors
 
 def size_network(context, correction=1.0):
@@ -127,14 +138,7 @@ def _output_current(context, nets, ca, pair_current, cascode_current, cache):
         if good(quiescent):
             if index == 0:
                 return quiescent, "swing current"
-            low, high = grid[index - 1], quiescent
-            for _ in range(10):
-                middle = math.sqrt(low * high)
-                if good(middle):
-                    high = middle
-                else:
-                    low = middle
-            return high, "phase margin"
+            return least_good(good, grid[index - 1], quiescent, 10), "phase margin"
 
     # no current meets both, so keep the best phase margin that holds C_A/C_P
     best, best_pm = None, -math.inf
@@ -266,13 +270,7 @@ def size_cmfb(context, nets, ca, w, flows, c2_area, log=print, jobs=1):
                           f"{pm['pm_cm_deg']:.1f} deg at {pm['corner']} and {gm['gm_cm_db']:.1f} dB at {gm['corner']}; "
                           f"lower cmfb.share or raise cmfb.ratio")
     if not good(low):
-        for _ in range(30):
-            middle = math.sqrt(low * high)
-            if good(middle):
-                high = middle
-            else:
-                low = middle
-        low = high
+        low = least_good(good, low, high, 30)
     squares = math.ceil(low * width / step - 1e-9) * step / width
     reason = "common-mode margins"
 

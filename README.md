@@ -2,7 +2,7 @@
 
 sawless-sizer sizes, draws and signs off receiver base-band blocks on IHP SG13G2 with the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos, rppd resistors and cap_cmim capacitors. The first block is a fully differential 2 MHz Rauch low-pass whose op-amp is a two-stage Ahuja-compensated amplifier with a class-AB output and a Degrauwe CMFB.
 
-The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), writes the netlists of every cell, runs a testbench for every row of the specification on those netlists and draws the op-amp's two central cells. The other cells are not drawn yet, so their rows are held to the schematics.
+The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), predicts the loop, common-mode, noise, offset, supply and filter figures and the output common mode at the 21 study corners, writes the netlists of every cell, runs a testbench for every row of the specification on those netlists at the same corners and compares them with the prediction, and draws the op-amp's two central cells. The other cells are not drawn yet, so their rows are held to the schematics.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -31,6 +31,7 @@ make test   # unit tests and the project's own checks
 | `make characterise` | runs the benches on the netlists in views/ at the 21 study corners into build/characterise/rauch_2m.csv and holds every binding row at each of them |
 | `make compare` | compares build/predict/rauch_2m.csv with the characterisation into build/compare/rauch_2m.csv |
 | `make test` | builds, runs pytest, the guard ring rule, characterise and compare |
+| `make bench` | prints the wall time and peak memory of `size` and `predict` with all cores and with one (studies/sizer_bench.py), a benchmark and not a test |
 | `make study-ahuja-zeros` | prints the three-node loop model's margins with and without the Ahuja zeros |
 | `make study-table-accuracy` | compares 240 random table lookups with direct ngspice operating points |
 
@@ -138,6 +139,37 @@ The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare o
 The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1, MR2 and MR3 (MR20, MR21, MR22), so they sit at the VDS of MR0. Copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23), so they sit at the VSD of MR7. The PMOS battery stack holds vbatp, the drain of MR22, between 0.63 V (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V corners, so there MR22 runs in triode as a small series resistance and MR3 sits at nearly all of vbatp; MR22 limits MR3's VDS rather than cascoding it, and the headroom check passes over it. MR23 is treated the same way, because a design sized at ss_3v0_m40 leaves it 53 mV at ss_3v0_125; on this design point it keeps 220 mV over VDSAT or more at every corner (sizer's operating points). The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
 
 The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners, with the margins taken from the half circuit below. A gain margin above its aim needs no trim once the cascodes sit at their floor. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
+
+### Code
+
+The package has one module per step, and each module imports only those below it (`farm-studio look` draws no circle).
+
+| Module | Holds |
+|---|---|
+| sizing/common.py, checks.py | device names, SizingError, finger counts; the margins to the targets, the specification's limits, headroom and start-up checks |
+| sizing/equations.py | operating points, widths, the stage values of the Ahuja loop, noise, offset, the battery stacks and the class-AB output, the half circuit of a corner |
+| sizing/drawing.py, point.py | drawn devices and the readers of a design point; the design point with its stage table |
+| sizing/prediction.py | the Context of a design at the 21 corners, the loop and common-mode rows, the CMFB large-signal work, swing, supply and predict |
+| sizing/flow.py | the sizing of the network, the currents and C_A, and the CMFB resistor |
+| halfcircuit.py, loop.py, network.py, cmfb.py, commonmode.py, bias.py | the nodal solve, margins, the Rauch network, the CMFB transfer, the output common mode, the bias generator |
+| tables.py, lookup.py, mismatch.py, passives.py, plots.py, tablebuild.py | the shared table format and its reader, the Pelgrom and passive parts, and above them the build of all tables |
+| layout/drawing.py, ota_pair.py, ota_ca.py | the drawing helpers and one module per drawn cell |
+| runner.py, bench.py, characterise.py, compare.py, pending.py, netlist.py, cli.py | ngspice runs, benches, characterisation, comparison and the commands |
+
+### Speed
+
+The CMFB's large-signal solve takes the sense device's and the sink's currents from dense tables built once per corner. The drain of the sense device and the gate of the sink are fixed, so the source voltage alone sets their VDS and VSB. On a grid of source voltages 2.5 mV apart the lookup builds the whole current curve of the sense device along VGS and the sink's current at its gate, all at once, and the solve reads these with a Catmull-Rom spline across the grid. The grid has a row at every bend of the lookup (the first VDS line, every VSB line) and a row on each side of the places where the quadratic across VSB moves to other lines and steps, so no spline reaches across a bend or a step. Table curves of every quantity are built together, and an operating point at a current density or a gm/ID is solved directly in the log blend rather than by bisection.
+
+On the committed design point every predicted figure at the 21 study corners is within 0.1 % (0.01 dB, 0.01°) of the prediction before these changes (tests/cases/rauch_2m_predict_before.csv, `test_prediction_as_before_the_dense_tables`), except the common-mode gain at ±0.5 V at fs_3v6_125, 0.35 % higher. There the vcm-side sense device sits 1 mV below a step of the point-by-point lookup, and the gain at vcm is a difference of currents 20 mV apart that straddles it, so the old figure depends on exactly where the solve lands; that case is a strict xfail. The dense tables hold the sense current within 0.04 % and the sink current within 0.0002 % of the point-by-point lookup over the whole range of gates and sources, the sinks' triode region included (`test_dense_tables_against_the_lookup`).
+
+`make bench` printed these on this machine's 8 cores with the tables built, while a pytest run shared the cores:
+
+| Command | --jobs 8 | --jobs 1 | Peak memory |
+|---|---|---|---|
+| size | 64.0 s | 125.9 s | 320 to 340 MB |
+| predict | 11.1 s | 36.1 s | 300 to 338 MB |
+
+Before the dense tables `make size` took 131 s and `make predict` 52 s on 8 cores (this repository at b5ce369), and a profile of `predict --jobs 1` spent 80 % of its time in the CMFB solve. The aims of under 10 s for size and predict together and under 5 s for `predict --jobs 1` are not met. What is left is spread over the table lookups of the operating points, the half-circuit solves of the sizing loops, which run in threads that share the interpreter lock, and the CMFB tables. `make test` still takes about 20 minutes, most of it in ngspice runs of the benches, against an aim of 2 minutes.
 
 ### Model
 
