@@ -18,7 +18,7 @@ make        # virtual environment, tables, design point, prediction, netlists in
 make test   # unit tests and the project's own checks
 ```
 
-`make test` runs about 600 tests, many of them ngspice runs of the benches, then the characterisation and the comparison at the 21 study corners. On 8 cores with the tables built it took 17 min 51 s on the commit that brought the half-circuit model: pytest 15 min 42 s (601 passed and 6 expected failures), the re-run of the netlists and layouts, and characterise and compare about 2 min. `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
+`make test` runs about 680 tests, many of them ngspice runs of the benches, then the characterisation and the comparison at the 21 study corners. In the CI run of a clean clone of commit 1c04895 on 8 cores, pytest took 10 min 2 s (674 passed and 8 expected failures) and characterise 187 s, and the whole of .ci/run, tables and sign-off included, 22 min 29 s. `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
 
 | Target | What it does |
 |---|---|
@@ -169,7 +169,7 @@ On the committed design point every predicted figure at the 21 study corners is 
 | size | 64.0 s | 125.9 s | 320 to 340 MB |
 | predict | 11.1 s | 36.1 s | 300 to 338 MB |
 
-Before the dense tables `make size` took 131 s and `make predict` 52 s on 8 cores (this repository at b5ce369), and a profile of `predict --jobs 1` spent 80 % of its time in the CMFB solve. The aims of under 10 s for size and predict together and under 5 s for `predict --jobs 1` are not met. What is left is spread over the table lookups of the operating points, the half-circuit solves of the sizing loops, which run in threads that share the interpreter lock, and the CMFB tables. `make test` still takes about 20 minutes, most of it in ngspice runs of the benches, against an aim of 2 minutes.
+Before the dense tables `make size` took 131 s and `make predict` 52 s on 8 cores (this repository at b5ce369), and a profile of `predict --jobs 1` spent 80 % of its time in the CMFB solve. The aims of under 10 s for size and predict together and under 5 s for `predict --jobs 1` are not met. What is left is spread over the table lookups of the operating points, the half-circuit solves of the sizing loops, which run in threads that share the interpreter lock, and the CMFB tables. `make test` still takes about 14 minutes (the CI run above), most of it in ngspice runs of the benches, against an aim of 2 minutes.
 
 ### Model
 
@@ -313,7 +313,7 @@ The command then holds every binding row of the specification, and the project's
 
 `sawless-sizer compare` (or `make compare`) reads build/predict/rauch_2m.csv and build/characterise/rauch_2m.csv, prints one line per corner and loop with the predicted and simulated crossover, phase margin, gain margin and loop gain at 2 MHz, then one line per corner with noise, supply current, swing, f0, zt, the output common mode and, where sampled, the offset σ. It writes build/compare/rauch_2m.csv and ends with the worst mismatch of each figure and its corner. The mismatch is the prediction less the simulation, in percent of the simulation for crossover, noise, supply current, swing, f0, zt and offset. The command fails when a file, a corner or a figure is missing, when a number cannot be read, when either table is older than the design point, and when either loop's crossover differs by more than 20 %, its phase margin by more than 8° or its gain margin by more than 3 dB at any corner, or the output common mode (vocm, against op.vocm_mv of the op bench) by more than 10 mV. A tolerance miss that is known is listed under `sizer:compare:FIGURE` or `sizer:compare:FIGURE:CORNER` (figures fc_dm, pm_dm, gm_dm, fc_cm, pm_cm, gm_cm, vocm). The other figures are printed with no tolerance.
 
-`make test` runs both after pytest. On this machine's 8 cores, characterise made 290 runs (21.5 min of CPU time) in 130 to 170 s of wall time, and compare takes under a second.
+`make test` runs both after pytest. On this machine's 8 cores, characterise made 290 runs in 187 s of wall time in the CI run of commit 1c04895, and compare takes under a second.
 
 ### Comparison at the 21 study corners
 
