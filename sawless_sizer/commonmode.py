@@ -51,6 +51,8 @@ def currents(point, tables, corner, voltages):
                 break
             slope = (drain_current(data, corner.temperature, tail["l"], vgs + 1e-4, vgs + 1e-4, 0.0)
                      - drain_current(data, corner.temperature, tail["l"], vgs, vgs, 0.0)) / 1e-4
+            if not slope > 0:
+                raise CommonModeError(f"{corner.name}: the diode MR0 carries no more current above VGS = {vgs:.3f} V")
             vgs -= step / slope
         else:
             raise CommonModeError(f"{corner.name}: the diode MR0 does not settle at {density:.4g} A/um")

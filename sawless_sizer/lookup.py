@@ -153,29 +153,31 @@ def _uniform(grid):
     return len(grid) > 1 and np.allclose(steps, steps[0], rtol=1e-9, atol=1e-12)
 
 
+def _places(grid, shift):
+    """Grid interval and place within it of every point of a uniform VGS grid moved by shift."""
+    position = (grid + shift - grid[0]) / (grid[1] - grid[0])
+    index = np.clip(np.floor(position).astype(int), 0, grid.size - 2)
+    return index, position - index
+
+
 def _shift(lines, grid, shift):
     """Curves on a uniform VGS grid, each point moved by shift, continued straight past the grid ends.
 
     lines is (..., VSB, VDS, VGS) and shift (VSB, VDS, VGS); the same as _resample on every curve at once.
     """
-    position = (grid + shift - grid[0]) / (grid[1] - grid[0])
-    index = np.clip(np.floor(position).astype(int), 0, grid.size - 2)
-    fraction = position - index
+    index, fraction = _places(grid, shift)
     index = np.broadcast_to(index, lines.shape)
     low = np.take_along_axis(lines, index, axis=-1)
-    high = np.take_along_axis(lines, index + 1, axis=-1)
-    return low + fraction * (high - low)
+    return low + fraction * (np.take_along_axis(lines, index + 1, axis=-1) - low)
 
 
 def _shift_shared(lines, grid, shift):
     """_shift of one set of curves (VSB, VDS, VGS) by many shifts (bias, VSB, VDS, VGS), gathered from one flat copy."""
-    position = (grid + shift - grid[0]) / (grid[1] - grid[0])
-    index = np.clip(np.floor(position).astype(int), 0, grid.size - 2)
-    fraction = position - index
-    offset = (np.arange(lines.shape[0] * lines.shape[1]) * grid.size).reshape(lines.shape[:2] + (1,))
+    index, fraction = _places(grid, shift)
+    index = index + (np.arange(lines.shape[0] * lines.shape[1]) * grid.size).reshape(lines.shape[:2] + (1,))
     flat = lines.ravel()
-    low = flat[index + offset]
-    return low + fraction * (flat[index + offset + 1] - low)
+    low = flat[index]
+    return low + fraction * (flat[index + 1] - low)
 
 
 def _interpolate_stack(stack, grid, place, logarithmic, vth=None, target=None):

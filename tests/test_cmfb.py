@@ -232,6 +232,21 @@ def test_headroom_covers_every_device(predicted, point):
     assert least["headroom_mv"] >= point["design"]["targets"]["headroom_mv"]
 
 
+def test_headroom_passes_over_the_limiters_only(predicted):
+    # MR22 runs in triode where vbatp sits near vbt, and only the limiters may
+    rows, context = predicted
+    below = []
+    for name, row in rows.items():
+        saturated = {device: found for device, found in context.bias[name].items() if device not in bias.LIMITERS}
+        least, device = sizing.headroom({**context.points[name], **saturated})
+        assert row["headroom_mv"] == pytest.approx(least * 1e3) and row["headroom_device"] == device
+        limiters = {device: context.bias[name][device] for device in bias.LIMITERS}
+        if sizing.headroom(limiters)[0] < least:
+            below.append(name)
+    print(f"\nlimiters under the least headroom at {', '.join(below)}")
+    assert below
+
+
 def test_sink_headroom_by_hand(point, predicted, tables):
     _, context = predicted
     name = "ff_3v0_m40"

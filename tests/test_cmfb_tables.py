@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sawless_sizer import cmfb, corners, network, sizing
+from sawless_sizer import cmfb, corners, lookup, network, sizing
 from sawless_sizer.lookup import current_curves, drain_current
 from sawless_sizer.tables import TableError
 
@@ -123,3 +123,38 @@ def test_differences_catch_a_figure_just_past_its_tolerance():
     assert differences({"pm_deg": 60.009, "idd_ma": 1.0009, "headroom_device": "MR8"}, reference) == []
     assert differences({"pm_deg": 60.011, "idd_ma": 1.0, "headroom_device": "MK"}, reference) == [("pm_deg", 60.0, 60.011)]
     assert differences({"pm_deg": 60.0, "idd_ma": 0.9989, "headroom_device": "MK"}, reference) == [("idd_ma", 1.0, 0.9989)]
+
+
+# the faster lookup paths against the ones they replace
+
+@pytest.mark.parametrize("device, process, temperature, length, vds, vsb", [
+    ("sg13_hv_nmos", "ss", -40, 1.0, 0.5, 0.3), ("sg13_hv_pmos", "ff", 125, 0.4, 1.3, 0.0),
+    ("sg13_hv_nmos", "tt", 27, 2.0, 0.1, 1.5), ("sg13_hv_pmos", "sf", -40, 1.0, 0.33, 0.12)])
+def test_stacked_curve_against_one_quantity_at_a_time(tables, monkeypatch, device, process, temperature, length,
+                                                      vds, vsb):
+    fast = tables.curve(device, process, temperature, length, vds, vsb)
+    monkeypatch.setattr(lookup, "_uniform", lambda grid: False)
+    slow = tables.curve(device, process, temperature, length, vds, vsb)
+    worst = max(float(np.max(np.abs(fast[key] - slow[key]) / np.maximum(np.abs(slow[key]), 1e-30)))
+                for key in slow if key not in ("vgs", "noise_vgs", "gm_id"))
+    print(f"\n{device} {process} {temperature} C: worst relative difference {worst:.2e}")
+    assert worst < 1e-9
+
+
+@pytest.mark.parametrize("given", [{"id_w": 1e-8}, {"id_w": 2e-6}, {"id_w": 1.5e-5}, {"gm_id": 6.0}, {"gm_id": 20.0}])
+def test_point_meets_its_density_or_gm_id(tables, given):
+    # the direct solve in the log blend must land where bisection would, on the target itself
+    found = tables.point("sg13_hv_nmos", "ss", 125, 1.0, 0.6, 0.2, **given)
+    key, target = next(iter(given.items()))
+    value = found["id_w"] if key == "id_w" else found["gm_id"]
+    print(f"\n{key} {target:g}: VGS {found['vgs']:.6f} V gives {value:.9g}")
+    assert value == pytest.approx(target, rel=1e-9)
+
+
+def test_current_curves_refuse_an_uneven_grid(tables):
+    data = dict(tables.table("sg13_hv_nmos", "tt"))
+    grid = data["vgs"].astype(float).copy()
+    grid[10] += 0.005
+    data["vgs"] = grid
+    with pytest.raises(TableError, match="VGS grid of the tables is not uniform"):
+        current_curves(data, 27, 1.0, np.array([0.5]), np.array([0.0]))

@@ -105,6 +105,21 @@ def test_output_error_refuses_missing_tables(point, predicted, tmp_path):
                                 context.points[name], context.passives[name])
 
 
+def test_output_error_refuses_sense_pairs_without_transconductance(point, predicted, tables):
+    _, context = predicted
+    name = "tt_3v3_27"
+    points = {**context.points[name], "sense": dict(context.points[name]["sense"], gm=0.0)}
+    with pytest.raises(commonmode.CommonModeError, match="no transconductance into cmc"):
+        commonmode.output_error(point, tables, corners.find(name), context.voltages[name], points,
+                                context.passives[name])
+
+
+def test_copy_ratio_refuses_a_diode_below_the_grid(tables):
+    corner = corners.find("tt_3v3_27")
+    with pytest.raises(commonmode.CommonModeError, match="no diode current at VGS = -0.100 V"):
+        commonmode.copy_ratio(tables, "sg13_hv_nmos", corner, 2.0, -0.1, 0.8)
+
+
 # the design target holds the output common mode within vocm_mv of vcm on both sides
 
 def rows_with(first, second):

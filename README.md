@@ -136,7 +136,7 @@ The sizer works on one half of the op-amp. Every device group runs at the gm/ID 
 
 The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare outp and outn with vcm. Each pair has a sink under each source and an rppd resistor R_S between the sources, so no DC current flows in R_S and the pair stays linear well past ±0.5 V. The drains of the two output-side devices are tied into the PMOS load ML at the net cmc, and the vcm-side drains into a second ML. Each ML is a copy of MP3 whose gate is its own net and whose drain reaches that net through MK, a copy of MXp on vbpc, so ML sits at the VSD of MP3 and MP3c copies its current at their finger ratio at every corner. cmc drives MP3c, which is cmfb.share of the MP3 fingers in each half, so the output common mode falls when cmc falls. At power-up the outputs and the inputs sit at 0 V and the pair takes none of its current (case 1 of the second review). The output-side sense devices are then off, so MP3c carries almost no current, and MP3 less MP3c must be below the current that MN5 sinks. The start-up margin is therefore MP3c's quiescent current less the pair current, and the sizer stops when it is negative at any corner.
 
-The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1, MR2 and MR3 (MR20, MR21, MR22), so they sit at the VDS of MR0. Copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23), so they sit at the VSD of MR7. The PMOS battery stack holds vbatp, the drain of MR22, between 0.63 V (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V corners, so there MR22 runs in triode as a small series resistance and MR3 sits at nearly all of vbatp; MR22 limits MR3's VDS rather than cascoding it, and the headroom check passes over it. MR23 is treated the same way, because a design sized at ss_3v0_m40 leaves it 53 mV at ss_3v0_125; on this design point it keeps 220 mV over VDSAT or more at every corner (sizer's operating points). The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
+The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1, MR2 and MR3 (MR20, MR21, MR22), so they sit at the VDS of MR0. Copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23), so they sit at the VSD of MR7. The PMOS battery stack holds vbatp, the drain of MR22, between 0.63 V (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V corners, so there MR22 runs in triode as a small series resistance and MR3 sits at nearly all of vbatp; MR22 limits MR3's VDS rather than cascoding it, and the headroom check passes over it. MR23 is treated the same way, because a design sized at ss_3v0_m40 leaves it 53 mV at ss_3v0_125; on this design point it keeps 220 mV over VDSAT or more at every corner (the sizer's operating points of the committed design point, read by an uncommitted script). The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
 
 The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners, with the margins taken from the half circuit below. A gain margin above its aim needs no trim once the cascodes sit at their floor. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
 
@@ -162,7 +162,7 @@ The CMFB's large-signal solve takes the sense device's and the sink's currents f
 
 On the committed design point every predicted figure at the 21 study corners is within 0.1 % (0.01 dB, 0.01°) of the prediction before these changes (tests/cases/rauch_2m_predict_before.csv, `test_prediction_as_before_the_dense_tables`), except the common-mode gain at ±0.5 V at fs_3v6_125, 0.35 % higher. There the vcm-side sense device sits 1 mV below a step of the point-by-point lookup, and the gain at vcm is a difference of currents 20 mV apart that straddles it, so the old figure depends on exactly where the solve lands; that case is a strict xfail. The dense tables hold the sense current within 0.04 % and the sink current within 0.0002 % of the point-by-point lookup over the whole range of gates and sources, the sinks' triode region included (`test_dense_tables_against_the_lookup`).
 
-`make bench` printed these on this machine's 8 cores with the tables built, while a pytest run shared the cores:
+`make bench` printed these at commit f4ec0ee (the same sizer as now, before its split into a package) on this machine's 8 cores with the tables built, while a pytest run shared the cores:
 
 | Command | --jobs 8 | --jobs 1 | Peak memory |
 |---|---|---|---|
@@ -185,7 +185,7 @@ The CMFB's large-signal transfer solves both source voltages of one sense pair w
 
 The output common mode (sawless_sizer/commonmode.py) is the current that the CMFB loads must carry less what the sense pairs hand them with both outputs at vcm, over the transconductance of the two sense pairs into cmc. MP3c must carry the pair current plus the current of MN5 less that of MP3, and ML carries MP3c's current at their finger ratio. Each of those currents is iref scaled by the drawn width ratios along its mirror chain and, for the tail M0 and the sinks MT, by the table current at their own VDS over the current of MR0 at its diode voltage; the cascoded mirrors sit at the VDS of their diodes and are taken at their width ratio. `predict` prints the output common mode less vcm at each corner (vocm_mv) with the current that sets it (cmfb_excess_ua), and holds it within targets.vocm_mv of vcm on both sides.
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in fingers of 3.7 µm against MP3's 4.9 µm), which carry about 0.8 % more current per µm in the kit's model at tt_3v3_27; that part of the mirror ratios is left out, so MP3 is predicted 0.4 to 1.0 % high (op bench of make characterise) and the output common mode 1.1 to 7.6 mV low (make compare, worst at sf_3v6_125). The quiescent output current of the stacks is 7 to 33 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 15.6 % high there (make compare against make characterise).
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in fingers of 3.7 µm against MP3's 4.9 µm), which carry about 0.8 % more current per µm in the kit's model at tt_3v3_27 (an uncommitted ngspice operating point of one finger of each width); that part of the mirror ratios is left out, so MP3 is predicted 0.4 to 1.0 % high (op bench of make characterise) and the output common mode 1.1 to 7.6 mV low (make compare, worst at sf_3v6_125). The quiescent output current of the stacks is 7 to 33 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 15.6 % high there (make compare against make characterise).
 
 ### Design file
 
@@ -238,7 +238,7 @@ These figures were printed by `make size` and `make predict` on this repository,
 | supply current, iref included | 1.44 mA | ff_3v6_m40 |
 | differential swing | 3.36 Vpp, bound by the CMFB | ss_3v0_m40 |
 | least VDS - VDSAT | 93 mV (MR8, the MXp copy in the MP3 bias stack) | ff_3v0_125 |
-| wall time | size 91 s, predict 22 s (with the dense CMFB tables, while other jobs shared the cores) | |
+| wall time | size 64.0 s, predict 11.1 s (`make bench` at commit f4ec0ee, see Speed) | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
