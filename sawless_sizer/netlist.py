@@ -21,6 +21,10 @@ PORTS = {
 }
 
 
+# element letters of the kit's KLayout LVS deck, by device kind
+ELEMENTS = {"mos": "M", "mim": "C", "res": "R"}
+
+
 class NetlistError(Exception):
     pass
 
@@ -90,13 +94,44 @@ def render(cell, design, design_path):
         raise NetlistError(f"{design_path}: {cell}: {error.message}") from None
 
 
+def cdl(text):
+    """CDL of a rendered cell netlist, kit devices as elements and the project's cells as X lines."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if line.startswith("+"):
+            raise NetlistError(f"line {number}: continuation lines are not converted")
+        if not fields or fields[0][0] not in "xX":
+            lines.append(line)
+            continue
+
+        # the model is the last field before the parameters
+        nets = [field for field in fields[1:] if "=" not in field]
+        if len(nets) < 2 or any("=" in field for field in fields[1:len(nets) + 1]):
+            raise NetlistError(f"line {number}: cannot read instance {fields[0]}")
+        model = nets[-1]
+        if model in PORTS:
+            lines.append(line)
+            continue
+        if model not in kit.DEVICES:
+            raise NetlistError(f"line {number}: {fields[0]} is a {model}, neither a kit device nor a cell")
+
+        # The deck drops the element letter from the name, so XM1a becomes MM1a and reports as M1A.
+        # It reads w, l, m and b as the views write them and ignores ng.
+        letter = ELEMENTS[kit.DEVICES[model]["kind"]]
+        lines.append(" ".join([letter + fields[0][1:], *fields[1:]]))
+    return "\n".join(lines) + "\n"
+
+
 def write(design, design_path, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {cell: render(cell, design, design_path) for cell in PORTS}
+    views = {cell: (text, cdl(text)) for cell, text in texts.items()}
     written = []
-    for cell, text in texts.items():
-        path = folder / f"{cell}.spice"
-        path.write_text(text)
-        written.append(path)
+    for cell, (spice, circuit) in views.items():
+        for suffix, content in ((".spice", spice), (".cdl", circuit)):
+            path = folder / f"{cell}{suffix}"
+            path.write_text(content)
+            written.append(path)
     return written

@@ -1,0 +1,44 @@
+* ota_core, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
+.subckt ota_core inp inn outp outn cmc vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss
+
+* input pair into the PMOS cascode sources, and its tail
+xpair inp inn bpp bpn tail vss ota_pair
+MM0 tail vbt vss vss sg13_hv_nmos w=4.94u l=2.0u ng=1 m=48
+
+* Ahuja capacitors from each output to its two cascode sources
+xca outp outn bpp bnp bpn bnn vss ota_ca
+
+* neutralising capacitors from each input to the pair drain of the other half
+CCNa bpp inn cap_cmim w=23.865u l=23.865u m=1
+CCNb bpn inp cap_cmim w=23.865u l=23.865u m=1
+
+* input capacitor between the inputs, in two halves turned opposite ways
+CCIa inp inn cap_cmim w=22.305u l=22.305u m=2
+CCIb inn inp cap_cmim w=22.305u l=22.305u m=2
+
+* summing circuit of outp, MP3c on cmc
+MMP3a bpp vbp vdd vdd sg13_hv_pmos w=4.915u l=1.0u ng=1 m=9
+MMP3ca bpp cmc vdd vdd sg13_hv_pmos w=4.915u l=1.0u ng=1 m=28
+MMXpa cpp vbpc bpp vdd sg13_hv_pmos w=4.95u l=0.5u ng=1 m=8
+MMXna cnp vbnc bnp vss sg13_hv_nmos w=4.64u l=0.5u ng=1 m=13
+MMN5a bnp vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
+
+* floating battery and push-pull output of outp
+MMBpa cnp vbatp cpp vdd sg13_hv_pmos w=4.725u l=0.5u ng=1 m=4
+MMBna cpp vbatn cnp vss sg13_hv_nmos w=4.795u l=0.5u ng=1 m=1
+MMOpa outp cpp vdd vdd sg13_hv_pmos w=4.775u l=0.4u ng=1 m=15
+MMOna outp cnp vss vss sg13_hv_nmos w=4.525u l=0.45u ng=1 m=5
+
+* summing circuit of outn, MP3c on cmc
+MMP3b bpn vbp vdd vdd sg13_hv_pmos w=4.915u l=1.0u ng=1 m=9
+MMP3cb bpn cmc vdd vdd sg13_hv_pmos w=4.915u l=1.0u ng=1 m=28
+MMXpb cpn vbpc bpn vdd sg13_hv_pmos w=4.95u l=0.5u ng=1 m=8
+MMXnb cnn vbnc bnn vss sg13_hv_nmos w=4.64u l=0.5u ng=1 m=13
+MMN5b bnn vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
+
+* floating battery and push-pull output of outn
+MMBpb cnn vbatp cpn vdd sg13_hv_pmos w=4.725u l=0.5u ng=1 m=4
+MMBnb cpn vbatn cnn vss sg13_hv_nmos w=4.795u l=0.5u ng=1 m=1
+MMOpb outn cpn vdd vdd sg13_hv_pmos w=4.775u l=0.4u ng=1 m=15
+MMOnb outn cnn vss vss sg13_hv_nmos w=4.525u l=0.45u ng=1 m=5
+.ends ota_core

@@ -1,0 +1,18 @@
+* rauch_net, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
+* R1 and R2 as rppd strips, C1 and C2 as cap_cmim arrays, top plate first
+.subckt rauch_net xp xn vgp vgn outp outn vss
+
+* half p, C2 with its bottom plate on the output
+RR1p xp vgp vss rppd w=1u l=33.4u b=0 m=1
+RR2p xp outp vss rppd w=1u l=19.2u b=0 m=1
+CC2p vgp outp cap_cmim w=6u l=6u m=36
+
+* half n, C2 with its bottom plate on the output
+RR1n xn vgn vss rppd w=1u l=33.4u b=0 m=1
+RR2n xn outn vss rppd w=1u l=19.2u b=0 m=1
+CC2n vgn outn cap_cmim w=6u l=6u m=36
+
+* C1 between the inputs, half of its units turned each way
+CC1a xp xn cap_cmim w=20u l=20u m=31
+CC1b xn xp cap_cmim w=20u l=20u m=30
+.ends rauch_net
