@@ -21,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 # a design point written before its prediction missed a limit must not count as built
 .DELETE_ON_ERROR:
 
-.PHONY: all tables size predict netlist layout characterise compare test guard-ring bench study-ahuja-zeros study-table-accuracy clean
+.PHONY: all tables size predict netlist layout characterise compare test guard-ring lvs-klayout bench study-ahuja-zeros study-table-accuracy clean
 
 all: tables size predict netlist layout
 
@@ -74,9 +74,15 @@ build/gds/%.gds: $(POINT) $(SOURCES)
 guard-ring: $(VENV)/installed
 	$(PY) rules/guard_ring.py build/gds/ota_pair.gds ota_pair
 
+# the kit's KLayout LVS deck on every drawn cell, with the Python that has the klayout module
+lvs-klayout:
+	@test -n "$(PYTHON_EXE)" || { echo "lvs-klayout: PYTHON_EXE is not set, set it to a Python that can import klayout.db" >&2; exit 1; }
+	$(PYTHON_EXE) rules/lvs_klayout.py $(CELLS)
+
 test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory guard-ring
+	$(MAKE) --no-print-directory lvs-klayout
 	$(MAKE) --no-print-directory characterise compare
 
 # wall time and peak memory of size and predict, with all cores and with one
