@@ -24,8 +24,8 @@ def _number(path, table, section, key, positive=True, grid=False):
         _fail(path, name, f"must be a number, not {value!r}")
     if positive and value <= 0:
         _fail(path, name, f"must be positive, not {value}")
-    if grid and not kit.on_grid(value):
-        _fail(path, name, f"{value} um is not a multiple of the {kit.GRID} um grid")
+    if grid and not kit.on_size_grid(value):
+        _fail(path, name, f"{value} um is not a multiple of the {kit.SIZE_GRID} um grid of drawn sizes")
     return float(value)
 
 
@@ -70,11 +70,12 @@ def _pair(path, data):
     if pair["l"] < limits["lmin"]:
         _fail(path, f"{section}.l", f"{pair['l']} um is below the smallest length {limits['lmin']} um")
     finger_w = pair["w"] / pair["fingers"]
-    if not kit.on_grid(finger_w):
-        _fail(path, f"{section}.fingers", f"a finger of {pair['w']} / {pair['fingers']} um is off the grid")
+    if not kit.on_size_grid(finger_w):
+        _fail(path, f"{section}.fingers", f"a finger of {pair['w']} / {pair['fingers']} um is off the "
+              f"{kit.SIZE_GRID} um grid of drawn sizes")
     if finger_w < limits["wmin"]:
         _fail(path, f"{section}.fingers", f"a finger of {finger_w} um is below {limits['wmin']} um")
-    pair["finger_w"] = kit.snap(finger_w)
+    pair["finger_w"] = kit.snap_size(finger_w)
     return pair
 
 
@@ -154,6 +155,11 @@ def _network(path, data):
         _fail(path, name, "missing table")
     found = {key: _number(path, table, name, key) for key in ("r1_squares", "r2_squares")}
     found["resistor_width"] = _number(path, table, name, "resistor_width", grid=True)
+    for key in ("r1_squares", "r2_squares"):
+        length = found[key] * found["resistor_width"]
+        if not kit.on_size_grid(length):
+            _fail(path, f"{name}.{key}", f"a strip of {length:.6g} um is not a multiple of the {kit.SIZE_GRID} um "
+                  "grid of drawn sizes")
     for key in ("c1_units", "c2_units"):
         found[key] = _integer(path, table, name, key)
     limits = kit.DEVICES["cap_cmim"]
@@ -162,7 +168,7 @@ def _network(path, data):
         if not isinstance(unit, list) or len(unit) != 2:
             _fail(path, f"{name}.{key}", f"must be the unit's width and length in um, not {unit!r}")
         for side in unit:
-            if isinstance(side, bool) or not isinstance(side, (int, float)) or not kit.on_grid(side) \
+            if isinstance(side, bool) or not isinstance(side, (int, float)) or not kit.on_size_grid(side) \
                     or not limits["smin"] <= side <= limits["smax"]:
                 _fail(path, f"{name}.{key}", f"{side!r} um is not a cap_cmim side on the grid from "
                       f"{limits['smin']} to {limits['smax']} um")
@@ -257,8 +263,9 @@ def _values(path, data, section, keys, inclusive=False, grid=()):
     for key, (low, high) in keys.items():
         zero = low is None
         values[key] = _bounded(path, table, section, key, 0.0 if zero else low, high, not (inclusive or zero))
-        if key in grid and not kit.on_grid(values[key]):
-            _fail(path, f"{section}.{key}", f"{values[key]} um is not a multiple of the {kit.GRID} um grid")
+        if key in grid and not kit.on_size_grid(values[key]):
+            _fail(path, f"{section}.{key}", f"{values[key]} um is not a multiple of the {kit.SIZE_GRID} um grid "
+                  "of drawn sizes")
     return values
 
 

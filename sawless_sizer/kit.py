@@ -1,5 +1,6 @@
 """IHP SG13G2 facts used by the netlist and layout writers."""
 
+import math
 import os
 from pathlib import Path
 
@@ -7,6 +8,10 @@ NAME = "ihp-sg13g2"
 
 # manufacturing grid, um
 GRID = 0.005
+
+# Magic's generators round device sizes to 10 nm, and the kit's KLayout LVS deck compares W exactly,
+# so every drawn width, length and MIM side lies on this grid
+SIZE_GRID = 0.01
 
 # devices the project may draw, with their kind and smallest sizes in um
 DEVICES = {
@@ -65,3 +70,13 @@ def on_grid(value):
 
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
+
+
+def on_size_grid(value):
+    steps = value / SIZE_GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def snap_size(value):
+    """Nearest device size on the 10 nm grid, halves rounded up as Magic's generators round them."""
+    return round(math.floor(value / SIZE_GRID + 0.5 + 1e-9) * SIZE_GRID, 6)

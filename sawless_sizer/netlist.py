@@ -27,7 +27,7 @@ class NetlistError(Exception):
 
 def _strip(squares, width):
     """An rppd strip of squares at width um, its length on the grid."""
-    return {"w": f"{width:g}", "l": f"{kit.snap(squares * width):g}"}
+    return {"w": f"{width:g}", "l": f"{kit.snap_size(squares * width):g}"}
 
 
 def _bias_devices(design):

@@ -26,5 +26,5 @@ class SizingError(Exception):
 def fingers(width, finger_max, multiple=1):
     """Fingers (a whole multiple of multiple) and finger width on the grid for a total width in um."""
     count = multiple * max(1, math.ceil(width / (finger_max * multiple)))
-    finger = kit.snap(width / count)
+    finger = kit.snap_size(width / count)
     return count, finger

@@ -5,6 +5,11 @@ from .common import COPIES, CORE, NAMES, SizingError, fingers
 from .equations import bias_widths, control_fingers
 
 
+# Rows of ota_bias and ota_cmfb place every device's fingers in two mirrored halves about the row's centre,
+# so each of them is drawn in an even number of fingers
+CENTRED = 2
+
+
 def _draw(design, group, name, w, current, instances, multiple=1, hint="lower its gm/ID"):
     """One drawn device of a group's geometry, with its width, fingers and current."""
     spec = design["groups"][group]
@@ -41,14 +46,15 @@ def draw_cmfb(design, w, flows, squares, source):
     """
     devices = {}
     for group, instances in (("sense", 4), ("cmfb_sink", 4), ("cmfb_load", 2), ("cmfb_cascode", 2)):
-        devices[group] = _draw(design, COPIES.get(group, group), NAMES[group], w[group], flows[group], instances)
+        devices[group] = _draw(design, COPIES.get(group, group), NAMES[group], w[group], flows[group], instances,
+                               CENTRED)
         devices[group]["group"] = group
-    count = max(1, round(source["control_fingers"] / design["cmfb"]["ratio"]))
+    count = CENTRED * max(1, round(source["control_fingers"] / design["cmfb"]["ratio"] / CENTRED))
     devices["cmfb_load"].update(fingers=count, m=count, finger_w=source["finger_w"],
                                 w=kit.snap(count * source["finger_w"]))
     width = design["layout"]["resistor_width"]
     return {"devices": devices, "resistor": {"device": "rppd", "squares": squares, "w": width,
-                                             "l": kit.snap(squares * width), "instances": 2},
+                                             "l": kit.snap_size(squares * width), "instances": 2},
             "controls": "MP3c", "ratio": design["cmfb"]["ratio"]}
 
 
@@ -57,7 +63,7 @@ def draw_bias(design, densities):
     w, flows = bias_widths(design, densities)
     devices = {}
     for name, (group, gate, drain, source, _) in bias.DEVICES.items():
-        devices[name] = _draw(design, group, name, w[name], flows[name], 1, hint="raise bias.branch")
+        devices[name] = _draw(design, group, name, w[name], flows[name], 1, CENTRED, hint="raise bias.branch")
         devices[name].update(group=group, gate=gate, drain=drain, source=source)
     return {"iref": design["bias"]["iref"], "branch": design["bias"]["branch"], "devices": devices,
             "nets": dict(bias.NETS)}

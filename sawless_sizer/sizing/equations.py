@@ -192,7 +192,7 @@ def unit_side(capacitance, units, passive):
     per_unit = capacitance / units
     area, perimeter = passive["carea"], passive["cperim"]
     side = (-4 * perimeter + math.sqrt(16 * perimeter**2 + 4 * area * per_unit)) / (2 * area)
-    return kit.snap(side)
+    return kit.snap_size(side)
 
 
 # small-signal values of one half
