@@ -15,7 +15,7 @@ TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/tablebuild.py 
 	sawless_sizer/templates/sweep.spice.j2 sawless_sizer/templates/mismatch.spice.j2 \
 	sawless_sizer/templates/passives.spice.j2)
 JOBS ?= $(shell nproc)
-CELLS := ota_pair ota_ca
+CELLS := ota_pair ota_ca ota_bias ota_cmfb
 GDS := $(CELLS:%=build/gds/%.gds)
 
 # a design point written before its prediction missed a limit must not count as built

@@ -12,7 +12,7 @@ from . import (bench, characterise, compare, corners, design, layout, magic, net
                sizing, tablebuild, tables)
 from .lookup import Tables
 
-CELLS = ("ota_pair", "ota_ca")
+CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb")
 
 
 def _netlist(args):
@@ -27,8 +27,12 @@ def _layout(args):
     for cell in cells:
         if cell == "ota_pair":
             sketch, _ = layout.draw_pair(point["ota_pair"], args.design, args.build)
-        else:
+        elif cell == "ota_ca":
             sketch, _ = layout.draw_ca(point["ota_ca"], args.design, args.build)
+        elif cell == "ota_bias":
+            sketch, _ = layout.draw_bias(point["bias"], args.design, args.build)
+        else:
+            sketch, _ = layout.draw_cmfb(point["cmfb"], args.design, args.build)
         gds = layout.write_cell(sketch, args.build, args.gds)
         print(f"layout: wrote {gds}")
 

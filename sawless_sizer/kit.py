@@ -36,6 +36,12 @@ RING_CONTACT_INSET = 0.1
 RING_SPACE = 0.6
 NWELL_OVER_RING = 0.62
 
+# GDS layers that the project reads or adds after Magic
+GDS = {"GatPoly": (5, 0), "PolyRes": (128, 0), "EXTBlock": (111, 0)}
+
+# EXTBlock over an rppd body and its heads, um; the kit's LVS deck then extracts the drawn length
+EXTBLOCK_OVER_RESISTOR = 0.18
+
 # routing layers in Magic's names, lowest first
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7"]
 VIAS = {

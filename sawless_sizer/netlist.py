@@ -4,7 +4,7 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined, UndefinedError
 
-from . import kit, placement
+from . import floorplan, kit, placement
 
 TEMPLATES = Environment(loader=PackageLoader("sawless_sizer", "templates"), undefined=StrictUndefined, keep_trailing_newline=True)
 
@@ -38,6 +38,12 @@ def _bias_devices(design):
         bulk = "vdd" if kit.DEVICES[device["device"]]["polarity"] == "p" else "vss"
         found.append((name, {**device, **nets, "bulk": bulk}))
     return found
+
+
+def _dummies(rows):
+    """Dummy fingers of a cell drawn in rows, one instance per kit device, length, width and rail."""
+    return [{"name": f"MD{index + 1}", "rail": rail, "device": device, "l": l, "finger_w": width, "fingers": count}
+            for index, ((device, l, width, rail), count) in enumerate(floorplan.dummies(rows).items())]
 
 
 def _network(design):
@@ -78,9 +84,11 @@ def render(cell, design, design_path):
             cmfb = design["cmfb"]
             resistor = {"device": cmfb["resistor"]["device"], "w": f"{cmfb['resistor']['w']:g}",
                         "l": f"{cmfb['resistor']['l']:g}"}
-            return template.render(devices=cmfb["devices"], resistor=resistor, **common)
+            dummies = _dummies(floorplan.cmfb_rows(cmfb))
+            return template.render(devices=cmfb["devices"], resistor=resistor, dummies=dummies, **common)
         if cell == "ota_bias":
-            return template.render(devices=_bias_devices(design), **common)
+            dummies = _dummies(floorplan.bias_rows(design["bias"]))
+            return template.render(devices=_bias_devices(design), dummies=dummies, **common)
         if cell == "rauch_net":
             return template.render(**_network(design), **common)
         return template.render(**common)

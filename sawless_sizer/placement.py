@@ -74,3 +74,49 @@ def ring(inner, space=kit.RING_SPACE, width=kit.RING_WIDTH):
             (ix1, oy0, ox1, oy1),
         ],
     }
+
+
+def mirrored(counts):
+    """Row core of several devices, each split into two halves mirrored about the centre.
+
+    counts maps a device letter to its finger count, in the order in which the letters should first appear.
+    Every device's centroid lands on the row's centre, and the fingers of each half are spread evenly.
+    """
+    for mark, count in counts.items():
+        if mark == DUMMY or len(mark) != 1 or not mark.isalpha():
+            raise PlacementError(f"{mark!r} cannot name a device, use one letter other than {DUMMY}")
+        if count <= 0 or count % 2:
+            raise PlacementError(f"device {mark} has {count} fingers, which cannot be split into two mirrored halves "
+                                 "about the row's centre, use an even count")
+    halves = {mark: count // 2 for mark, count in counts.items()}
+    length = sum(halves.values())
+    placed = dict.fromkeys(halves, 0)
+    half = ""
+    for step in range(1, length + 1):
+        # place the device that lags furthest behind its even share
+        mark = max(halves, key=lambda key: halves[key] * step / length - placed[key])
+        placed[mark] += 1
+        half += mark
+    return half + half[::-1]
+
+
+def check_row(pattern, fingers):
+    """Marks of a row pattern such as 'D A B B A D', checked against the finger count of each device letter."""
+    marks = pattern.replace(" ", "")
+    if not marks:
+        raise PlacementError("the row pattern is empty")
+    unknown = sorted(set(marks) - set(fingers) - {DUMMY})
+    if unknown:
+        raise PlacementError(f"the pattern {pattern!r} places {', '.join(unknown)}, which is no device of the row")
+    if marks[0] != DUMMY or marks[-1] != DUMMY:
+        raise PlacementError(f"the pattern {pattern!r} must begin and end with a dummy {DUMMY}")
+    core = marks.strip(DUMMY)
+    if DUMMY in core:
+        raise PlacementError(f"the pattern {pattern!r} has a dummy inside the row, dummies stand at its ends only")
+    for mark, count in fingers.items():
+        found = core.count(mark)
+        if found == 0:
+            raise PlacementError(f"device {mark} is missing from the pattern {pattern!r}")
+        if found != count:
+            raise PlacementError(f"device {mark} has {count} fingers, the pattern {pattern!r} places {found}")
+    return marks

@@ -25,4 +25,14 @@ XMR20 vbp iref nvbp vss sg13_hv_nmos w=3.7u l=0.5u ng=1 m=2
 XMR21 vbpc iref nvbpc vss sg13_hv_nmos w=3.7u l=0.5u ng=1 m=2
 XMR22 vbatp iref nbatp vss sg13_hv_nmos w=3.7u l=0.5u ng=1 m=2
 XMR23 vbatn vbpc pbatn vdd sg13_hv_pmos w=2.42u l=0.5u ng=1 m=2
+
+* dummy fingers at the row ends, tied to their rail
+XMD1 vss vss vss vss sg13_hv_nmos w=3.63u l=2.0u ng=1 m=2
+XMD2 vss vss vss vss sg13_hv_nmos w=3.7u l=0.5u ng=1 m=2
+XMD3 vss vss vss vss sg13_hv_nmos w=1.56u l=5.0u ng=1 m=2
+XMD4 vss vss vss vss sg13_hv_nmos w=0.35u l=0.45u ng=1 m=2
+XMD5 vdd vdd vdd vdd sg13_hv_pmos w=2.79u l=1.0u ng=1 m=2
+XMD6 vdd vdd vdd vdd sg13_hv_pmos w=2.42u l=0.5u ng=1 m=2
+XMD7 vdd vdd vdd vdd sg13_hv_pmos w=3.95u l=5.0u ng=1 m=2
+XMD8 vdd vdd vdd vdd sg13_hv_pmos w=1.12u l=0.4u ng=1 m=2
 .ends ota_bias

@@ -21,4 +21,10 @@ XMLc mlc cmc vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=28
 XMKc cmc vbpc mlc vdd sg13_hv_pmos w=4.99u l=0.5u ng=1 m=12
 XMLr mlr cmr vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=28
 XMKr cmr vbpc mlr vdd sg13_hv_pmos w=4.99u l=0.5u ng=1 m=12
+
+* dummy fingers at the row ends, tied to their rail
+XMD1 vss vss vss vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=2
+XMD2 vss vss vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=4
+XMD3 vdd vdd vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=2
+XMD4 vdd vdd vdd vdd sg13_hv_pmos w=4.99u l=0.5u ng=1 m=2
 .ends ota_cmfb

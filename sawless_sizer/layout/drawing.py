@@ -186,4 +186,36 @@ def write_cell(sketch, folder, gds_folder):
     magic.run(script, folder, f"{sketch.cell}.out")
     if not gds.exists():
         raise magic.MagicError(f"magic wrote no {gds}")
+    add_extblock(gds, sketch.cell)
     return gds
+
+
+def add_extblock(gds, cell):
+    """Cover every rppd body and its poly heads with EXTBlock, which Magic does not write.
+
+    Without it the kit's KLayout LVS deck sees no resistor. Returns the number of bodies covered.
+    """
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise magic.MagicError(f"{gds} has no cell {cell}")
+    bodies = _region(layout, top, kit.GDS["PolyRes"])
+    if bodies.is_empty():
+        return 0
+    grow = int(round(kit.EXTBLOCK_OVER_RESISTOR / layout.dbu))
+    poly = _region(layout, top, kit.GDS["GatPoly"])
+    heads = poly.interacting(bodies.sized(1))
+    block = (bodies + heads).merged().sized(grow)
+    top.shapes(layout.layer(*kit.GDS["EXTBlock"])).insert(block)
+    layout.write(str(gds))
+    return bodies.count()
+
+
+def _region(layout, cell, spec):
+    import klayout.db as db
+
+    index = layout.find_layer(*spec)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()

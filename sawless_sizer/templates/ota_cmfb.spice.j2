@@ -19,4 +19,9 @@ XRS{{ index }} s{{ index }}o s{{ index }}r vss {{ resistor.device }} w={{ resist
 {{- mos("MKc", "cmc vbpc mlc vdd", devices.cmfb_cascode) }}
 {{- mos("MLr", "mlr cmr vdd vdd", devices.cmfb_load) }}
 {{- mos("MKr", "cmr vbpc mlr vdd", devices.cmfb_cascode) }}
+
+* dummy fingers at the row ends, tied to their rail
+{%- for dummy in dummies %}
+X{{ dummy.name }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.device }} w={{ dummy.finger_w }}u l={{ dummy.l }}u ng=1 m={{ dummy.fingers }}
+{%- endfor %}
 .ends ota_cmfb
