@@ -15,4 +15,4 @@ def draw_bias(bias, design_path, folder):
             floor.finger(row.device, width, row.l)
     rings = [floor.add_row(row) for row in rows]
     floor.finish(netlist.PORTS["ota_bias"])
-    return sketch, {"rows": rows, "rings": rings, "ports": sketch.ports}
+    return sketch, {"rows": rows, "rings": rings, "floor": floor, "ports": sketch.ports}

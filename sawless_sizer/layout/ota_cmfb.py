@@ -24,4 +24,5 @@ def draw_cmfb(cmfb, design_path, folder):
         else:
             rings.append(floor.add_row(rows[name]))
     floor.finish(netlist.PORTS["ota_cmfb"])
-    return sketch, {"rows": list(rows.values()), "rings": rings, "ports": sketch.ports}
+    drawn = [rows[name] for name in ORDER if name in rows]
+    return sketch, {"rows": drawn, "rings": rings, "floor": floor, "ports": sketch.ports}
