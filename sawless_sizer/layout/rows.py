@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import kit, placement
 from ..floorplan import Row, RowError
-from .drawing import PAD, STRAP_PITCH, STRAP_WIDTH, Sketch, _params, _union, probe_device
+from .drawing import PAD, Sketch, _params, _union, probe_device
 
 # one-finger devices with their terminals on metal1 only, gate contact below the channel
 FINGER = {"nf": 1, "m": 1, "guard": 0, "topc": 0, "botc": 1, "viasrc": 0, "viadrn": 0, "viagate": 0}
@@ -25,6 +25,8 @@ ROW_GAP = {("n", "n"): 1.6, ("n", "p"): 2.0, ("p", "n"): 2.0, ("p", "p"): 3.1}
 
 # channel of straps left of the rows
 CHANNEL_GAP = 1.2
+STRAP_WIDTH = 0.5
+STRAP_PITCH = 1.0
 PORT_LENGTH = 2.0
 
 METAL_LAYERS = ("metal1", "polycont", "ndiffc", "pdiffc", "hvndiffc", "hvpdiffc")
@@ -245,7 +247,7 @@ class Floor:
             if net in ports and high - low < PORT_LENGTH:
                 middle = (low + high) / 2
                 low, high = middle - PORT_LENGTH / 2, middle + PORT_LENGTH / 2
-            boxes[net] = sketch.strap("metal3", x, low - PAD / 2, high + PAD / 2)
+            boxes[net] = sketch.strap("metal3", x, low - PAD / 2, high + PAD / 2, STRAP_WIDTH)
         sketch.comment("ports")
         for net in ports:
             box = boxes[net]
