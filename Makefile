@@ -17,6 +17,8 @@ TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/tablebuild.py 
 JOBS ?= $(shell nproc)
 CELLS := ota_pair ota_ca
 GDS := $(CELLS:%=build/gds/%.gds)
+# drawn cells that hold transistors, the ones the guard ring rule judges
+RING_CELLS := ota_pair
 
 # a design point written before its prediction missed a limit must not count as built
 .DELETE_ON_ERROR:
@@ -72,7 +74,7 @@ build/gds/%.gds: $(POINT) $(SOURCES)
 
 # judges whatever GDS is built, so a damaged copy is never rebuilt first
 guard-ring: $(VENV)/installed
-	$(PY) rules/guard_ring.py build/gds/ota_pair.gds ota_pair
+	$(PY) rules/guard_ring.py $(foreach cell,$(RING_CELLS),build/gds/$(cell).gds $(cell))
 
 test: all
 	$(PY) -m pytest -q tests

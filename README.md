@@ -27,7 +27,7 @@ make test   # unit tests and the project's own checks
 | `make predict` | writes the figures of the 21 study corners to build/predict/rauch_2m.csv |
 | `make netlist` | writes the netlists of the eight cells to views/ from the design point |
 | `make layout` | writes build/layout/CELL.tcl and build/gds/CELL.gds through Magic |
-| `make guard-ring` | runs the KLayout guard ring rule on build/gds/ota_pair.gds |
+| `make guard-ring` | runs the KLayout guard ring rule on the GDS of every drawn cell that holds transistors (RING_CELLS in the Makefile) |
 | `make characterise` | runs the benches on the netlists in views/ at the 21 study corners into build/characterise/rauch_2m.csv and holds every binding row at each of them |
 | `make compare` | compares build/predict/rauch_2m.csv with the characterisation into build/compare/rauch_2m.csv |
 | `make test` | builds, runs pytest, the guard ring rule, characterise and compare |
@@ -340,6 +340,18 @@ These are the worst mismatches printed by `make compare` on this repository's de
 The half circuit lands within 1.6 % in crossover, 1.3° in phase margin and 1.3 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 1.1 to 7.6 mV below the op bench, most at 125 °C, because the tables leave out the narrow fingers of the bias mirrors. The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.51 dB (ss_3v0_125), phase margin 67.91° (ff_3v6_m40) and gain margin 15.32 dB (ff_3v0_m40) of the differential loop, 67.55° and 20.07 dB of the common-mode loop (ff_3v0_125), noise 10.35 nV/√Hz at most (ss_3v0_125), supply 1.333 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.057 mV (tt_3v3_27) and 1.042 mV (sf_3v0_m40), and start-up error 18.3 mV at most (ss_3v0_125). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 225 s on 8 cores for its 290 runs while a pytest run shared the cores; the start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
 The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 3.7 % high at ss_3v0_125 and 15.6 % high at ff_3v6_m40, both strict xfails (sizer:supply_prediction in signoff/pending).
+
+## Guard rings
+
+rules/guard_ring.py is a KLayout rule that judges the drawn cells that hold transistors, the cells listed in RING_CELLS in the Makefile. `make guard-ring` runs it on build/gds/CELL.gds of each of them and prints one PASS or FAIL line per cell, and it exits non-zero when any cell fails. You can run it on other files with `.venv/bin/python rules/guard_ring.py GDS CELL [GDS CELL ...]`. The rule reads each cell flat and takes every piece of GatPoly over Activ as a gate, an NMOS gate when it lies outside NWell and a PMOS gate when it lies inside.
+
+| Gates | Must lie in the hole of |
+|---|---|
+| NMOS | the innermost closed p+ ring around them (Activ under pSD outside NWell), and that ring must hold no other p+ diffusion |
+| PMOS | a closed n+ ring (Activ in the n-well, not under pSD) inside their own n-well, which must hold every PMOS gate of that well |
+| every NMOS gate of ota_pair | one closed p+ ring, the input pair's own |
+
+Each of these rings needs contacts under Metal1 on all four sides. The innermost ring is taken so that an outer ring around several rows never stands in for the open or missing ring of one row. Metal1 and Metal2 may cross a ring, but GatPoly across it opens its diffusion. A gate across an n-well edge fails, and so does a cell with no gates, so ota_ca, which holds only MIM capacitors, is not in RING_CELLS. A missing or unreadable GDS and a missing cell fail as well. A failure names the cell, the kind of ring, how many gates lie outside it and where one of them is, in µm.
 
 ## Sign-off
 
