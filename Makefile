@@ -18,7 +18,7 @@ JOBS ?= $(shell nproc)
 CELLS := ota_pair ota_ca ota_bias ota_cmfb
 GDS := $(CELLS:%=build/gds/%.gds)
 # drawn cells that hold transistors, the ones the guard ring rule judges
-RING_CELLS := ota_pair
+RING_CELLS := ota_pair ota_bias ota_cmfb
 
 # a design point written before its prediction missed a limit must not count as built
 .DELETE_ON_ERROR:

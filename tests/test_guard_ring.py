@@ -292,3 +292,47 @@ def test_cut_short_file_fails(tmp_path, size):
     short = tmp_path / "short.gds"
     short.write_bytes(built_pair().read_bytes()[:size])
     assert_fails(run(RULE, short, "ota_pair"), "ota_pair", "cannot read")
+
+
+def cut_ring_side(path, cell, polarity):
+    """Cut a 1 um gap into the right side of the first ring of one polarity among the cell's own shapes."""
+    import klayout.db as db
+
+    layout = db.Layout(True)
+    layout.read(str(path))
+    top = layout.cell(cell)
+    activ = db.Region(top.shapes(layout.find_layer(1, 0))).merged()
+    psd = db.Region(top.shapes(layout.find_layer(14, 0)))
+    well = db.Region(top.shapes(layout.find_layer(31, 0)))
+    rings = (activ & psd) - well if polarity == "p" else (activ & well) - psd
+    loops = sorted((polygon for polygon in rings.merged().each() if polygon.holes()), key=lambda p: p.bbox().bottom)
+    box = loops[0].bbox()
+    gap = int(round(1.0 / layout.dbu))
+    middle = box.center().y
+    cut = db.Region(db.Box(box.right - 2 * gap, middle - gap // 2, box.right + gap, middle + gap // 2))
+    for spec in ((1, 0), (14, 0), (6, 0), (8, 0)):
+        index = layout.find_layer(*spec)
+        if index is None:
+            continue
+        shapes = top.shapes(index)
+        kept = db.Region(shapes) - cut
+        shapes.clear()
+        shapes.insert(kept)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("cell, polarity, problem", [
+    ("ota_bias", "p", "NMOS"), ("ota_bias", "n", "PMOS"), ("ota_cmfb", "p", "NMOS"), ("ota_cmfb", "n", "PMOS"),
+])
+def test_gap_in_a_built_row_ring_fails(tmp_path, cell, polarity, problem):
+    copy = tmp_path / f"{cell}.gds"
+    shutil.copy(built(cell), copy)
+    cut_ring_side(copy, cell, polarity)
+    result = run(RULE, copy, cell)
+    assert_fails(result, cell, problem)
+
+
+@pytest.mark.parametrize("cell", ["ota_bias", "ota_cmfb"])
+def test_built_rows_pass(cell):
+    result = run(RULE, built(cell), cell)
+    assert_passes(result, cell, "closed n+ rings around")
