@@ -15,8 +15,10 @@ TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/tablebuild.py 
 	sawless_sizer/templates/sweep.spice.j2 sawless_sizer/templates/mismatch.spice.j2 \
 	sawless_sizer/templates/passives.spice.j2)
 JOBS ?= $(shell nproc)
-CELLS := ota_pair ota_ca
+CELLS := ota_pair ota_ca ota_bias ota_cmfb
 GDS := $(CELLS:%=build/gds/%.gds)
+# drawn cells that hold transistors, the ones the guard ring rule judges
+RING_CELLS := ota_pair ota_bias ota_cmfb
 
 # a design point written before its prediction missed a limit must not count as built
 .DELETE_ON_ERROR:
@@ -72,7 +74,7 @@ build/gds/%.gds: $(POINT) $(SOURCES)
 
 # judges whatever GDS is built, so a damaged copy is never rebuilt first
 guard-ring: $(VENV)/installed
-	$(PY) rules/guard_ring.py build/gds/ota_pair.gds ota_pair
+	$(PY) rules/guard_ring.py $(foreach cell,$(RING_CELLS),build/gds/$(cell).gds $(cell))
 
 # the kit's KLayout LVS deck on every drawn cell, with the Python that has the klayout module
 lvs-klayout:
