@@ -82,6 +82,13 @@ def test_built_cells_make_the_check_pass(built_runs):
     assert result.returncode == 0
 
 
+def test_make_checks_the_drawn_cells():
+    found = re.search(r"^CELLS := (.+)$", (ROOT / "Makefile").read_text(), re.M)
+    assert found, "no CELLS in the Makefile"
+    print(f"Makefile CELLS: {found.group(1)}")
+    assert found.group(1).split() == list(CELLS)
+
+
 # damaged inputs
 
 def test_finger_width_moved_by_10_nm_fails(tmp_path):
@@ -103,7 +110,7 @@ def test_finger_width_moved_by_10_nm_fails(tmp_path):
             in reason)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ["ota_pair", "ota_ca"])
 def test_device_removed_from_the_layout_fails(tmp_path, cell):
     folder = copy_cell(cell, tmp_path / "removed")
     layout = db.Layout()
