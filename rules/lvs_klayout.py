@@ -5,9 +5,9 @@ import argparse
 import os
 import re
 import signal
+import shutil
 import subprocess
 import sys
-import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -171,7 +171,7 @@ def run(cell, gds, netlist, folder, timeout=TIMEOUT):
         output, _ = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
         stop(process)
-        raise LvsError(f"run_lvs.py timed out after {timeout} s") from None
+        raise LvsError(f"run_lvs.py timed out after {timeout:g} s") from None
     seconds = time.monotonic() - start
     (folder / "run_lvs.txt").write_text(output)
     if process.returncode != 0:

@@ -11,7 +11,7 @@ The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the
 
 ## Building
 
-You need ngspice, Magic, Netgen and KLayout on the PATH, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 or newer. Two commands do the rest:
+You need ngspice, Magic, Netgen and KLayout on the PATH, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or newer, and `PYTHON_EXE` set to a Python that can import klayout.db, which runs the kit's KLayout LVS deck. Two commands do the rest:
 
 ```sh
 make        # virtual environment, tables, design point, prediction, netlists in views/, layouts in build/gds/
@@ -25,12 +25,13 @@ make test   # unit tests and the project's own checks
 | `make tables` | builds the gm/ID tables, the Pelgrom coefficients and the passive corner factors in build/tables/ |
 | `make size` | sizes designs/rauch_2m.toml into the design point build/design/rauch_2m.json |
 | `make predict` | writes the figures of the 21 study corners to build/predict/rauch_2m.csv |
-| `make netlist` | writes the netlists of the eight cells to views/ from the design point |
+| `make netlist` | writes the SPICE and CDL netlists of the eight cells to views/ from the design point |
 | `make layout` | writes build/layout/CELL.tcl and build/gds/CELL.gds through Magic |
 | `make guard-ring` | runs the KLayout guard ring rule on the GDS of every drawn cell that holds transistors (RING_CELLS in the Makefile) |
+| `make lvs-klayout` | runs the kit's KLayout LVS deck on every drawn cell (CELLS in the Makefile) against its CDL view |
 | `make characterise` | runs the benches on the netlists in views/ at the 21 study corners into build/characterise/rauch_2m.csv and holds every binding row at each of them |
 | `make compare` | compares build/predict/rauch_2m.csv with the characterisation into build/compare/rauch_2m.csv |
-| `make test` | builds, runs pytest, the guard ring rule, characterise and compare |
+| `make test` | builds, runs pytest, the guard ring rule, the KLayout LVS check, characterise and compare |
 | `make bench` | prints the wall time and peak memory of `size` and `predict` with all cores and with one (studies/sizer_bench.py), a benchmark and not a test |
 | `make study-ahuja-zeros` | prints the three-node loop model's margins with and without the Ahuja zeros |
 | `make study-table-accuracy` | compares 240 random table lookups with direct ngspice operating points |
@@ -246,7 +247,7 @@ tests/test_class_ab.py holds the class-AB model against an ngspice operating poi
 
 ## Netlists and benches
 
-`sawless-sizer netlist` (or `make netlist`) writes one netlist per cell from the design point through the Jinja2 templates in sawless_sizer/templates/. Every element of a cell is a kit device (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) or another cell, every finger group is one instance with `ng=1 m=` its finger count, every NMOS has its bulk on vss and every PMOS on vdd. A design point that lacks a device, a size or a net, or that names a device the kit does not have, is refused with a message that names the file and the key, and then no netlist is written.
+`sawless-sizer netlist` (or `make netlist`) writes one netlist per cell from the design point through the Jinja2 templates in sawless_sizer/templates/. Every element of a cell is a kit device (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) or another cell, every finger group is one instance with `ng=1 m=` its finger count, every NMOS has its bulk on vss and every PMOS on vdd. A design point that lacks a device, a size or a net, or that names a device the kit does not have, is refused with a message that names the file and the key, and then no netlist is written. Beside each views/CELL.spice the step writes views/CELL.cdl for the kit's KLayout LVS deck, which reads kit devices only as elements. It is the same netlist with every kit device turned into an M, C or R element (XM1a becomes MM1a, because the deck drops the element letter from the name), while the instances of the project's own cells stay X lines.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -352,6 +353,12 @@ rules/guard_ring.py is a KLayout rule that judges the drawn cells that hold tran
 | every NMOS gate of ota_pair | one closed p+ ring, the input pair's own |
 
 Each of these rings needs contacts under Metal1 on all four sides. The innermost ring is taken so that an outer ring around several rows never stands in for the open or missing ring of one row. Metal1 and Metal2 may cross a ring, but GatPoly across it opens its diffusion. A gate across an n-well edge fails, and so does a cell with no gates, so ota_ca, which holds only MIM capacitors, is not in RING_CELLS. A missing or unreadable GDS and a missing cell fail as well. A failure names the cell, the kind of ring, how many gates lie outside it and where one of them is, in µm.
+
+## KLayout LVS
+
+`make lvs-klayout` runs rules/lvs_klayout.py with `$PYTHON_EXE`, and stops with a message when that variable is not set. For each cell in CELLS it runs the kit's run_lvs.py in deep mode (flat mode merges the generator's terminal labels into the cell's nets) on build/gds/CELL.gds against views/CELL.cdl in a fresh folder build/lvs_klayout/CELL/, reads the report CELL.lvsdb and prints a PASS line with the devices and nets matched or a FAIL line with the reason. run_lvs.py exits with 0 when the netlists differ, so the check judges the report itself. A cell fails on a missing GDS or CDL, a run that exits non-zero or takes over 600 s, a missing, empty or unreadable report, a layout from which no device is extracted, any circuit, net, pin or device that does not match, an error in the report (a port mismatch, for example), and a deck log that does not say that the netlists match. The deck compares the summed W of MOS fingers and the area of MIM units exactly, so every drawn size must lie on the 10 nm grid of the kit's generators.
+
+In the run of `make lvs-klayout` on commit 489d4eb, on the 8 shared cores, run_lvs.py took 8.0 s for ota_pair, 7.2 s for ota_ca, 7.9 s for ota_bias and 8.3 s for ota_cmfb, 32 s in all, of which the KLayout deck itself took 2.8 to 3.9 s per cell.
 
 ## Sign-off
 
