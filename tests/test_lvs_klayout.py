@@ -235,3 +235,23 @@ def test_error_message_in_report_fails(built_runs, tmp_path):
     (tmp_path / "ota_ca.lvsdb").write_text(marked)
     shutil.copy(runs / "ota_ca" / "ota_ca.log", tmp_path)
     assert refused(tmp_path / "ota_ca.lvsdb", tmp_path / "ota_ca.log") == "the deck's errors: Port mismatch '$5' vs. 'BNN'"
+
+
+# resistors as the deck extracts them
+
+def test_deck_extracts_both_cmfb_strips_at_their_length(built_runs):
+    from sawless_sizer import design
+
+    _, runs = built_runs
+    report = runs / "ota_cmfb" / "ota_cmfb.lvsdb"
+    assert report.is_file(), f"the run wrote no {report.name}"
+    lvsdb = db.LayoutVsSchematic()
+    lvsdb.read(str(report))
+    circuit = lvsdb.netlist().circuit_by_name("ota_cmfb")
+    assert circuit is not None, "no ota_cmfb among the extracted circuits"
+    strips = [device for device in circuit.each_device() if device.device_class().name.lower() == "rppd"]
+    lengths = sorted(device.parameter("l") for device in strips)
+    length = design.load_point(ROOT / "build" / "design" / "rauch_2m.json")["cmfb"]["resistor"]["l"]
+    print(f"extracted rppd lengths {lengths} um against {length} um in the design point")
+    assert len(strips) == 2
+    assert lengths == pytest.approx([length, length], abs=0.001)
