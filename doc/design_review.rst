@@ -57,9 +57,17 @@ Findings
      - The comparison is split in two. The schematic half runs in
        ``make test`` and is the command of swap_ca_cp. The extracted half
        runs after sign-off and fails on a missing or stale report.json.
-     - Open. Delivery step 4 (characterisation and comparison) brings the
-       schematic half. Step 6 (rauch_lpf through sign-off) brings the CI
-       order and a test that a missing or older report.json fails.
+     - The schematic half is covered. ``make test`` runs ``make compare``
+       after pytest, and the swap_ca_cp fault runs ``sawless-sizer compare``
+       on its own copy. In tests/test_compare.py,
+       ``test_file_older_than_the_design_point_fails`` (the prediction and the
+       characterisation, each older than the design point),
+       ``test_missing_characterisation_fails``, ``test_missing_corner_fails``,
+       ``test_missing_figure_fails`` and ``test_unreadable_figure_fails`` hold
+       the refusals, and ``test_tolerance_edges`` holds each tolerance just
+       inside and just past its edge. The extracted half is still open.
+       Delivery step 6 (rauch_lpf through sign-off) brings the CI order and a
+       test that a missing or older report.json fails.
    * - R3
      - high
      - The swap_ca_cp fault re-ran the sizer, which absorbed the swap because
