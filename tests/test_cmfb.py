@@ -74,9 +74,9 @@ def hand_slope(resistance, body, gm, current, swing):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "On the design point re-sized with the half-circuit model (R_S near 61 squares), the tables give a sense slope of "
-    "about 47 and 48 uS at +-0.5 V against 44 uS from the square law with the body factor, 8 % apart, and a gain "
-    "ratio of 1.022 against 0.992. At vcm they agree within 5 %. The square law does not hold for these sense "
+    "On the design point (R_S of 56.15 squares), the tables give a sense slope of 49.8 and 51.3 uS at +-0.5 V "
+    "against 47.2 uS from the square law with the body factor, up to 9 % apart, and a gain ratio of 1.013 against "
+    "0.990. At vcm they agree within 5 %. The square law does not hold for these sense "
     "devices at 0.5 V from vcm."))
 def test_cmfb_gain_at_half_a_volt_by_hand(point, predicted, tables):
     _, context = predicted

@@ -2,6 +2,9 @@
 
 import csv
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +16,8 @@ from sawless_sizer.tables import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
 BEFORE = ROOT / "tests" / "cases" / "rauch_2m_predict_before.csv"
+BEFORE_POINT = ROOT / "tests" / "cases" / "rauch_2m_point_before.json"
+JOBS = os.cpu_count() or 1
 
 
 def pair_at(point, context, tables, name):
@@ -73,11 +78,28 @@ def test_current_curves_refuse_a_temperature_off_the_grid(tables):
         current_curves(data, 85, 1.0, np.array([0.5]), np.array([0.0]))
 
 
-# the committed design point predicted as before the dense tables
+# the design point of the old prediction, predicted again as before the dense tables
+
+def prediction_rows(path):
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    return {row["corner"]: row for row in csv.DictReader(lines)}
+
 
 def before():
-    lines = [line for line in BEFORE.read_text().splitlines() if not line.startswith("#")]
-    return {row["corner"]: row for row in csv.DictReader(lines)}
+    return prediction_rows(BEFORE)
+
+
+@pytest.fixture(scope="module")
+def predicted_before(tmp_path_factory):
+    # The point of the old prediction lies off the 10 nm grid of drawn sizes, which only the netlist and layout
+    # steps refuse, so it goes through the same reader and writer as `sawless-sizer predict`.
+    out = tmp_path_factory.mktemp("before") / "rauch_2m.csv"
+    print(f"\npredicting {BEFORE_POINT.name} at the 21 study corners")
+    done = subprocess.run([sys.executable, "-m", "sawless_sizer.cli", "predict", str(BEFORE_POINT), "--out", str(out),
+                           "--jobs", str(JOBS)], capture_output=True, text=True, cwd=ROOT)
+    print(done.stderr.strip())
+    assert done.returncode == 0, f"predict of {BEFORE_POINT.name} failed"
+    return prediction_rows(out)
 
 
 def differences(row, reference):
@@ -88,7 +110,7 @@ def differences(row, reference):
             old = float(text)
         except ValueError:
             continue
-        new = row[key]
+        new = float(row[key])
         if key.endswith(("_db", "_deg")):
             moved = abs(new - old) > 0.01
         else:
@@ -111,9 +133,8 @@ STEP_CORNERS = {
     name if name not in STEP_CORNERS else pytest.param(name, marks=pytest.mark.xfail(strict=True,
                                                                                      reason=STEP_CORNERS[name]))
     for name in [corner.name for corner in corners.study()]])
-def test_prediction_as_before_the_dense_tables(predicted, name):
-    rows, _ = predicted
-    moved = differences(rows[name], before()[name])
+def test_prediction_as_before_the_dense_tables(predicted_before, name):
+    moved = differences(predicted_before[name], before()[name])
     print(f"\n{name}: " + (", ".join(f"{key} {old:.6g} -> {new:.6g}" for key, old, new in moved) or "no figure moved"))
     assert moved == []
 

@@ -24,7 +24,9 @@ def edited(tmp_path, old, new):
 
 def edited_point(tmp_path, section, key, value):
     data = json.loads(POINT.read_text())
-    target = data if section is None else data[section]
+    target = data
+    for part in section.split(".") if section else ():
+        target = target[part]
     assert key in target, f"{section}.{key} is not in {POINT.name}"
     if value is None:
         del target[key]
@@ -109,6 +111,9 @@ def test_garbled_toml(tmp_path):
         ('corner = "ss_3v0_125"', "corner = 125", "sizing.corner"),
         ('corner = "ss_3v0_125"', 'corner = "tt_3v3_m40"', "sizing.corner"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 2.002", "layout.ca_dummy_width"),
+        ("ca_dummy_width = 3.0", "ca_dummy_width = 2.005", "layout.ca_dummy_width"),
+        ("resistor_width = 1.0", "resistor_width = 1.005", "layout.resistor_width"),
+        ("resistor_step = 0.05", "resistor_step = 0.005", "layout.resistor_step"),
         ("[battery_n]\nl = 0.5\ngm_id = 6.0", "[battery_n]\nl = 0.5\ngm_id = 6.0\nshare = 0.5", "battery_n.share"),
         # device groups
         ("[pair]\nl = 2.0", "[pair]\nl = 2.5", "pair.l"),
@@ -175,6 +180,7 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("ca_dummy_width = 3.0", "ca_dummy_width = 2.0"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 30.0"),
         ("resistor_step = 0.05", "resistor_step = 1.0"),
+        ("resistor_step = 0.05", "resistor_step = 0.01"),
         ("ca_units = 4", "ca_units = 8"),
         ("pair_rows = 2", "pair_rows = 4"),
     ],
@@ -222,8 +228,8 @@ def test_committed_point_loads():
     assert point["kit"] == "ihp-sg13g2"
     assert point["ota_pair"]["fingers"] == 68
     assert point["ota_pair"]["rows"] == 2
-    assert point["ota_pair"]["finger_w"] == pytest.approx(4.935)
-    assert point["ota_ca"]["unit_w"] == pytest.approx(7.3)
+    assert point["ota_pair"]["finger_w"] == pytest.approx(4.93)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(7.29)
     assert point["ota_ca"]["units"] == 4
 
 
@@ -248,6 +254,7 @@ def test_garbled_json(tmp_path):
         ("ota_pair", "l", 0.445, "ota_pair.l"),
         ("ota_pair", "fingers", 55, "ota_pair.fingers"),
         ("ota_pair", "w", 16.52, "ota_pair.fingers"),
+        ("ota_pair", "w", 68 * 0.29, "ota_pair.fingers"),
         ("ota_pair", "device", "sg13_hv_nfet", "ota_pair.device"),
         ("ota_ca", "unit_w", 31.0, "ota_ca.unit_w"),
         ("ota_ca", "unit_w", 30.005, "ota_ca.unit_w"),
@@ -257,6 +264,18 @@ def test_garbled_json(tmp_path):
         ("ota_ca", "dummy_width", 1.995, "ota_ca.dummy_width"),
         ("ota_ca", "device", "sg13_hv_nmos", "ota_ca.device"),
         (None, "kit", "nokit", "kit"),
+        # drawn sizes half a step off the 10 nm grid
+        ("ota_pair", "w", 68 * 4.935, "ota_pair.fingers"),
+        ("devices.pair", "finger_w", 4.935, "devices.pair.finger_w"),
+        ("devices.output_n", "l", 0.455, "devices.output_n.l"),
+        ("cmfb.devices.cmfb_cascode", "finger_w", 4.995, "cmfb.devices.cmfb_cascode.finger_w"),
+        ("bias.devices.MR8", "finger_w", 2.425, "bias.devices.MR8.finger_w"),
+        ("ota_ca", "unit_w", 7.295, "ota_ca.unit_w"),
+        ("compensation.c_n", "unit_w", 23.865, "compensation.c_n.unit_w"),
+        ("compensation.c_in", "unit_l", 22.305, "compensation.c_in.unit_l"),
+        ("network.drawn", "c2_unit", [6.005, 6.0], "network.drawn.c2_unit"),
+        ("cmfb.resistor", "l", 56.155, "cmfb.resistor.l"),
+        ("network.drawn", "r2_squares", 19.205, "network.drawn.r2_squares"),
     ],
 )
 def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
@@ -271,6 +290,14 @@ def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
         ("ota_ca", "unit_w", 30.0),
         ("ota_pair", "l", 0.45),
         ("ota_pair", "w", 20.4),
+        # drawn sizes just on the 10 nm grid
+        ("ota_pair", "w", 68 * 4.94),
+        ("devices.pair", "finger_w", 4.94),
+        ("ota_ca", "unit_w", 7.3),
+        ("compensation.c_n", "unit_w", 23.87),
+        ("network.drawn", "c2_unit", [6.01, 6.0]),
+        ("cmfb.resistor", "l", 56.16),
+        ("network.drawn", "r2_squares", 19.21),
     ],
 )
 def test_point_at_the_limits_loads(tmp_path, section, key, value):

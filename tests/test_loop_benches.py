@@ -26,11 +26,11 @@ def run(deck, folder, **options):
 # transistor loop, Tian probe against an LC break
 
 @pytest.mark.xfail(strict=True, reason=(
-    "With the neutralising capacitors the LC break reads the gain margin 0.75 dB above the Tian probe at "
-    "tt_3v3_27 (19.39 against 18.65 dB), while phase margin, crossover and loop gain still agree. The replica's "
+    "With the neutralising capacitors the LC break reads the gain margin 0.71 dB above the Tian probe at "
+    "tt_3v3_27 (19.11 against 18.40 dB), while phase margin, crossover and loop gain still agree. The replica's "
     "far-end op-amp runs open loop, so its input, which C_N ties to its node B, loads the replica network "
     "differently from the op-amp inputs of the closed loop. A nodal solve with the simulated operating point "
-    "gives 18.64 dB, beside the Tian probe (tests/test_halfcircuit.py)."))
+    "gives 18.39 dB, beside the Tian probe (tests/test_halfcircuit.py)."))
 def test_tian_probe_against_lc_break(tmp_path):
     tian = run(ROOT / "benches" / "loop.spice", tmp_path, expect=MARGINS + ("gain_2meg_db",))
     broken = run(CASES / "loop_lc.spice", tmp_path, expect=MARGINS + ("gain_2meg_db",))
@@ -41,9 +41,9 @@ def test_tian_probe_against_lc_break(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "With the CMFB loads under their cascodes and MR3 and MR6 cascoded the supply bench gives 1.265 mA at tt_3v3_27 "
-    "against 1.369 mA predicted, 8.2 % high: the output devices carry 311 uA against the 363 uA of the translinear "
-    "estimate of the battery stacks (op bench, make characterise)"))
+    "With the CMFB loads under their cascodes and MR3 and MR6 cascoded the supply bench gives 1.263 mA at tt_3v3_27 "
+    "against 1.382 mA predicted, 9.4 % high: the output devices carry 310 uA against the 369 uA of the translinear "
+    "estimate of the battery stacks (op bench)"))
 def test_supply_against_the_branch_sum(tmp_path):
     lines = PREDICTION.read_text().splitlines()
     rows = {row["corner"]: row for row in csv.DictReader(line for line in lines if not line.startswith("#"))}

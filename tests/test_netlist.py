@@ -253,6 +253,47 @@ def test_nokit_resistor_fails(tmp_path):
     assert f"{path}: cmfb.resistor.device: unknown resistor 'nokit'" in done.stderr
 
 
+# sizes half a step off the 10 nm grid of Magic's generators, and the message that names them
+OFF_GRID = {
+    "finger": (("devices", "pair", "finger_w"), 4.935, "devices.pair.finger_w: 4.935 um is not a multiple of the "
+               "0.01 um grid"),
+    "pair_finger": (("ota_pair", "w"), 68 * 4.935, "ota_pair.fingers: a finger of 335.58 / 68 um is off the 0.01 um "
+                    "grid"),
+    "mim_side": (("compensation", "c_n", "unit_w"), 23.865, "compensation.c_n.unit_w: 23.865 um is not a multiple "
+                 "of the 0.01 um grid"),
+    "ca_side": (("ota_ca", "unit_l"), 7.295, "ota_ca.unit_l: 7.295 um is not a multiple of the 0.01 um grid"),
+    "cmfb_resistor": (("cmfb", "resistor", "l"), 56.155, "cmfb.resistor.l: 56.155 um is not a multiple of the "
+                      "0.01 um grid"),
+    "network_resistor": (("network", "drawn", "r1_squares"), 33.405, "network.drawn.r1_squares: a strip of "
+                         "33.405 um is not a multiple of the 0.01 um grid"),
+}
+
+
+@pytest.mark.parametrize("size", sorted(OFF_GRID))
+def test_size_off_the_grid_fails(size, tmp_path):
+    keys, value, message = OFF_GRID[size]
+    path = broken_point(tmp_path, keys, value)
+    done = run_netlist(path, tmp_path / "views")
+    assert done.returncode == 1
+    assert f"{path}: {message}" in done.stderr
+    assert not (tmp_path / "views").exists()
+
+
+def test_finger_on_the_grid_is_drawn(tmp_path):
+    data = json.loads(CASE.read_text())
+    data["ota_pair"]["w"] = 68 * 4.94
+    data["devices"]["pair"]["finger_w"] = 4.94
+    path = tmp_path / "edited.json"
+    path.write_text(json.dumps(data, indent=1))
+    done = run_netlist(path, tmp_path / "views")
+    assert done.returncode == 0
+    assert sorted(item.stem for item in (tmp_path / "views").glob("*.spice")) == sorted(netlist.PORTS)
+    text = (tmp_path / "views" / "ota_pair.spice").read_text()
+    widths = re.findall(r"^XM1[ab] .* w=([\d.]+)u l=[\d.]+u ng=1 m=(\d+)$", text, re.M)
+    print(f"ota_pair: M1 fingers {widths}")
+    assert widths == [("4.94", "68"), ("4.94", "68")]
+
+
 def test_missing_point_fails(tmp_path):
     path = tmp_path / "absent.json"
     done = run_netlist(path, tmp_path / "views")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sawless_sizer import corners, design, loop, network, sizing
+from sawless_sizer import corners, design, kit, loop, network, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = ROOT / "designs" / "rauch_2m.toml"
@@ -309,7 +309,7 @@ def test_size_names_a_bad_design_value(tmp_path):
     assert not (tmp_path / "point.json").exists()
 
 
-@pytest.mark.parametrize("width", ["0.995", "1.005", "2.0"])
+@pytest.mark.parametrize("width", ["0.99", "1.01", "2.0"])
 def test_size_refuses_a_resistor_width_off_the_rppd_fit(tmp_path, width):
     path = edited(tmp_path, "resistor_width = 1.0\n", f"resistor_width = {width}\n")
     done = run("size", str(path), "--out", str(tmp_path / "point.json"))
@@ -389,7 +389,7 @@ def test_predict_covers_every_binding_row(tmp_path, point):
     assert "limit: not predicted, left to the benches" not in done.stdout
 
 
-# headroom, fingers and C_A units
+# headroom, fingers, sizes on the grid and C_A units
 
 def test_headroom_picks_the_least_in_both_orders():
     points = {"pair": {"vds": 2.0, "vdsat": 0.2}, "cascode_p": {"vds": 0.30, "vdsat": 0.2}}
@@ -414,11 +414,87 @@ def test_tail_below_the_tables_is_refused(tables):
 
 
 @pytest.mark.parametrize("width, finger_max, multiple, count, finger", [
-    (10.0, 5.0, 1, 2, 5.0), (10.005, 5.0, 1, 3, 3.335), (278.88, 5.0, 4, 56, 4.98), (1.0, 5.0, 4, 4, 0.25)])
+    (10.0, 5.0, 1, 2, 5.0), (10.005, 5.0, 1, 3, 3.34), (278.88, 5.0, 4, 56, 4.98), (1.0, 5.0, 4, 4, 0.25),
+    (4.935, 5.0, 1, 1, 4.94), (335.58, 5.0, 4, 68, 4.94), (335.5, 5.0, 4, 68, 4.93)])
 def test_fingers(width, finger_max, multiple, count, finger):
     found = sizing.fingers(width, finger_max, multiple)
     print(width, found)
     assert found == (count, pytest.approx(finger))
+    assert kit.on_size_grid(found[1])
+
+
+# a half step rounds up, as Magic's generators round it
+@pytest.mark.parametrize("value, snapped", [
+    (4.935, 4.94), (4.925, 4.93), (0.005, 0.01), (23.865, 23.87), (22.305, 22.31), (56.155, 56.16),
+    (4.9349, 4.93), (4.9351, 4.94), (4.94, 4.94), (7.3, 7.3), (10.005 / 3, 3.34)])
+def test_snap_size_rounds_halves_up(value, snapped):
+    found = kit.snap_size(value)
+    print(f"{value!r} um -> {found!r} um")
+    assert found == pytest.approx(snapped, abs=1e-9)
+    assert kit.on_size_grid(found)
+
+
+@pytest.mark.parametrize("value, on_grid", [(4.94, True), (4.935, False), (56.15, True), (56.155, False),
+                                            (0.01, True), (0.005, False), (19.200000000000003, True)])
+def test_on_size_grid(value, on_grid):
+    assert kit.on_size_grid(value) is on_grid
+
+
+def test_drawn_finger_of_4_935_um_is_snapped_to_4_94_um():
+    values = design.load(REFERENCE)
+    w = {group: 100.0 for group in values["groups"]}
+    w["pair"] = 68 * 4.935
+    devices = sizing.draw_devices(values, w, {group: 1e-4 for group in w})
+    pair = devices["pair"]
+    print(f"M1: {pair['fingers']} x {pair['finger_w']} um, W {pair['w']} um for {pair['sized_w']:.3f} um")
+    assert (pair["fingers"], pair["finger_w"]) == (68, pytest.approx(4.94))
+    assert pair["w"] == pytest.approx(68 * 4.94)
+
+
+def test_drawn_rppd_length_lands_on_the_grid():
+    values = design.load(REFERENCE)
+    w = {group: 40.0 for group in ("sense", "cmfb_sink", "cmfb_load", "cmfb_cascode")}
+    source = {"control_fingers": 28, "finger_w": 4.92}
+    drawn = sizing.draw_cmfb(values, w, {group: 1e-4 for group in w}, 56.155, source)
+    resistor = drawn["resistor"]
+    print(f"R_S: {resistor['squares']} squares of {resistor['w']} um, drawn {resistor['l']} um long")
+    assert resistor["l"] == pytest.approx(56.16)
+    assert kit.on_size_grid(resistor["l"])
+
+
+def test_every_drawn_size_of_the_point_is_on_the_grid(point):
+    devices = list(point["devices"].values()) + list(point["cmfb"]["devices"].values()) \
+        + list(point["bias"]["devices"].values())
+    sizes = {f"{device['name']}.{key}": device[key] for device in devices for key in ("l", "finger_w")}
+    sizes.update({f"{name}.{key}": point["compensation"][name][key] for name in ("c_n", "c_in")
+                  for key in ("unit_w", "unit_l")})
+    sizes.update({f"ota_ca.{key}": point["ota_ca"][key] for key in ("unit_w", "unit_l", "dummy_width")})
+    sizes["R_S.l"] = point["cmfb"]["resistor"]["l"]
+    drawn = point["network"]["drawn"]
+    for name in ("r1", "r2"):
+        sizes[f"{name}.l"] = drawn[f"{name}_squares"] * drawn["resistor_width"]
+    off = {name: value for name, value in sizes.items() if not kit.on_size_grid(value)}
+    print(f"{len(sizes)} sizes, off the grid: {off}")
+    assert off == {}
+
+
+def test_bias_and_cmfb_devices_have_even_finger_counts(point):
+    devices = dict(point["bias"]["devices"])
+    devices.update({device["name"]: device for device in point["cmfb"]["devices"].values()})
+    odd = {name: device["fingers"] for name, device in devices.items() if device["fingers"] % 2}
+    print(f"{len(devices)} devices, odd finger counts: {odd}")
+    assert odd == {}
+
+
+def test_mim_unit_side_lands_on_the_grid(tables):
+    # a capacitance whose exact side is 23.865 um, the C_N unit of the point before the grid
+    typ = tables.passive("typ", 27)
+    exact = 23.865
+    capacitance = typ["carea"] * exact**2 + typ["cperim"] * 4 * exact
+    side = sizing.unit_side(capacitance, 1, typ)
+    print(f"{capacitance * 1e12:.5f} pF: side {side} um")
+    assert side == pytest.approx(23.87)
+    assert kit.on_size_grid(side)
 
 
 def test_device_under_one_finger_is_refused():
