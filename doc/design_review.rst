@@ -292,13 +292,13 @@ Findings
        binding row at all 21 corners (least 68.12° and 15.41 dB at
        ff_3v0_m40). tests/test_halfcircuit.py holds the nodal solve with the
        simulated operating point against both loop benches at tt_3v3_27
-       (53.63 against 53.44 MHz, 72.65 against 72.69°, 18.64 against
-       18.65 dB, and 14.60 against 14.63 MHz, 69.82 against 70.26°, 23.51
-       against 23.68 dB in common mode), one device's admittances against an
+       (53.47 against 53.29 MHz, 71.79 against 71.84°, 18.39 against
+       18.40 dB, and 16.14 against 16.17 MHz, 70.56 against 70.95°, 22.03
+       against 22.10 dB in common mode), one device's admittances against an
        AC run of that device alone, the reciprocal input device against the
        measured one, and Middlebrook's combination against a loop known by
        hand. The LC-break replica of ``test_tian_probe_against_lc_break`` now
-       reads the gain margin 0.75 dB above the Tian probe, because its
+       reads the gain margin 0.71 dB above the Tian probe, because its
        far-end op-amp runs open loop and C_N ties its input to its node B, so
        that test is a strict expected failure.
 
@@ -330,7 +330,7 @@ Findings
      - Closed. iref enters a diode MR19 stacked on the tail diode MR0, and
        copies of MR19 cascode MR1, MR2 and MR3 (MR20, MR21, MR22) at the VDS
        of MR0; copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23) at
-       the VSD of MR7. The PMOS battery stack holds vbatp between 0.63 V
+       the VSD of MR7. The PMOS battery stack holds vbatp between 0.61 V
        (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V
        corners, so MR22 runs in triode there and limits MR3's VDS rather
        than cascoding it. With the mirrors cascoded the outputs still sat
@@ -353,12 +353,16 @@ Findings
        output common mode from the mirror chains and the sense pairs'
        transconductance, -1.4 to 16.7 mV, within 7.6 mV of the op bench at
        every corner (``make compare``, tolerance 10 mV); it leaves out the
-       narrow fingers of the bias mirrors, which put MP3 0.4 to 1.0 % under
-       its width ratio. ``test_summing_currents_against_an_operating_point``
+       narrow fingers of the bias mirrors, which put MP3 under its width
+       ratio. ``test_summing_currents_against_an_operating_point``
        and ``test_cmfb_transconductance_against_a_current_step`` in
        tests/test_commonmode.py hold the currents within 1 % of an operating
        point and the transconductance within 10 % of a 2 µA step drawn out
-       of cmc (100.3 against 96.4 µS at tt_3v3_27).
+       of cmc (100.3 against 96.4 µS at tt_3v3_27). The current of MP3 has a
+       test of its own, ``test_mp3_current_against_an_operating_point``,
+       which is a strict xfail since ota_bias draws MR7 in four fingers of
+       2.79 µm. MP3 is predicted 1.81 % high at tt_3v3_27 and 1.93 % high at
+       ss_3v0_m40 (op bench).
    * - R17
      - medium
      - The offset bench found this one. Over 40 fixed-seed samples at
@@ -391,7 +395,8 @@ Findings
      - The tables and the design point are rebuilt with the 1 µm fit, and
        the ac bench gives 1.470 to 2.697 MHz at the sign-off corners, inside
        the target window. ``test_size_refuses_a_resistor_width_off_the_rppd_fit``
-       in tests/test_sizing.py covers the refusal (0.995, 1.005 and 2 µm), and
+       in tests/test_sizing.py covers the refusal (0.99, 1.01 and 2 µm, the
+       widths beside 1 µm on the 10 nm grid of drawn sizes), and
        ``test_zt_against_r2`` holds the simulated R2 within 3 % of the
        table (5.001 against 5.003 kΩ at tt_3v3_27).
 

@@ -136,7 +136,7 @@ The sizer works on one half of the op-amp. Every device group runs at the gm/ID 
 
 The common-mode feedback is a Degrauwe amplifier. Two NMOS sense pairs compare outp and outn with vcm. Each pair has a sink under each source and an rppd resistor R_S between the sources, so no DC current flows in R_S and the pair stays linear well past ±0.5 V. The drains of the two output-side devices are tied into the PMOS load ML at the net cmc, and the vcm-side drains into a second ML. Each ML is a copy of MP3 whose gate is its own net and whose drain reaches that net through MK, a copy of MXp on vbpc, so ML sits at the VSD of MP3 and MP3c copies its current at their finger ratio at every corner. cmc drives MP3c, which is cmfb.share of the MP3 fingers in each half, so the output common mode falls when cmc falls. At power-up the outputs and the inputs sit at 0 V and the pair takes none of its current (case 1 of the second review). The output-side sense devices are then off, so MP3c carries almost no current, and MP3 less MP3c must be below the current that MN5 sinks. The start-up margin is therefore MP3c's quiescent current less the pair current, and the sizer stops when it is negative at any corner.
 
-The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1, MR2 and MR3 (MR20, MR21, MR22), so they sit at the VDS of MR0. Copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23), so they sit at the VSD of MR7. The PMOS battery stack holds vbatp, the drain of MR22, between 0.63 V (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V corners, so there MR22 runs in triode as a small series resistance and MR3 sits at nearly all of vbatp; MR22 limits MR3's VDS rather than cascoding it, and the headroom check passes over it. MR23 is treated the same way, because a design sized at ss_3v0_m40 leaves it 53 mV at ss_3v0_125; on this design point it keeps 220 mV over VDSAT or more at every corner (the sizer's operating points of the committed design point, read by an uncommitted script). The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
+The bias generator mirrors iref into six branches of the branch current. Each branch sets one bias net from a diode or a stack that copies the devices it biases (vbt for M0 and the CMFB sinks, vbp for MP3, vbpc for MXp, vbatp for MBp, vbn for MN5, vbnc for MXn, vbatn for MBn). The MP3 and MN5 diodes sit under copies of MXp and MXn, so the mirrors see the VDS of the devices they bias. iref enters MR19, stacked on the tail diode MR0, and copies of MR19 cascode the mirrors MR1, MR2 and MR3 (MR20, MR21, MR22), so they sit at the VDS of MR0. Copies of MXp cascode MR4, MR5 and MR6 (MR17, MR18, MR23), so they sit at the VSD of MR7. The PMOS battery stack holds vbatp, the drain of MR22, between 0.61 V (ss_3v0_m40) and 1.79 V (ff_3v6_125), below vbt at the cold 3.0 V corners, so there MR22 runs in triode as a small series resistance and MR3 sits at nearly all of vbatp; MR22 limits MR3's VDS rather than cascoding it, and the headroom check passes over it. MR23 is treated the same way, because a design sized at ss_3v0_m40 leaves it 53 mV at ss_3v0_125; on this design point it keeps 219 mV over VDSAT or more at every corner (the sizer's operating points of the committed design point, read by an uncommitted script). The cascode gates come from long diodes (bias.diode_l) whose density puts MP3 and MN5 at VDSAT plus margin at the sizing corner. At every other corner the node voltages follow from these diodes, not from an ideal bias.
 
 The pair current, C_A and the cascode current are iterated until noise or offset, the loop gain at 2 MHz and the gain margin meet their aims at the worst of the 21 corners, with the margins taken from the half circuit below. A gain margin above its aim needs no trim once the cascodes sit at their floor. Each aim is the design target plus the guard band of the design file's [margins] table. The CMFB is sized on the final differential path, whose output load already holds the sense gates. The command prints a line per stage with the equation and the corner that set it, every device, the worst corner of each figure and the margin to each design target. A target out of reach is printed as SHORT with its shortfall. `size` and `predict` exit non-zero when a row of the specification's limits file is predicted to be missed, when a device keeps less than targets.headroom_mv over its VDSAT at any corner, and when the start-up margin at either rail is negative. Every binding row of the limits file has a predicted figure.
 
@@ -160,7 +160,7 @@ The package has one module per step, and each module imports only those below it
 
 The CMFB's large-signal solve takes the sense device's and the sink's currents from dense tables built once per corner. The drain of the sense device and the gate of the sink are fixed, so the source voltage alone sets their VDS and VSB. On a grid of source voltages 2.5 mV apart the lookup builds the whole current curve of the sense device along VGS and the sink's current at its gate, all at once, and the solve reads these with a Catmull-Rom spline across the grid. The grid has a row at every bend of the lookup (the first VDS line, every VSB line) and a row on each side of the places where the quadratic across VSB moves to other lines and steps, so no spline reaches across a bend or a step. Table curves of every quantity are built together, and an operating point at a current density or a gm/ID is solved directly in the log blend rather than by bisection.
 
-On the committed design point every predicted figure at the 21 study corners is within 0.1 % (0.01 dB, 0.01°) of the prediction before these changes (tests/cases/rauch_2m_predict_before.csv, `test_prediction_as_before_the_dense_tables`), except the common-mode gain at ±0.5 V at fs_3v6_125, 0.35 % higher. There the vcm-side sense device sits 1 mV below a step of the point-by-point lookup, and the gain at vcm is a difference of currents 20 mV apart that straddles it, so the old figure depends on exactly where the solve lands; that case is a strict xfail. The dense tables hold the sense current within 0.04 % and the sink current within 0.0002 % of the point-by-point lookup over the whole range of gates and sources, the sinks' triode region included (`test_dense_tables_against_the_lookup`).
+On the case design point of commit b5ce369, kept as tests/cases/rauch_2m_point_before.json, every predicted figure at the 21 study corners is within 0.1 % (0.01 dB, 0.01°) of the prediction before these changes (tests/cases/rauch_2m_predict_before.csv, `test_prediction_as_before_the_dense_tables`, which runs `sawless-sizer predict` on that point), except the common-mode gain at ±0.5 V at fs_3v6_125, 0.35 % higher. There the vcm-side sense device sits 1 mV below a step of the point-by-point lookup, and the gain at vcm is a difference of currents 20 mV apart that straddles it, so the old figure depends on exactly where the solve lands; that case is a strict xfail. The dense tables hold the sense current within 0.04 % and the sink current within 0.0002 % of the point-by-point lookup over the whole range of gates and sources, the sinks' triode region included (`test_dense_tables_against_the_lookup`).
 
 `make bench` printed these at commit f4ec0ee (the same sizer as now, before its split into a package) on this machine's 8 cores with the tables built, while a pytest run shared the cores:
 
@@ -185,7 +185,7 @@ The CMFB's large-signal transfer solves both source voltages of one sense pair w
 
 The output common mode (sawless_sizer/commonmode.py) is the current that the CMFB loads must carry less what the sense pairs hand them with both outputs at vcm, over the transconductance of the two sense pairs into cmc. MP3c must carry the pair current plus the current of MN5 less that of MP3, and ML carries MP3c's current at their finger ratio. Each of those currents is iref scaled by the drawn width ratios along its mirror chain and, for the tail M0 and the sinks MT, by the table current at their own VDS over the current of MR0 at its diode voltage; the cascoded mirrors sit at the VDS of their diodes and are taken at their width ratio. `predict` prints the output common mode less vcm at each corner (vocm_mv) with the current that sets it (cmfb_excess_ua), and holds it within targets.vocm_mv of vcm on both sides.
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in fingers of 3.7 µm against MP3's 4.9 µm), which carry about 0.8 % more current per µm in the kit's model at tt_3v3_27 (an uncommitted ngspice operating point of one finger of each width); that part of the mirror ratios is left out, so MP3 is predicted 0.4 to 1.0 % high (op bench of make characterise) and the output common mode 1.1 to 7.6 mV low (make compare, worst at sf_3v6_125). The quiescent output current of the stacks is 7 to 33 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 15.6 % high there (make compare against make characterise).
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in four fingers of 2.79 µm against MP3's 4.92 µm), which carry about 1.9 % more current per µm in the kit's model at tt_3v3_27 (an uncommitted ngspice operating point of one finger of each width at L = 1 µm); that part of the mirror ratios is left out, so MP3 is predicted 1.8 to 1.9 % high (the op bench at tt_3v3_27 and ss_3v0_m40 in `test_mp3_current_against_an_operating_point`, a strict xfail) and the output common mode 1.1 to 7.6 mV low (make compare, worst at sf_3v6_125). The quiescent output current of the stacks is 7 to 33 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 15.6 % high there (make compare against make characterise).
 
 ### Design file
 
@@ -207,46 +207,48 @@ The C_A array draws equal halves, so split_n must stay 0.5 until the array can d
 
 ### Design point
 
-build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the units of C_N and C_IN, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py.
+build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the units of C_N and C_IN, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py (options such as `--jobs 3` go on to `size`).
+
+Every drawn width, length, cap_cmim side and rppd length lies on a grid of 10 nm. Magic's device generators round a size to that grid, halves up (a finger of 4.935 µm is drawn 4.94 µm wide), and the kit's KLayout LVS deck compares widths exactly, so the sizer rounds every size the same way before it writes the point. The netlist and layout steps refuse a design point with a size off the grid and name the file and the key. The rows of ota_bias and ota_cmfb mirror every device's fingers about the row's centre, so each of their devices is drawn in an even finger count.
 
 ### Figures
 
-These figures were printed by `make size` and `make predict` on this repository, on 8 cores, on the design point with the CMFB loads under their cascodes (finding R16).
+These figures were printed by `make size` and `make predict` of `make` at commit 50abb2d on 8 cores, the first design point with every drawn size on the 10 nm grid and the bias and CMFB devices in even finger counts.
 
 | Figure | Value | Worst corner |
 |---|---|---|
 | design f0 of the network | 2.000 MHz (R1 33.4 squares, R2 19.2 squares of 1 µm, C1 61 units of 20 µm, C2 36 units of 6 µm) | |
 | -3 dB frequency with the op-amp | 1.465 to 2.673 MHz | ss_3v0_125, ff_3v0_m40 |
-| pair current, W1 | 81.6 µA, 335.58 µm (68 fingers of 4.935 µm) at L = 2 µm | |
-| cascode current, output quiescent current | 81.6 µA (the floor), 318.7 µA | |
-| C_A per output | 0.649 pF, 4 units of 7.3 µm per capacitor | |
-| C_N, C_IN | 0.86 pF (one unit of 23.865 µm), 3.0 pF between the inputs (two halves of two units of 22.305 µm) | |
-| crossover, differential loop | 40.0 MHz | ss_3v0_125 |
+| pair current, W1 | 81.6 µA, 335.24 µm (68 fingers of 4.93 µm) at L = 2 µm | |
+| cascode current, output quiescent current | 81.6 µA (the floor), 324.7 µA | |
+| C_A per output | 0.647 pF, 4 units of 7.29 µm per capacitor | |
+| C_N, C_IN | 0.86 pF (one unit of 23.86 µm), 3.0 pF between the inputs (two halves of two units of 22.31 µm) | |
+| crossover, differential loop | 40.1 MHz | ss_3v0_125 |
 | phase margin, differential loop | 67.0° | ff_3v6_m40 |
-| gain margin, differential loop | 14.7 dB | ff_3v6_m40 |
+| gain margin, differential loop | 14.8 dB | ff_3v6_m40 |
 | loop gain at 2 MHz | 22.5 dB | ss_3v0_125 |
 | noise at 1 MHz | 10.5 nV/√Hz | ss_3v0_125 |
 | offset σ | 0.78 mV | sf_3v0_m40 |
-| C_A/C_P | 1.91 | ff_3v0_m40 |
-| CMFB | R_S 56.15 squares of 1 µm, MP3c 28 of 37 MP3 fingers, ML 28 fingers of MP3, MK 12 fingers of 4.995 µm | |
+| C_A/C_P | 1.89 | ff_3v0_m40 |
+| CMFB | R_S 56.15 squares of 1 µm, MP3c 28 of 37 MP3 fingers, ML 28 fingers of MP3, MK 12 fingers of 4.99 µm | |
 | common-mode crossover | 12.6 to 20.4 MHz | ss_3v6_125, ff_3v0_m40 |
 | phase margin, common-mode loop | 67.0° | ff_3v0_125 |
 | gain margin, common-mode loop | 19.4 dB | ff_3v0_125 |
 | common-mode gain at ±0.5 V over its value at vcm | 0.982 | sf_3v6_125 |
-| output common mode less vcm | -1.4 to 16.7 mV | ff_3v6_125, ss_3v0_m40 |
+| output common mode less vcm | -4.0 to 14.0 mV | ff_3v6_125, ss_3v0_m40 |
 | start-up margin with both outputs at 0 V | 41.9 µA | tt_3v3_27 |
-| supply current, iref included | 1.44 mA | ff_3v6_m40 |
+| supply current, iref included | 1.46 mA | ff_3v6_m40 |
 | differential swing | 3.36 Vpp, bound by the CMFB | ss_3v0_m40 |
-| least VDS - VDSAT | 93 mV (MR8, the MXp copy in the MP3 bias stack) | ff_3v0_125 |
+| least VDS - VDSAT | 92 mV (MK, the MXp copy that cascodes the CMFB load) | ff_3v0_125 |
 | wall time | size 64.0 s, predict 11.1 s (`make bench` at commit f4ec0ee, see Speed) | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
-tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. On the committed design point the model gives 218.9 µA of quiescent current and 196.0 µA on the off side at ±46.6 µA of load, against 213.3 µA and 191.5 µA in ngspice (the printout of `pytest -s tests/test_class_ab.py`). The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
+tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. On the committed design point the model gives 369.4 µA of quiescent current and 346.1 µA on the off side at ±46.4 µA of load, against 359.5 µA and 336.8 µA in ngspice (the printout of `pytest -s tests/test_class_ab.py`). The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
 
 ## Netlists and benches
 
-`sawless-sizer netlist` (or `make netlist`) writes one netlist per cell from the design point through the Jinja2 templates in sawless_sizer/templates/. Every element of a cell is a kit device (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) or another cell, every finger group is one instance with `ng=1 m=` its finger count, every NMOS has its bulk on vss and every PMOS on vdd. A design point that lacks a device, a size or a net, or that names a device the kit does not have, is refused with a message that names the file and the key, and then no netlist is written.
+`sawless-sizer netlist` (or `make netlist`) writes one netlist per cell from the design point through the Jinja2 templates in sawless_sizer/templates/. Every element of a cell is a kit device (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) or another cell, every finger group is one instance with `ng=1 m=` its finger count, every NMOS has its bulk on vss and every PMOS on vdd. A design point that lacks a device, a size or a net, that holds a size off the 10 nm grid, or that names a device the kit does not have, is refused with a message that names the file and the key, and then no netlist is written.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -339,7 +341,7 @@ These are the worst mismatches printed by `make compare` on this repository's de
 
 The half circuit lands within 1.6 % in crossover, 1.3° in phase margin and 1.3 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 1.1 to 7.6 mV below the op bench, most at 125 °C, because the tables leave out the narrow fingers of the bias mirrors. The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.51 dB (ss_3v0_125), phase margin 67.91° (ff_3v6_m40) and gain margin 15.32 dB (ff_3v0_m40) of the differential loop, 67.55° and 20.07 dB of the common-mode loop (ff_3v0_125), noise 10.35 nV/√Hz at most (ss_3v0_125), supply 1.333 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.057 mV (tt_3v3_27) and 1.042 mV (sf_3v0_m40), and start-up error 18.3 mV at most (ss_3v0_125). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 225 s on 8 cores for its 290 runs while a pytest run shared the cores; the start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
-The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 3.7 % high at ss_3v0_125 and 15.6 % high at ff_3v6_m40, both strict xfails (sizer:supply_prediction in signoff/pending).
+The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 5.7 % high at ss_3v0_125 and 16.8 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py`), both strict xfails (sizer:supply_prediction in signoff/pending).
 
 ## Sign-off
 
