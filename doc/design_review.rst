@@ -5,17 +5,21 @@ The block is the fully differential 2 MHz Rauch low-pass on IHP SG13G2,
 driven by a passive mixer and built around the Ahuja op-amp ahuja_ota. The
 design review of the plan found fourteen faults in it (R1 to R14), and the
 plan now carries a fix for each. Transistor-level runs of the sized design
-found four more (R15 to R18). This page tracks which test or run covers
+found four more (R15 to R18), and drawing the bias generator and the CMFB
+found five (R24 to R28). The review of the layout plan raised R19 to R23, of
+which this page holds R20 so far. This page tracks which test or run covers
 each fix.
 
-So far the project holds the input pair cell ota_pair and the C_A capacitor
-array ota_ca through layout and sign-off, the guard ring rule, the gm/ID
-tables with their mismatch and passive corner factors, and the sizer and
-prediction of the Rauch network, the differential path, the Degrauwe CMFB and
-the bias generator, the schematic netlists of every cell and the benches of
-every row, which run on those netlists, the characterisation at the 21 study
-corners and its comparison with the prediction. The layouts of the other cells
-are not built yet, so several findings are still open. An open row names the step of the plan, section Delivery order,
+So far the project holds four cells through layout and sign-off: the input
+pair ota_pair, the C_A capacitor array ota_ca, the bias generator ota_bias and
+the CMFB ota_cmfb, the last two drawn from device rows. It also holds the
+guard ring rule for every row, the KLayout LVS check, the gm/ID tables with
+their mismatch and passive corner factors, the sizer and prediction of the
+Rauch network, the differential path, the Degrauwe CMFB and the bias
+generator, the schematic netlists of every cell and the benches of every row,
+which run on those netlists, the characterisation at the 21 study corners and
+its comparison with the prediction. ota_core, ahuja_ota, rauch_net and
+rauch_lpf are not drawn yet, so several findings are still open. An open row names the step of the plan, section Delivery order,
 that will bring its cover. When you deliver that step, replace the entry with
 the name of the test or sign-off row that it added. Bench figures on this page
 come from ``signoff sim signoff/rauch_lpf.toml BENCH --schematic`` at the seven

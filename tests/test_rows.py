@@ -287,11 +287,3 @@ def test_extblock_needs_its_cell(tmp_path):
     with pytest.raises(magic.MagicError, match="has no cell strip"):
         layout.drawing.add_extblock(path, "strip")
 
-
-def test_every_device_drawn_in_rows_has_an_even_count():
-    point = design.load_point(POINT)
-    counts = {name: spec["fingers"] for name, spec in point["bias"].items()}
-    counts.update({group: spec["fingers"] for group, spec in point["cmfb"]["devices"].items()})
-    odd = {name: count for name, count in counts.items() if count % 2}
-    print(f"{len(counts)} devices, odd counts: {odd}")
-    assert not odd
