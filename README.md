@@ -2,12 +2,14 @@
 
 sawless-sizer sizes, draws and signs off receiver base-band blocks on IHP SG13G2 with the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos, rppd resistors and cap_cmim capacitors. The first block is a fully differential 2 MHz Rauch low-pass whose op-amp is a two-stage Ahuja-compensated amplifier with a class-AB output and a Degrauwe CMFB.
 
-The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), predicts the loop, common-mode, noise, offset, supply and filter figures and the output common mode at the 21 study corners, writes the netlists of every cell, runs a testbench for every row of the specification on those netlists at the same corners and compares them with the prediction, and draws the op-amp's two central cells. The other cells are not drawn yet, so their rows are held to the schematics.
+The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), predicts the loop, common-mode, noise, offset, supply and filter figures and the output common mode at the 21 study corners, writes the netlists of every cell, runs a testbench for every row of the specification on those netlists at the same corners and compares them with the prediction, and draws four cells of the op-amp: the input pair, the C_A array, the bias generator and the CMFB. ota_core, ahuja_ota, rauch_net and rauch_lpf are not drawn yet, so the rows of the specification are held to the schematics.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | ota_pair | NMOS input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ guard ring | inp inn dp dn tail vss |
 | ota_ca | four Ahuja capacitors of cap_cmim units in two rows of columns (ABDC CDBA), ring of narrow dummy units, p+ substrate ring | outp outn bpp bnp bpn bnn vss |
+| ota_bias | MR0 to MR23 in eight device rows, one per device type and length, each mirror interdigitated with its diode | iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
+| ota_cmfb | the four sense devices in one common-centroid row, the sinks, the two R_S strips side by side, the loads and their cascodes | outp outn vcm cmc vbt vbpc vdd vss |
 
 ## Building
 
