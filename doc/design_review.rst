@@ -411,6 +411,125 @@ Findings
        widths beside 1 µm on the 10 nm grid of drawn sizes), and
        ``test_zt_against_r2`` holds the simulated R2 within 3 % of the
        table (5.001 against 5.003 kΩ at tt_3v3_27).
+   * - R20
+     - medium
+     - The CI budget put pytest at 3 minutes where it measured 5.5 to 11,
+       and sign-off's 20 to 30 minutes with every cell drawn was extrapolated
+       from two small cells. With eight cells, re-extraction under the
+       layout faults, seven corners and 40 samples, a loaded machine could
+       pass the 60 minutes.
+     - Each layout step records the time that its cells add to ``make``,
+       ``make test`` and ``signoff run``, and the whole CI time of a fresh
+       clone, and the total is held well under 60 minutes.
+     - Recorded for ota_bias and ota_cmfb in the README, section Layout,
+       {R20_FIGURES}. The step of ota_core, ahuja_ota and rauch_net records
+       its own.
+   * - R24
+     - high
+     - Found while drawing. The sizer wrote finger widths on the 5 nm
+       manufacturing grid (68 fingers of 4.935 µm in the input pair, 4.845 µm
+       in MR0 to MR3, MIM sides of 23.865 and 22.305 µm). Magic's generators
+       draw them at 4.94 and 4.85 µm, netgen's 1 % tolerance passes the
+       difference, and the kit's KLayout LVS deck, which compares W exactly,
+       refused ota_pair (335.92 µm drawn against 335.58 µm in the netlist).
+     - The sizer snaps every finger width, MIM side and rppd length to the
+       generators' 10 nm grid, halves rounding up as the generators round
+       them, and the design point's reader, which the netlist and layout
+       steps use, refuses a size off that grid.
+     - ``test_drawn_finger_of_4_935_um_is_snapped_to_4_94_um``,
+       ``test_snap_size_rounds_halves_up``,
+       ``test_every_drawn_size_of_the_point_is_on_the_grid`` and
+       ``test_mim_unit_side_lands_on_the_grid`` in tests/test_sizing.py,
+       ``test_bad_point_names_file_and_key`` in tests/test_design.py (a
+       4.935 µm finger and every other size half a step off the grid),
+       ``test_size_off_the_grid_fails`` and
+       ``test_finger_on_the_grid_is_drawn`` in tests/test_netlist.py (the
+       netlist command on a hand-edited point), and ``make lvs-klayout``,
+       which passes on every drawn cell and fails on a CDL with one finger
+       moved by 10 nm (``test_finger_width_moved_by_10_nm_fails`` in
+       tests/test_lvs_klayout.py).
+   * - R25
+     - medium
+     - Found while drawing. A row places each device's fingers in two
+       halves mirrored about its centre, so that the centroids of a mirror
+       and its diode coincide. The bias mirrors were drawn in three fingers
+       each (MR0 to MR7), and a row of several devices with odd counts has no
+       common centroid.
+     - Every device of ota_bias and ota_cmfb is drawn in an even number of
+       fingers, the row builder refuses an odd count, and the design was
+       re-sized (MR0 to MR3 in 4 fingers of 3.63 µm, MR4 to MR7 in 4 of
+       2.79 µm).
+     - ``test_odd_abba_split_is_refused`` and
+       ``test_mirrored_devices_share_the_centre`` (unequal counts in both
+       orders) in tests/test_rows.py, and
+       ``test_bias_and_cmfb_devices_have_even_finger_counts`` in
+       tests/test_sizing.py.
+   * - R26
+     - medium
+     - Found while drawing. The floorplan asked for one NMOS and one PMOS
+       row in ota_bias and one PMOS row of ML and MK in ota_cmfb, but a row
+       holds one device length. The bias generator uses four lengths of each
+       type (NMOS 2, 0.5, 5 and 0.45 µm, PMOS 1, 0.5, 5 and 0.4 µm), and ML
+       and MK are 1 and 0.5 µm long.
+     - ota_bias is drawn in eight rows and ota_cmfb in five rows and the
+       R_S strips, each row in its own ring. The area then exceeds the
+       budget: ota_bias takes 9,116 µm² against the 2,700 µm² of the plan's estimate and ota_cmfb 11,553 µm² against 7,300 (sign-off's figures, ``signoff run`` on commit 6024303).
+     - Sign-off's figures ota_bias.area_um2 and ota_cmfb.area_um2. No row
+       of the specification bounds a cell's area, and the stretch row area
+       is judged on rauch_lpf only.
+   * - R27
+     - medium
+     - Found while drawing. Magic writes rppd without EXTBlock (111/0).
+       The kit's DRC deck is clean without it, but its KLayout LVS deck then
+       sees no resistor, so ota_cmfb would lose R_S in that check.
+     - The GDS step covers every rppd body and its poly heads with
+       EXTBlock grown by 0.18 µm.
+     - ``test_built_cmfb_has_extblock_over_both_strips``,
+       ``test_extblock_grows_body_and_heads`` and
+       ``test_extblock_leaves_a_cell_without_resistors`` in
+       tests/test_rows.py, and
+       ``test_deck_extracts_both_cmfb_strips_at_their_length`` in
+       tests/test_lvs_klayout.py (two rppd of 56.15 µm, the length of the
+       design point).
+   * - R28
+     - medium
+     - Found by an operating-point test after the re-sizing of R25. MR4 to
+       MR7 moved from three fingers of
+       3.715 µm to four of 2.79 µm, against the 4.92 µm fingers of MP3, which
+       they mirror. The tables are built on fingers of 5 µm, and a 2.79 µm
+       PMOS finger carries about 1.9 % more current per µm in the kit's
+       model, so MP3 is predicted 1.8 % high at tt_3v3_27 and 1.9 % high at
+       ss_3v0_m40 against an operating point, and the output common mode
+       is predicted up to 10.34 mV below the op bench (sf_3v6_125, ``make
+       test`` on commit 7bc482d), past the comparison's 10 mV.
+     - Open. Either the tables must hold the narrow-finger part of the
+       current density, or every mirror must be drawn in fingers of the
+       width of the device it copies, with its branch current following from
+       whole fingers.
+     - ``test_mp3_current_against_an_operating_point`` in
+       tests/test_cmfb_tables.py is a strict xfail.
+       The comparison's misses at sf_3v0_125 and sf_3v6_125 are listed in
+       signoff/pending under ``sizer:compare:vocm``.
+   * - R29
+     - medium
+     - Found by sign-off's cmloop bench, the first bench to hold extracted
+       transistor cells. With resistance extraction ("rc"), Magic ties the
+       bulk terminal of the MOS fingers to vss through resistors of 1 MΩ to
+       1e15 Ω (84 of 2,298 wiring resistors of ota_cmfb above 1 MΩ, 63 of
+       1,012 in ota_bias, 89 of 1,463 in ota_pair), so those bulks float at
+       DC. With the extracted ota_cmfb the cmloop bench found no operating
+       point at ss_3v0_m40, ff_3v6_m40 and fs_3v6_m40 within sign-off's
+       30 minutes (gmin and source stepping failed, then the transient
+       operating point ran on), where the same deck with the schematic cells
+       converges in 2.5 s.
+     - ota_bias and ota_cmfb are extracted with capacitance only
+       (``parasitics = "c"`` in signoff/rauch_lpf.toml). Their nets carry a
+       few µA, so their wiring resistance moves no figure. ota_pair keeps
+       "rc" while no bench holds it extracted.
+     - The cmloop runs of sign-off at the seven corners, on the extracted
+       ota_bias and ota_cmfb (``signoff run`` on commit 6024303, which gives pm_cm/schematic 71.56° and gm_cm/schematic 20.05 dB at their worst corners with every corner converged). Open for ota_pair: the step that
+       draws ota_core and ahuja_ota (delivery step 5, second half) puts it
+       into the loop benches and must settle its extraction first.
 
 Cases from the second review
 ----------------------------

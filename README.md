@@ -156,7 +156,8 @@ The package has one module per step, and each module imports only those below it
 | sizing/flow.py | the sizing of the network, the currents and C_A, and the CMFB resistor |
 | halfcircuit.py, loop.py, network.py, cmfb.py, commonmode.py, bias.py | the nodal solve, margins, the Rauch network, the CMFB transfer, the output common mode, the bias generator |
 | tables.py, lookup.py, mismatch.py, passives.py, plots.py, tablebuild.py | the shared table format and its reader, the Pelgrom and passive parts, and above them the build of all tables |
-| layout/drawing.py, ota_pair.py, ota_ca.py | the drawing helpers and one module per drawn cell |
+| placement.py, floorplan.py | common-centroid and mirrored row patterns and ring geometry; the device rows of ota_bias and ota_cmfb, which the netlist and layout steps share |
+| layout/drawing.py, rows.py, ota_pair.py, ota_ca.py, ota_bias.py, ota_cmfb.py | the drawing helpers and EXTBlock, the row builder with its strap channel, and one module per drawn cell |
 | runner.py, bench.py, characterise.py, compare.py, pending.py, netlist.py, cli.py | ngspice runs, benches, characterisation, comparison and the commands |
 
 ### Speed
@@ -346,6 +347,61 @@ The half circuit lands within 1.6 % in crossover, 1.3° in phase margin and 1.3 
 
 The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 5.7 % high at ss_3v0_125 and 16.8 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py`), both strict xfails (sizer:supply_prediction in signoff/pending).
 
+## Layout
+
+`sawless-sizer layout` (or `make layout`) writes one Magic Tcl script per drawn cell, build/layout/CELL.tcl, from the design point alone, and runs Magic in batch to write build/gds/CELL.gds. The scripts place the kit's own device generators (sg13g2::sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) as one-finger or one-unit cells and draw every wire, ring and label themselves. Nothing is copied from the kit's cell libraries. After Magic, the GDS step covers every rppd body and its poly heads with EXTBlock (111/0) grown by 0.18 µm, because Magic does not write that layer and the kit's KLayout LVS deck sees no resistor without it. Every drawn width, length and MIM side lies on the 10 nm grid of the generators, so the sizer snaps them before it writes the design point and the netlist and layout steps refuse a point off that grid.
+
+| Cell | Contents | Area (µm²) |
+|---|---|---|
+| ota_pair | the input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ ring | 5,280 |
+| ota_ca | the four C_A capacitors of cap_cmim units in two rows of columns (ABDC CDBA), a ring of narrow dummy units, p+ ring | 3,269 |
+| ota_bias | MR0 to MR23 in eight rows, one per device type and length, each mirror interdigitated with its diode | 9,116 |
+| ota_cmfb | the four sense devices in one common-centroid row, the sinks of each sense pair in a row of their own, the two R_S strips side by side, the loads ML and their cascodes MK in two PMOS rows | 11,553 |
+
+The areas are sign-off's figures CELL.area_um2 (`signoff run signoff/rauch_lpf.toml` on commit 6024303).
+
+### Device rows
+
+ota_bias and ota_cmfb are drawn from device rows (sawless_sizer/layout/rows.py), and the cells that follow will be too. A row holds one-finger devices of one kit device and one length, placed from a pattern string in which each letter is a device of the row and D a dummy, for example `D A B C C B A D` for a diode A and its copies B and C. Every device is split into two halves mirrored about the row's centre, so its centroid lies on that centre, and a device with an odd finger count is refused. This is why the sizer draws every device of ota_bias and ota_cmfb in an even number of fingers. A pattern that leaves out a device, names a letter that is no device of the row, puts a dummy inside the row or places a device's fingers a different number of times than it has is refused with a message. The row lists of both cells come from sawless_sizer/floorplan.py, which the netlist step reads too, so the dummies of every row are in the netlists (MD1, MD2 and so on, each tied to its rail).
+
+| Part | Layers and rule |
+|---|---|
+| fingers | the generator's one-finger device with its gate contact below the channel and metal1 terminals only, placed at the pitch of its diffusion plus 0.42 µm (2.1 µm for a PMOS of L = 1 µm), not of its n-well |
+| dummies | Metal1 over the whole finger, reaching into the ring, so gate, source and drain sit on the rail |
+| tracks | one horizontal Metal2 track per net below the row for the gates and one per net above it for sources and drains, 0.4 µm wide at a 0.8 µm pitch |
+| stubs | Metal1 from every gate, source and drain to its track, with a via1 on the track |
+| ring | a closed p+ ring tied to vss around every NMOS row and the R_S strips, a closed n+ ring tied to vdd around every PMOS row in an n-well of its own that reaches 0.62 µm past the ring |
+| channel | Metal3 straps left of the rows, one per port and per net with more than one track, each track reaching its strap through a via2, and a Metal1 tab from every ring to its rail strap |
+| ports | Metal4 over the port's strap, labelled in the top cell |
+
+Rings of neighbouring rows stand 1.6 µm apart between NMOS rows, 2.0 µm between an NMOS and a PMOS row and 3.1 µm between PMOS rows, so that two n-wells keep 1.8 µm apart (NW.b1). A net that is both a gate and a drain in one row, such as a diode's, has a track on each side, joined in the channel.
+
+| Cell | Row | Device, L (µm) | Devices (fingers x finger width, µm) |
+|---|---|---|---|
+| ota_bias | tail_mirror | NMOS, 2 | MR0 (4 x 3.63), MR1 (4 x 3.63), MR2 (4 x 3.63), MR3 (4 x 3.63), MR12 (2 x 3.54) |
+| ota_bias | cascodes_n | NMOS, 0.5 | MR19 (2 x 3.7), MR20 (2 x 3.7), MR21 (2 x 3.7), MR22 (2 x 3.7), MR13 (2 x 3.7), MR16 (2 x 0.59) |
+| ota_bias | diode_bias_n | NMOS, 5 | MR14 (2 x 1.56) |
+| ota_bias | battery_n | NMOS, 0.45 | MR15 (2 x 0.35) |
+| ota_bias | source_mirror | PMOS, 1 | MR7 (4 x 2.79), MR4 (4 x 2.79), MR5 (4 x 2.79), MR6 (4 x 2.79) |
+| ota_bias | cascodes_p | PMOS, 0.5 | MR8 (2 x 2.42), MR17 (2 x 2.42), MR18 (2 x 2.42), MR23 (2 x 2.42), MR11 (2 x 2.32) |
+| ota_bias | diode_bias_p | PMOS, 5 | MR9 (2 x 3.95) |
+| ota_bias | battery_p | PMOS, 0.4 | MR10 (2 x 1.12) |
+| ota_cmfb | sense | NMOS, 1 | MS1o (8 x 4.58), MS1r (8 x 4.58), MS2o (8 x 4.58), MS2r (8 x 4.58) |
+| ota_cmfb | sinks_1 | NMOS, 2 | MT1o (18 x 4.99), MT1r (18 x 4.99) |
+| ota_cmfb | sinks_2 | NMOS, 2 | MT2o (18 x 4.99), MT2r (18 x 4.99) |
+| ota_cmfb | loads | PMOS, 1 | MLc (28 x 4.92), MLr (28 x 4.92) |
+| ota_cmfb | cascodes | PMOS, 0.5 | MKc (12 x 4.99), MKr (12 x 4.99) |
+
+ota_bias holds eight rows because a row holds one length, and the bias generator uses four lengths of each type. For the same reason ML (L = 1 µm) and MK (L = 0.5 µm) of ota_cmfb are two PMOS rows, not one. The sinks of each sense pair share a row, so the sinks of the two pairs are matched within a pair only. The R_S strips of ota_cmfb lie side by side along x in their own p+ ring, each strip's left head reaching its track directly and its right head returning on a track above or below the strips.
+
+### Faults of the layout
+
+open_cmfb_sense (tests/faults/open_cmfb_sense.py) cuts the Metal2 track of outp in a copy of the built ota_cmfb, 1 µm wide and beside its strap, so the gates of MS1o lose the port outp. Sign-off's lvs must then fail on ota_cmfb. It is a [[fault]] entry of signoff/rauch_lpf.toml with `fails = "lvs"`.
+
+### Time
+
+{BUDGET}
+
 ## Guard rings
 
 rules/guard_ring.py is a KLayout rule that judges the drawn cells that hold transistors, the cells listed in RING_CELLS in the Makefile. `make guard-ring` runs it on build/gds/CELL.gds of each of them and prints one PASS or FAIL line per cell, and it exits non-zero when any cell fails. You can run it on other files with `.venv/bin/python rules/guard_ring.py GDS CELL [GDS CELL ...]`. The rule reads each cell flat and takes every piece of GatPoly over Activ as a gate, an NMOS gate when it lies outside NWell and a PMOS gate when it lies inside.
@@ -372,6 +428,8 @@ The project needs the command `signoff`, which judges what the project builds an
 signoff run signoff/rauch_lpf.toml
 ```
 
-Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail.
+Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense cuts the outp sense gate track of the built ota_cmfb, and sign-off's lvs must then fail.
+
+The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias and ota_cmfb, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of their MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the cmloop bench already runs on the extracted ota_bias and ota_cmfb.
 
 .ci/run installs what it uses, runs `make`, `make test` and the whole sign-off, prints signoff/pending and fails when any step fails.
