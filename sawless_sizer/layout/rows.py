@@ -29,12 +29,13 @@ STRAP_WIDTH = 0.5
 STRAP_PITCH = 1.0
 PORT_LENGTH = 2.0
 
+# Magic layers that carry metal1, contacts included
 METAL_LAYERS = ("metal1", "polycont", "ndiffc", "pdiffc", "hvndiffc", "hvpdiffc")
 
 
 @dataclass
 class Finger:
-    """A probed one-finger device: outline without the well, poly bottom and metal1 terminals."""
+    """A probed one-finger device: its Tcl variable, outline without the well and metal1 terminals."""
     variable: str
     outline: tuple
     terminals: dict
@@ -57,7 +58,7 @@ def probe_finger(device, w, l, folder, variable):
     diffusion = _union([box for layer, boxes in rects.items() if "diff" in layer for box in boxes])
     terminals = {}
     for label in labels:
-        x, y = label["box"][0], label["box"][1]
+        x = label["box"][0]
         if label["text"] in ("S", "D"):
             terminals[label["text"]] = _terminal(rects, x, diffusion[1], diffusion[3])
         elif label["text"] == "G":
@@ -89,7 +90,7 @@ class Floor:
             self.sketch.raw(f"set {variable} [devcell sg13g2::{device} {{{_params(params)}}}]")
         return self.fingers[key]
 
-    def _base(self, polarity):
+    def base(self, polarity):
         """Bottom of the next ring's outer edge."""
         if self.last is None:
             return 0.0
@@ -128,7 +129,7 @@ class Floor:
                     side_nets.append(net)
 
         # heights: ring, gate tracks, fingers aligned on their poly bottom, side tracks
-        inner = self._base(row.polarity) + kit.RING_WIDTH + kit.RING_SPACE
+        inner = self.base(row.polarity) + kit.RING_WIDTH + kit.RING_SPACE
         gate_y = {net: inner + TRACK_WIDTH / 2 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
         bottom = inner + len(gate_nets) * TRACK_PITCH + TRACK_CLEAR
         centres = [bottom - shape.outline[1] for shape in shapes]
@@ -189,13 +190,6 @@ class Floor:
         else:
             box = (cx + x0, cy + y0, ring["inner"][2] + DUMMY_OVERLAP, cy + y1)
         self.sketch.rect("metal1", box)
-
-    def skip(self, height, polarity):
-        """Leave room for a block drawn by the cell itself and return its bottom."""
-        bottom = self._base(polarity)
-        self.top = bottom + height
-        self.last = polarity
-        return bottom
 
     def finish(self, ports):
         """Straps in the channel for every port and every net with more than one track, rails and pins."""
@@ -300,7 +294,7 @@ def add_strips(floor, name, strips, w, l):
     height = shape.outline[3] - shape.outline[1]
     pitch = height + STRIP_GAP
     count = len(strips)
-    inner = floor._base("n") + kit.RING_WIDTH + kit.RING_SPACE
+    inner = floor.base("n") + kit.RING_WIDTH + kit.RING_SPACE
     top = inner + TRACK_WIDTH / 2 + RETURN_GAP + (count - 1) * pitch
     boxes = []
     for index, (left_net, right_net) in enumerate(strips):
