@@ -21,9 +21,9 @@ which run on those netlists, the characterisation at the 21 study corners and
 its comparison with the prediction. ota_core, ahuja_ota, rauch_net and
 rauch_lpf are not drawn yet, so several findings are still open. An open row names the step of the plan, section Delivery order,
 that will bring its cover. When you deliver that step, replace the entry with
-the name of the test or sign-off row that it added. Bench figures on this page
-come from ``signoff sim signoff/rauch_lpf.toml BENCH --schematic`` at the seven
-sign-off corners.
+the name of the test or sign-off row that it added. Each bench figure on this
+page names the run that made it, sign-off at the seven sign-off corners or
+``make characterise`` and ``make compare`` at the 21 study corners.
 
 Findings
 --------
@@ -89,7 +89,9 @@ Findings
        ``sawless-sizer compare`` fail. It is a [[fault]] entry of
        signoff/rauch_lpf.toml, run by sign-off's faults check. In a copy
        run by hand the swapped prediction missed the gain margin of the
-       differential loop by 16.0 dB at fs_3v6_125.
+       differential loop by 16.0 dB at fs_3v6_125. Sign-off's faults check
+       on commit 6024303 caught the fault (compare exited with 1 on
+       mismatches past the tolerances) and prints no figure of it.
    * - R4
      - high
      - The f0 row allowed 1.5 to 2.5 MHz. Even with an ideal op-amp the
@@ -103,11 +105,17 @@ Findings
        formulas within 1 %) and ``test_centre`` (the centred spread).
        ``test_feedback_at_2mhz_by_hand`` holds \|β(2 MHz)\| against a
        hand-written two-node solve. On the schematics the ac bench gives
-       1.470 MHz (ss_3v0_125) to 2.697 MHz (ff_3v6_m40), inside the row and
-       the target window (R18). In tests/test_filter_benches.py,
-       ``test_zt_against_r2`` holds zt at tt_3v3_27 within 3 % of R2, and
+       1.465 MHz (ss_3v0_125) to 2.673 MHz (ff_3v6_m40), inside the row and
+       the target window (R18), at the seven sign-off corners (``signoff
+       run`` on commit 6024303) and at the 21 study corners (``make
+       characterise`` in ``make test`` on commit 7bc482d). In
+       tests/test_filter_benches.py, ``test_zt_against_r2`` holds zt at
+       tt_3v3_27 within 3 % of R2, and
        ``test_f0_against_the_prediction_with_the_op_amp_model`` holds f0
-       within 3 % of the prediction (+0.6 %). ``test_f0_against_hand_formula``
+       within 3 % of the prediction, which ``make compare`` in the same
+       ``make test`` puts 0.01 % above the ac bench at tt_3v3_27
+       (1.988 MHz both) and at most 0.02 % above it at any study corner.
+       ``test_f0_against_hand_formula``
        holds f0 against the hand formula with an ideal op-amp within 3 %. It
        was a strict xfail at -3.03 % on the first design point, and passes
        since the network is centred with the half circuit's transimpedance.
@@ -143,10 +151,12 @@ Findings
        tests/test_sizing.py holds the predicted noise at ss_3v0_125 against a
        hand sum of the pair, MP3 and MN5 contributions from the tables. The
        noise bench gives 10.34 nV/√Hz at ss_3v0_125 on the schematics of the
-       re-sized design (15.55 nV/√Hz on the first design point), and
-       ``test_noise_against_stage_sum`` in tests/test_noise_offset.py holds it
-       within 15 % of the predicted 10.49 nV/√Hz. The row on the extracted
-       netlists comes with delivery step 6.
+       re-sized design (``signoff run`` on commit 6024303 and ``make
+       characterise`` in ``make test`` on commit 7bc482d, 15.55 nV/√Hz on the
+       first design point), and ``test_noise_against_stage_sum`` in
+       tests/test_noise_offset.py holds it within 15 % of the predicted
+       10.50 nV/√Hz (``make predict`` in the same ``make test``). The row on
+       the extracted netlists comes with delivery step 6.
    * - R7
      - medium
      - The offset row had no design target. A σ of 1.7 to 1.8 mV estimated
@@ -158,10 +168,12 @@ Findings
        most 1.55 mV less the design file's 0.1 mV guard band at all 21
        corners). The offset bench gave σ = 1.64 mV over 40 samples at
        tt_3v3_27 on the schematics of the first design point, above the
-       design target (R17), and gives 0.939 mV (sign-off's samples) and
-       1.051 mV (seeds 1 to 40) on the re-sized design, whose larger pair
-       brings it under the target. ``make compare`` lists σ beside the
-       prediction, and step 6 checks the row on the extracted netlists.
+       design target (R17), and gives 0.938 mV (sign-off's samples,
+       ``signoff run`` on commit 6024303) and 1.055 mV (seeds 1 to 40,
+       ``make characterise`` in ``make test`` on commit 7bc482d) on the
+       re-sized design, whose larger pair brings it under the target.
+       ``make compare`` lists σ beside the prediction, and step 6 checks the
+       row on the extracted netlists.
    * - R8
      - medium
      - The area budget left out the MIM unit pitch and gave C1 a dummy ring.
@@ -187,11 +199,13 @@ Findings
        and 0.03 in ratio, and ``test_cmfb_gain_ratio_is_judged_at_every_corner``
        holds the ratio of the committed design point at every corner. The
        predicted swing is bounded by the amplitude at which that ratio falls
-       to 0.5. The swing bench gives 5.79 Vpp (ss_3v0_125) or more on the
-       schematics, against 2 Vpp in the row. It exceeds the prediction
-       (3.28 Vpp at ss_3v0_m40) by far, because the differential loop keeps
-       the DC transimpedance until the outputs reach the rails, so the CMFB
-       bound of the prediction is pessimistic. The row on the extracted
+       to 0.5. The swing bench gives 5.88 Vpp (ss_3v0_125) or more on the
+       schematics at the seven sign-off corners (``signoff run`` on commit
+       6024303) and at the 21 study corners (``make characterise`` in ``make
+       test`` on commit 7bc482d), against 2 Vpp in the row. It exceeds the
+       prediction (3.36 Vpp at ss_3v0_m40) by far, because the differential
+       loop keeps the DC transimpedance until the outputs reach the rails, so
+       the CMFB bound of the prediction is pessimistic. The row on the extracted
        netlists comes with delivery step 6.
    * - R10
      - low
@@ -202,11 +216,16 @@ Findings
        currents, the output quiescent current, the CMFB loads, the bias
        branches and iref, each once. ``test_supply_at_tt_against_a_hand_sum``
        in tests/test_cmfb.py holds it at tt_3v3_27 against a hand sum of the
-       branch currents of the design point. The supply bench gives 1.224 to
-       1.360 mA on the schematics, and ``test_supply_against_the_branch_sum``
-       in tests/test_loop_benches.py holds it within 3 % of the prediction at
-       tt_3v3_27. The row on the extracted netlists comes with delivery
-       step 6.
+       branch currents of the design point. The supply bench gives 1.191 mA
+       (ff_3v0_m40) to 1.300 mA (ss_3v6_125) on the schematics at the 21
+       study corners (``make characterise`` in ``make test`` on commit
+       7bc482d). ``test_supply_against_the_branch_sum`` in
+       tests/test_loop_benches.py, which asks for it within 3 % of the
+       prediction at tt_3v3_27, is a strict xfail, because the prediction is
+       9.4 % high there (1.382 against 1.263 mA, ``make compare`` in the same
+       ``make test``), from the quiescent current of the output stacks
+       (sizer:supply_prediction in signoff/pending). The row on the extracted
+       netlists comes with delivery step 6.
    * - R11
      - low
      - The plan stated that a differential C1 takes half the area of two
@@ -227,8 +246,9 @@ Findings
        the predicted gain margin at 13 dB or more at all 21 corners. On the
        first design point the loop bench gave only 4.4 to 6.0 dB (R15). On
        the re-sized design, with the gain margin from the half circuit and
-       the cascodes at their floor, the bench gives 15.41 dB or more at the
-       21 study corners, and the gm_dm row on the extracted netlists (step
+       the cascodes at their floor, the bench gives 15.21 dB (ff_3v0_m40) or
+       more at the 21 study corners (``make characterise`` in ``make test``
+       on commit 7bc482d), and the gm_dm row on the extracted netlists (step
        6) is open.
    * - R13
      - medium
@@ -254,8 +274,9 @@ Findings
      - The budget states this, and the sizer trades cascode current against
        noise at the hot corners within the 2.3 mA target.
      - On the schematics of the re-sized design the noise bench gives
-       10.34 nV/√Hz at ss_3v0_125, 9.81 nV/√Hz at ff_3v6_125 and
-       10.27 nV/√Hz at sf_3v0_125, under the 12 nV/√Hz target (17 nV/√Hz
+       10.34 nV/√Hz at ss_3v0_125, 9.80 nV/√Hz at ff_3v6_125 and
+       10.26 nV/√Hz at sf_3v0_125 (``make characterise`` in ``make test`` on
+       commit 7bc482d), under the 12 nV/√Hz target (17 nV/√Hz
        before the re-sizing, when it gave 15.55, 14.85 and 15.46 nV/√Hz). Delivery step 6 (rauch_lpf through sign-off)
        checks the row on the extracted netlists.
    * - R15
@@ -299,11 +320,12 @@ Findings
        noise target at 12 nV/√Hz, the cascodes at no less than the pair
        current and cmc on 0.75 of MP3.
      - Closed. ``make compare`` holds both loops at the 21 study corners,
-       now within 1.8 % in crossover, 1.6° in phase margin and 1.4 dB in gain
+       now within 1.6 % in crossover, 1.0° in phase margin and 1.1 dB in gain
        margin, with no pending row, and the characterisation meets every
-       binding row at all 21 corners (least 68.12° and 15.41 dB at
-       ff_3v0_m40). tests/test_halfcircuit.py holds the nodal solve with the
-       simulated operating point against both loop benches at tt_3v3_27
+       binding row at all 21 corners (least 67.69° at ff_3v6_m40 and
+       15.21 dB at ff_3v0_m40), both in ``make test`` on commit 7bc482d.
+       tests/test_halfcircuit.py holds the nodal solve with the simulated
+       operating point against both loop benches at tt_3v3_27
        (53.47 against 53.29 MHz, 71.79 against 71.84°, 18.39 against
        18.40 dB, and 16.14 against 16.17 MHz, 70.56 against 70.95°, 22.03
        against 22.10 dB in common mode), one device's admittances against an
@@ -355,19 +377,22 @@ Findings
        copied 1.4 % less than ML per µm. The sense current now follows the
        drawn share, each load ML is drawn in MP3's fingers and sits under a
        cascode MK, a copy of MXp on vbpc, so it runs at the VSD of MP3, and
-       the outputs sit 3.2 to 18.3 mV above vcm at the 21 study corners
-       (op.vocm_mv of ``make characterise``). The op bench puts every mirror
-       of iref within 0.3 % of its ratio at all 21 corners except MR3, 1.55 %
-       low at ss_3v0_m40 where MR22 is in triode, and
+       the outputs sit 5.9 to 22.0 mV above vcm at the 21 study corners
+       (op.vocm_mv of ``make characterise`` in ``make test`` on commit
+       7bc482d). The op bench of that run puts every mirror of iref within
+       0.3 % of its ratio at all 21 corners except MR3, 1.53 % low at
+       ss_3v0_m40 where MR22 is in triode, and
        ``test_bias_mirror_copies_its_ratio`` in tests/test_characterise.py
        holds all seven mirrors within 3 % at ss_3v0_125, ff_3v6_m40 and
        ss_3v0_m40. The prediction (sawless_sizer/commonmode.py) gives the
        output common mode from the mirror chains and the sense pairs'
-       transconductance, -1.4 to 16.7 mV, within 7.6 mV of the op bench at
-       every corner (``make compare``, tolerance 10 mV); it leaves out the
-       narrow fingers of the bias mirrors, which put MP3 under its width
-       ratio. ``test_summing_currents_against_an_operating_point``
-       and ``test_cmfb_transconductance_against_a_current_step`` in
+       transconductance, -4.0 to 14.0 mV, 7.6 to 10.3 mV below the op bench
+       (``make compare`` in the same ``make test``, tolerance 10 mV). It
+       leaves out the narrow fingers of the bias mirrors, which put MP3 under
+       its width ratio, so the output common mode misses the tolerance at
+       sf_3v0_125 and sf_3v6_125 (R28).
+       ``test_summing_currents_against_an_operating_point`` and
+       ``test_cmfb_transconductance_against_a_current_step`` in
        tests/test_commonmode.py hold the currents within 1 % of an operating
        point and the transconductance within 10 % of a 2 µA step drawn out
        of cmc (100.3 against 96.4 µS at tt_3v3_27). The current of MP3 has a
@@ -391,9 +416,10 @@ Findings
        as the layout draws it. Which one stands depends on how the extracted
        netlist presents the fingers.
      - Open. ``test_offset_sigma_against_pelgrom`` in tests/test_noise_offset.py is
-       a strict xfail. On the re-sized design σ is 1.051 mV over seeds 1 to
-       40 against 0.767 mV predicted. The row itself is met on the
-       schematics.
+       a strict xfail. On the re-sized design σ is 1.055 mV over seeds 1 to
+       40 against 0.767 mV predicted (``make characterise`` and ``make
+       predict`` in ``make test`` on commit 7bc482d). The row itself is met
+       on the schematics.
    * - R18
      - medium
      - The ac bench found this one. The -3 dB frequency reached 2.722 MHz at
@@ -405,9 +431,10 @@ Findings
      - The rppd fit uses strips of the drawn width, 1 µm, and the sizer
        refuses a design file that draws resistors at another width.
      - The tables and the design point are rebuilt with the 1 µm fit, and
-       the ac bench gives 1.470 to 2.697 MHz at the sign-off corners, inside
-       the target window. ``test_size_refuses_a_resistor_width_off_the_rppd_fit``
-       in tests/test_sizing.py covers the refusal (0.99, 1.01 and 2 µm, the
+       the ac bench gives 1.465 to 2.673 MHz at the sign-off corners
+       (``signoff run`` on commit 6024303), inside the target window.
+       ``test_size_refuses_a_resistor_width_off_the_rppd_fit`` in
+       tests/test_sizing.py covers the refusal (0.99, 1.01 and 2 µm, the
        widths beside 1 µm on the 10 nm grid of drawn sizes), and
        ``test_zt_against_r2`` holds the simulated R2 within 3 % of the
        table (5.001 against 5.003 kΩ at tt_3v3_27).
@@ -611,17 +638,19 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        The table above is from the first design point. On the re-sized
        design with the cascoded bias mirrors the error was 20.9 to 43.7 mV at
        the 21 study corners, and with the CMFB loads under their cascodes
-       (R16) it is 3.2 to 18.3 mV (startup.error_mv of ``make
-       characterise``).
+       (R16) it is 5.9 to 22.0 mV (startup.error_mv of ``make characterise``
+       in ``make test`` on commit 7bc482d).
 
        The planted fault quarter_mp3c puts a quarter of the MP3 fingers of
        each half on cmc without re-sizing. On the first design point (15 of
        59 fingers, 0.6 µA short of the pair current) it latched at none of
        the 21 study corners, with error_mv between 130 and 178 mV. On the
        re-sized design (9 of 37 fingers, 41.9 µA short) it latches both
-       outputs at a rail, error_mv 1800 mV at ss_3v6_125, so
-       ``test_quarter_of_mp3_latches`` passes and the fault is a [[fault]]
-       entry of signoff/rauch_lpf.toml that must fail the startup row.
+       outputs at a rail, error_mv 1500 to 1800 mV at the seven sign-off
+       corners and 1800 mV at fs_3v6_m40 (sign-off's faults check,
+       ``signoff run`` on commit 6024303), so ``test_quarter_of_mp3_latches``
+       passes and the fault is a [[fault]] entry of signoff/rauch_lpf.toml
+       that must fail the startup row.
    * - 2
      - Corners outside sign-off
      - Sign-off runs 7 corners and the characterisation runs 21. When a
@@ -642,11 +671,17 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        first design point the characterisation found pm_dm and gm_dm missed at
        every study corner (R15) and no other binding row missed at any of
        the 14 corners outside sign-off. On the re-sized design it finds no
-       miss at any of the 21. There the least figures lie at corners that
-       sign-off does not run for pm_dm and gm_dm (68.12° and 15.41 dB at
-       ff_3v0_m40, against 68.19° and 15.66 dB at ff_3v6_m40) and for the
-       common-mode loop (67.53° and 21.0 dB at ff_3v0_125, against 67.70°
-       and 21.30 dB at ff_3v6_125), and each is inside its row.
+       miss at any of the 21 (``make characterise`` in ``make test`` on
+       commit 7bc482d, every cell on its schematic). There the least gain
+       margin of the differential loop lies at a corner that sign-off does
+       not run (15.21 dB at ff_3v0_m40, against 15.32 dB at ff_3v6_m40), and
+       so do both least margins of the common-mode loop (67.37° and 19.82 dB
+       at ff_3v0_125, against 67.52° and 20.02 dB at ff_3v6_125). The least
+       phase margin of the differential loop, 67.69°, lies at ff_3v6_m40, a
+       sign-off corner. Sign-off's cmloop bench runs on the extracted
+       ota_bias and ota_cmfb and gives 71.56° (ff_3v6_125) and 20.05 dB
+       (ff_3v6_m40) at its seven corners (``signoff run`` on commit
+       6024303). Each figure is inside its row.
    * - 3
      - Ahuja zeros
      - When nodes A, B and C are solved with the pair current entering node
@@ -666,5 +701,6 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        21 study corners. On the first design point the differential gain
        margin was predicted 8.05 to 10.03 dB above the loop bench (R15). The
        half circuit that replaced the closed form for the prediction holds
-       the numerator and every other coupling, and lands within 1.4 dB of
-       both loop benches at every corner.
+       the numerator and every other coupling, and lands within 1.1 dB of
+       both loop benches at every corner (``make compare`` in ``make test``
+       on commit 7bc482d).

@@ -20,7 +20,7 @@ make        # virtual environment, tables, design point, prediction, netlists in
 make test   # unit tests and the project's own checks
 ```
 
-`make test` runs about 680 tests, many of them ngspice runs of the benches, then the characterisation and the comparison at the 21 study corners. In the CI run of a clean clone of commit 1c04895 on 8 cores, pytest took 10 min 2 s (674 passed and 8 expected failures) and characterise 187 s, and the whole of .ci/run, tables and sign-off included, 22 min 29 s. `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
+`make test` runs about 890 tests, many of them ngspice runs of the benches, then the characterisation and the comparison at the 21 study corners. In `make test` on commit 7bc482d on 8 cores, pytest took 13 min 19 s (880 passed and 10 expected failures) and characterise 232 s. The whole of .ci/run, tables and sign-off included, took 22 min 29 s in the CI run of a clean clone of commit 1c04895, when pytest ran 682 tests. `make` creates `.venv` and installs the Python packages that the project imports (Jinja2, NumPy, Matplotlib, the PyPI build of KLayout's Python module, pytest). The netlists under views/ are generated files and are committed, and `make` rewrites them every time, so a stale copy shows up in `git diff`. Nothing under build/ is committed.
 
 | Target | What it does |
 |---|---|
@@ -189,7 +189,7 @@ The CMFB's large-signal transfer solves both source voltages of one sense pair w
 
 The output common mode (sawless_sizer/commonmode.py) is the current that the CMFB loads must carry less what the sense pairs hand them with both outputs at vcm, over the transconductance of the two sense pairs into cmc. MP3c must carry the pair current plus the current of MN5 less that of MP3, and ML carries MP3c's current at their finger ratio. Each of those currents is iref scaled by the drawn width ratios along its mirror chain and, for the tail M0 and the sinks MT, by the table current at their own VDS over the current of MR0 at its diode voltage; the cascoded mirrors sit at the VDS of their diodes and are taken at their width ratio. `predict` prints the output common mode less vcm at each corner (vocm_mv) with the current that sets it (cmfb_excess_ua), and holds it within targets.vocm_mv of vcm on both sides.
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in four fingers of 2.79 µm against MP3's 4.92 µm), which carry about 1.9 % more current per µm in the kit's model at tt_3v3_27 (an uncommitted ngspice operating point of one finger of each width at L = 1 µm); that part of the mirror ratios is left out, so MP3 is predicted 1.8 to 1.9 % high (the op bench at tt_3v3_27 and ss_3v0_m40 in `test_mp3_current_against_an_operating_point`, a strict xfail) and the output common mode 1.1 to 7.6 mV low (make compare, worst at sf_3v6_125). The quiescent output current of the stacks is 7 to 33 % high over the 21 corners, most at -40 °C, so the predicted supply current is up to 15.6 % high there (make compare against make characterise).
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in four fingers of 2.79 µm against MP3's 4.92 µm), which carry about 1.9 % more current per µm in the kit's model at tt_3v3_27 (an uncommitted ngspice operating point of one finger of each width at L = 1 µm); that part of the mirror ratios is left out, so MP3 is predicted 1.8 to 1.9 % high (the op bench at tt_3v3_27 and ss_3v0_m40 in `test_mp3_current_against_an_operating_point`, a strict xfail) and the output common mode 7.6 to 10.34 mV low, past the comparison's 10 mV at sf_3v6_125 and sf_3v0_125 (finding R28, `make compare` in `make test` on commit 7bc482d). The quiescent output current of the stacks is 12 to 35 % high over the 21 corners against the op bench, most at -40 °C (408 against 301 µA at ff_3v6_m40), so the predicted supply current is 5.7 to 16.8 % high, most at ff_3v6_m40 (`make compare` against `make characterise`, both in `make test` on commit 7bc482d).
 
 ### Design file
 
@@ -286,28 +286,30 @@ Run one bench while you design with `signoff sim signoff/rauch_lpf.toml BENCH --
 
 ### Figures on the schematics
 
-These figures were printed by `signoff run signoff/rauch_lpf.toml` on this repository, on the design point with the CMFB loads under their cascodes (finding R16), which holds every row to the schematics because the cells that the benches hold are not drawn yet. The worst of the seven sign-off corners is sign-off's; the tt_3v3_27 column is from `make characterise`, which runs the same benches on the same netlists, because sign-off prints only the worst corner. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv.
+These figures were printed by `signoff run signoff/rauch_lpf.toml -v` on commit 6024303, which holds every row to the schematics because the cells that the benches hold are not drawn yet (the items ROW/schematic). The cmloop bench is the exception. It holds ota_bias and ota_cmfb, which are drawn, so it runs on their extraction (capacitance only) and on the schematics of ota_core and rauch_net. The worst of the seven sign-off corners is sign-off's. The tt_3v3_27 column is from `make characterise` in `make test` on commit 7bc482d, which runs the same benches on the schematic netlists of every cell, because sign-off prints only the worst corner. The offset σ is sign-off's in both columns, because sign-off samples it at tt_3v3_27 only. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv of the same `make test`.
 
 | Figure | tt_3v3_27 | Worst of seven | Predicted worst | Target | Limit |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz | 24.46 dB | 22.51 dB (ss_3v0_125) | 22.49 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
-| phase margin, differential loop | 72.00° | 67.91° (ff_3v6_m40) | 66.98° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
-| gain margin, differential loop | 18.48 dB | 15.43 dB (ff_3v6_m40) | 14.72 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
-| phase margin, common-mode loop | 71.01° | 67.69° (ff_3v6_125) | 67.06° (ff_3v6_125) | ≥ 63 | ≥ 55 |
-| gain margin, common-mode loop | 22.15 dB | 20.27 dB (ff_3v6_125) | 19.42 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
-| noise at 1 MHz | 7.96 nV/√Hz | 10.35 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
-| supply current | 1.265 mA | 1.333 mA (ff_3v6_125) | 1.444 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
-| offset σ, 40 samples | 0.942 mV | 0.942 mV | 0.777 mV (sf_3v0_125) | ≤ 1.55 | ≤ 2 |
+| loop gain at 2 MHz | 24.48 dB | 22.54 dB (ss_3v0_125) | 22.51 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
+| phase margin, differential loop | 71.84° | 67.69° (ff_3v6_m40) | 67.00° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
+| gain margin, differential loop | 18.40 dB | 15.32 dB (ff_3v6_m40) | 14.76 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
+| phase margin, common-mode loop | 70.95° | 71.56° (ff_3v6_125), extracted ota_bias and ota_cmfb | 67.05° (ff_3v6_125) | ≥ 63 | ≥ 55 |
+| gain margin, common-mode loop | 22.10 dB | 20.05 dB (ff_3v6_m40), extracted ota_bias and ota_cmfb | 19.44 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
+| noise at 1 MHz | 7.96 nV/√Hz | 10.34 nV/√Hz (ss_3v0_125) | 10.50 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
+| supply current | 1.263 mA | 1.285 mA (ff_3v6_125) | 1.459 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
+| offset σ, 40 samples | 0.938 mV | 0.938 mV | 0.777 mV (sf_3v0_125) | ≤ 1.55 | ≤ 2 |
 | differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.36 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
 | -3 dB frequency, lowest | 1.988 MHz | 1.465 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
 | -3 dB frequency, highest | 1.988 MHz | 2.673 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
 | DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
 | DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
-| PSRR at 1 MHz (stretch) | 34.80 dB | 32.88 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
-| HD3 suppression (stretch) | 147.4 dB | 138.9 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
-| start-up, distance from vcm | 10.6 mV | 18.3 mV (ss_3v0_125) | 16.7 mV (ss_3v0_m40), the output common mode | ≤ 30 (vocm_mv) | ≤ 300 (own row) |
+| PSRR at 1 MHz (stretch) | 34.80 dB | 32.90 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
+| HD3 suppression (stretch) | 147.3 dB | 139.7 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
+| start-up, distance from vcm | 12.7 mV | 22.0 mV (ss_3v0_m40) | 14.0 mV (ss_3v0_m40), the output common mode | ≤ 30 (vocm_mv) | ≤ 300 (own row) |
 
-Every binding row is met on the schematics at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The offset σ of sign-off's 40 samples is 0.942 mV, and the project's runner draws 1.057 mV with seeds 1 to 40, both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 3.2 to 18.3 mV above vcm at the 21 study corners (op bench), against 20.9 to 43.7 mV with the diode loads and 104 to 137 mV before the bias mirrors were cascoded (R16), and the prediction gives -1.4 to 16.7 mV. The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is 32.9 to 36.2 dB now, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
+Sign-off prints no corner for the highest -3 dB frequency or the lowest transimpedance. Both are ff_3v6_m40, the sign-off corner at which `make characterise` gives sign-off's values to the printed digits.
+
+Every binding row is met at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row but the gain margin of the common-mode loop. The extraction of ota_bias and ota_cmfb moves the common-mode loop. On the schematics its least phase margin and gain margin at the seven corners are 67.52° and 20.02 dB, both at ff_3v6_125 as predicted (`make characterise`), while sign-off's runs on the extracted cells give 71.56° at ff_3v6_125 and 20.05 dB at ff_3v6_m40. At ff_3v6_m40 the extracted gain margin lies 0.28 dB below the prediction (20.32 dB), so against the extraction the prediction no longer errs on the safe side at every corner, although its worst figure (19.44 dB at ff_3v6_125) still lies below every simulated one. The offset σ of sign-off's 40 samples is 0.938 mV, and the project's runner draws 1.055 mV with seeds 1 to 40 (`make characterise` in `make test` on commit 7bc482d), both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 5.9 to 22.0 mV above vcm at the 21 study corners (op bench of the same `make characterise`), against 20.9 to 43.7 mV with the diode loads and 104 to 137 mV before the bias mirrors were cascoded (R16), and the prediction gives -4.0 to 14.0 mV, 7.6 to 10.3 mV below the op bench (R28). The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is 32.9 to 36.2 dB at the 21 study corners of the same `make characterise`, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
 
 ## Characterisation and comparison
 
@@ -319,31 +321,31 @@ The command then holds every binding row of the specification, and the project's
 
 `sawless-sizer compare` (or `make compare`) reads build/predict/rauch_2m.csv and build/characterise/rauch_2m.csv, prints one line per corner and loop with the predicted and simulated crossover, phase margin, gain margin and loop gain at 2 MHz, then one line per corner with noise, supply current, swing, f0, zt, the output common mode and, where sampled, the offset σ. It writes build/compare/rauch_2m.csv and ends with the worst mismatch of each figure and its corner. The mismatch is the prediction less the simulation, in percent of the simulation for crossover, noise, supply current, swing, f0, zt and offset. The command fails when a file, a corner or a figure is missing, when a number cannot be read, when either table is older than the design point, and when either loop's crossover differs by more than 20 %, its phase margin by more than 8° or its gain margin by more than 3 dB at any corner, or the output common mode (vocm, against op.vocm_mv of the op bench) by more than 10 mV. A tolerance miss that is known is listed under `sizer:compare:FIGURE` or `sizer:compare:FIGURE:CORNER` (figures fc_dm, pm_dm, gm_dm, fc_cm, pm_cm, gm_cm, vocm). The other figures are printed with no tolerance.
 
-`make test` runs both after pytest. On this machine's 8 cores, characterise made 290 runs in 187 s of wall time in the CI run of commit 1c04895, and compare takes under a second.
+`make test` runs both after pytest. On this machine's 8 cores, characterise made 290 runs in 232 s of wall time in `make test` on commit 7bc482d, and compare takes under a second.
 
 ### Comparison at the 21 study corners
 
-These are the worst mismatches printed by `make compare` on this repository's design point, re-sized with the half-circuit model and with the CMFB loads under their cascodes.
+These are the worst mismatches printed by `make compare` in `make test` on commit 7bc482d. That compare failed on two misses of the output common mode. signoff/pending has listed them under `sizer:compare:vocm` since then (finding R28), and `sawless-sizer compare` run again on the same two files gives the states below.
 
 | Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
 |---|---|---|---|---|---|---|
-| crossover, differential | -1.60 % | ff_3v6_125 | 48.22 MHz | 49.00 MHz | 20 % | met at 21 corners |
-| phase margin, differential | -1.28° | ff_3v6_125 | 69.88° | 71.16° | 8° | met at 21 corners |
-| gain margin, differential | -1.24 dB | ss_3v6_125 | 20.16 dB | 21.41 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, differential | -0.15 dB | ff_3v6_125 | 23.71 dB | 23.86 dB | | |
-| crossover, common mode | -0.81 % | ff_3v6_125 | 17.84 MHz | 17.99 MHz | 20 % | met at 21 corners |
-| phase margin, common mode | -0.63° | ff_3v6_125 | 67.06° | 67.69° | 8° | met at 21 corners |
-| gain margin, common mode | -0.85 dB | ff_3v6_125 | 19.42 dB | 20.27 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, common mode | -0.08 dB | sf_3v6_m40 | 23.75 dB | 23.83 dB | | |
-| output common mode less vcm | -7.58 mV | sf_3v6_125 | 1.99 mV | 9.57 mV | 10 mV | met at 21 corners |
-| noise at 1 MHz | +4.38 % | fs_3v0_m40 | 6.917 nV/√Hz | 6.627 nV/√Hz | | |
-| supply current | +15.61 % | ff_3v6_m40 | 1.444 mA | 1.249 mA | | |
-| swing | -43.21 % | ss_3v0_m40 | 3.36 Vpp | 5.917 Vpp | | |
+| crossover, differential | -1.59 % | ff_3v6_125 | 48.30 MHz | 49.08 MHz | 20 % | met at 21 corners |
+| phase margin, differential | -0.97° | ss_3v6_m40 | 71.72° | 72.69° | 8° | met at 21 corners |
+| gain margin, differential | -1.08 dB | ss_3v6_m40 | 18.54 dB | 19.62 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, differential | -0.16 dB | ff_3v6_125 | 23.73 dB | 23.89 dB | | |
+| crossover, common mode | +0.77 % | ss_3v0_m40 | 14.37 MHz | 14.26 MHz | 20 % | met at 21 corners |
+| phase margin, common mode | -0.47° | ff_3v6_125 | 67.05° | 67.52° | 8° | met at 21 corners |
+| gain margin, common mode | -0.67 dB | ss_3v6_125 | 22.61 dB | 23.28 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, common mode | -0.09 dB | ss_3v6_m40 | 22.41 dB | 22.50 dB | | |
+| output common mode less vcm | -10.34 mV | sf_3v6_125 | -0.89 mV | 9.45 mV | 10 mV | met at 19 corners, missed at sf_3v0_125 and sf_3v6_125 (pending) |
+| noise at 1 MHz | +4.27 % | fs_3v0_m40 | 6.919 nV/√Hz | 6.636 nV/√Hz | | |
+| supply current | +16.84 % | ff_3v6_m40 | 1.459 mA | 1.248 mA | | |
+| swing | -43.22 % | ss_3v0_m40 | 3.36 Vpp | 5.918 Vpp | | |
 | f0 | +0.02 % | sf_3v0_m40 | 2.021 MHz | 2.021 MHz | | |
 | zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ | | |
-| offset σ | -27.39 % | tt_3v3_27 | 0.767 mV | 1.057 mV | | |
+| offset σ | -27.29 % | tt_3v3_27 | 0.767 mV | 1.055 mV | | |
 
-The half circuit lands within 1.6 % in crossover, 1.3° in phase margin and 1.3 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 1.1 to 7.6 mV below the op bench, most at 125 °C, because the tables leave out the narrow fingers of the bias mirrors. The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.51 dB (ss_3v0_125), phase margin 67.91° (ff_3v6_m40) and gain margin 15.32 dB (ff_3v0_m40) of the differential loop, 67.55° and 20.07 dB of the common-mode loop (ff_3v0_125), noise 10.35 nV/√Hz at most (ss_3v0_125), supply 1.333 mA at most (ff_3v6_125), swing 5.878 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.057 mV (tt_3v3_27) and 1.042 mV (sf_3v0_m40), and start-up error 18.3 mV at most (ss_3v0_125). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 225 s on 8 cores for its 290 runs while a pytest run shared the cores; the start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
+The half circuit lands within 1.6 % in crossover, 1.0° in phase margin and 1.1 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so on the schematics the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 7.6 to 10.34 mV below the op bench, most at sf_3v6_125 and sf_3v0_125, where it passes the 10 mV tolerance, because the tables leave out the narrow fingers of the bias mirrors (R28). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.54 dB (ss_3v0_125), phase margin 67.69° (ff_3v6_m40) and gain margin 15.21 dB (ff_3v0_m40) of the differential loop, 67.37° and 19.82 dB of the common-mode loop (ff_3v0_125), noise 10.34 nV/√Hz at most (ss_3v0_125), supply 1.300 mA at most (ss_3v6_125), swing 5.880 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.055 mV (tt_3v3_27) and 1.041 mV (sf_3v0_m40), and start-up error 22.0 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 232 s on 8 cores for its 290 runs in `make test` on commit 7bc482d. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
 The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 5.7 % high at ss_3v0_125 and 16.8 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py`), both strict xfails (sizer:supply_prediction in signoff/pending).
 
