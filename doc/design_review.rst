@@ -82,7 +82,8 @@ Findings
      - The design side is covered by ``test_ca_over_cp_at_every_corner`` in
        tests/test_sizing.py (C_A/C_P of at least 1.5 at all 21 study corners
        of the committed design point), and the sizer holds the ratio while it
-       sizes the output stage (1.91 or more on the re-sized design). The
+       sizes the output stage (1.89 or more on the design point on the 10 nm grid,
+       ff_3v0_m40 in ``make predict``). The
        fault swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the
        output gates' capacitance in the half circuit of a copy, re-runs only
        ``predict`` on the clean build's design point and must make

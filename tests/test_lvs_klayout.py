@@ -255,3 +255,52 @@ def test_deck_extracts_both_cmfb_strips_at_their_length(built_runs):
     print(f"extracted rppd lengths {lengths} um against {length} um in the design point")
     assert len(strips) == 2
     assert lengths == pytest.approx([length, length], abs=0.001)
+
+
+# the planted fault open_cmfb_sense
+
+FAULT = ROOT / "tests" / "faults" / "open_cmfb_sense.py"
+
+
+def plant(path):
+    result = subprocess.run([python_exe(), str(FAULT), str(path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr, end="")
+    return result
+
+
+def test_open_cmfb_sense_fails_this_check_too(tmp_path):
+    folder = copy_cell("ota_cmfb", tmp_path / "cut")
+    assert plant(folder / "ota_cmfb.gds").returncode == 0
+    result = run("ota_cmfb", gds=folder, views=folder, runs=tmp_path / "runs")
+    state, reason = verdict(result, "ota_cmfb")
+    assert result.returncode == 1
+    assert state == "FAIL"
+
+
+def test_open_cmfb_sense_needs_the_outp_label(tmp_path):
+    path = tmp_path / "ota_cmfb.gds"
+    layout = db.Layout()
+    layout.read(str(built("ota_cmfb")))
+    top = layout.cell("ota_cmfb")
+    texts = top.shapes(layout.find_layer(50, 25))
+    for shape in [shape for shape in texts.each(db.Shapes.STexts) if shape.text.string == "outp"]:
+        texts.erase(shape)
+    layout.write(str(path))
+    result = plant(path)
+    assert result.returncode == 1
+    assert "has no port label outp" in result.stdout
+
+
+@pytest.mark.parametrize("content, problem", [(b"not a layout", "cannot read"), (None, "has no cell ota_cmfb")])
+def test_open_cmfb_sense_refuses_other_files(tmp_path, content, problem):
+    path = tmp_path / "ota_cmfb.gds"
+    if content is None:
+        layout = db.Layout()
+        layout.create_cell("other")
+        layout.write(str(path))
+    else:
+        path.write_bytes(content)
+    result = plant(path)
+    assert result.returncode == 1
+    assert problem in result.stdout

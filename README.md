@@ -173,7 +173,7 @@ On the case design point of commit b5ce369, kept as tests/cases/rauch_2m_point_b
 | size | 64.0 s | 125.9 s | 320 to 340 MB |
 | predict | 11.1 s | 36.1 s | 300 to 338 MB |
 
-Before the dense tables `make size` took 131 s and `make predict` 52 s on 8 cores (this repository at b5ce369), and a profile of `predict --jobs 1` spent 80 % of its time in the CMFB solve. The aims of under 10 s for size and predict together and under 5 s for `predict --jobs 1` are not met. What is left is spread over the table lookups of the operating points, the half-circuit solves of the sizing loops, which run in threads that share the interpreter lock, and the CMFB tables. `make test` still takes about 14 minutes (the CI run above), most of it in ngspice runs of the benches, against an aim of 2 minutes.
+Before the dense tables `make size` took 131 s and `make predict` 52 s on 8 cores (this repository at b5ce369), and a profile of `predict --jobs 1` spent 80 % of its time in the CMFB solve. The aims of under 10 s for size and predict together and under 5 s for `predict --jobs 1` are not met. What is left is spread over the table lookups of the operating points, the half-circuit solves of the sizing loops, which run in threads that share the interpreter lock, and the CMFB tables. `make test` took 21 min 47 s in `make test` on commit 7bc482d (tables rebuilt, 8 cores), most of it in ngspice runs of the benches, against an aim of 2 minutes.
 
 ### Model
 
@@ -402,7 +402,19 @@ open_cmfb_sense (tests/faults/open_cmfb_sense.py) cuts the Metal2 track of outp 
 
 ### Time
 
-{BUDGET}
+These are the times that ota_bias and ota_cmfb add, measured one step at a time on this machine's 8 cores with nothing else running, on commit 3f0a09c.
+
+| Step | ota_bias | ota_cmfb | How it was measured |
+|---|---|---|---|
+| `make` (layout) | 8.0 s | 5.4 s | `sawless-sizer layout --cell` of each cell; ota_pair takes 2.6 s and ota_ca 4.3 s |
+| `make lvs-klayout` | 8.2 s | 8.9 s | the run_lvs.py times that `make test` on commit 7bc482d printed |
+| `make guard-ring` | under 1 s for both | | `make test` on commit 7bc482d |
+| pytest | about 16 s | about 13 s | `pytest --durations` of tests/test_rows.py, tests/test_lvs_klayout.py and tests/test_guard_ring.py: the read-back of the stubs (5.8 and 3.2 s), each cell's share of the four KLayout LVS runs of the built cells (24.5 s) and the guard ring cases on the built rows |
+| `signoff run`, drc, lvs and pex | 2.1 s for both | | `signoff run --only drc,lvs,pex` with and without the two cells, 11.7 against 13.7 s |
+| `signoff run`, spec | 5 s for both | | `--only spec,faults`, 78 against 83 s, because the cmloop bench runs on their extraction |
+| `signoff run`, faults | none measurable | | open_cmfb_sense runs beside the slower faults, 116 s with three faults and 107 s with four |
+
+The four files of tests that this step added or grew (tests/test_rows.py, tests/test_lvs_klayout.py, tests/test_cdl.py and tests/test_guard_ring.py) take 91 s together, 150 tests. The whole sign-off took 3 min 19 s (`signoff run` on commit 6024303). {CI_TIME}
 
 ## Guard rings
 
@@ -430,7 +442,7 @@ The project needs the command `signoff`, which judges what the project builds an
 signoff run signoff/rauch_lpf.toml
 ```
 
-Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense cuts the outp sense gate track of the built ota_cmfb, and sign-off's lvs must then fail.
+Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs.
 
 The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias and ota_cmfb, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of their MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the cmloop bench already runs on the extracted ota_bias and ota_cmfb.
 
