@@ -450,7 +450,10 @@ Findings
        ``make test`` and ``signoff run``, and the whole CI time of a fresh
        clone, and the total is held well under 60 minutes.
      - Recorded for ota_bias and ota_cmfb in the README, section Layout,
-       {R20_FIGURES}. The step of ota_core, ahuja_ota and rauch_net records
+       measured on commit 3f0a09c: the layouts take 8.0 and 5.4 s of
+       ``make``, their KLayout LVS runs 8.2 and 8.9 s and their tests about
+       29 s of ``make test``, and they add about 7 s to ``signoff run``,
+       whose whole run took 3 min 19 s. {CI_TIME} The step of ota_core, ahuja_ota and rauch_net records
        its own.
    * - R24
      - high
