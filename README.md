@@ -414,7 +414,7 @@ These are the times that ota_bias and ota_cmfb add, measured one step at a time 
 | `signoff run`, spec | 5 s for both | | `--only spec,faults`, 78 against 83 s, because the cmloop bench runs on their extraction |
 | `signoff run`, faults | none measurable | | open_cmfb_sense runs beside the slower faults, 116 s with three faults and 107 s with four |
 
-The four files of tests that this step added or grew (tests/test_rows.py, tests/test_lvs_klayout.py, tests/test_cdl.py and tests/test_guard_ring.py) take 91 s together, 150 tests. The whole sign-off took 3 min 19 s (`signoff run` on commit 6024303). {CI_TIME}
+The four files of tests that this step added or grew (tests/test_rows.py, tests/test_lvs_klayout.py, tests/test_cdl.py and tests/test_guard_ring.py) take 91 s together, 150 tests. The whole sign-off took 3 min 19 s (`signoff run` on commit 6024303). The whole of .ci/run on a clean clone of commit adc0fc7 with an empty HOME took 32 min 48 s on 8 cores: the build 342 s (virtual environment, tables, sizing, netlists and layouts), `make test` 1,311 s (pytest 16 min 41 s with 884 passed and 10 expected failures, characterise 272 s) and sign-off 315 s. That leaves 27 minutes of the 60-minute budget for ota_core, ahuja_ota, rauch_net and rauch_lpf, whose extracted benches, layout faults and 40 offset samples the plan puts at 20 to 30 minutes of sign-off, so the budget holds only if pytest moves to parallel workers.
 
 ## Guard rings
 
