@@ -452,7 +452,7 @@ Findings
      - Recorded for ota_bias and ota_cmfb in the README, section Layout,
        measured on commit 3f0a09c: the layouts take 8.0 and 5.4 s of
        ``make``, their KLayout LVS runs 8.2 and 8.9 s and their tests about
-       29 s of ``make test``, and they add about 7 s to ``signoff run``,
+       32 s of ``make test``, and they add about 7 s to ``signoff run``,
        whose whole run took 3 min 19 s. The whole .ci/run of a clean clone
        of commit adc0fc7 took 32 min 48 s. That leaves 27 minutes for the
        four cells still to be drawn, about what the plan puts on their

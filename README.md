@@ -409,7 +409,7 @@ These are the times that ota_bias and ota_cmfb add, measured one step at a time 
 | `make` (layout) | 8.0 s | 5.4 s | `sawless-sizer layout --cell` of each cell; ota_pair takes 2.6 s and ota_ca 4.3 s |
 | `make lvs-klayout` | 8.2 s | 8.9 s | the run_lvs.py times that `make test` on commit 7bc482d printed |
 | `make guard-ring` | under 1 s for both | | `make test` on commit 7bc482d |
-| pytest | about 16 s | about 13 s | `pytest --durations` of tests/test_rows.py, tests/test_lvs_klayout.py and tests/test_guard_ring.py: the read-back of the stubs (5.8 and 3.2 s), each cell's share of the four KLayout LVS runs of the built cells (24.5 s) and the guard ring cases on the built rows |
+| pytest | about 32 s for both | | `pytest --durations` of tests/test_rows.py, tests/test_lvs_klayout.py and tests/test_guard_ring.py: the read-back of the stubs (5.8 and 3.2 s), half of the four KLayout LVS runs of the built cells (24.5 s), open_cmfb_sense against the KLayout LVS check (about 7 s) and the guard ring cases on the built rows (about 3.5 s) |
 | `signoff run`, drc, lvs and pex | 2.1 s for both | | `signoff run --only drc,lvs,pex` with and without the two cells, 11.7 against 13.7 s |
 | `signoff run`, spec | 5 s for both | | `--only spec,faults`, 78 against 83 s, because the cmloop bench runs on their extraction |
 | `signoff run`, faults | none measurable | | open_cmfb_sense runs beside the slower faults, 116 s with three faults and 107 s with four |
