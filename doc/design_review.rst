@@ -466,7 +466,9 @@ Findings
        in MR0 to MR3, MIM sides of 23.865 and 22.305 µm). Magic's generators
        draw them at 4.94 and 4.85 µm, netgen's 1 % tolerance passes the
        difference, and the kit's KLayout LVS deck, which compares W exactly,
-       refused ota_pair (335.92 µm drawn against 335.58 µm in the netlist).
+       refused ota_pair (335.92 µm drawn against 335.58 µm in the netlist,
+       ``make lvs-klayout`` on the design point of commit 2bceb4b, before
+       the snap).
      - The sizer snaps every finger width, MIM side and rppd length to the
        generators' 10 nm grid, halves rounding up as the generators round
        them, and the design point's reader, which the netlist and layout
@@ -533,8 +535,11 @@ Findings
        3.715 µm to four of 2.79 µm, against the 4.92 µm fingers of MP3, which
        they mirror. The tables are built on fingers of 5 µm, and a 2.79 µm
        PMOS finger carries about 1.9 % more current per µm in the kit's
-       model, so MP3 is predicted 1.8 % high at tt_3v3_27 and 1.9 % high at
-       ss_3v0_m40 against an operating point, and the output common mode
+       model (an uncommitted ngspice operating point of one finger of each
+       width), so MP3 is predicted 1.8 % high at tt_3v3_27 and 1.9 % high at
+       ss_3v0_m40 against an operating point (the printout of
+       ``test_mp3_current_against_an_operating_point``), and the output
+       common mode
        is predicted up to 10.34 mV below the op bench (sf_3v6_125, ``make
        test`` on commit 7bc482d), past the comparison's 10 mV.
      - Open. Either the tables must hold the narrow-finger part of the
@@ -551,12 +556,13 @@ Findings
        transistor cells. With resistance extraction ("rc"), Magic ties the
        bulk terminal of the MOS fingers to vss through resistors of 1 MΩ to
        1e15 Ω (84 of 2,298 wiring resistors of ota_cmfb above 1 MΩ, 63 of
-       1,012 in ota_bias, 89 of 1,463 in ota_pair), so those bulks float at
-       DC. With the extracted ota_cmfb the cmloop bench found no operating
+       1,012 in ota_bias, 89 of 1,463 in ota_pair, the rc netlists of
+       ``signoff run`` on commit 214fe25), so those bulks float at DC. With the extracted ota_cmfb the cmloop bench found no operating
        point at ss_3v0_m40, ff_3v6_m40 and fs_3v6_m40 within sign-off's
        30 minutes (gmin and source stepping failed, then the transient
-       operating point ran on), where the same deck with the schematic cells
-       converges in 2.5 s.
+       operating point ran on), where the same deck at ss_3v0_m40 with the
+       schematic cells converges in 2.5 s and with the capacitance-only
+       extraction in 10 s (uncommitted reruns of that run's deck).
      - ota_bias and ota_cmfb are extracted with capacitance only
        (``parasitics = "c"`` in signoff/rauch_lpf.toml). Their nets carry a
        few µA, so their wiring resistance moves no figure. ota_pair keeps
