@@ -12,7 +12,7 @@ from . import (bench, characterise, compare, corners, design, layout, magic, net
                sizing, tablebuild, tables)
 from .lookup import Tables
 
-CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb")
+CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb", "ota_core")
 
 
 def _netlist(args):
@@ -31,6 +31,8 @@ def _layout(args):
             sketch, _ = layout.draw_ca(point["ota_ca"], args.design, args.build)
         elif cell == "ota_bias":
             sketch, _ = layout.draw_bias(point["bias"], args.design, args.build)
+        elif cell == "ota_core":
+            sketch, _ = layout.draw_core(point, args.design, args.build)
         else:
             sketch, _ = layout.draw_cmfb(point["cmfb"], args.design, args.build)
         gds = layout.write_cell(sketch, args.build, args.gds)

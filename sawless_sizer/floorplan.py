@@ -140,3 +140,75 @@ def dummies(rows):
             key = (row.device, row.l, width, row.rail)
             found[key] = found.get(key, 0) + count
     return found
+
+
+# ota_core devices of one half by group, with gate, drain and source; {o} is p for outp's half and n for outn's
+CORE_NETS = {
+    "output_n": ("MOn", "cn{o}", "out{o}", "vss"),
+    "battery_n": ("MBn", "vbatn", "cp{o}", "cn{o}"),
+    "cascode_n": ("MXn", "vbnc", "cn{o}", "bn{o}"),
+    "sink": ("MN5", "vbn", "bn{o}", "vss"),
+    "control": ("MP3c", "cmc", "bp{o}", "vdd"),
+    "source": ("MP3", "vbp", "bp{o}", "vdd"),
+    "cascode_p": ("MXp", "vbpc", "cp{o}", "bp{o}"),
+    "battery_p": ("MBp", "vbatp", "cn{o}", "cp{o}"),
+    "output_p": ("MOp", "cp{o}", "out{o}", "vdd"),
+}
+HALVES = (("a", "p"), ("b", "n"))
+
+# ota_core rows from the bottom up, each with its groups from the row's ends inwards and the shared tail in the middle
+CORE_NMOS_ROWS = (
+    ("outputs_n", ("output_n",)),
+    ("cascodes_n", ("battery_n", "cascode_n")),
+    ("sinks", ("sink",)),
+)
+CORE_PMOS_ROWS = (
+    ("sources", ("control", "source")),
+    ("cascodes_p", ("cascode_p", "battery_p")),
+    ("outputs_p", ("output_p",)),
+)
+
+# nets of the b half, strapped on the right of ota_core, and the a-half net whose track height each shares
+CORE_PARTNERS = {"bpn": "bpp", "bnn": "bnp", "cpn": "cpp", "cnn": "cnp", "outn": "outp", "inn": "inp"}
+
+
+def _core_device(devices, group):
+    spec = devices["source" if group == "control" else group]
+    fingers = spec["fingers"]
+    if group == "control":
+        fingers = spec["control_fingers"]
+    elif group == "source":
+        fingers = spec["fingers"] - spec["control_fingers"]
+    return spec, fingers
+
+
+def core_rows(devices):
+    """Rows of ota_core from the devices of a loaded design point: the a half left of the centre, the b half mirrored."""
+    rows = []
+    for name, groups in CORE_NMOS_ROWS + CORE_PMOS_ROWS:
+        found, left, right = {}, [], []
+        for index, group in enumerate(groups):
+            spec, fingers = _core_device(devices, group)
+            base, gate, drain, source = CORE_NETS[group]
+            for offset, (half, out) in enumerate(HALVES):
+                mark = LETTERS[2 * index + offset]
+                found[mark] = Device(base + half, spec["finger_w"], gate.format(o=out), drain.format(o=out),
+                                     source.format(o=out), fingers)
+            left.append(LETTERS[2 * index] * fingers)
+            right.insert(0, LETTERS[2 * index + 1] * fingers)
+        middle = ""
+        if name == "sinks":
+            tail = devices["tail"]
+            mark = LETTERS[2 * len(groups)]
+            found[mark] = Device("M0", tail["finger_w"], "vbt", "tail", "vss", tail["fingers"])
+            middle = mark * tail["fingers"]
+        pattern = " ".join(placement.DUMMY + "".join(left) + middle + "".join(right) + placement.DUMMY)
+        first = devices["source" if groups[0] == "control" else groups[0]]
+        for mark, device in found.items():
+            group = next(g for g in groups if CORE_NETS[g][0] in device.name) if device.name != "M0" else "tail"
+            spec = devices["source" if group == "control" else group]
+            if (spec["device"], spec["l"]) != (first["device"], first["l"]):
+                raise RowError(f"row {name}: {device.name} is a {spec['device']} of L = {spec['l']} um, "
+                               f"the row holds {first['device']} of L = {first['l']} um")
+        rows.append(Row(name, first["device"], first["l"], pattern, found))
+    return rows

@@ -83,7 +83,9 @@ def render(cell, design, design_path):
             caps = [(f"CA{index + 1}", nets) for index, nets in enumerate(placement.CA_NETS.values())]
             return template.render(ca=ca, caps=caps, dummies=dummies, **common)
         if cell == "ota_core":
-            return template.render(devices=design["devices"], compensation=design["compensation"], **common)
+            dummies = _dummies(floorplan.core_rows(design["devices"]))
+            return template.render(devices=design["devices"], compensation=design["compensation"], dummies=dummies,
+                                   **common)
         if cell == "ota_cmfb":
             cmfb = design["cmfb"]
             resistor = {"device": cmfb["resistor"]["device"], "w": f"{cmfb['resistor']['w']:g}",
@@ -131,11 +133,25 @@ def cdl(text):
     return "\n".join(lines) + "\n"
 
 
+def below(cell, texts):
+    """The project's cells that a cell holds, at any depth, each once, so its CDL can carry their subcircuits."""
+    found = []
+    for line in texts[cell].splitlines():
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) > 2 and fields[0][0] in "xX" and fields[-1] in PORTS and fields[-1] != cell:
+            for child in [fields[-1], *below(fields[-1], texts)]:
+                if child not in found:
+                    found.append(child)
+    return found
+
+
 def write(design, design_path, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {cell: render(cell, design, design_path) for cell in PORTS}
-    views = {cell: (text, cdl(text)) for cell, text in texts.items()}
+    circuits = {cell: cdl(text) for cell, text in texts.items()}
+    views = {cell: (text, circuits[cell] + "".join(circuits[child] for child in below(cell, texts)))
+             for cell, text in texts.items()}
     written = []
     for cell, (spice, circuit) in views.items():
         for suffix, content in ((".spice", spice), (".cdl", circuit)):

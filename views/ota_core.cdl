@@ -41,4 +41,31 @@ MMBpb cnn vbatp cpn vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 MMBnb cpn vbatn cnn vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
 MMOpb outn cpn vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
 MMOnb outn cnn vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+
+* dummy fingers at the row ends, tied to their rails
+MMD1 vss vss vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=2
+MMD2 vss vss vss vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=2
+MMD3 vss vss vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=2
+MMD4 vdd vdd vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=2
+MMD5 vdd vdd vdd vdd sg13_hv_pmos w=4.95u l=0.5u ng=1 m=2
+MMD6 vdd vdd vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=2
 .ends ota_core
+* ota_pair, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
+* input pair as 68 fingers of 4.93 um per device in 2 rows, 4 dummy fingers
+.subckt ota_pair inp inn dp dn tail vss
+MM1a dp inp tail vss sg13_hv_nmos w=4.93u l=2.0u ng=1 m=68
+MM1b dn inn tail vss sg13_hv_nmos w=4.93u l=2.0u ng=1 m=68
+MMD vss vss vss vss sg13_hv_nmos w=4.93u l=2.0u ng=1 m=4
+.ends ota_pair
+* ota_ca, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
+* Ahuja capacitors as 4 units of 7.29 x 7.29 um each, in a ring of narrow dummy units
+* top plate first, on the cascode sources
+.subckt ota_ca outp outn bpp bnp bpn bnn vss
+CCA1 bpp outp cap_cmim w=7.29u l=7.29u m=4
+CCA2 bnp outp cap_cmim w=7.29u l=7.29u m=4
+CCA3 bpn outn cap_cmim w=7.29u l=7.29u m=4
+CCA4 bnn outn cap_cmim w=7.29u l=7.29u m=4
+CCDside vss vss cap_cmim w=3.0u l=7.29u m=4
+CCDedge vss vss cap_cmim w=7.29u l=3.0u m=16
+CCDcorner vss vss cap_cmim w=3.0u l=3.0u m=4
+.ends ota_ca

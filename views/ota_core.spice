@@ -41,4 +41,12 @@ XMBpb cnn vbatp cpn vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 XMBnb cpn vbatn cnn vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
 XMOpb outn cpn vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
 XMOnb outn cnn vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+
+* dummy fingers at the row ends, tied to their rails
+XMD1 vss vss vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=2
+XMD2 vss vss vss vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=2
+XMD3 vss vss vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=2
+XMD4 vdd vdd vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=2
+XMD5 vdd vdd vdd vdd sg13_hv_pmos w=4.95u l=0.5u ng=1 m=2
+XMD6 vdd vdd vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=2
 .ends ota_core

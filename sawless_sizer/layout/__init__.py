@@ -4,6 +4,7 @@ from .drawing import Sketch, fmt, mos_geometry, probe_device, write_cell
 from .ota_bias import draw_bias
 from .ota_ca import draw_ca, mim_geometry
 from .ota_cmfb import draw_cmfb
+from .ota_core import draw_core
 from .ota_pair import draw_pair
 
-__all__ = ["Sketch", "draw_bias", "draw_ca", "draw_cmfb", "draw_pair", "fmt", "mim_geometry", "mos_geometry", "probe_device", "write_cell"]
+__all__ = ["Sketch", "draw_bias", "draw_ca", "draw_cmfb", "draw_core", "draw_pair", "fmt", "mim_geometry", "mos_geometry", "probe_device", "write_cell"]

@@ -29,10 +29,20 @@ def fmt(value):
 class Sketch:
     """Tcl commands of one cell, with coordinates in um."""
 
-    def __init__(self, cell, design_path):
+    def __init__(self, cell, design_path, children=()):
         self.cell = cell
         self.lines = [TEMPLATES.get_template("prologue.tcl.j2").render(cell=cell, design=design_path)]
         self.ports = []
+        self.children = list(children)
+
+    def cells(self):
+        """Sketches of this cell's hierarchy, each once, every child ahead of its parent."""
+        found = []
+        for child in self.children:
+            for sketch in child.cells():
+                if sketch.cell not in [seen.cell for seen in found]:
+                    found.append(sketch)
+        return found + [self]
 
     def comment(self, text):
         self.lines.append(f"\n# {text}")
@@ -103,6 +113,13 @@ class Sketch:
             self.rect("metal1", side)
 
     def text(self, gds_path):
+        """The whole script: the cells below this one are drawn first in the same session, and saved."""
+        lines = []
+        for sketch in self.cells()[:-1]:
+            lines += (sketch.lines if not lines else [f"\n# cell {sketch.cell}", f"load {sketch.cell} -force"]
+                      + sketch.lines[1:])
+            lines.append(f"save {sketch.cell}")
+        lines += self.lines if not lines else [f"\n# cell {self.cell}", f"load {self.cell} -force"] + self.lines[1:]
         tail = [
             "\n# write the cell",
             "select top cell",
@@ -110,7 +127,7 @@ class Sketch:
             f"gds write {gds_path}",
             "quit -noprompt",
         ]
-        return "\n".join(self.lines + tail) + "\n"
+        return "\n".join(lines + tail) + "\n"
 
 
 def _params(values):
@@ -180,7 +197,7 @@ def write_cell(sketch, folder, gds_folder):
     script.write_text(sketch.text(gds))
 
     # Magic's load reads an old CELL.mag from the folder and paints over it, so start clean
-    for stale in (folder / f"{sketch.cell}.mag", gds):
+    for stale in [folder / f"{cell.cell}.mag" for cell in sketch.cells()] + [gds]:
         if stale.exists():
             stale.unlink()
     magic.run(script, folder, f"{sketch.cell}.out")
@@ -193,29 +210,35 @@ def write_cell(sketch, folder, gds_folder):
 def add_extblock(gds, cell):
     """Cover every rppd body and its poly heads with EXTBlock, which Magic does not write.
 
-    Without it the kit's KLayout LVS deck sees no resistor. Returns the number of bodies covered.
+    Without it the kit's KLayout LVS deck sees no resistor. The block goes into the cell that holds the body,
+    so a cell placed in another keeps its resistors. Returns the number of bodies covered.
     """
     import klayout.db as db
 
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
+    if layout.cell(cell) is None:
         raise magic.MagicError(f"{gds} has no cell {cell}")
-    bodies = _region(layout, top, kit.GDS["PolyRes"])
-    if bodies.is_empty():
-        return 0
     grow = int(round(kit.EXTBLOCK_OVER_RESISTOR / layout.dbu))
-    poly = _region(layout, top, kit.GDS["GatPoly"])
-    heads = poly.interacting(bodies.sized(1))
-    block = (bodies + heads).merged().sized(grow)
-    top.shapes(layout.layer(*kit.GDS["EXTBlock"])).insert(block)
-    layout.write(str(gds))
-    return bodies.count()
+    count = 0
+    for each in layout.each_cell():
+        bodies = _region(layout, each, kit.GDS["PolyRes"], False)
+        if bodies.is_empty():
+            continue
+        poly = _region(layout, each, kit.GDS["GatPoly"], False)
+        heads = poly.interacting(bodies.sized(1))
+        block = (bodies + heads).merged().sized(grow)
+        each.shapes(layout.layer(*kit.GDS["EXTBlock"])).insert(block)
+        count += bodies.count()
+    if count:
+        layout.write(str(gds))
+    return count
 
 
-def _region(layout, cell, spec):
+def _region(layout, cell, spec, below=True):
     import klayout.db as db
 
     index = layout.find_layer(*spec)
-    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index) if below else cell.shapes(index)).merged()

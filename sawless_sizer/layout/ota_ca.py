@@ -130,4 +130,7 @@ def draw_ca(ca, design_path, folder):
     for name in ("bpp", "bnp", "bpn", "bnn"):
         sketch.pin(name, "metal7", top_boxes[name])
     sketch.pin("vss", "metal5", (tab[0], tab[1], tab[2], tab[1] + 1.0 + TOP_VIA_PAD + 1.0))
-    return sketch, {"columns": columns, "ports": sketch.ports}
+    buses = {**plate_boxes, **top_boxes}
+    box = (min(bus_x0, ring["outer"][0]), ring["outer"][1], max(bus_x1, ring["outer"][2]), ring["outer"][3])
+    return sketch, {"columns": columns, "ports": sketch.ports, "buses": buses, "ring": ring, "middle": middle,
+                    "box": box}

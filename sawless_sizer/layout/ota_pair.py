@@ -101,9 +101,11 @@ def draw_pair(pair, design_path, folder):
             spans[name] = (min(low, by), max(high, by))
     sketch.comment("straps")
     boxes = {}
+    drawn = []
     for name, x in straps:
         low, high = spans[name]
-        boxes.setdefault(name, sketch.strap("metal4", x, low - BUS_WIDTH / 2, high + BUS_WIDTH / 2))
+        drawn.append((name, sketch.strap("metal4", x, low - BUS_WIDTH / 2, high + BUS_WIDTH / 2)))
+        boxes.setdefault(name, drawn[-1][1])
 
     # guard ring
     sketch.comment("guard ring")
@@ -114,4 +116,8 @@ def draw_pair(pair, design_path, folder):
     for name in ("inp", "inn", "dp", "dn", "tail"):
         sketch.pin(name, "metal4", boxes[name])
     sketch.pin("vss", "metal1", ring["sides"][0])
-    return sketch, {"pattern": pattern, "ring": ring, "array": array, "ports": sketch.ports}
+    # the outer gate buses lie beyond the ring, so the cell reaches as far as its straps
+    box = (min(b[0] for _, b in drawn), min([ring["outer"][1]] + [b[1] for _, b in drawn]),
+           max(b[2] for _, b in drawn), max([ring["outer"][3]] + [b[3] for _, b in drawn]))
+    return sketch, {"pattern": pattern, "ring": ring, "array": array, "ports": sketch.ports, "straps": drawn,
+                    "box": box}

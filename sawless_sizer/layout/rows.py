@@ -69,9 +69,13 @@ def probe_finger(device, w, l, folder, variable):
 
 
 class Floor:
-    """Rows stacked bottom up in their rings, with a channel of Metal3 straps on the left."""
+    """Rows stacked bottom up in their rings, with a channel of Metal3 straps on the left.
 
-    def __init__(self, sketch: Sketch, folder):
+    Nets listed in right are strapped in a second channel on the right. A net of partner shares the track
+    height of its partner net in every row, so the two halves of a mirrored row get equal tracks.
+    """
+
+    def __init__(self, sketch: Sketch, folder, right=(), partner=None):
         self.sketch = sketch
         self.folder = Path(folder) / "probe"
         self.fingers = {}
@@ -80,6 +84,18 @@ class Floor:
         self.top = 0.0
         self.last = None
         self.rings = []
+        self.right = set(right)
+        self.partner = dict(partner or {})
+        self.edges = []
+
+    def level(self, net):
+        return self.partner.get(net, net)
+
+    def block(self, box, polarity="n"):
+        """Take the space of a placed block, so the next row stacks above it and the channels clear it."""
+        self.edges.append((box[0], box[2]))
+        self.top = box[3]
+        self.last = polarity
 
     def finger(self, device, w, l):
         key = (device, w, l)
@@ -99,8 +115,8 @@ class Floor:
     def track(self, net, y, x0, x1):
         self.tracks.append({"net": net, "y": y, "x0": x0, "x1": x1})
 
-    def add_row(self, row: Row):
-        """Draw one row in its ring and return its ring."""
+    def add_row(self, row: Row, centre=None):
+        """Draw one row in its ring, centred on x = centre if given, and return its ring."""
         sketch = self.sketch
         sketch.comment(f"row {row.name}, {row.device} L = {row.l} um, {' '.join(row.marks)}")
         shapes = [self.finger(row.device, width, row.l) for width in row.widths()]
@@ -115,18 +131,21 @@ class Floor:
                 x = -shape.outline[0]
             xs.append(x)
             x += shape.outline[2]
+        if centre is not None:
+            shift = kit.snap(centre - (xs[0] + shapes[0].outline[0] + xs[-1] + shapes[-1].outline[2]) / 2)
+            xs = [x + shift for x in xs]
 
-        # nets of the gate tracks below and the source and drain tracks above
+        # track heights of the gates below and the sources and drains above, partner nets sharing one
         gate_nets, side_nets = [], []
         for mark in row.marks:
             if mark == placement.DUMMY:
                 continue
             device = row.devices[mark]
-            if device.gate not in gate_nets:
-                gate_nets.append(device.gate)
+            if self.level(device.gate) not in gate_nets:
+                gate_nets.append(self.level(device.gate))
             for net in (device.drain, device.source):
-                if net not in side_nets:
-                    side_nets.append(net)
+                if self.level(net) not in side_nets:
+                    side_nets.append(self.level(net))
 
         # heights: ring, gate tracks, fingers aligned on their poly bottom, side tracks
         inner = self.base(row.polarity) + kit.RING_WIDTH + kit.RING_SPACE
@@ -151,20 +170,29 @@ class Floor:
             device = row.devices[mark]
             for terminal, net, target in (("G", device.gate, gate_y), ("D", device.drain, side_y),
                                           ("S", device.source, side_y)):
-                x = self._stub(shape.terminals[terminal], cx, cy, target[net], terminal == "G")
+                x = self._stub(shape.terminals[terminal], cx, cy, target[self.level(net)], terminal == "G")
                 low, high = reach.get((net, target is gate_y), (x, x))
                 reach[(net, target is gate_y)] = (min(low, x), max(high, x))
 
-        # tracks, kept as spans for the straps to extend
+        # tracks, kept as spans for the straps to extend; partner nets must not meet on their shared height
+        spans = {}
         for (net, is_gate), (low, high) in reach.items():
-            y = gate_y[net] if is_gate else side_y[net]
+            y = gate_y[self.level(net)] if is_gate else side_y[self.level(net)]
             self.track(net, y, low - PAD / 2, high + PAD / 2)
+            spans.setdefault(y, []).append((net, low, high))
+        for y, found in spans.items():
+            for first in found:
+                for second in found:
+                    if first[0] < second[0] and first[1] <= second[2] + TRACK_PITCH and second[1] <= first[2] + TRACK_PITCH:
+                        raise RowError(f"row {row.name}: the tracks of {first[0]} and {second[0]} share a height "
+                                       "and overlap")
 
         # ring, its well and its tab to the rail
         sketch.comment(f"ring of row {row.name}")
         sketch.guard_ring(ring, "p" if row.polarity == "n" else "n")
         self.tabs.append({"net": row.rail, "box": ring["sides"][0], "left": ring["outer"][0]})
         self.rings.append({"row": row.name, "polarity": row.polarity, "ring": ring})
+        self.edges.append((ring["outer"][0], ring["outer"][2]))
         self.top = ring["outer"][3]
         self.last = row.polarity
         return ring
@@ -192,7 +220,7 @@ class Floor:
         self.sketch.rect("metal1", box)
 
     def finish(self, ports):
-        """Straps in the channel for every port and every net with more than one track, rails and pins."""
+        """Straps in the channels for every port and every net with more than one track, rails and pins."""
         sketch = self.sketch
         by_net = {}
         for track in self.tracks:
@@ -205,17 +233,27 @@ class Floor:
         rails = [tab["net"] for tab in self.tabs if tab["net"] not in ports]
         strapped = list(ports) + sorted(set(rails)) + sorted(
             net for net in by_net if net not in ports and net not in rails and len(by_net[net]) > 1)
-        left = min(min(track["x0"] for track in self.tracks), min(tab["left"] for tab in self.tabs))
-        straps = {net: left - CHANNEL_GAP - STRAP_WIDTH / 2 - index * STRAP_PITCH for index, net in enumerate(strapped)}
+        lefts = [net for net in strapped if net not in self.right]
+        rights = [net for net in strapped if net in self.right]
+        left = min([track["x0"] for track in self.tracks] + [tab["left"] for tab in self.tabs]
+                   + [edge[0] for edge in self.edges])
+        right = max([track["x1"] for track in self.tracks] + [edge[1] for edge in self.edges])
+        straps = {net: left - CHANNEL_GAP - STRAP_WIDTH / 2 - index * STRAP_PITCH for index, net in enumerate(lefts)}
+        straps.update({net: right + CHANNEL_GAP + STRAP_WIDTH / 2 + index * STRAP_PITCH
+                       for index, net in enumerate(rights)})
 
         # tracks, reaching their strap
         sketch.comment("tracks")
         spans = {}
         for track in self.tracks:
             net, y = track["net"], track["y"]
-            x0 = straps[net] - STRAP_WIDTH / 2 if net in straps else track["x0"]
+            x0, x1 = track["x0"], track["x1"]
+            if net in straps and net in self.right:
+                x1 = straps[net] + STRAP_WIDTH / 2
+            elif net in straps:
+                x0 = straps[net] - STRAP_WIDTH / 2
             sketch.comment(f"track {net} {y:.3f}")
-            sketch.rect("metal2", (x0, y - TRACK_WIDTH / 2, track["x1"], y + TRACK_WIDTH / 2))
+            sketch.rect("metal2", (x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2))
             if net in straps:
                 sketch.pad("via2", straps[net], y)
                 low, high = spans.get(net, (y, y))
@@ -249,6 +287,8 @@ class Floor:
             for y in (box[1] + PAD / 2, box[3] - PAD / 2):
                 sketch.pad("via3", straps[net], y)
             sketch.pin(net, "metal4", box)
+        self.straps = straps
+        self.strap_boxes = boxes
         return straps
 
 

@@ -35,4 +35,9 @@ XCIb inn inp cap_cmim w={{ ci.unit_w }}u l={{ ci.unit_l }}u m={{ ci.units }}
 {{- mos("MOp" ~ half, "out" ~ out ~ " cp" ~ out ~ " vdd vdd", devices.output_p) }}
 {{- mos("MOn" ~ half, "out" ~ out ~ " cn" ~ out ~ " vss vss", devices.output_n) }}
 {%- endfor %}
+
+* dummy fingers at the row ends, tied to their rails
+{%- for dummy in dummies %}
+X{{ dummy.name }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.rail }} {{ dummy.device }} w={{ dummy.finger_w }}u l={{ dummy.l }}u ng=1 m={{ dummy.fingers }}
+{%- endfor %}
 .ends ota_core
