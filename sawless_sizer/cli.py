@@ -12,7 +12,7 @@ from . import (bench, characterise, compare, corners, design, layout, magic, net
                sizing, tablebuild, tables)
 from .lookup import Tables
 
-CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb", "ota_core")
+CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb", "ota_core", "ahuja_ota")
 
 
 def _netlist(args):
@@ -33,6 +33,8 @@ def _layout(args):
             sketch, _ = layout.draw_bias(point["bias"], args.design, args.build)
         elif cell == "ota_core":
             sketch, _ = layout.draw_core(point, args.design, args.build)
+        elif cell == "ahuja_ota":
+            sketch, _ = layout.draw_ahuja(point, args.design, args.build)
         else:
             sketch, _ = layout.draw_cmfb(point["cmfb"], args.design, args.build)
         gds = layout.write_cell(sketch, args.build, args.gds)

@@ -1,5 +1,6 @@
 """Magic Tcl writer for the op-amp's central cells."""
 
+from .ahuja_ota import draw_ahuja
 from .drawing import Sketch, fmt, mos_geometry, probe_device, write_cell
 from .ota_bias import draw_bias
 from .ota_ca import draw_ca, mim_geometry
@@ -7,4 +8,4 @@ from .ota_cmfb import draw_cmfb
 from .ota_core import draw_core
 from .ota_pair import draw_pair
 
-__all__ = ["Sketch", "draw_bias", "draw_ca", "draw_cmfb", "draw_core", "draw_pair", "fmt", "mim_geometry", "mos_geometry", "probe_device", "write_cell"]
+__all__ = ["Sketch", "draw_ahuja", "draw_bias", "draw_ca", "draw_cmfb", "draw_core", "draw_pair", "fmt", "mim_geometry", "mos_geometry", "probe_device", "write_cell"]

@@ -291,6 +291,13 @@ class Floor:
         self.strap_boxes = boxes
         return straps
 
+    def box(self):
+        """Outline of the finished cell: its rows, blocks and channels, with the wells of PMOS rows."""
+        xs = [x for x in self.straps.values()]
+        x0 = min(xs + [edge[0] for edge in self.edges]) - STRAP_WIDTH / 2 - kit.NWELL_OVER_RING
+        x1 = max(xs + [edge[1] for edge in self.edges]) + STRAP_WIDTH / 2 + kit.NWELL_OVER_RING
+        return (x0, -kit.NWELL_OVER_RING, x1, self.top + kit.NWELL_OVER_RING)
+
 
 # rppd strips, um
 RESISTOR = {"m": 1, "b": 0, "bar": 0, "guard": 0, "vias": 0}
