@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import (bench, characterise, compare, corners, design, layout, magic, netlist, pending, placement, runner,
-               sizing, tablebuild, tables)
+               sizing, tablebuild, tables, wiring)
 from .lookup import Tables
 
 CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb")
@@ -190,6 +190,12 @@ def _compare(args):
     compare.compare(args.prediction, args.characterisation, args.point, args.out, pending_path=args.pending)
 
 
+def _wiring(args):
+    netlist_path = args.netlist or f"build/signoff/rauch_lpf/netlists/{args.cell}.spice"
+    out = args.out or f"build/wiring/{args.cell}.csv"
+    wiring.check(args.design, netlist_path, args.cell, out, report_only=args.report_only)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sawless-sizer", description="Sizes and draws receiver base-band blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -243,12 +249,20 @@ def main(argv=None):
     command.add_argument("--out", default="build/compare/rauch_2m.csv")
     command.set_defaults(run=_compare)
 
+    command = commands.add_parser("wiring", help="read the wiring of nodes B and C back from the extracted netlist")
+    command.add_argument("design", nargs="?", default="build/design/rauch_2m.json", metavar="DESIGN_POINT_OR_FILE")
+    command.add_argument("--netlist", help="extracted netlist, by default the one that signoff run leaves for the cell")
+    command.add_argument("--cell", default="ahuja_ota")
+    command.add_argument("--out", help="CSV file, by default build/wiring/CELL.csv")
+    command.add_argument("--report-only", action="store_true", help="exit with 0 when a net is above its allowance")
+    command.set_defaults(run=_wiring)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (design.DesignError, netlist.NetlistError, placement.PlacementError, magic.MagicError, runner.RunError,
             tables.TableError, sizing.SizingError, bench.BenchError, characterise.CharacteriseError,
-            compare.CompareError, pending.PendingError) as error:
+            compare.CompareError, pending.PendingError, wiring.WiringError) as error:
         print(f"sawless-sizer: {error}", file=sys.stderr)
         return 1
     return 0
