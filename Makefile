@@ -7,6 +7,8 @@ POINT := build/design/rauch_2m.json
 PREDICTION := build/predict/rauch_2m.csv
 CHARACTERISATION := build/characterise/rauch_2m.csv
 COMPARISON := build/compare/rauch_2m.csv
+# flat netlist of ahuja_ota that signoff run extracts
+EXTRACTED_OTA := build/signoff/rauch_lpf/netlists/ahuja_ota.spice
 SIZER_SOURCES := $(wildcard sawless_sizer/sizing/*.py) $(wildcard sawless_sizer/network.py sawless_sizer/loop.py sawless_sizer/cmfb.py sawless_sizer/bias.py sawless_sizer/halfcircuit.py sawless_sizer/commonmode.py \
 	sawless_sizer/corners.py sawless_sizer/design.py sawless_sizer/lookup.py sawless_sizer/cli.py)
 SOURCES := $(wildcard sawless_sizer/*.py sawless_sizer/layout/*.py sawless_sizer/sizing/*.py sawless_sizer/templates/*.j2)
@@ -23,7 +25,7 @@ RING_CELLS := ota_pair ota_bias ota_cmfb
 # a design point written before its prediction missed a limit must not count as built
 .DELETE_ON_ERROR:
 
-.PHONY: all tables size predict netlist layout characterise compare test guard-ring lvs-klayout bench study-ahuja-zeros study-table-accuracy clean
+.PHONY: all tables size predict netlist layout characterise compare test guard-ring lvs-klayout wiring bench study-ahuja-zeros study-table-accuracy clean
 
 all: tables size predict netlist layout
 
@@ -80,6 +82,10 @@ guard-ring: $(VENV)/installed
 lvs-klayout:
 	@test -n "$(PYTHON_EXE)" || { echo "lvs-klayout: PYTHON_EXE is not set, set it to a Python that can import klayout.db" >&2; exit 1; }
 	$(PYTHON_EXE) rules/lvs_klayout.py $(CELLS)
+
+# wiring of nodes B and C read back after signoff run, which fails while that netlist is missing
+wiring: $(VENV)/installed
+	$(PY) -m sawless_sizer.cli wiring $(POINT) --netlist $(EXTRACTED_OTA) --cell ahuja_ota
 
 test: all
 	$(PY) -m pytest -q tests

@@ -34,6 +34,7 @@ make test   # unit tests and the project's own checks
 | `make characterise` | runs the benches on the netlists in views/ at the 21 study corners into build/characterise/rauch_2m.csv and holds every binding row at each of them |
 | `make compare` | compares build/predict/rauch_2m.csv with the characterisation into build/compare/rauch_2m.csv |
 | `make test` | builds, runs pytest, the guard ring rule, the KLayout LVS check, characterise and compare |
+| `make wiring` | reads the wiring of nodes B and C back from the extracted ahuja_ota after sign-off (section Extracted wiring), not part of `make test` |
 | `make bench` | prints the wall time and peak memory of `size` and `predict` with all cores and with one (studies/sizer_bench.py), a benchmark and not a test |
 | `make study-ahuja-zeros` | prints the three-node loop model's margins with and without the Ahuja zeros |
 | `make study-table-accuracy` | compares 240 random table lookups with direct ngspice operating points |
@@ -447,3 +448,29 @@ Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that
 The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias and ota_cmfb, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of their MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the cmloop bench already runs on the extracted ota_bias and ota_cmfb.
 
 .ci/run installs what it uses, runs `make`, `make test` and the whole sign-off, prints signoff/pending and fails when any step fails.
+
+## Extracted wiring
+
+The nets of node B (bpp, bnp, bpn, bnn) and node C (cpp, cnp, cpn, cnn) set the gain margin, and the sizer adds a wiring allowance from the design file to each of them. After sign-off has extracted ahuja_ota, `make wiring` reads the wiring of these nets back from the flat netlist that sign-off leaves in build/signoff/rauch_lpf/netlists/ahuja_ota.spice and holds it against the allowances of the design point. It fails while that netlist is missing, so it is not part of `make test`. You can run the command on another netlist or cell yourself:
+
+```sh
+sawless-sizer wiring build/design/rauch_2m.json --netlist build/signoff/rauch_lpf/netlists/ahuja_ota.spice --cell ahuja_ota
+```
+
+The wiring of a net is the sum of every extracted capacitor between it and any other net, vss and 0 included, each counted once. A net is found under its own name, under its name inside instances (xcore_bpp for bpp in instance xcore) and, with resistance extraction, as its pieces (bpp__1, bpp__2), which are added up. A capacitor between two pieces of one net is left out, because it is no wiring to another net. Device lines are not wiring, and neither is a cap_cmim unit written as a C line. Instance names are read as x followed by letters and digits (xcore, xpair, xca), so a net inside an instance whose name holds an underscore is reported missing.
+
+| Printed line | Contents |
+|---|---|
+| one per net | extracted wiring and allowance in fF, the design file key of the allowance, within or OVER by how much, and the name and number of pieces under which the net was read |
+| most loaded net | the net with the most wiring |
+| worst excess | the net furthest above its allowance, or the least below it when every net is within |
+| one per key | the larger extracted value of the key's two nets, in farad, ready to go into the design file |
+| coupling | the wiring from inp to bpn and from inn to bpp beside the drawn C_N, and which of the two is larger by how much |
+
+Each input's coupling to the node B net of the other half lies in parallel with that half's C_N, so a difference between the two couplings unbalances the neutralisation. The couplings are printed only and hold no limit.
+
+The allowances are the keys wiring_bp (bpp, bpn), wiring_bn (bnp, bnn), wiring_cp (cpp, cpn) and wiring_cn (cnp, cnn) of the [sizing] table, in farad. A design file that still has wiring_b and wiring_c is read with wiring_b for both node B keys and wiring_c for both node C keys, and the command prints a line that says so. The design point holds the design file's values that it was sized from and the drawn C_N. You can give the design file instead, and the couplings are then printed without C_N.
+
+The command writes the same figures to build/wiring/CELL.csv. It exits non-zero on a missing or empty netlist, a netlist with no .subckt of the cell, no .ends or no wiring capacitor at all, a call of another cell, a capacitor line with other than four fields or with a value that is no number (2.2f and 2.2e-15 are numbers), a net that is missing or found under two names, and a net with no wiring capacitor. A net more than 1e-21 F above its allowance is printed as OVER and also makes the command exit non-zero, unless you give `--report-only`.
+
+When a net is above its allowance, the margins that the sizer predicted do not hold for the drawn layout. Set each key that has a net above its allowance to the value of its key line in the design file, run `make size` and `make predict` again, and draw the cells again from the new design point. Use `--report-only` to collect the extracted values for that re-size without failing the run.
