@@ -400,6 +400,10 @@ ota_bias holds eight rows because a row holds one length, and the bias generator
 
 open_cmfb_sense (tests/faults/open_cmfb_sense.py) cuts the Metal2 track of outp in a copy of the built ota_cmfb, 1 µm wide and beside its strap, so the gates of MS1o lose the port outp. Sign-off's lvs must then fail on ota_cmfb. It is a [[fault]] entry of signoff/rauch_lpf.toml with `fails = "lvs"`.
 
+half_ca (tests/faults/half_ca.py) halves the C_A capacitors in a copy of a built GDS that holds ota_ca at any depth. The core units of ota_ca, those inside its ring of dummies, are pointed at a renamed copy of their cap_cmim cell, in which the MIM keeps the lower half of its height and only the Vmim vias that still fit at the generator's enclosure. Magic then extracts each unit as a cap_cmim of half the area (7.29 by 3.645 µm in place of 7.29 µm square, in the Magic extraction that tests/test_faults.py runs on the built ota_ca of commit 7788f7e). The dummies, and any other cell that places the same unit cell, keep the cell as drawn. The script fails on a file that cannot be read, on a layout with no ota_ca and on an ota_ca with no core unit. On the extracted ahuja_ota it must fail sign-off's pm_dm row, and it becomes a [[fault]] entry once ahuja_ota is drawn.
+
+quarter_pair (tests/faults/quarter_pair.patch) sets ota_pair.w of a copy of the design point to a quarter, 68 fingers of 1.23 µm per device in place of 4.93 µm, and is not re-sized. Its build writes the netlists and every layout again, so the pair is narrow in both. tests/test_faults.py checks both faults on the built ota_ca and on a patched copy of the design point.
+
 ### Time
 
 These are the times that ota_bias and ota_cmfb add, measured one step at a time on this machine's 8 cores with nothing else running, on commit 3f0a09c.
@@ -442,7 +446,7 @@ The project needs the command `signoff`, which judges what the project builds an
 signoff run signoff/rauch_lpf.toml
 ```
 
-Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs.
+Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs. quarter_pair, also described there, leaves the noise row met on the schematics, 16.40 nV/√Hz at ss_3v0_125 against the specification's 20 nV/√Hz, while the loop gain at 2 MHz falls to 18.59 dB there against the specification's 20 dB, and the offset σ of 40 samples rises to 1.66 mV (`signoff sim` of the noise, loop and offset benches with `--schematic` on a patched copy of commit 7788f7e). The noise row therefore cannot catch it (finding R19 of the design review), while the loop gain row does on the schematics.
 
 The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias and ota_cmfb, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of their MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the cmloop bench already runs on the extracted ota_bias and ota_cmfb.
 
