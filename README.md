@@ -446,7 +446,7 @@ The project needs the command `signoff`, which judges what the project builds an
 signoff run signoff/rauch_lpf.toml
 ```
 
-Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs. quarter_pair, also described there, leaves the noise row met on the schematics, 16.40 nV/√Hz at ss_3v0_125 against the specification's 20 nV/√Hz, while the loop gain at 2 MHz falls to 18.59 dB there against the specification's 20 dB, and the offset σ of 40 samples rises to 1.66 mV (`signoff sim` of the noise, loop and offset benches with `--schematic` on a patched copy of commit 7788f7e). The noise row therefore cannot catch it (finding R19 of the design review), while the loop gain row does on the schematics.
+Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs. quarter_pair, also described there, leaves the noise row met on the schematics, 16.40 nV/√Hz at ss_3v0_125 against the specification's 20 nV/√Hz, while the loop gain at 2 MHz falls to 18.59 dB there against the specification's 20 dB, below it at three of the seven corners, and the offset σ of 40 samples rises to 1.66 mV (`signoff sim` of the noise, loop and offset benches with `--schematic` on a patched copy of commit 7788f7e). The noise row therefore cannot catch it (finding R19 of the design review), while the loop gain row does on the schematics.
 
 The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias and ota_cmfb, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of their MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the cmloop bench already runs on the extracted ota_bias and ota_cmfb.
 
