@@ -139,19 +139,26 @@ def below(cell, texts):
     for line in texts[cell].splitlines():
         fields = [field for field in line.split() if "=" not in field]
         if len(fields) > 2 and fields[0][0] in "xX" and fields[-1] in PORTS and fields[-1] != cell:
+            if fields[-1] not in texts:
+                raise NetlistError(f"{cell} holds {fields[-1]}, which has no netlist")
             for child in [fields[-1], *below(fields[-1], texts)]:
                 if child not in found:
                     found.append(child)
     return found
 
 
+def cdl_views(texts):
+    """CDL of every cell from its rendered netlist, each followed by the subcircuits of the cells it holds."""
+    circuits = {cell: cdl(text) for cell, text in texts.items()}
+    return {cell: circuits[cell] + "".join(circuits[child] for child in below(cell, texts)) for cell in texts}
+
+
 def write(design, design_path, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {cell: render(cell, design, design_path) for cell in PORTS}
-    circuits = {cell: cdl(text) for cell, text in texts.items()}
-    views = {cell: (text, circuits[cell] + "".join(circuits[child] for child in below(cell, texts)))
-             for cell, text in texts.items()}
+    circuits = cdl_views(texts)
+    views = {cell: (text, circuits[cell]) for cell, text in texts.items()}
     written = []
     for cell, (spice, circuit) in views.items():
         for suffix, content in ((".spice", spice), (".cdl", circuit)):

@@ -72,17 +72,38 @@ def point():
     return design.load_point(POINT)
 
 
+@pytest.fixture(scope="module")
+def views(point):
+    return netlist.cdl_views({cell: netlist.render(cell, point, SOURCE) for cell in netlist.PORTS})
+
+
 @pytest.mark.parametrize("cell", sorted(netlist.PORTS))
-def test_committed_cdl_is_current(cell, point):
-    text = netlist.cdl(netlist.render(cell, point, SOURCE))
-    assert (ROOT / "views" / f"{cell}.cdl").read_text() == text
+def test_committed_cdl_is_current(cell, views):
+    assert (ROOT / "views" / f"{cell}.cdl").read_text() == views[cell]
+
+
+@pytest.mark.parametrize("cell, held", [
+    ("ota_pair", []),
+    ("ota_core", ["ota_pair", "ota_ca"]),
+    ("ahuja_ota", ["ota_core", "ota_pair", "ota_ca", "ota_cmfb", "ota_bias"]),
+    ("rauch_lpf", ["rauch_net", "ahuja_ota", "ota_core", "ota_pair", "ota_ca", "ota_cmfb", "ota_bias"]),
+])
+def test_cdl_carries_every_cell_it_holds_once(cell, held, views):
+    defined = [line.split()[1] for line in views[cell].splitlines() if line.startswith(".subckt")]
+    assert defined == [cell, *held]
+
+
+def test_cell_without_its_subcircuit_is_refused():
+    texts = {"ota_core": ".subckt ota_core a b\nxpair a b ota_pair\n.ends ota_core\n"}
+    with pytest.raises(netlist.NetlistError, match="ota_core holds ota_pair, which has no netlist"):
+        netlist.cdl_views(texts)
 
 
 @pytest.mark.parametrize("cell", sorted(netlist.PORTS))
 def test_cdl_keeps_every_line_of_the_spice_view(cell):
     spice = (ROOT / "views" / f"{cell}.spice").read_text().splitlines()
-    cdl = (ROOT / "views" / f"{cell}.cdl").read_text().splitlines()
-    assert len(cdl) == len(spice)
+    cdl = (ROOT / "views" / f"{cell}.cdl").read_text().splitlines()[:len(spice)]
+    assert cdl[-1] == spice[-1]
     for old, new in zip(spice, cdl):
         if old != new:
             assert old[0] in "xX" and new[0] in "MCR" and old[1:] == new[1:], f"{old} became {new}"

@@ -122,3 +122,81 @@ def test_top_buses_need_long_enough_units(tmp_path, length, fits):
         return
     with pytest.raises(placement.PlacementError, match="use longer units"):
         layout.draw_ca(ca, "build/design/rauch_2m.json", tmp_path)
+
+
+def test_stair_steps_down_from_the_top_metal():
+    from sawless_sizer.layout.ota_core import STAIR_PAD, stair
+
+    sketch = layout.Sketch("stair_test", "build/design/rauch_2m.json")
+    end = stair(sketch, 0.0, 0.0, "metal7", "metal3", -1)
+    centres = {}
+    for via in ("via6", "via5", "via4", "via3"):
+        pads = painted(sketch, via)
+        assert len(pads) == 1
+        centres[via] = (pads[0][0] + pads[0][2]) / 2
+        assert pads[0][2] - pads[0][0] == pytest.approx(STAIR_PAD[via])
+    print(centres, end)
+    assert centres["via6"] == 0.0 and centres["via6"] > centres["via5"] > centres["via4"] > centres["via3"] == end
+
+    # every metal between two vias covers both, and the top metals keep their least width
+    for metal, (upper, lower) in {"metal6": ("via6", "via5"), "metal5": ("via5", "via4"),
+                                  "metal4": ("via4", "via3")}.items():
+        (box,) = painted(sketch, metal)
+        assert box[0] < centres[lower] and centres[upper] < box[2]
+    for metal, least in (("metal6", 1.64), ("metal7", 2.0)):
+        (box,) = painted(sketch, metal)
+        assert min(box[2] - box[0], box[3] - box[1]) >= least
+
+
+def test_hierarchy_draws_each_cell_once_below_its_parent():
+    design_path = "build/design/rauch_2m.json"
+    pair = layout.Sketch("ota_pair", design_path)
+    ca = layout.Sketch("ota_ca", design_path)
+    core = layout.Sketch("ota_core", design_path, children=[pair, ca])
+    top = layout.Sketch("ahuja_ota", design_path, children=[core, pair])
+    assert [sketch.cell for sketch in top.cells()] == ["ota_pair", "ota_ca", "ota_core", "ahuja_ota"]
+
+    # one prologue, a load for every cell and a save of each child before its parent
+    text = top.text("out.gds")
+    assert text.count("random seed 1") == 1
+    loads = re.findall(r"^load (\S+) -force$", text, re.M)
+    saves = re.findall(r"^save (\S+)$", text, re.M)
+    assert loads == ["ota_pair", "ota_ca", "ota_core", "ahuja_ota"]
+    assert saves == loads
+
+
+def test_extblock_goes_into_the_cell_of_the_resistor(tmp_path):
+    cells = db.Layout()
+    cells.dbu = 0.001
+    strip = cells.create_cell("strip")
+    strip.shapes(cells.layer(*kit.GDS["PolyRes"])).insert(db.Box(0, 0, 20000, 1000))
+    strip.shapes(cells.layer(*kit.GDS["GatPoly"])).insert(db.Box(-430, 0, 0, 1000))
+    middle = cells.create_cell("middle")
+    middle.insert(db.CellInstArray(strip.cell_index(), db.Trans(0, 0)))
+    top = cells.create_cell("top")
+    top.insert(db.CellInstArray(middle.cell_index(), db.Trans(5000, 0)))
+    top.insert(db.CellInstArray(middle.cell_index(), db.Trans(5000, 9000)))
+    path = tmp_path / "top.gds"
+    cells.write(str(path))
+    assert layout.drawing.add_extblock(path, "top") == 1
+
+    # only the strip's cell holds EXTBlock, so both placements of it carry one
+    found = db.Layout()
+    found.read(str(path))
+    index = found.find_layer(*kit.GDS["EXTBlock"])
+    owners = {cell.name for cell in found.each_cell() if not cell.shapes(index).is_empty()}
+    assert owners == {"strip"}
+    assert db.Region(found.cell("top").begin_shapes_rec(index)).count() == 2
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_band_wires_of_two_nets_that_meet_are_found(order):
+    from sawless_sizer.layout.ahuja_ota import _crossing
+
+    up = {"net": "vbt", "x": 0.0, "box": (-0.25, -10.0, 0.25, 2.2)}
+    down = {"net": "vbp", "x": 0.0, "box": (-0.25, 1.8, 0.25, 12.0)}
+    apart = {"net": "vbp", "x": 0.0, "box": (-0.25, 2.7, 0.25, 12.0)}
+    same = {"net": "vbt", "x": 0.0, "box": (-0.25, 1.8, 0.25, 12.0)}
+    pairs = [(up, down), (up, apart), (up, same)]
+    found = [_crossing([first, second][::1 - 2 * order]) for first, second in pairs]
+    assert found == [True, False, False]

@@ -28,8 +28,11 @@ def subckt_ports(text, cell):
     return found.group(1).split()
 
 
-def script_ports(path):
-    pins = re.findall(r"^pin (\S+) \S+ (\d+) ", path.read_text(), re.M)
+def script_ports(path, cell):
+    # a cell that holds others draws them first in the same script, so read only its own part
+    text = path.read_text()
+    text = text[text.rindex(f"load {cell} -force"):]
+    pins = re.findall(r"^pin (\S+) \S+ (\d+) ", text, re.M)
     return [name for name, _ in sorted(pins, key=lambda pin: int(pin[1]))]
 
 
@@ -39,7 +42,7 @@ def test_port_order_matches_layout_labels(cell, point):
     assert script.exists(), f"{script} is missing, run make first"
     text = netlist.render(cell, point, SOURCE)
     print(f"{cell}: {subckt_ports(text, cell)}")
-    assert subckt_ports(text, cell) == script_ports(script)
+    assert subckt_ports(text, cell) == script_ports(script, cell)
 
 
 @pytest.mark.parametrize("cell", sorted(netlist.PORTS))
@@ -301,13 +304,22 @@ def test_missing_point_fails(tmp_path):
     assert f"{path}: no such design point" in done.stderr
 
 
-def test_template_without_a_value_fails(case):
+def test_device_without_its_fingers_fails(case):
     damaged = dict(case, devices={**case["devices"], "sink": {"device": "sg13_hv_nmos", "l": 2.0}})
     with pytest.raises(netlist.NetlistError) as caught:
         netlist.render("ota_core", damaged, SOURCE)
     print(caught.value)
+    assert str(caught.value) == f"{SOURCE}: ota_core: the design point has no fingers"
+
+
+def test_template_without_a_value_fails(case):
+    unit = {key: value for key, value in case["compensation"]["c_n"].items() if key != "unit_w"}
+    damaged = dict(case, compensation={**case["compensation"], "c_n": unit})
+    with pytest.raises(netlist.NetlistError) as caught:
+        netlist.render("ota_core", damaged, SOURCE)
+    print(caught.value)
     assert str(caught.value).startswith(f"{SOURCE}: ota_core: ")
-    assert "finger_w" in str(caught.value)
+    assert "unit_w" in str(caught.value)
 
 
 def test_unknown_cell_fails(case):

@@ -103,12 +103,13 @@ def finger_places(lines):
 
 
 def track_nets(lines):
-    """Every track as (height, net), from the comments above the tracks."""
+    """Every track as (height, net, x0, x1), from the comments above the tracks and the rectangle below each."""
     found = []
-    for line in lines:
+    for line, following in zip(lines, lines[1:]):
         match = re.match(r"^\n# track (\S+) (\S+)$", line)
         if match:
-            found.append((float(match.group(2)), match.group(1)))
+            x0, _, x1, _ = map(float, following.split()[2:6])
+            found.append((float(match.group(2)), match.group(1), x0, x1))
     return found
 
 
@@ -125,7 +126,7 @@ def via_pads(lines):
 def read_back(floor, sketch, row_list):
     """Net of every finger's gate, drain and source stub, read from the written Tcl."""
     shapes = {shape.variable: shape for shape in floor.fingers.values()}
-    places = finger_places(sketch.lines)
+    places = [place for place in finger_places(sketch.lines) if place[0] in shapes]
     tracks = track_nets(sketch.lines)
     pads = via_pads(sketch.lines)
     rings = {entry["row"]: entry["ring"]["inner"] for entry in floor.rings}
@@ -141,7 +142,7 @@ def read_back(floor, sketch, row_list):
             for terminal in ("G", "D", "S"):
                 x = cx + (terminals[terminal][0] + terminals[terminal][2]) / 2
                 hits = [(y, net) for px, y in pads if abs(px - x) < 0.011 and low < y < high
-                        for ty, net in tracks if abs(ty - y) < 0.006]
+                        for ty, net, x0, x1 in tracks if abs(ty - y) < 0.006 and x0 <= px <= x1]
                 picked = [net for y, net in hits if (y < cy) == (terminal == "G")]
                 assert len(picked) == 1, f"{row.name} {mark} at x = {cx}: {terminal} reaches {len(picked)} tracks"
                 stubs[terminal] = picked[0]
@@ -167,13 +168,15 @@ def test_stubs_of_a_small_row_reach_their_nets(tmp_path):
     assert found == expected([row])
 
 
-@pytest.mark.parametrize("cell", ["ota_bias", "ota_cmfb"])
+@pytest.mark.parametrize("cell", ["ota_bias", "ota_cmfb", "ota_core"])
 def test_stubs_of_the_cells_reach_their_nets(tmp_path, cell):
     point = design.load_point(POINT)
     if cell == "ota_bias":
         sketch, info = layout.draw_bias(point["bias"], str(POINT), tmp_path)
-    else:
+    elif cell == "ota_cmfb":
         sketch, info = layout.draw_cmfb(point["cmfb"], str(POINT), tmp_path)
+    else:
+        sketch, info = layout.draw_core(point, str(POINT), tmp_path)
     found = read_back(info["floor"], sketch, info["rows"])
     print(f"{cell}: {len(found)} fingers read back in {len(info['rows'])} rows")
     assert found == expected(info["rows"])
@@ -287,3 +290,56 @@ def test_extblock_needs_its_cell(tmp_path):
     with pytest.raises(magic.MagicError, match="has no cell strip"):
         layout.drawing.add_extblock(path, "strip")
 
+
+
+def test_core_rows_put_the_a_half_left_and_mirror_the_b_half():
+    devices = design.load_point(POINT)["devices"]
+    found = floorplan.core_rows(devices)
+    assert [row.name for row in found] == ["outputs_n", "cascodes_n", "sinks", "sources", "cascodes_p", "outputs_p"]
+    for row in found:
+        names = [row.devices[mark].name if mark != placement.DUMMY else "dummy" for mark in row.marks]
+        middle = len(names) // 2
+        print(row.name, " ".join(names))
+        assert names[0] == names[-1] == "dummy"
+        assert all(name.endswith("a") or name == "M0" for name in names[1:middle])
+        assert all(name.endswith("b") or name == "M0" for name in names[middle:-1])
+        assert [name[:-1] for name in names[middle:-1] if name != "M0"] == [
+            name[:-1] for name in reversed(names[1:middle]) if name != "M0"]
+
+
+def test_core_rows_draw_every_finger_of_the_netlist():
+    point = design.load_point(POINT)
+    text = (ROOT / "views" / "ota_core.spice").read_text()
+    drawn = {}
+    for row in floorplan.core_rows(point["devices"]):
+        for mark in row.marks:
+            if mark != placement.DUMMY:
+                drawn[row.devices[mark].name] = drawn.get(row.devices[mark].name, 0) + 1
+    listed = {match.group(1): int(match.group(2))
+              for match in re.finditer(r"^X(M\w+) .* m=(\d+)$", text, re.M) if not match.group(1).startswith("MD")}
+    assert drawn == listed
+
+
+@pytest.mark.parametrize("first, second", [("bpp", "bpn"), ("bpn", "bpp")])
+def test_partner_tracks_that_meet_are_refused(tmp_path, first, second):
+    sketch = layout.Sketch("row_test", "build/design/rauch_2m.json")
+    floor = rows.Floor(sketch, tmp_path, right=["bpn"], partner={"bpn": "bpp"})
+    row = Row("mixed", "sg13_hv_pmos", 1.0, "D A B A B D",
+              {"A": Device("MA", 2.0, "g", first, "vdd", 2), "B": Device("MB", 2.0, "g", second, "vdd", 2)})
+    with pytest.raises(RowError, match="the tracks of bpn and bpp share a height and overlap"):
+        floor.add_row(row)
+
+
+def test_partner_nets_share_a_height_and_strap_on_their_own_sides(tmp_path):
+    sketch = layout.Sketch("row_test", "build/design/rauch_2m.json")
+    floor = rows.Floor(sketch, tmp_path, right=["bpn"], partner={"bpn": "bpp"})
+    row = Row("halves", "sg13_hv_pmos", 1.0, "D A A B B D",
+              {"A": Device("MA", 2.0, "g", "bpp", "vdd", 2), "B": Device("MB", 2.0, "g", "bpn", "vdd", 2)})
+    ring = floor.add_row(row, centre=0.0)
+    floor.finish(["bpp", "bpn", "g", "vdd"])
+    heights = {net: y for y, net, _, _ in track_nets(sketch.lines)}
+    print(heights, floor.straps)
+    assert heights["bpp"] == heights["bpn"]
+    assert ring["outer"][0] == pytest.approx(-ring["outer"][2], abs=0.01)
+    assert floor.straps["bpp"] < ring["outer"][0] < ring["outer"][2] < floor.straps["bpn"]
+    assert floor.straps["vdd"] < ring["outer"][0]
