@@ -147,6 +147,20 @@ def _bias(path, data):
     return found
 
 
+def _segments(path, table, section, key, default=None):
+    """Series strips of one network resistor, a whole number within SEGMENTS."""
+    name = f"{section}.{key}"
+    if key not in table:
+        if default is None:
+            _fail(path, name, "missing")
+        return default
+    value = table[key]
+    low, high = SEGMENTS
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        _fail(path, name, f"must be a whole number of series strips from {low} to {high}, not {value!r}")
+    return value
+
+
 def _network(path, data):
     """Drawn rppd squares and cap_cmim units of the Rauch network."""
     name = "network.drawn"
@@ -155,11 +169,13 @@ def _network(path, data):
         _fail(path, name, "missing table")
     found = {key: _number(path, table, name, key) for key in ("r1_squares", "r2_squares")}
     found["resistor_width"] = _number(path, table, name, "resistor_width", grid=True)
-    for key in ("r1_squares", "r2_squares"):
-        length = found[key] * found["resistor_width"]
+    for resistor in ("r1", "r2"):
+        key = f"{resistor}_segments"
+        found[key] = _segments(path, table, name, key)
+        length = found[f"{resistor}_squares"] * found["resistor_width"] / found[key]
         if not kit.on_size_grid(length):
-            _fail(path, f"{name}.{key}", f"a strip of {length:.6g} um is not a multiple of the {kit.SIZE_GRID} um "
-                  "grid of drawn sizes")
+            _fail(path, f"{name}.{resistor}_squares", f"a strip of {length:.6g} um is not a multiple of the "
+                  f"{kit.SIZE_GRID} um grid of drawn sizes")
     for key in ("c1_units", "c2_units"):
         found[key] = _integer(path, table, name, key)
     limits = kit.DEVICES["cap_cmim"]
@@ -218,6 +234,8 @@ MARGINS = {"pm_deg": (0.0, 30.0), "gm_db": (0.0, 10.0), "loop_gain_db": (0.0, 10
 COMPENSATION = {"split_n": (0.05, 0.95), "c_in": (0.0, 20e-12), "neutralise": (0.0, 2.0)}
 NETWORK = {"f0": (0.0, None), "q": (0.5, 2.0), "r2": (0.0, None), "rmix": (0.0, None), "cload": (0.0, None),
            "c2": (0.0, None)}
+# series strips of R1 and R2, one when the key is left out
+SEGMENTS = (1, 8)
 SIZING = {"cascode_floor": (0.0, 10.0), "vcm": (0.3, 0.7), "source_margin": (0.0, 1.0), "sink_margin": (0.0, 1.0), "wiring_b": (None, 1e-12),
           "wiring_c": (None, 1e-12), "drive_vpp": (0.0, 4.0), "off_current_min": (None, 1e-3)}
 GROUPS = {
@@ -328,6 +346,9 @@ def load(path):
     except ValueError as error:
         _fail(path, "sizing.corner", str(error))
     result["sizing"]["corner"] = sizing["corner"]
+    table = _table(path, data, "network")
+    for key in ("r1_segments", "r2_segments"):
+        result["network"][key] = _segments(path, table, "network", key, default=1)
     table = _table(path, data, "layout")
     for key in ("pair_rows", "ca_units"):
         result["layout"][key] = _integer(path, table, "layout", key)

@@ -32,7 +32,9 @@ class Drawn:
     """Drawn counts of the network: rppd squares and cap_cmim units.
 
     c1_units counts the differential capacitor between X+ and X-, worth c1 / 2
-    in half-circuit terms. A unit is (w, l) in um.
+    in half-circuit terms. A unit is (w, l) in um. A resistor is drawn as
+    r1_segments or r2_segments equal strips in series, and its squares are
+    those of all its strips together.
     """
 
     r1_squares: float
@@ -42,6 +44,8 @@ class Drawn:
     c1_unit: tuple
     c2_units: int
     c2_unit: tuple
+    r1_segments: int = 1
+    r2_segments: int = 1
 
 
 class Centring(NamedTuple):
@@ -230,9 +234,19 @@ def unit_capacitance(passive, w, l):
     return passive["carea"] * w * l + passive["cperim"] * 2 * (w + l)
 
 
-def resistance(passive, squares, width):
-    """rppd resistance (ohm) of a strip, with its end resistance scaled to the width."""
-    return passive["rsh"] * squares + passive["rend"] * RESISTOR_W / width
+def segment_count(value):
+    """Number of series strips of a resistor, a whole number of at least one."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"The segment count must be a whole number of at least 1, and {value!r} is not.")
+    return int(value)
+
+
+def resistance(passive, squares, width, segments=1):
+    """rppd resistance (ohm) of segments strips in series, each strip with both heads scaled to the width.
+
+    rend holds the two heads of one strip, so a resistor in n segments counts n end resistances.
+    """
+    return passive["rsh"] * squares + segment_count(segments) * passive["rend"] * RESISTOR_W / width
 
 
 def _nearest(value):
@@ -240,17 +254,24 @@ def _nearest(value):
     return int(np.floor(value + 0.5))
 
 
-def squares(value, passive, width, step):
-    """Squares of an rppd strip of width um that gives value ohm, its length on a step um grid."""
+def squares(value, passive, width, step, segments=1):
+    """Squares of segments equal rppd strips in series, width um wide, that give value ohm.
+
+    Each strip's length lies on a step um grid, so the squares are segments times a whole number of steps.
+    """
     value = _positive(value, "resistance")
     width = _positive(width, "resistor width")
     step = _positive(step, "length step")
-    length = (value - passive["rend"] * RESISTOR_W / width) / passive["rsh"] * width
+    count = segment_count(segments)
+
+    # every strip brings its own two heads
+    length = (value - count * passive["rend"] * RESISTOR_W / width) / passive["rsh"] * width / count
     steps = _nearest(length / step)
     if steps < 1:
-        raise ValueError(f"A resistance of {value!r} ohm is too small for an rppd strip {width:g} um wide, "
-                         f"because beyond its end resistance it needs less than half a {step:g} um step.")
-    return steps * step / width
+        strips = "an rppd strip" if count == 1 else f"{count} rppd strips in series"
+        raise ValueError(f"A resistance of {value!r} ohm is too small for {strips} {width:g} um wide, "
+                         f"because beyond the end resistance each strip needs less than half a {step:g} um step.")
+    return count * steps * step / width
 
 
 def units(value, passive, w, l):
@@ -265,36 +286,43 @@ def at_corner(drawn, passive, rmix, cload):
     """Network of the drawn counts at one passive corner and temperature."""
     c1 = 2 * drawn.c1_units * unit_capacitance(passive, *drawn.c1_unit)
     c2 = drawn.c2_units * unit_capacitance(passive, *drawn.c2_unit)
-    r1 = resistance(passive, drawn.r1_squares, drawn.resistor_width)
-    r2 = resistance(passive, drawn.r2_squares, drawn.resistor_width)
+    r1 = resistance(passive, drawn.r1_squares, drawn.resistor_width, drawn.r1_segments)
+    r2 = resistance(passive, drawn.r2_squares, drawn.resistor_width, drawn.r2_segments)
     return Network(r1=r1, r2=r2, c1=c1, c2=c2, rmix=rmix, cload=cload)
 
 
-def _exact_drawn(f0, q, r2, rmix, c2, passive_typ, c1_unit, c2_unit, resistor_width):
+def _exact_drawn(f0, q, r2, rmix, c2, passive_typ, c1_unit, c2_unit, resistor_width, segments):
     """Fractional counts that meet the design exactly, before rounding."""
     c2_units = c2 / unit_capacitance(passive_typ, *c2_unit)
     r1, c1 = ideal(f0, q, r2, rmix, c2)
     ends = passive_typ["rend"] * RESISTOR_W / resistor_width
-    return Drawn(r1_squares=(r1 - ends) / passive_typ["rsh"], r2_squares=(r2 - ends) / passive_typ["rsh"],
+    r1_segments, r2_segments = segments
+    return Drawn(r1_squares=(r1 - r1_segments * ends) / passive_typ["rsh"],
+                 r2_squares=(r2 - r2_segments * ends) / passive_typ["rsh"],
                  resistor_width=resistor_width, c1_units=c1 / 2 / unit_capacitance(passive_typ, *c1_unit),
-                 c1_unit=tuple(c1_unit), c2_units=c2_units, c2_unit=tuple(c2_unit))
+                 c1_unit=tuple(c1_unit), c2_units=c2_units, c2_unit=tuple(c2_unit),
+                 r1_segments=r1_segments, r2_segments=r2_segments)
 
 
-def draw(f0, q, r2, rmix, cload, c2, passive_typ, c1_unit, c2_unit, resistor_width, step):
-    """Drawn counts for f0 and Q, and the network they give at the typical corner."""
+def draw(f0, q, r2, rmix, cload, c2, passive_typ, c1_unit, c2_unit, resistor_width, step, segments=(1, 1)):
+    """Drawn counts for f0 and Q, and the network they give at the typical corner.
+
+    segments holds the series strips of R1 and R2.
+    """
     rmix = _positive(rmix, "mixer resistance")
     cload = _number(cload, "load capacitance")
+    r1_segments, r2_segments = (segment_count(count) for count in segments)
 
     # round C2 first, then solve R1 and c1 for it
     c2_units = units(c2, passive_typ, *c2_unit)
     c2_drawn = c2_units * unit_capacitance(passive_typ, *c2_unit)
     r1, c1 = ideal(f0, q, r2, rmix, c2_drawn)
 
-    drawn = Drawn(r1_squares=squares(r1, passive_typ, resistor_width, step),
-                  r2_squares=squares(r2, passive_typ, resistor_width, step),
+    drawn = Drawn(r1_squares=squares(r1, passive_typ, resistor_width, step, r1_segments),
+                  r2_squares=squares(r2, passive_typ, resistor_width, step, r2_segments),
                   resistor_width=float(resistor_width),
                   c1_units=units(c1 / 2, passive_typ, *c1_unit), c1_unit=tuple(c1_unit),
-                  c2_units=c2_units, c2_unit=tuple(c2_unit))
+                  c2_units=c2_units, c2_unit=tuple(c2_unit), r1_segments=r1_segments, r2_segments=r2_segments)
     return drawn, at_corner(drawn, passive_typ, rmix, cload)
 
 
@@ -310,8 +338,13 @@ def _spread(drawn, passives, rmix, cload):
     return extremes([(name, corner_3db(at_corner(drawn, passive, rmix, cload))) for name, passive in passives])
 
 
-def centre(f_low, f_high, q, r2, rmix, cload, c2, passives, typ, c1_unit, c2_unit, resistor_width, step):
-    """Design f0 that centres the -3 dB spread over passives, a list of (name, passive) pairs, in f_low..f_high."""
+def centre(f_low, f_high, q, r2, rmix, cload, c2, passives, typ, c1_unit, c2_unit, resistor_width, step,
+           segments=(1, 1)):
+    """Design f0 that centres the -3 dB spread over passives, a list of (name, passive) pairs, in f_low..f_high.
+
+    segments holds the series strips of R1 and R2, whose heads the spread counts.
+    """
+    segments = tuple(segment_count(count) for count in segments)
     f_low = _positive(f_low, "lower window edge")
     f_high = _positive(f_high, "upper window edge")
     if f_high <= f_low:
@@ -322,7 +355,7 @@ def centre(f_low, f_high, q, r2, rmix, cload, c2, passives, typ, c1_unit, c2_uni
     # scale f0 by the spread's geometric mean on the unrounded network
     f0 = target
     for _ in range(CENTRING_STEPS):
-        exact = _exact_drawn(f0, q, r2, rmix, c2, typ, c1_unit, c2_unit, resistor_width)
+        exact = _exact_drawn(f0, q, r2, rmix, c2, typ, c1_unit, c2_unit, resistor_width, segments)
         (low, _), (high, _) = _spread(exact, passives, rmix, cload)
         ratio = target / np.sqrt(low * high)
         f0 *= ratio
@@ -332,6 +365,6 @@ def centre(f_low, f_high, q, r2, rmix, cload, c2, passives, typ, c1_unit, c2_uni
         raise ValueError(f"The -3 dB spread could not be centred on {target:g} Hz in {CENTRING_STEPS} steps.")
 
     # round the drawing and find its spread
-    drawn, network = draw(f0, q, r2, rmix, cload, c2, typ, c1_unit, c2_unit, resistor_width, step)
+    drawn, network = draw(f0, q, r2, rmix, cload, c2, typ, c1_unit, c2_unit, resistor_width, step, segments)
     low, high = _spread(drawn, passives, rmix, cload)
     return Centring(f0=float(f0), drawn=drawn, network=network, low=low, high=high)

@@ -35,7 +35,8 @@ def size_network(context, correction=1.0):
                               net["q"], net["r2"],
                               net["rmix"], net["cload"], net["c2"], passives, context.typ,
                               (layout["c1_unit"], layout["c1_unit"]), (layout["c2_unit"], layout["c2_unit"]),
-                              layout["resistor_width"], layout["resistor_step"])
+                              layout["resistor_width"], layout["resistor_step"],
+                              (net["r1_segments"], net["r2_segments"]))
     except ValueError as error:
         raise SizingError(f"{design['path']}: network: {error}") from None
 
