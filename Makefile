@@ -15,7 +15,7 @@ TABLE_SOURCES := $(wildcard sawless_sizer/tables.py sawless_sizer/tablebuild.py 
 	sawless_sizer/templates/sweep.spice.j2 sawless_sizer/templates/mismatch.spice.j2 \
 	sawless_sizer/templates/passives.spice.j2)
 JOBS ?= $(shell nproc)
-CELLS := ota_pair ota_ca ota_bias ota_cmfb
+CELLS := ota_pair ota_ca ota_bias ota_cmfb rauch_net
 GDS := $(CELLS:%=build/gds/%.gds)
 # drawn cells that hold transistors, the ones the guard ring rule judges
 RING_CELLS := ota_pair ota_bias ota_cmfb

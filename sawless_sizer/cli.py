@@ -12,7 +12,7 @@ from . import (bench, characterise, compare, corners, design, layout, magic, net
                sizing, tablebuild, tables)
 from .lookup import Tables
 
-CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb")
+CELLS = ("ota_pair", "ota_ca", "ota_bias", "ota_cmfb", "rauch_net")
 
 
 def _netlist(args):
@@ -31,8 +31,10 @@ def _layout(args):
             sketch, _ = layout.draw_ca(point["ota_ca"], args.design, args.build)
         elif cell == "ota_bias":
             sketch, _ = layout.draw_bias(point["bias"], args.design, args.build)
-        else:
+        elif cell == "ota_cmfb":
             sketch, _ = layout.draw_cmfb(point["cmfb"], args.design, args.build)
+        else:
+            sketch, _ = layout.draw_net(point["network"], args.design, args.build)
         gds = layout.write_cell(sketch, args.build, args.gds)
         print(f"layout: wrote {gds}")
 
@@ -110,8 +112,9 @@ def _size(args):
     # stage lines
     drawn = centring.drawn
     print(f"size: network design f0 {centring.f0 / 1e6:.4f} MHz, -3 dB with an ideal op-amp {centring.low[0] / 1e6:.3f} MHz at "
-          f"{centring.low[1]} to {centring.high[0] / 1e6:.3f} MHz at {centring.high[1]}; R1 {drawn.r1_squares:g} sq, "
-          f"R2 {drawn.r2_squares:g} sq of {drawn.resistor_width:g} um, C1 {drawn.c1_units} units, C2 {drawn.c2_units} units")
+          f"{centring.low[1]} to {centring.high[0] / 1e6:.3f} MHz at {centring.high[1]}; R1 {drawn.r1_squares:g} sq "
+          f"in {drawn.r1_segments}, R2 {drawn.r2_squares:g} sq in {drawn.r2_segments} strips of {drawn.resistor_width:g} um, "
+          f"C1 {drawn.c1_units} units of {drawn.c1_unit[0]:g} um, C2 {drawn.c2_units} units of {drawn.c2_unit[0]:g} um")
     for entry in point["stages"]:
         bound = f", bound by {entry['bound_by']}" if "bound_by" in entry else ""
         if "taken" in entry:

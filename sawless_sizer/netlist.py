@@ -50,15 +50,37 @@ def _dummies(rows):
             for index, ((device, l, width, rail), count) in enumerate(floorplan.dummies(rows).items())]
 
 
+def _series(name, start, end, squares, width, segments):
+    """Strips of one resistor in series as (instance, start, end, strip), its inner nodes named after it."""
+    strip = _strip(squares / segments, width)
+    if segments == 1:
+        return [(f"X{name}", start, end, strip)]
+    nodes = [start, *(f"{name.lower()}_{index}" for index in range(1, segments)), end]
+    return [(f"X{name}_{index + 1}", nodes[index], nodes[index + 1], strip) for index in range(segments)]
+
+
 def _network(design):
     drawn = design["network"]
     width = drawn["resistor_width"]
     units = drawn["c1_units"]
+    halves = []
+    for out in ("p", "n"):
+        resistors = (_series(f"R1{out}", f"x{out}", f"vg{out}", drawn["r1_squares"], width, drawn["r1_segments"])
+                     + _series(f"R2{out}", f"x{out}", f"out{out}", drawn["r2_squares"], width, drawn["r2_segments"]))
+        halves.append((out, resistors))
+
+    # list the dummies, a strip as long as R1's at each end of the row and narrow units around the C2 core
+    c2_w, c2_l = drawn["c2_unit"]
+    narrow = placement.NET_DUMMY_WIDTH
+    sizes = {"side": (narrow, c2_l), "edge": (c2_w, narrow), "corner": (narrow, narrow)}
+    counts = placement.ca_dummies(placement.c2_columns(drawn["c2_units"]))
     return {
-        "r1": _strip(drawn["r1_squares"], width), "r2": _strip(drawn["r2_squares"], width),
+        "halves": halves,
+        "dummy_strip": {**_strip(drawn["r1_squares"] / drawn["r1_segments"], width), "count": placement.STRIP_DUMMIES},
         "c1": {"w": f"{drawn['c1_unit'][0]:g}", "l": f"{drawn['c1_unit'][1]:g}", "units_a": units - units // 2,
                "units_b": units // 2},
-        "c2": {"w": f"{drawn['c2_unit'][0]:g}", "l": f"{drawn['c2_unit'][1]:g}", "units": drawn["c2_units"]},
+        "c2": {"w": f"{c2_w:g}", "l": f"{c2_l:g}", "units": drawn["c2_units"]},
+        "c2_dummies": [(kind, f"{sizes[kind][0]:g}", f"{sizes[kind][1]:g}", count) for kind, count in counts.items()],
     }
 
 

@@ -1,5 +1,7 @@
 """Common-centroid patterns and guard ring geometry."""
 
+import math
+
 from . import kit
 
 DUMMY = "D"
@@ -49,6 +51,41 @@ def ca_columns(units):
 def ca_dummies(columns):
     """Dummy units of the ring around two rows of columns, by kind: beside the rows, along them and at the corners."""
     return {"side": 2 * 2, "edge": 2 * len(columns), "corner": 4}
+
+
+# rows of the C1 array, side of the narrow dummy units around C2 in um and dummy strips of the Rauch network
+C1_ROWS = 3
+NET_DUMMY_WIDTH = 3.0
+STRIP_DUMMIES = 2
+
+
+def c1_columns(units, rows=C1_ROWS):
+    """Columns of the C1 array from left to right as (orientation, units).
+
+    Orientation a puts the top plate on xp and b on xn. They take turns, so the array mirrored about its
+    centre line swaps them, and each input sees the same bottom plate.
+    """
+    if units < 2:
+        raise PlacementError(f"C1 of {units} unit cannot be turned both ways, it needs at least 2")
+    first, second = units - units // 2, units // 2
+    pairs = math.ceil(first / rows)
+
+    def heights(total):
+        base, extra = divmod(total, pairs)
+        return [base + 1] * extra + [base] * (pairs - extra)
+
+    columns = []
+    for a, b in zip(heights(first), heights(second)):
+        columns += [("a", a), ("b", b)]
+    return columns
+
+
+def c2_columns(units):
+    """Columns of the C2 core, two units high, C2p left of the centre line and C2n mirrored on the right."""
+    if units < 2 or units % 2:
+        raise PlacementError(f"C2 of {units} units per half cannot fill columns two units high, "
+                             "choose a layout.c2_unit that gives an even count")
+    return "P" * (units // 2) + "N" * (units // 2)
 
 
 def pair_dummies(pattern):

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sawless_sizer import kit, layout, netlist, placement
+from sawless_sizer import design, kit, layout, netlist, placement
 from sawless_sizer.cli import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -122,3 +122,12 @@ def test_top_buses_need_long_enough_units(tmp_path, length, fits):
         return
     with pytest.raises(placement.PlacementError, match="use longer units"):
         layout.draw_ca(ca, "build/design/rauch_2m.json", tmp_path)
+
+
+@pytest.mark.parametrize("key", ["r1_segments", "r2_segments"])
+def test_network_layout_draws_single_strips_only(tmp_path, key):
+    network = dict(design.load_point(ROOT / "tests" / "cases" / "rauch_2m_point.json")["network"])
+    network[key] = 2
+    with pytest.raises(placement.PlacementError, match="draws R1 and R2 as single strips") as error:
+        layout.draw_net(network, "tests/cases/rauch_2m_point.json", tmp_path)
+    print(error.value)

@@ -110,7 +110,7 @@ def test_finger_width_moved_by_10_nm_fails(tmp_path):
             in reason)
 
 
-@pytest.mark.parametrize("cell", ["ota_pair", "ota_ca"])
+@pytest.mark.parametrize("cell", ["ota_pair", "ota_ca", "rauch_net"])
 def test_device_removed_from_the_layout_fails(tmp_path, cell):
     folder = copy_cell(cell, tmp_path / "removed")
     layout = db.Layout()
@@ -255,6 +255,54 @@ def test_deck_extracts_both_cmfb_strips_at_their_length(built_runs):
     print(f"extracted rppd lengths {lengths} um against {length} um in the design point")
     assert len(strips) == 2
     assert lengths == pytest.approx([length, length], abs=0.001)
+
+
+def test_deck_extracts_the_network_as_drawn(built_runs):
+    from sawless_sizer import design
+
+    _, runs = built_runs
+    report = runs / "rauch_net" / "rauch_net.lvsdb"
+    assert report.is_file(), f"the run wrote no {report.name}"
+    lvsdb = db.LayoutVsSchematic()
+    lvsdb.read(str(report))
+    circuit = lvsdb.netlist().circuit_by_name("rauch_net")
+    assert circuit is not None, "no rauch_net among the extracted circuits"
+
+    def nets(device):
+        return tuple(device.net_for_terminal(terminal.id()).name for terminal in device.device_class().terminal_definitions())
+
+    found = {}
+    for device in circuit.each_device():
+        parameters = ("l", "m") if device.device_class().name.lower() == "rppd" else ("m",)
+        found[nets(device)] = tuple(round(device.parameter(name), 3) for name in parameters)
+    print("\n".join(f"{' '.join(key)}: {value}" for key, value in sorted(found.items())))
+
+    # the dummy strips at both ends are parallel, so the deck joins them
+    network = design.load_point(ROOT / "build" / "design" / "rauch_2m.json")["network"]
+    r1, r2 = (round(network[f"{name}_squares"] * network["resistor_width"], 3) for name in ("r1", "r2"))
+    units = network["c1_units"]
+    assert found[("xp", "vgp", "vss")] == found[("xn", "vgn", "vss")] == (r1, 1)
+    assert found[("xp", "outp", "vss")] == found[("xn", "outn", "vss")] == (r2, 1)
+    assert found[("vss", "vss", "vss")] == (r1, 2)
+    assert found[("xp", "xn")] == (units - units // 2,) and found[("xn", "xp")] == (units // 2,)
+    assert found[("vgp", "outp")] == found[("vgn", "outn")] == (network["c2_units"],)
+
+
+@pytest.mark.parametrize("dummies", [r"^RRD\d ", r"^CCD\w+ "])
+def test_network_dummies_left_out_of_the_cdl_fail(tmp_path, dummies):
+    folder = copy_cell("rauch_net", tmp_path / "undummied")
+    path = folder / "rauch_net.cdl"
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not re.match(dummies, line)]
+    print(f"{len(lines) - len(kept)} dummy lines left out of rauch_net.cdl")
+    assert len(kept) < len(lines)
+    path.write_text("".join(kept))
+
+    result = run("rauch_net", gds=folder, views=folder, runs=tmp_path / "runs")
+    state, reason = verdict(result, "rauch_net")
+    assert result.returncode == 1
+    assert state == "FAIL"
+    assert "layout devices with no schematic partner" in reason
 
 
 # the planted fault open_cmfb_sense

@@ -1,5 +1,6 @@
 """Netlists against the built layout scripts."""
 
+import copy
 import json
 import re
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from sawless_sizer import design, kit, netlist
+from sawless_sizer import design, kit, netlist, placement
 from sawless_sizer.cli import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,6 +153,55 @@ def test_network_values(case):
     assert {tuple(plates) for *plates, _ in c1} == {("xp", "xn"), ("xn", "xp")}
     assert sum(int(count) for *_, count in c1) == drawn["c1_units"]
     assert re.search(rf"^XC2p vgp outp cap_cmim .* m={drawn['c2_units']}$", text, re.M)
+
+
+def test_network_dummies_are_tied_to_vss(case):
+    text = netlist.render("rauch_net", case, SOURCE)
+    drawn = case["network"]
+    strips = re.findall(r"^XRD\d vss vss vss rppd w=([\d.]+)u l=([\d.]+)u b=0 m=1$", text, re.M)
+    print(f"rauch_net dummy strips: {strips}")
+    assert strips == [(f"{drawn['resistor_width']:g}", f"{drawn['r1_squares'] * drawn['resistor_width']:g}")] * 2
+
+    # the ring of narrow units around the two C2 columns of each half
+    w, l = drawn["c2_unit"]
+    columns = drawn["c2_units"]
+    rings = re.findall(r"^XCD(\w+) vss vss cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)$", text, re.M)
+    print(f"rauch_net dummy units: {rings}")
+    assert rings == [("side", "3", f"{l:g}", "4"), ("edge", f"{w:g}", "3", str(2 * columns)), ("corner", "3", "3", "4")]
+
+
+def test_odd_c2_count_is_refused(case):
+    point = copy.deepcopy(case)
+    point["network"]["c2_units"] = 3
+    with pytest.raises(placement.PlacementError, match="C2 of 3 units per half cannot fill columns") as error:
+        netlist.render("rauch_net", point, SOURCE)
+    print(error.value)
+
+
+@pytest.mark.parametrize("r1_segments, r2_segments", [(1, 2), (2, 3), (3, 1)])
+def test_segments_are_written_as_drawn(case, r1_segments, r2_segments):
+    point = copy.deepcopy(case)
+    drawn = point["network"]
+    drawn.update(r1_segments=r1_segments, r2_segments=r2_segments, r1_squares=33.3, r2_squares=19.2)
+    text = netlist.render("rauch_net", point, SOURCE)
+    for out in ("p", "n"):
+        for name, end, squares, count in (("R1", "vg", 33.3, r1_segments), ("R2", "out", 19.2, r2_segments)):
+            strips = re.findall(rf"^X{name}{out}(_\d+)? (\S+) (\S+) vss rppd w=1u l=([\d.]+)u b=0 m=1$", text, re.M)
+            print(f"{name}{out} in {count}: {strips}")
+            assert len(strips) == count
+            if count == 1:
+                assert strips[0][1:3] == (f"x{out}", f"{end}{out}")
+            else:
+                inner = [f"{name.lower()}{out}_{index}" for index in range(1, count)]
+                assert [strip[0] for strip in strips] == [f"_{index}" for index in range(1, count + 1)]
+                assert [strip[1] for strip in strips] == [f"x{out}", *inner]
+                assert [strip[2] for strip in strips] == [*inner, f"{end}{out}"]
+            assert {strip[3] for strip in strips} == {f"{kit.snap_size(squares / count):g}"}
+            assert sum(float(strip[3]) for strip in strips) == pytest.approx(squares)
+
+    # the CDL keeps every strip as an element of the same name
+    circuit = netlist.cdl(text)
+    assert len(re.findall(r"^RR[12][pn]", circuit, re.M)) == 2 * (r1_segments + r2_segments)
 
 
 def missing_lines(cell, case, patterns):

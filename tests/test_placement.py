@@ -48,6 +48,36 @@ def test_ca_columns_refuse_odd_counts(units):
         placement.ca_columns(units)
 
 
+@pytest.mark.parametrize("units", [2, 3, 7, 30, 31, 61])
+def test_c1_columns_split_the_units_both_ways(units):
+    columns = placement.c1_columns(units)
+    print(f"C1 of {units} units: {columns}")
+    counts = {orientation: sum(height for found, height in columns if found == orientation) for orientation in "ab"}
+    assert counts == {"a": units - units // 2, "b": units // 2}
+    assert [orientation for orientation, _ in columns] == ["a", "b"] * (len(columns) // 2)
+    assert all(1 <= height <= placement.C1_ROWS for _, height in columns)
+
+
+def test_c1_columns_of_the_design_fill_three_rows():
+    assert placement.c1_columns(30) == [("a", 3), ("b", 3)] * 5
+
+
+def test_c1_of_one_unit_is_refused():
+    with pytest.raises(placement.PlacementError, match="cannot be turned both ways"):
+        placement.c1_columns(1)
+
+
+def test_c2_columns_are_mirrored():
+    assert placement.c2_columns(2) == "PN"
+    assert placement.c2_columns(6) == "PPPNNN"
+
+
+@pytest.mark.parametrize("units", [0, 1, 3])
+def test_c2_columns_refuse_odd_counts(units):
+    with pytest.raises(placement.PlacementError, match="choose a layout.c2_unit"):
+        placement.c2_columns(units)
+
+
 def test_ring_is_closed_and_spaced():
     array = (0.0, 0.0, 30.58, 21.4)
     ring = placement.ring(array)

@@ -250,6 +250,33 @@ def test_built_cmfb_has_extblock_over_both_strips():
         assert max(box.width(), box.height()) == pytest.approx(length, abs=0.001)
 
 
+def test_built_network_strips_are_mirrored_in_one_row():
+    gds = BUILT / "rauch_net.gds"
+    assert gds.is_file(), f"{gds} is missing, run make first"
+    cells, bodies, blocks, poly = resistor_layers(gds)
+    print(f"{bodies.count()} rppd bodies, {blocks.count()} EXTBlock shapes")
+    assert bodies.count() == blocks.count() == 6
+    assert ((bodies + poly.interacting(bodies.sized(1))) - blocks).is_empty()
+
+    # from the top down: dummy, R1p, R2p, R2n, R1n, dummy, left ends aligned
+    network = design.load_point(ROOT / "build" / "design" / "rauch_2m.json")["network"]
+    r1, r2 = (network[f"{name}_squares"] * network["resistor_width"] for name in ("r1", "r2"))
+    boxes = sorted((body.bbox().to_dtype(cells.dbu) for body in bodies.each()), key=lambda box: -box.center().y)
+    lengths = [box.width() for box in boxes]
+    print("strip lengths from the top down: " + ", ".join(f"{length:.2f}" for length in lengths))
+    assert lengths == pytest.approx([r1, r1, r2, r2, r1, r1], abs=0.001)
+    assert {round(box.left, 3) for box in boxes} == {round(boxes[0].left, 3)}
+    middle = (boxes[0].center().y + boxes[-1].center().y) / 2
+    for upper, lower in zip(boxes, reversed(boxes)):
+        assert upper.center().y - middle == pytest.approx(middle - lower.center().y, abs=0.001)
+
+
+def test_strip_lengths_must_match_the_strips(tmp_path):
+    floor = rows.Floor(layout.Sketch("strip_test", "build/design/rauch_2m.json"), tmp_path)
+    with pytest.raises(RowError, match="3 lengths for 2 strips"):
+        rows.add_strips(floor, "R", [("a", "b"), ("c", "d")], 1.0, [10.0, 20.0, 30.0])
+
+
 def test_extblock_leaves_a_cell_without_resistors(tmp_path):
     cells = db.Layout()
     top = cells.create_cell("plain")

@@ -281,26 +281,36 @@ def probe_strip(w, l, folder, variable):
 
 
 def add_strips(floor, name, strips, w, l):
-    """rppd strips of one size side by side along x, in one p+ ring; strips are (left net, right net) pairs."""
+    """rppd strips of one width side by side along x, in one p+ ring, their left heads aligned.
+
+    strips are (left net, right net) pairs, and l is one length for every strip or a list of one per strip.
+    """
     sketch = floor.sketch
-    variable = f"strip{len(floor.fingers)}"
-    shape = probe_strip(w, l, floor.folder, variable)
-    floor.fingers[("rppd", w, l)] = shape
-    params = {"w": w, "l": l, **RESISTOR}
-    sketch.raw(f"set {variable} [devcell sg13g2::rppd {{{_params(params)}}}]")
-    sketch.comment(f"strips {name}, rppd {w} x {l} um")
+    lengths = list(l) if isinstance(l, (list, tuple)) else [l] * len(strips)
+    if len(lengths) != len(strips):
+        raise RowError(f"strips {name}: {len(lengths)} lengths for {len(strips)} strips")
+    shapes = {}
+    for length in lengths:
+        if ("rppd", w, length) not in floor.fingers:
+            variable = f"strip{len(floor.fingers)}"
+            floor.fingers[("rppd", w, length)] = probe_strip(w, length, floor.folder, variable)
+            params = {"w": w, "l": length, **RESISTOR}
+            sketch.raw(f"set {variable} [devcell sg13g2::rppd {{{_params(params)}}}]")
+        shapes[length] = floor.fingers[("rppd", w, length)]
+    sketch.comment(f"strips {name}, rppd {w} x {' '.join(f'{length:g}' for length in dict.fromkeys(lengths))} um")
 
     # strips from the top down, each right head returning on a track beyond its strip
-    height = shape.outline[3] - shape.outline[1]
+    height = max(shape.outline[3] - shape.outline[1] for shape in shapes.values())
     pitch = height + STRIP_GAP
     count = len(strips)
     inner = floor.base("n") + kit.RING_WIDTH + kit.RING_SPACE
     top = inner + TRACK_WIDTH / 2 + RETURN_GAP + (count - 1) * pitch
     boxes = []
-    for index, (left_net, right_net) in enumerate(strips):
+    for index, ((left_net, right_net), length) in enumerate(zip(strips, lengths)):
+        shape = shapes[length]
         cy = top - index * pitch
         cx = -shape.outline[0]
-        sketch.put(variable, cx, cy, "90")
+        sketch.put(shape.variable, cx, cy, "90")
         left, right = shape.terminals["left"], shape.terminals["right"]
         boxes.append((cx + shape.outline[0], cy + shape.outline[1], cx + shape.outline[2], cy + shape.outline[3]))
 
