@@ -67,6 +67,13 @@ def test_missing_file(tmp_path):
     assert refused(design.load, path) == f"{path}: no such design file"
 
 
+def test_segments_default_to_one_strip(tmp_path):
+    path = edited(tmp_path, "r1_segments = 1\nr2_segments = 1\n", "")
+    values = design.load(path)
+    print(f"without the keys: R1 in {values['network']['r1_segments']}, R2 in {values['network']['r2_segments']} strips")
+    assert (values["network"]["r1_segments"], values["network"]["r2_segments"]) == (1, 1)
+
+
 def test_garbled_toml(tmp_path):
     path = tmp_path / "garbled.toml"
     path.write_text("kit = \"ihp-sg13g2\"\n[targets\npm_deg = 63.0\n")
@@ -144,7 +151,13 @@ def test_garbled_toml(tmp_path):
         # layout choices
         ("finger_max = 5.0", "finger_max = 50.5", "layout.finger_max"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 1.995", "layout.ca_dummy_width"),
-        ("c1_unit = 20.0", "c1_unit = 30.5", "layout.c1_unit"),
+        ("c1_unit = 28.64", "c1_unit = 30.5", "layout.c1_unit"),
+        # series strips of the network resistors
+        ("r1_segments = 1", "r1_segments = 0", "network.r1_segments"),
+        ("r2_segments = 1", "r2_segments = 9", "network.r2_segments"),
+        ("r2_segments = 1", 'r2_segments = "two"', "network.r2_segments"),
+        ("r2_segments = 1", "r2_segments = 2.0", "network.r2_segments"),
+        ("r1_segments = 1", "r1_segments = true", "network.r1_segments"),
         ("resistor_step = 0.05", "resistor_step = 0.0", "layout.resistor_step"),
         ("ca_units = 4", "ca_units = 6", "layout.ca_units"),
         ("ca_units = 4", "ca_units = 0", "layout.ca_units"),
@@ -179,6 +192,7 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("finger_max = 5.0", "finger_max = 50.0"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 2.0"),
         ("ca_dummy_width = 3.0", "ca_dummy_width = 30.0"),
+        ("r2_segments = 1", "r2_segments = 8"),
         ("resistor_step = 0.05", "resistor_step = 1.0"),
         ("resistor_step = 0.05", "resistor_step = 0.01"),
         ("ca_units = 4", "ca_units = 8"),
@@ -229,8 +243,9 @@ def test_committed_point_loads():
     assert point["ota_pair"]["fingers"] == 68
     assert point["ota_pair"]["rows"] == 2
     assert point["ota_pair"]["finger_w"] == pytest.approx(4.93)
-    assert point["ota_ca"]["unit_w"] == pytest.approx(7.29)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(7.32)
     assert point["ota_ca"]["units"] == 4
+    assert (point["network"]["r1_segments"], point["network"]["r2_segments"]) == (1, 1)
 
 
 def test_missing_point(tmp_path):
@@ -276,6 +291,13 @@ def test_garbled_json(tmp_path):
         ("network.drawn", "c2_unit", [6.005, 6.0], "network.drawn.c2_unit"),
         ("cmfb.resistor", "l", 56.155, "cmfb.resistor.l"),
         ("network.drawn", "r2_squares", 19.205, "network.drawn.r2_squares"),
+        # series strips: past either bound, garbled, and a split that leaves a strip off the grid
+        ("network.drawn", "r2_segments", 0, "network.drawn.r2_segments"),
+        ("network.drawn", "r2_segments", 9, "network.drawn.r2_segments"),
+        ("network.drawn", "r1_segments", "one", "network.drawn.r1_segments"),
+        ("network.drawn", "r1_segments", 1.0, "network.drawn.r1_segments"),
+        ("network.drawn", "r1_segments", None, "network.drawn.r1_segments"),
+        ("network.drawn", "r1_segments", 8, "network.drawn.r1_squares"),
     ],
 )
 def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
@@ -298,6 +320,8 @@ def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
         ("network.drawn", "c2_unit", [6.01, 6.0]),
         ("cmfb.resistor", "l", 56.16),
         ("network.drawn", "r2_squares", 19.21),
+        ("network.drawn", "r2_segments", 8),
+        ("network.drawn", "r2_segments", 1),
     ],
 )
 def test_point_at_the_limits_loads(tmp_path, section, key, value):

@@ -6,14 +6,14 @@ XMS1o cmc outp s1o vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 XMS1r cmr vcm s1r vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 XMT1o s1o vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
 XMT1r s1r vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
-XRS1 s1o s1r vss rppd w=1u l=56.15u b=0 m=1
+XRS1 s1o s1r vss rppd w=1u l=55.95u b=0 m=1
 
 * degenerated sense pair 2, outn against vcm
 XMS2o cmc outn s2o vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 XMS2r cmr vcm s2r vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 XMT2o s2o vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
 XMT2r s2r vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
-XRS2 s2o s2r vss rppd w=1u l=56.15u b=0 m=1
+XRS2 s2o s2r vss rppd w=1u l=55.95u b=0 m=1
 
 * loads, each a copy of MP3 with its gate on its net and its drain under a copy of MXp on vbpc, so it runs at
 * the VSD of MP3; cmc drives MP3c in ota_core

@@ -26,8 +26,8 @@ MMN5a bnp vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
 * floating battery and push-pull output of outp
 MMBpa cnp vbatp cpp vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 MMBna cpp vbatn cnp vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
-MMOpa outp cpp vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
-MMOna outp cnp vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+MMOpa outp cpp vdd vdd sg13_hv_pmos w=4.82u l=0.4u ng=1 m=15
+MMOna outp cnp vss vss sg13_hv_nmos w=4.57u l=0.45u ng=1 m=5
 
 * summing circuit of outn, MP3c on cmc
 MMP3b bpn vbp vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=9
@@ -39,6 +39,6 @@ MMN5b bnn vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
 * floating battery and push-pull output of outn
 MMBpb cnn vbatp cpn vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 MMBnb cpn vbatn cnn vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
-MMOpb outn cpn vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
-MMOnb outn cnn vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+MMOpb outn cpn vdd vdd sg13_hv_pmos w=4.82u l=0.4u ng=1 m=15
+MMOnb outn cnn vss vss sg13_hv_nmos w=4.57u l=0.45u ng=1 m=5
 .ends ota_core

@@ -26,8 +26,8 @@ XMN5a bnp vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
 * floating battery and push-pull output of outp
 XMBpa cnp vbatp cpp vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 XMBna cpp vbatn cnp vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
-XMOpa outp cpp vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
-XMOna outp cnp vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+XMOpa outp cpp vdd vdd sg13_hv_pmos w=4.82u l=0.4u ng=1 m=15
+XMOna outp cnp vss vss sg13_hv_nmos w=4.57u l=0.45u ng=1 m=5
 
 * summing circuit of outn, MP3c on cmc
 XMP3b bpn vbp vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=9
@@ -39,6 +39,6 @@ XMN5b bnn vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
 * floating battery and push-pull output of outn
 XMBpb cnn vbatp cpn vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 XMBnb cpn vbatn cnn vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
-XMOpb outn cpn vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
-XMOnb outn cnn vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+XMOpb outn cpn vdd vdd sg13_hv_pmos w=4.82u l=0.4u ng=1 m=15
+XMOnb outn cnn vss vss sg13_hv_nmos w=4.57u l=0.45u ng=1 m=5
 .ends ota_core
