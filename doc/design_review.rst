@@ -7,19 +7,20 @@ design review of the plan found fourteen faults in it (R1 to R14), and the
 plan now carries a fix for each. Transistor-level runs of the sized design
 found four more (R15 to R18), and drawing the bias generator and the CMFB
 found five (R24 to R28). The review of the layout plan raised R19 to R23, of
-which this page holds R20 so far. This page tracks which test or run covers
-each fix.
+which this page holds R20 and R21 so far. This page tracks which test or run
+covers each fix.
 
-So far the project holds four cells through layout and sign-off: the input
-pair ota_pair, the C_A capacitor array ota_ca, the bias generator ota_bias and
-the CMFB ota_cmfb, the last two drawn from device rows. It also holds the
+So far the project holds five cells through layout and sign-off: the input
+pair ota_pair, the C_A capacitor array ota_ca, the bias generator ota_bias,
+the CMFB ota_cmfb, the last two drawn from device rows, and the Rauch network
+rauch_net. It also holds the
 guard ring rule for every row, the KLayout LVS check, the gm/ID tables with
 their mismatch and passive corner factors, the sizer and prediction of the
 Rauch network, the differential path, the Degrauwe CMFB and the bias
 generator, the schematic netlists of every cell and the benches of every row,
 which run on those netlists, the characterisation at the 21 study corners and
-its comparison with the prediction. ota_core, ahuja_ota, rauch_net and
-rauch_lpf are not drawn yet, so several findings are still open. An open row names the step of the plan, section Delivery order,
+its comparison with the prediction. ota_core, ahuja_ota and rauch_lpf are
+not drawn yet, so several findings are still open. An open row names the step of the plan, section Delivery order,
 that will bring its cover. When you deliver that step, replace the entry with
 the name of the test or sign-off row that it added. Each bench figure on this
 page names the run that made it, sign-off at the seven sign-off corners or
@@ -182,8 +183,11 @@ Findings
        57,000 µm².
      - C1 has no matching partner and gets no dummies. The budget counts the
        unit pitch, and the stretch row may stay unmet.
-     - Open until the whole block is drawn. Delivery step 6 (rauch_lpf
-       through sign-off) checks the area row.
+     - rauch_net draws C1 as one array of 30 units of 28.64 µm with no
+       dummies, 305.6 × 91.1 µm of plates, in a cell of 37,807 µm²
+       (rauch_net.area_um2 of ``signoff run --only drc,lvs,pex`` on commit
+       6dda194). Open until the whole block is drawn. Delivery step 6
+       (rauch_lpf through sign-off) checks the area row.
    * - R9
      - medium
      - With sense devices in weak inversion, one option of the plan, the
@@ -457,8 +461,56 @@ Findings
        of commit adc0fc7 took 32 min 48 s. That leaves 27 minutes for the
        four cells still to be drawn, about what the plan puts on their
        sign-off (20 to 30 minutes), so the budget holds only if pytest moves
-       to parallel workers. The step of ota_core, ahuja_ota and rauch_net
-       records its own.
+       to parallel workers. For rauch_net, measured on commit 6dda194 on
+       shared cores, the layout takes 6.2 s of ``make``, its KLayout LVS run
+       6.5 s and its tests about 31 s of ``make test``, and it adds 3 s to
+       sign-off's drc, lvs and pex. Sign-off's spec check took 166 s on that
+       commit, with the loop and cmloop benches on the extracted rauch_net,
+       which is not separated from the load of the machine. The whole CI time
+       was not measured again. The step of ota_core and ahuja_ota records
+       its own.
+   * - R21
+     - medium
+     - Found by the review of the layout plan. A common-centroid row would
+       split R1 and R2 into series segments. Netgen merges series resistors,
+       so LVS passes, but each strip brings its own two rppd heads, 70 Ω per
+       strip at typ and 27 °C and 63.5 Ω at wcs and 125 °C, the passive
+       corner of ss_3v0_125. R2 of 19.2 squares comes to 5,601 Ω there as
+       one strip, 5,664 Ω in two and 5,728 Ω in three (the passive tables),
+       and zt follows R2 within 0.1 %, so an uncounted split eats the margin
+       to the specification's 5,750 Ω.
+     - R1 and R2 are drawn as single strips in one row mirrored about its
+       centre line (R1p R2p R2n R1n, a dummy strip at each end). Where a
+       resistor is segmented, the design file says so
+       (network.r1_segments and network.r2_segments, 1 to 8, one when left
+       out), the sizer counts one end resistance per strip when it solves
+       the squares and centres the -3 dB spread, and the netlist writes the
+       strips in series as drawn, their inner nodes named after the resistor.
+       The rauch_net layout refuses any count but one.
+     - In tests/test_network_segments.py,
+       ``test_heads_of_every_segment_are_counted`` holds R2 of 19.2 squares
+       at wcs and 125 °C in one, two and three strips against a hand sum
+       of the sheet and end resistance,
+       ``test_squares_leave_room_for_every_head`` and
+       ``test_centred_network_keeps_r2_with_its_heads`` hold R2 at typ
+       within half a length step per strip of 5 kΩ for one to three strips,
+       ``test_uncounted_heads_raise_r2_past_the_drawing`` shows the two
+       extra end resistances of a split that is not counted, and
+       ``test_garbled_segment_count_is_refused`` and
+       ``test_heads_that_eat_the_resistance_are_refused`` hold the
+       refusals. In tests/test_design.py,
+       ``test_bad_value_names_file_and_key`` refuses 0, 9, "two", 2.0 and
+       true in the design file, ``test_values_at_the_limits_load`` loads 8,
+       ``test_segments_default_to_one_strip`` reads a file without the keys,
+       and ``test_bad_point_names_file_and_key`` refuses a design point with
+       a count of 0, 9, "one", 1.0, none, or one that leaves a strip off the
+       10 nm grid. ``test_segments_are_written_as_drawn`` in
+       tests/test_netlist.py, ``test_network_layout_draws_single_strips_only``
+       in tests/test_layout.py, ``test_built_network_strips_are_mirrored_in_one_row``
+       in tests/test_rows.py and ``test_deck_extracts_the_network_as_drawn``
+       in tests/test_lvs_klayout.py cover the netlist and the drawn row. The
+       zt row on the extracted network comes with rauch_lpf (delivery step
+       6).
    * - R24
      - high
      - Found while drawing. The sizer wrote finger widths on the 5 nm
@@ -526,8 +578,8 @@ Findings
        ``test_extblock_leaves_a_cell_without_resistors`` in
        tests/test_rows.py, and
        ``test_deck_extracts_both_cmfb_strips_at_their_length`` in
-       tests/test_lvs_klayout.py (two rppd of 56.15 µm, the length of the
-       design point).
+       tests/test_lvs_klayout.py (two rppd as long as R_S of the design
+       point, 55.95 µm since commit 6dda194).
    * - R28
      - medium
      - Found by an operating-point test after the re-sizing of R25. MR4 to

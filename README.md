@@ -2,7 +2,7 @@
 
 sawless-sizer sizes, draws and signs off receiver base-band blocks on IHP SG13G2 with the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos, rppd resistors and cap_cmim capacitors. The first block is a fully differential 2 MHz Rauch low-pass whose op-amp is a two-stage Ahuja-compensated amplifier with a class-AB output and a Degrauwe CMFB.
 
-The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), predicts the loop, common-mode, noise, offset, supply and filter figures and the output common mode at the 21 study corners, writes the netlists of every cell, runs a testbench for every row of the specification on those netlists at the same corners and compares them with the prediction, and draws four cells of the op-amp: the input pair, the C_A array, the bias generator and the CMFB. ota_core, ahuja_ota, rauch_net and rauch_lpf are not drawn yet, so the rows of the specification are held to the schematics.
+The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), predicts the loop, common-mode, noise, offset, supply and filter figures and the output common mode at the 21 study corners, writes the netlists of every cell, runs a testbench for every row of the specification on those netlists at the same corners and compares them with the prediction, and draws five cells: the input pair, the C_A array, the bias generator and the CMFB of the op-amp, and the Rauch network. ota_core, ahuja_ota and rauch_lpf are not drawn yet, so the rows of the specification are held to the schematics.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -10,6 +10,7 @@ The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the
 | ota_ca | four Ahuja capacitors of cap_cmim units in two rows of columns (ABDC CDBA), ring of narrow dummy units, p+ substrate ring | outp outn bpp bnp bpn bnn vss |
 | ota_bias | MR0 to MR23 in eight device rows, one per device type and length, each mirror interdigitated with its diode | iref vbt vbp vbpc vbatp vbn vbnc vbatn vdd vss |
 | ota_cmfb | the four sense devices in one common-centroid row, the sinks, the two R_S strips side by side, the loads and their cascodes | outp outn vcm cmc vbt vbpc vdd vss |
+| rauch_net | C1 as one cap_cmim array turned both ways, the two C2 arrays in one ring of narrow dummy units, R1 and R2 of both halves as rppd strips in one row with a dummy strip at each end, p+ ring | xp xn vgp vgn outp outn vss |
 
 ## Building
 
@@ -199,7 +200,7 @@ designs/rauch_2m.toml holds the targets, the guard bands, the network values and
 |---|---|
 | targets | pm_deg and gm_db (both loops), loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp, cm_gain_ratio, headroom_mv, swing_vpp, vocm_mv (the output common mode's largest distance from vcm) |
 | margins | guard bands that the sizer adds to pm_deg, gm_db, loop_gain_db, noise_nv and offset_mv |
-| network | f0, q, r2, rmix, cload, c2 in Hz, ohm and farad, one half |
+| network | f0, q, r2, rmix, cload, c2 in Hz, ohm and farad, one half, and r1_segments and r2_segments, the series strips of R1 and R2 (1 to 8, one when left out) |
 | sizing | sizing corner, cascode_floor (least cascode current over the pair current), vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT at the sizing corner, wiring at nodes B and C, the swing (drive_vpp) and least off-side current of the class-AB check |
 | pair, tail, source, cascode_p, cascode_n, sink, battery_p, battery_n, output_p, output_n, sense | l (a length of the tables) and gm_id at the sizing corner, share of the cascode current in MBp |
 | cmfb | share, the part of MP3 that cmc drives, and ratio, MP3c of one half over the current of the diode at cmc |
@@ -209,46 +210,48 @@ designs/rauch_2m.toml holds the targets, the guard bands, the network values and
 
 The C_A array draws equal halves, so split_n must stay 0.5 until the array can draw unequal ones.
 
+A network resistor drawn in n series strips carries 2n rppd heads, 70 Ω for the two heads of a strip at typ and 27 °C and 63.5 Ω at wcs and 125 °C (the passive tables). The sizer counts one end resistance per strip when it solves the squares and centres the -3 dB spread, each strip's length lies on the resistor_step grid, and the netlist writes the n strips in series with their inner nodes named after the resistor (r2p_1 and r2p_2 for R2 of the p half in three strips). rauch_net draws single strips only and refuses another count, so the design file keeps one strip each (finding R21 of the design review).
+
 ### Design point
 
-build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares, C1 and C2 in cap_cmim units), the C_A units, the units of C_N and C_IN, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py (options such as `--jobs 3` go on to `size`).
+build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares and series strips, C1 and C2 in cap_cmim units), the C_A units, the units of C_N and C_IN, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py (options such as `--jobs 3` go on to `size`).
 
 Every drawn width, length, cap_cmim side and rppd length lies on a grid of 10 nm. Magic's device generators round a size to that grid, halves up (a finger of 4.935 µm is drawn 4.94 µm wide), and the kit's KLayout LVS deck compares widths exactly, so the sizer rounds every size the same way before it writes the point. The netlist and layout steps refuse a design point with a size off the grid and name the file and the key. The rows of ota_bias and ota_cmfb mirror every device's fingers about the row's centre, so each of their devices is drawn in an even finger count.
 
 ### Figures
 
-These figures were printed by `make size` and `make predict` of `make` at commit 50abb2d on 8 cores, the first design point with every drawn size on the 10 nm grid and the bias and CMFB devices in even finger counts.
+These figures were printed by `sawless-sizer size --jobs 3` and `sawless-sizer predict --jobs 3` on commit 6dda194, the design point with the network's cap_cmim units chosen for area. The design point of commit 50abb2d, the first with every drawn size on the 10 nm grid, had C1 in 61 units of 20 µm and C2 in 36 units of 6 µm, and the re-sizing for the new units moved only the output stages (0.8 % narrower), C_A (7.29 to 7.32 µm units), R_S (56.15 to 55.95 squares) and R1 (33.4 to 33 squares).
 
 | Figure | Value | Worst corner |
 |---|---|---|
-| design f0 of the network | 2.000 MHz (R1 33.4 squares, R2 19.2 squares of 1 µm, C1 61 units of 20 µm, C2 36 units of 6 µm) | |
-| -3 dB frequency with the op-amp | 1.465 to 2.673 MHz | ss_3v0_125, ff_3v0_m40 |
+| design f0 of the network | 1.998 MHz (R1 33 squares, R2 19.2 squares of 1 µm, one strip each, C1 30 units of 28.64 µm, C2 2 units of 25.77 µm) | |
+| -3 dB frequency with the op-amp | 1.464 to 2.674 MHz | ss_3v0_125, ff_3v0_m40 |
 | pair current, W1 | 81.6 µA, 335.24 µm (68 fingers of 4.93 µm) at L = 2 µm | |
-| cascode current, output quiescent current | 81.6 µA (the floor), 324.7 µA | |
-| C_A per output | 0.647 pF, 4 units of 7.29 µm per capacitor | |
+| cascode current, output quiescent current | 81.6 µA (the floor), 321.8 µA | |
+| C_A per output | 0.652 pF, 4 units of 7.32 µm per capacitor | |
 | C_N, C_IN | 0.86 pF (one unit of 23.86 µm), 3.0 pF between the inputs (two halves of two units of 22.31 µm) | |
-| crossover, differential loop | 40.1 MHz | ss_3v0_125 |
+| crossover, differential loop | 40.2 MHz | ss_3v0_125 |
 | phase margin, differential loop | 67.0° | ff_3v6_m40 |
-| gain margin, differential loop | 14.8 dB | ff_3v6_m40 |
+| gain margin, differential loop | 14.7 dB | ff_3v6_m40 |
 | loop gain at 2 MHz | 22.5 dB | ss_3v0_125 |
 | noise at 1 MHz | 10.5 nV/√Hz | ss_3v0_125 |
 | offset σ | 0.78 mV | sf_3v0_m40 |
-| C_A/C_P | 1.89 | ff_3v0_m40 |
-| CMFB | R_S 56.15 squares of 1 µm, MP3c 28 of 37 MP3 fingers, ML 28 fingers of MP3, MK 12 fingers of 4.99 µm | |
-| common-mode crossover | 12.6 to 20.4 MHz | ss_3v6_125, ff_3v0_m40 |
+| C_A/C_P | 1.91 | ff_3v0_m40 |
+| CMFB | R_S 55.95 squares of 1 µm, MP3c 28 of 37 MP3 fingers, ML 28 fingers of MP3, MK 12 fingers of 4.99 µm | |
+| common-mode crossover | 12.5 to 20.3 MHz | ss_3v6_125, ff_3v0_m40 |
 | phase margin, common-mode loop | 67.0° | ff_3v0_125 |
 | gain margin, common-mode loop | 19.4 dB | ff_3v0_125 |
 | common-mode gain at ±0.5 V over its value at vcm | 0.982 | sf_3v6_125 |
 | output common mode less vcm | -4.0 to 14.0 mV | ff_3v6_125, ss_3v0_m40 |
 | start-up margin with both outputs at 0 V | 41.9 µA | tt_3v3_27 |
-| supply current, iref included | 1.46 mA | ff_3v6_m40 |
+| supply current, iref included | 1.45 mA | ff_3v6_m40 |
 | differential swing | 3.36 Vpp, bound by the CMFB | ss_3v0_m40 |
-| least VDS - VDSAT | 92 mV (MK, the MXp copy that cascodes the CMFB load) | ff_3v0_125 |
-| wall time | size 64.0 s, predict 11.1 s (`make bench` at commit f4ec0ee, see Speed) | |
+| least VDS - VDSAT | 92 mV (MR8, the cascode of the vbp branch of ota_bias) | ff_3v0_125 |
+| wall time | size 64.0 s, predict 11.1 s (`make bench` at commit f4ec0ee, see Speed), and size 61.5 s, predict 15.0 s with 3 jobs on commit 6dda194 | |
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
-tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. On the committed design point the model gives 369.4 µA of quiescent current and 346.1 µA on the off side at ±46.4 µA of load, against 359.5 µA and 336.8 µA in ngspice (the printout of `pytest -s tests/test_class_ab.py`). The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
+tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. On the committed design point the model gives 366.1 µA of quiescent current and 342.7 µA on the off side at ±46.4 µA of load, against 356.3 µA and 333.6 µA in ngspice (the printout of `pytest -s tests/test_class_ab.py`). The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
 
 ## Netlists and benches
 
@@ -347,7 +350,7 @@ These are the worst mismatches printed by `make compare` in `make test` on commi
 
 The half circuit lands within 1.6 % in crossover, 1.0° in phase margin and 1.1 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so on the schematics the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 7.6 to 10.34 mV below the op bench, most at sf_3v6_125 and sf_3v0_125, where it passes the 10 mV tolerance, because the tables leave out the narrow fingers of the bias mirrors (R28). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.54 dB (ss_3v0_125), phase margin 67.69° (ff_3v6_m40) and gain margin 15.21 dB (ff_3v0_m40) of the differential loop, 67.37° and 19.82 dB of the common-mode loop (ff_3v0_125), noise 10.34 nV/√Hz at most (ss_3v0_125), supply 1.300 mA at most (ss_3v6_125), swing 5.880 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.055 mV (tt_3v3_27) and 1.041 mV (sf_3v0_m40), and start-up error 22.0 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 232 s on 8 cores for its 290 runs in `make test` on commit 7bc482d. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
-The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 5.7 % high at ss_3v0_125 and 16.8 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py`), both strict xfails (sizer:supply_prediction in signoff/pending).
+The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 5.7 % high at ss_3v0_125 and 16.8 % high at ff_3v6_m40 on the design point of commit 7bc482d (the printout of `pytest -s tests/test_characterise.py`), both strict xfails (sizer:supply_prediction in signoff/pending).
 
 ## Layout
 
@@ -356,11 +359,12 @@ The corner set-up of characterise is tested against a second source at ss_3v0_12
 | Cell | Contents | Area (µm²) |
 |---|---|---|
 | ota_pair | the input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ ring | 5,280 |
-| ota_ca | the four C_A capacitors of cap_cmim units in two rows of columns (ABDC CDBA), a ring of narrow dummy units, p+ ring | 3,269 |
+| ota_ca | the four C_A capacitors of cap_cmim units in two rows of columns (ABDC CDBA), a ring of narrow dummy units, p+ ring | 3,283 |
 | ota_bias | MR0 to MR23 in eight rows, one per device type and length, each mirror interdigitated with its diode | 9,116 |
 | ota_cmfb | the four sense devices in one common-centroid row, the sinks of each sense pair in a row of their own, the two R_S strips side by side, the loads ML and their cascodes MK in two PMOS rows | 11,553 |
+| rauch_net | C1 as one cap_cmim array with no dummies, the two C2 arrays in one ring of narrow dummy units, R1 and R2 of both halves as single rppd strips in one row mirrored about its centre line (R1p R2p R2n R1n) with a dummy strip at each end, in a p+ ring | 37,807 |
 
-The areas are sign-off's figures CELL.area_um2 (`signoff run signoff/rauch_lpf.toml` on commit 6024303).
+The areas are sign-off's figures CELL.area_um2 (`signoff run signoff/rauch_lpf.toml --only drc,lvs,pex` on commit 6dda194). ota_ca grew from 3,269 µm² (commit 6024303) with the C_A units of 7.32 µm that the re-sizing for the network's units gave.
 
 ### Device rows
 
@@ -396,6 +400,31 @@ Rings of neighbouring rows stand 1.6 µm apart between NMOS rows, 2.0 µm betwee
 
 ota_bias holds eight rows because a row holds one length, and the bias generator uses four lengths of each type. For the same reason ML (L = 1 µm) and MK (L = 0.5 µm) of ota_cmfb are two PMOS rows, not one. The sinks of each sense pair share a row, so the sinks of the two pairs are matched within a pair only. The R_S strips of ota_cmfb lie side by side along x in their own p+ ring, each strip's left head reaching its track directly and its right head returning on a track above or below the strips.
 
+### Rauch network
+
+rauch_net (sawless_sizer/layout/rauch_net.py) holds the passive network of both halves in 390.9 × 96.7 µm. C1 lies on the left as one cap_cmim array of columns three units high. Each column is merged into one plate of each kind and turned one way, a (top plate on xp) and b (top plate on xn) taking turns, so the array mirrored about its centre line swaps them and both inputs carry the same bottom plate. The a columns reach a Metal5 bus above the array with their bottom plates and the b columns one below it, the top plates join on two TopMetal2 buses across the lowest row, and each bottom plate bus meets its top plate bus right of the array. C1 has no matching partner and no dummies (finding R8). Right of C1 a channel of Metal3 straps, one per port with Metal4 over it, joins the parts, and every part reaches it on a Metal2 track. Beside the channel stand the C2 arrays over the resistor row. C2p and C2n are one column of two units each, C2p left of the centre line and C2n right of it, inside one ring of narrow dummy units 3 µm wide. Their bottom plates run on Metal4 buses in the gap between the two rows and their top plates on TopMetal2 buses, as in ota_ca. R1 and R2 of both halves are single rppd strips 1 µm wide, lying along x from the top down in the order dummy, R1p, R2p, R2n, R1n, dummy, so that the row is mirrored about its centre line, in one p+ ring tied to vss. Each dummy strip is as long as R1. The dummy strips and dummy units are tied to vss and listed in both netlists (XRD1, XRD2, XCDside, XCDedge, XCDcorner), and the kit's KLayout LVS deck fails when either kind is left out of the CDL.
+
+| Part | Drawn | Size (µm) |
+|---|---|---|
+| C1 | 30 units of 28.64 µm, 10 columns of 3, 15 units each way | 305.6 × 91.1 of plates |
+| C2 | 2 units of 25.77 µm per half, ring of 4 side, 4 edge and 4 corner dummies | 64.7 × 66.5 |
+| R1, R2 | strips of 33 and 19.2 µm, two dummy strips of 33 µm, p+ ring | 37.1 × 17.2 |
+| rauch_net | | 390.9 × 96.7, 37,807 µm² |
+
+The unit sides give the least drawn area of C1 and C2 with their spacing for the capacitance that the sizer asks for (37.06 pF for C1 between the inputs, 2 pF for each C2). A larger unit loses less area to the gap and plate overhang around it, up to the generator's largest unit of 30 µm, but the rounding to whole units must keep the capacitance where the centring put it, and the units must fill the array. C1 is drawn in three rows, so that it is as tall as the C2 ring and the resistor row beside it, and its columns alternate in orientation, so a count that does not fill whole columns of both kinds leaves the array ragged. At 28.64 µm C1 comes to 30.008 units, and 30 units fill ten columns, fifteen each way. At 30 µm C1 rounds to 27 units, 1.3 % low, which raises f0 by 0.6 % and lowers Q to 0.702, in a larger ragged array. C2 needs at least two units per half at 30 µm or less, and two units of 25.77 µm give 2.0005 pF. The areas below are the drawn plates of each array in this floorplan, the C2 ring included. The C2 core stands in columns two units high, so the netlist and layout steps refuse a design point with an odd number of C2 units per half and name layout.c2_unit.
+
+| Capacitor | Unit side (µm) | Units | Capacitance at typ | Array (µm) | Area (µm²) |
+|---|---|---|---|---|---|
+| C1, before | 20 | 61 | 36.80 pF | 483.2 × 65.2 | 31,505 |
+| C1 | 28.64 | 30 | 37.05 pF | 305.6 × 91.1 | 27,846 |
+| C1 | 29.65 | 28 | 37.06 pF | 315.7 × 94.1 | 29,723 |
+| C1 | 30 | 27 | 36.58 pF | 319.2 × 95.2 | 30,388 |
+| C2, both halves, before | 6 | 36 per half | 1.979 pF | 297.2 × 27.0 | 8,024 |
+| C2, both halves | 18.16 | 4 per half | 1.990 pF | 89.8 × 51.3 | 4,611 |
+| C2, both halves | 25.77 | 2 per half | 2.001 pF | 64.7 × 66.5 | 4,308 |
+
+`make guard-ring` does not judge rauch_net, because the rule judges the rings around MOS gates and fails a cell with none (`guard ring: FAIL rauch_net: no gates (GatPoly over Activ) in the cell`), so the p+ ring of the resistor row has no check of its own, and neither have the R_S strips of ota_cmfb. Sign-off extracts rauch_net with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on a cell with no MOS.
+
 ### Faults of the layout
 
 open_cmfb_sense (tests/faults/open_cmfb_sense.py) cuts the Metal2 track of outp in a copy of the built ota_cmfb, 1 µm wide and beside its strap, so the gates of MS1o lose the port outp. Sign-off's lvs must then fail on ota_cmfb. It is a [[fault]] entry of signoff/rauch_lpf.toml with `fails = "lvs"`.
@@ -416,6 +445,8 @@ These are the times that ota_bias and ota_cmfb add, measured one step at a time 
 
 The four files of tests that this step added or grew (tests/test_rows.py, tests/test_lvs_klayout.py, tests/test_cdl.py and tests/test_guard_ring.py) take 91 s together, 150 tests. The whole sign-off took 3 min 19 s (`signoff run` on commit 6024303). The whole of .ci/run on a clean clone of commit adc0fc7 with an empty HOME took 32 min 48 s on 8 cores: the build 342 s (virtual environment, tables, sizing, netlists and layouts), `make test` 1,311 s (pytest 16 min 41 s with 884 passed and 10 expected failures, characterise 272 s) and sign-off 315 s. That leaves 27 minutes of the 60-minute budget for ota_core, ahuja_ota, rauch_net and rauch_lpf, whose extracted benches, layout faults and 40 offset samples the plan puts at 20 to 30 minutes of sign-off, so the budget holds only if pytest moves to parallel workers.
 
+rauch_net adds these, measured on commit 6dda194 on the 8 cores while other work shared them: 6.2 s of `make` (`sawless-sizer layout --cell rauch_net`, against 2.3 s for ota_pair, 3.8 s for ota_ca, 9.7 s for ota_bias and 5.0 s for ota_cmfb in the same run), 6.5 s of `make lvs-klayout` (its run_lvs.py time), nothing of `make guard-ring`, which does not judge it, and 3 s of `signoff run --only drc,lvs,pex` (19.2 against 16.3 s with rauch_net left out). Its tests take about 31 s of pytest: the KLayout LVS runs of a layout with a C1 unit removed (9.5 s) and of a CDL without its dummy strips (6.8 s) or dummy units (7.1 s), and its share of the LVS runs of the built cells (6.5 s). The nine files of tests that this step added or grew took 140 s together, 411 tests (`pytest --durations` on commit 6dda194).
+
 ## Guard rings
 
 rules/guard_ring.py is a KLayout rule that judges the drawn cells that hold transistors, the cells listed in RING_CELLS in the Makefile. `make guard-ring` runs it on build/gds/CELL.gds of each of them and prints one PASS or FAIL line per cell, and it exits non-zero when any cell fails. You can run it on other files with `.venv/bin/python rules/guard_ring.py GDS CELL [GDS CELL ...]`. The rule reads each cell flat and takes every piece of GatPoly over Activ as a gate, an NMOS gate when it lies outside NWell and a PMOS gate when it lies inside.
@@ -434,6 +465,8 @@ Each of these rings needs contacts under Metal1 on all four sides. The innermost
 
 In the run of `make lvs-klayout` on commit 489d4eb, on the 8 shared cores, run_lvs.py took 8.0 s for ota_pair, 7.2 s for ota_ca, 7.9 s for ota_bias and 8.3 s for ota_cmfb, 32 s in all, of which the KLayout deck itself took 2.8 to 3.9 s per cell.
 
+rauch_net took 6.5 s in the run of `make lvs-klayout` on commit 6dda194, where every cell passed. The deck extracts its C1 as two cap_cmim of 15 units, one per orientation, and its two dummy strips, which lie in parallel from vss to vss, as one rppd with m = 2, against the two XRD lines of the CDL. A CDL without the dummy strips or without the dummy units fails, because the deck finds layout devices with no schematic partner.
+
 ## Sign-off
 
 The project needs the command `signoff`, which judges what the project builds and writes nothing into it. Run it from the project's root after `make`:
@@ -444,6 +477,6 @@ signoff run signoff/rauch_lpf.toml
 
 Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs.
 
-The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias and ota_cmfb, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of their MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the cmloop bench already runs on the extracted ota_bias and ota_cmfb.
+The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias, ota_cmfb and rauch_net, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of the MOS fingers of ota_bias and ota_cmfb to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. rauch_net holds no MOS, and Magic's resistance extraction can fail on such a cell. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the loop bench runs on the extracted rauch_net and the cmloop bench on the extracted ota_bias, ota_cmfb and rauch_net. On the design point of commit 6dda194 they give a loop gain of 22.48 dB (ss_3v0_125), 67.63° and 15.25 dB (ff_3v6_m40) in the differential loop and 71.54° (ff_3v6_125) and 20.01 dB (ff_3v6_m40) in the common-mode loop, and every other row is met on the schematics (`signoff run signoff/rauch_lpf.toml --only spec` on commit 6dda194, 166 s on the shared cores).
 
 .ci/run installs what it uses, runs `make`, `make test` and the whole sign-off, prints signoff/pending and fails when any step fails.
