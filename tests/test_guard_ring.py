@@ -247,8 +247,9 @@ def test_odd_arguments_are_refused(cases):
     assert "usage" in result.stderr
 
 
-def test_built_cell_without_gates_fails():
-    assert_fails(run(RULE, built("ota_ca"), "ota_ca"), "ota_ca", "no gates")
+@pytest.mark.parametrize("cell", ["ota_ca", "rauch_net"])
+def test_built_cell_without_gates_fails(cell):
+    assert_fails(run(RULE, built(cell), cell), cell, "no gates")
 
 
 def test_make_target_judges_the_ring_cells():
