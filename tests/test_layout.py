@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sawless_sizer import kit, layout, netlist, placement
+from sawless_sizer import design, kit, layout, netlist, placement
 from sawless_sizer.cli import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -200,3 +200,12 @@ def test_band_wires_of_two_nets_that_meet_are_found(order):
     pairs = [(up, down), (up, apart), (up, same)]
     found = [_crossing([first, second][::1 - 2 * order]) for first, second in pairs]
     assert found == [True, False, False]
+
+
+@pytest.mark.parametrize("key", ["r1_segments", "r2_segments"])
+def test_network_layout_draws_single_strips_only(tmp_path, key):
+    network = dict(design.load_point(ROOT / "tests" / "cases" / "rauch_2m_point.json")["network"])
+    network[key] = 2
+    with pytest.raises(placement.PlacementError, match="draws R1 and R2 as single strips") as error:
+        layout.draw_net(network, "tests/cases/rauch_2m_point.json", tmp_path)
+    print(error.value)

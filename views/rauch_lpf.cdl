@@ -9,18 +9,25 @@ xota vgn vgp outp outn vcm iref vdd vss ahuja_ota
 .subckt rauch_net xp xn vgp vgn outp outn vss
 
 * half p, C2 with its bottom plate on the output
-RR1p xp vgp vss rppd w=1u l=33.4u b=0 m=1
+RR1p xp vgp vss rppd w=1u l=33u b=0 m=1
 RR2p xp outp vss rppd w=1u l=19.2u b=0 m=1
-CC2p vgp outp cap_cmim w=6u l=6u m=36
+CC2p vgp outp cap_cmim w=25.77u l=25.77u m=2
 
 * half n, C2 with its bottom plate on the output
-RR1n xn vgn vss rppd w=1u l=33.4u b=0 m=1
+RR1n xn vgn vss rppd w=1u l=33u b=0 m=1
 RR2n xn outn vss rppd w=1u l=19.2u b=0 m=1
-CC2n vgn outn cap_cmim w=6u l=6u m=36
+CC2n vgn outn cap_cmim w=25.77u l=25.77u m=2
 
 * C1 between the inputs, half of its units turned each way
-CC1a xp xn cap_cmim w=20u l=20u m=31
-CC1b xn xp cap_cmim w=20u l=20u m=30
+CC1a xp xn cap_cmim w=28.64u l=28.64u m=15
+CC1b xn xp cap_cmim w=28.64u l=28.64u m=15
+
+* dummies tied to vss, a strip at each end of the resistor row and the narrow units around C2
+RRD1 vss vss vss rppd w=1u l=33u b=0 m=1
+RRD2 vss vss vss rppd w=1u l=33u b=0 m=1
+CCDside vss vss cap_cmim w=3u l=25.77u m=4
+CCDedge vss vss cap_cmim w=25.77u l=3u m=4
+CCDcorner vss vss cap_cmim w=3u l=3u m=4
 .ends rauch_net
 * ahuja_ota, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
 .subckt ahuja_ota inp inn outp outn vcm iref vdd vss
@@ -56,8 +63,8 @@ MMN5a bnp vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
 * floating battery and push-pull output of outp
 MMBpa cnp vbatp cpp vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 MMBna cpp vbatn cnp vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
-MMOpa outp cpp vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
-MMOna outp cnp vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+MMOpa outp cpp vdd vdd sg13_hv_pmos w=4.82u l=0.4u ng=1 m=15
+MMOna outp cnp vss vss sg13_hv_nmos w=4.57u l=0.45u ng=1 m=5
 
 * summing circuit of outn, MP3c on cmc
 MMP3b bpn vbp vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=9
@@ -69,16 +76,16 @@ MMN5b bnn vbn vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=12
 * floating battery and push-pull output of outn
 MMBpb cnn vbatp cpn vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=4
 MMBnb cpn vbatn cnn vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=1
-MMOpb outn cpn vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=15
-MMOnb outn cnn vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=5
+MMOpb outn cpn vdd vdd sg13_hv_pmos w=4.82u l=0.4u ng=1 m=15
+MMOnb outn cnn vss vss sg13_hv_nmos w=4.57u l=0.45u ng=1 m=5
 
 * dummy fingers at the row ends, tied to their rails
-MMD1 vss vss vss vss sg13_hv_nmos w=4.61u l=0.45u ng=1 m=2
+MMD1 vss vss vss vss sg13_hv_nmos w=4.57u l=0.45u ng=1 m=2
 MMD2 vss vss vss vss sg13_hv_nmos w=4.79u l=0.5u ng=1 m=2
 MMD3 vss vss vss vss sg13_hv_nmos w=4.81u l=2.0u ng=1 m=2
 MMD4 vdd vdd vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=2
 MMD5 vdd vdd vdd vdd sg13_hv_pmos w=4.95u l=0.5u ng=1 m=2
-MMD6 vdd vdd vdd vdd sg13_hv_pmos w=4.86u l=0.4u ng=1 m=2
+MMD6 vdd vdd vdd vdd sg13_hv_pmos w=4.82u l=0.4u ng=1 m=2
 .ends ota_core
 * ota_pair, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
 * input pair as 68 fingers of 4.93 um per device in 2 rows, 4 dummy fingers
@@ -88,15 +95,15 @@ MM1b dn inn tail vss sg13_hv_nmos w=4.93u l=2.0u ng=1 m=68
 MMD vss vss vss vss sg13_hv_nmos w=4.93u l=2.0u ng=1 m=4
 .ends ota_pair
 * ota_ca, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
-* Ahuja capacitors as 4 units of 7.29 x 7.29 um each, in a ring of narrow dummy units
+* Ahuja capacitors as 4 units of 7.32 x 7.32 um each, in a ring of narrow dummy units
 * top plate first, on the cascode sources
 .subckt ota_ca outp outn bpp bnp bpn bnn vss
-CCA1 bpp outp cap_cmim w=7.29u l=7.29u m=4
-CCA2 bnp outp cap_cmim w=7.29u l=7.29u m=4
-CCA3 bpn outn cap_cmim w=7.29u l=7.29u m=4
-CCA4 bnn outn cap_cmim w=7.29u l=7.29u m=4
-CCDside vss vss cap_cmim w=3.0u l=7.29u m=4
-CCDedge vss vss cap_cmim w=7.29u l=3.0u m=16
+CCA1 bpp outp cap_cmim w=7.32u l=7.32u m=4
+CCA2 bnp outp cap_cmim w=7.32u l=7.32u m=4
+CCA3 bpn outn cap_cmim w=7.32u l=7.32u m=4
+CCA4 bnn outn cap_cmim w=7.32u l=7.32u m=4
+CCDside vss vss cap_cmim w=3.0u l=7.32u m=4
+CCDedge vss vss cap_cmim w=7.32u l=3.0u m=16
 CCDcorner vss vss cap_cmim w=3.0u l=3.0u m=4
 .ends ota_ca
 * ota_cmfb, written by `sawless-sizer netlist` from build/design/rauch_2m.json; do not edit
@@ -107,14 +114,14 @@ MMS1o cmc outp s1o vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 MMS1r cmr vcm s1r vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 MMT1o s1o vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
 MMT1r s1r vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
-RRS1 s1o s1r vss rppd w=1u l=56.15u b=0 m=1
+RRS1 s1o s1r vss rppd w=1u l=55.95u b=0 m=1
 
 * degenerated sense pair 2, outn against vcm
 MMS2o cmc outn s2o vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 MMS2r cmr vcm s2r vss sg13_hv_nmos w=4.58u l=1.0u ng=1 m=8
 MMT2o s2o vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
 MMT2r s2r vbt vss vss sg13_hv_nmos w=4.99u l=2.0u ng=1 m=18
-RRS2 s2o s2r vss rppd w=1u l=56.15u b=0 m=1
+RRS2 s2o s2r vss rppd w=1u l=55.95u b=0 m=1
 
 * loads, each a copy of MP3 with its gate on its net and its drain under a copy of MXp on vbpc, so it runs at
 * the VSD of MP3; cmc drives MP3c in ota_core
