@@ -25,6 +25,18 @@ METAL_MIN = {"metal6": 1.8, "metal7": 2.4}
 # nets of the b half, strapped on the right
 RIGHT = ("bpn", "bnn", "cpn", "cnn", "outn", "inn")
 
+# Straps nearest the rows, an empty place between any two of them, so that node B of one half couples
+# neither to the other node B nor to the input through the channel, and both halves see the same neighbours.
+LEFT_ORDER = ("inp", None, "outp", None, "bpp", None, "bnp", None)
+RIGHT_ORDER = ("inn", None, "outn", None, "bpn", None, "bnn")
+
+# Node C joins four neighbouring rows only, so its straps stand beside them and its tracks stay short
+LOCAL = ("cpp", "cnp", "cpn", "cnn")
+
+# rows below the pair, and rows above the capacitors from the bottom up, node C's rows together in the middle
+BELOW = ("sinks",)
+ABOVE = ("cascodes_n", "outputs_n", "outputs_p", "cascodes_p", "sources")
+
 
 def translate(box, dx, dy):
     return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
@@ -63,8 +75,8 @@ def draw_core(point, design_path, folder):
             floor.finger(row.device, width, row.l)
     rings = []
 
-    # NMOS rows
-    for name, _ in floorplan.CORE_NMOS_ROWS:
+    # sinks and tail below the pair
+    for name in BELOW:
         rings.append(floor.add_row(rows[name], centre=0.0))
 
     # input pair on the centre line, its pins up to the first routing levels
@@ -136,10 +148,10 @@ def draw_core(point, design_path, folder):
     outer = max(abs(drop["x"]) for drop in drops) + 2.0
     floor.block((min(-outer, ca_box[0]), ca_box[1], max(outer, ca_box[2]), max(heights.values()) + BLOCK_GAP))
 
-    # PMOS rows
-    for name, _ in floorplan.CORE_PMOS_ROWS:
+    # cascode, battery and output rows, then the sources
+    for name in ABOVE:
         rings.append(floor.add_row(rows[name], centre=0.0))
-    floor.finish(netlist.PORTS["ota_core"])
+    floor.finish(netlist.PORTS["ota_core"], LEFT_ORDER, RIGHT_ORDER, LOCAL)
     return sketch, {"rows": list(rows.values()), "rings": rings, "floor": floor, "ports": sketch.ports}
 
 

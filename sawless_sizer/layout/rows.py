@@ -93,7 +93,7 @@ class Floor:
 
     def block(self, box, polarity="n"):
         """Take the space of a placed block, so the next row stacks above it and the channels clear it."""
-        self.edges.append((box[0], box[2]))
+        self.edges.append((box[0], box[2], box[1], box[3]))
         self.top = box[3]
         self.last = polarity
 
@@ -192,7 +192,7 @@ class Floor:
         sketch.guard_ring(ring, "p" if row.polarity == "n" else "n")
         self.tabs.append({"net": row.rail, "box": ring["sides"][0], "left": ring["outer"][0]})
         self.rings.append({"row": row.name, "polarity": row.polarity, "ring": ring})
-        self.edges.append((ring["outer"][0], ring["outer"][2]))
+        self.edges.append((ring["outer"][0], ring["outer"][2], ring["outer"][1], ring["outer"][3]))
         self.top = ring["outer"][3]
         self.last = row.polarity
         return ring
@@ -219,8 +219,13 @@ class Floor:
             box = (cx + x0, cy + y0, ring["inner"][2] + DUMMY_OVERLAP, cy + y1)
         self.sketch.rect("metal1", box)
 
-    def finish(self, ports):
-        """Straps in the channels for every port and every net with more than one track, rails and pins."""
+    def finish(self, ports, left_order=(), right_order=(), local=()):
+        """Straps in the channels for every port and every net with more than one track, rails and pins.
+
+        left_order and right_order list nets to strap first in each channel, nearest the rows, with None for an
+        empty place between two straps. The nets of local, in their order, are strapped just beside the rows
+        that their tracks span rather than in the channel, which keeps their tracks short.
+        """
         sketch = self.sketch
         by_net = {}
         for track in self.tracks:
@@ -233,14 +238,27 @@ class Floor:
         rails = [tab["net"] for tab in self.tabs if tab["net"] not in ports]
         strapped = list(ports) + sorted(set(rails)) + sorted(
             net for net in by_net if net not in ports and net not in rails and len(by_net[net]) > 1)
-        lefts = [net for net in strapped if net not in self.right]
-        rights = [net for net in strapped if net in self.right]
+        for side, listed, wanted in (("left", left_order, False), ("right", right_order, True)):
+            wrong = [net for net in listed if net is not None and (net not in strapped or (net in self.right) != wanted)]
+            if wrong:
+                raise RowError(f"{sketch.cell}: the {side} strap order names {', '.join(wrong)}, "
+                               f"which {'need no strap' if any(net not in strapped for net in wrong) else 'belong on the other side'}")
+        wrong = [net for net in local if net in ports or net not in strapped or net in left_order or net in right_order]
+        if wrong:
+            raise RowError(f"{sketch.cell}: {', '.join(wrong)} cannot be strapped locally, a port, a net with no "
+                           "strap or a net of the channel order")
+        lefts = list(left_order) + [net for net in strapped
+                                    if net not in self.right and net not in left_order and net not in local]
+        rights = list(right_order) + [net for net in strapped
+                                      if net in self.right and net not in right_order and net not in local]
         left = min([track["x0"] for track in self.tracks] + [tab["left"] for tab in self.tabs]
                    + [edge[0] for edge in self.edges])
         right = max([track["x1"] for track in self.tracks] + [edge[1] for edge in self.edges])
-        straps = {net: left - CHANNEL_GAP - STRAP_WIDTH / 2 - index * STRAP_PITCH for index, net in enumerate(lefts)}
+        straps = {net: left - CHANNEL_GAP - STRAP_WIDTH / 2 - index * STRAP_PITCH
+                  for index, net in enumerate(lefts) if net is not None}
         straps.update({net: right + CHANNEL_GAP + STRAP_WIDTH / 2 + index * STRAP_PITCH
-                       for index, net in enumerate(rights)})
+                       for index, net in enumerate(rights) if net is not None})
+        straps.update(self._local(local, by_net))
 
         # tracks, reaching their strap
         sketch.comment("tracks")
@@ -290,6 +308,26 @@ class Floor:
         self.straps = straps
         self.strap_boxes = boxes
         return straps
+
+    def _local(self, local, by_net):
+        """x of the local straps: beside every ring and block within their tracks' height, each side in order."""
+        placed = {}
+        for on_right in (False, True):
+            nets = [net for net in local if (net in self.right) == on_right]
+            if not nets:
+                continue
+            low = min(track["y"] for net in nets for track in by_net[net]) - PAD
+            high = max(track["y"] for net in nets for track in by_net[net]) + PAD
+            beside = [edge for edge in self.edges if edge[2] < high and edge[3] > low]
+            tracks = [track for track in self.tracks if low <= track["y"] <= high and track["net"] not in nets]
+            if on_right:
+                edge = max([e[1] for e in beside] + [t["x1"] for t in tracks if t["x1"] > 0])
+            else:
+                edge = min([e[0] for e in beside] + [t["x0"] for t in tracks if t["x0"] < 0])
+            for index, net in enumerate(nets):
+                step = CHANNEL_GAP + STRAP_WIDTH / 2 + 2 * index * STRAP_PITCH
+                placed[net] = edge + step if on_right else edge - step
+        return placed
 
     def box(self):
         """Outline of the finished cell: its rows, blocks and channels, with the wells of PMOS rows."""
