@@ -218,8 +218,9 @@ MARGINS = {"pm_deg": (0.0, 30.0), "gm_db": (0.0, 10.0), "loop_gain_db": (0.0, 10
 COMPENSATION = {"split_n": (0.05, 0.95), "c_in": (0.0, 20e-12), "neutralise": (0.0, 2.0)}
 NETWORK = {"f0": (0.0, None), "q": (0.5, 2.0), "r2": (0.0, None), "rmix": (0.0, None), "cload": (0.0, None),
            "c2": (0.0, None)}
-SIZING = {"cascode_floor": (0.0, 10.0), "vcm": (0.3, 0.7), "source_margin": (0.0, 1.0), "sink_margin": (0.0, 1.0), "wiring_b": (None, 1e-12),
-          "wiring_c": (None, 1e-12), "drive_vpp": (0.0, 4.0), "off_current_min": (None, 1e-3)}
+SIZING = {"cascode_floor": (0.0, 10.0), "vcm": (0.3, 0.7), "source_margin": (0.0, 1.0), "sink_margin": (0.0, 1.0),
+          "wiring_bp": (None, 1e-12), "wiring_bn": (None, 1e-12), "wiring_cp": (None, 1e-12), "wiring_cn": (None, 1e-12),
+          "drive_vpp": (0.0, 4.0), "off_current_min": (None, 1e-3)}
 GROUPS = {
     "pair": "sg13_hv_nmos", "tail": "sg13_hv_nmos", "source": "sg13_hv_pmos", "cascode_p": "sg13_hv_pmos",
     "cascode_n": "sg13_hv_nmos", "sink": "sg13_hv_nmos", "battery_p": "sg13_hv_pmos", "battery_n": "sg13_hv_nmos",

@@ -288,12 +288,12 @@ def test_corner_setup_against_tables_and_design_point(tables, design, tmp_path, 
 
 @pytest.mark.parametrize("name", [
     pytest.param("ss_3v0_125", marks=pytest.mark.xfail(strict=True, reason=(
-        "The supply current is predicted 5.7 % high at ss_3v0_125 (1.327 against 1.255 mA), because the translinear "
-        "estimate of the output devices' quiescent current is 342 against 306 uA there (op bench); it passed at 2.8 % "
+        "The supply current is predicted 4.3 % high at ss_3v0_125 (1.453 against 1.393 mA), because the translinear "
+        "estimate of the output devices' quiescent current is 355 against 325 uA there (op bench); it passed at 2.8 % "
         "on the design before the CMFB loads, MR3 and MR6 were cascoded."))),
     pytest.param("ff_3v6_m40", marks=pytest.mark.xfail(strict=True, reason=(
-        "The supply current is predicted 16.8 % high at ff_3v6_m40 (1.459 against 1.248 mA), because the translinear "
-        "estimate of the output devices' quiescent current is 408 against 301 uA there (op bench).")))])
+        "The supply current is predicted 11.3 % high at ff_3v6_m40 (1.590 against 1.429 mA), because the translinear "
+        "estimate of the output devices' quiescent current is 424 against 342 uA there (op bench).")))])
 def test_supply_against_design_point(design, tmp_path, name):
     _, predicted = design
     values = setup_runs(corners.find(name), tmp_path)

@@ -125,8 +125,8 @@ def test_off_side_follows_the_load(point, model, tmp_path, name, side):
     assert model["off_current"] == pytest.approx(currents[off], rel=TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="near tie: the model's least current is MOp at 346.07 uA, ngspice's is "
-                   "MOn at 336.80 uA against MOp at 337.87 uA")
+@pytest.mark.xfail(strict=True, reason="near tie: the model's least current is MOp at 360.99 uA, ngspice's is "
+                   "MOn at 352.72 uA against MOp at 352.82 uA")
 def test_least_off_side_is_the_one_ngspice_finds(point, model, tmp_path):
     values = simulate(point, model, tmp_path)
     sides = [(values["source"][OUTPUTS["output_n"]], "MOn"), (values["sink"][OUTPUTS["output_p"]], "MOp")]

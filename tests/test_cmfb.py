@@ -74,9 +74,9 @@ def hand_slope(resistance, body, gm, current, swing):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "On the design point (R_S of 56.15 squares), the tables give a sense slope of 49.8 and 51.3 uS at +-0.5 V "
-    "against 47.2 uS from the square law with the body factor, up to 9 % apart, and a gain ratio of 1.013 against "
-    "0.990. At vcm they agree within 5 %. The square law does not hold for these sense "
+    "On the design point (R_S of 53.95 squares), the tables give a sense slope of 53.5 and 55.3 uS at +-0.5 V "
+    "against 50.1 uS from the square law with the body factor, up to 10.5 % apart, and a gain ratio of 1.025 against "
+    "0.993. At vcm they agree within 6 % (53.1 against 50.5 uS). The square law does not hold for these sense "
     "devices at 0.5 V from vcm."))
 def test_cmfb_gain_at_half_a_volt_by_hand(point, predicted, tables):
     _, context = predicted

@@ -1,6 +1,7 @@
 """Dense current tables of the CMFB solve against the point-by-point lookup they stand for."""
 
 import csv
+import json
 import math
 import os
 import subprocess
@@ -93,9 +94,20 @@ def before():
 def predicted_before(tmp_path_factory):
     # The point of the old prediction lies off the 10 nm grid of drawn sizes, which only the netlist and layout
     # steps refuse, so it goes through the same reader and writer as `sawless-sizer predict`.
-    out = tmp_path_factory.mktemp("before") / "rauch_2m.csv"
+    folder = tmp_path_factory.mktemp("before")
+    out = folder / "rauch_2m.csv"
+
+    # The point predates the wiring allowance of each node, so its copy puts wiring_b on both B nodes and wiring_c
+    # on both C nodes, as the sizer of its day did.
+    point = json.loads(BEFORE_POINT.read_text())
+    wiring = point["design"]["sizing"]
+    wiring_b, wiring_c = wiring.pop("wiring_b"), wiring.pop("wiring_c")
+    wiring.update(wiring_bp=wiring_b, wiring_bn=wiring_b, wiring_cp=wiring_c, wiring_cn=wiring_c)
+    copy = folder / BEFORE_POINT.name
+    copy.write_text(json.dumps(point, indent=1))
+
     print(f"\npredicting {BEFORE_POINT.name} at the 21 study corners")
-    done = subprocess.run([sys.executable, "-m", "sawless_sizer.cli", "predict", str(BEFORE_POINT), "--out", str(out),
+    done = subprocess.run([sys.executable, "-m", "sawless_sizer.cli", "predict", str(copy), "--out", str(out),
                            "--jobs", str(JOBS)], capture_output=True, text=True, cwd=ROOT)
     print(done.stderr.strip())
     assert done.returncode == 0, f"predict of {BEFORE_POINT.name} failed"

@@ -72,11 +72,11 @@ def test_summing_currents_against_an_operating_point(point, predicted, tables, t
 
 
 NARROW_MIRROR = (
-    "MP3 copies MR7, which ota_bias draws in an even count of four fingers of 2.79 um against the 4.92 um fingers of "
+    "MP3 copies MR7, which ota_bias draws in an even count of four fingers of 2.79 um against the 4.99 um fingers of "
     "MP3 and the 5 um of the tables. One PMOS finger of 2.79 um carries about 1.9 % more current per um than one of "
     "4.92 um at tt_3v3_27 and L = 1 um (an uncommitted ngspice operating point of one finger of each width), and "
-    "the tables leave that out, so the current of MP3 on vbp is predicted 1.81 % high at tt_3v3_27 (39.677 against "
-    "38.972 uA) and 1.93 % high at ss_3v0_m40 (39.677 against 38.926 uA). It was within 1 % when MR7 was drawn in "
+    "the tables leave that out, so the current of MP3 on vbp is predicted 1.84 % high at tt_3v3_27 (49.185 against "
+    "48.295 uA) and 1.96 % high at ss_3v0_m40 (49.185 against 48.237 uA). It was within 1 % when MR7 was drawn in "
     "three fingers of 3.715 um.")
 
 

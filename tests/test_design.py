@@ -106,7 +106,15 @@ def test_garbled_toml(tmp_path):
         ("vcm = 0.5", "vcm = 0.75", "sizing.vcm"),
         ("source_margin = 0.15", "source_margin = 1.05", "sizing.source_margin"),
         ("drive_vpp = 1.0", "drive_vpp = 4.5", "sizing.drive_vpp"),
-        ("wiring_b = 20.0e-15", "wiring_b = -1.0e-15", "sizing.wiring_b"),
+        ("wiring_bp = 350.0e-15", "wiring_bp = -1.0e-15", "sizing.wiring_bp"),
+        ("wiring_bn = 120.0e-15", "wiring_bn = -1.0e-15", "sizing.wiring_bn"),
+        ("wiring_cp = 40.0e-15", "wiring_cp = -1.0e-15", "sizing.wiring_cp"),
+        ("wiring_cn = 40.0e-15", "wiring_cn = -1.0e-15", "sizing.wiring_cn"),
+        ("wiring_bp = 350.0e-15", "wiring_bp = 1.001e-12", "sizing.wiring_bp"),
+        ("wiring_bn = 120.0e-15", "wiring_bn = 1.001e-12", "sizing.wiring_bn"),
+        ("wiring_cp = 40.0e-15", "wiring_cp = 1.001e-12", "sizing.wiring_cp"),
+        ("wiring_cn = 40.0e-15", "wiring_cn = 1.001e-12", "sizing.wiring_cn"),
+        ("wiring_cn = 40.0e-15", 'wiring_cn = "40f"', "sizing.wiring_cn"),
         ('corner = "ss_3v0_125"\n', "", "sizing.corner"),
         ('corner = "ss_3v0_125"', "corner = 125", "sizing.corner"),
         ('corner = "ss_3v0_125"', 'corner = "tt_3v3_m40"', "sizing.corner"),
@@ -167,7 +175,10 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("offset_mv = 0.1", "offset_mv = 1.0"),
         ("q = 0.7071", "q = 2.0"),
         ("vcm = 0.5", "vcm = 0.7"),
-        ("wiring_b = 20.0e-15", "wiring_b = 0.0"),
+        ("wiring_bp = 350.0e-15", "wiring_bp = 0.0"),
+        ("wiring_bn = 120.0e-15", "wiring_bn = 1.0e-12"),
+        ("wiring_cp = 40.0e-15", "wiring_cp = 1.0e-12"),
+        ("wiring_cn = 40.0e-15", "wiring_cn = 0.0"),
         ("[pair]\nl = 2.0", "[pair]\nl = 5.0"),
         ("[output_n]\nl = 0.45", "[output_n]\nl = 0.5"),
         ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 3.0"),
@@ -199,11 +210,19 @@ def test_values_at_the_limits_load(tmp_path, old, new):
         ("swing_vpp = 2.2\n", "", "targets.swing_vpp"),
         ("branch = 10.0e-6\n", "", "bias.branch"),
         ("resistor_width = 1.0\n", "", "layout.resistor_width"),
+        ("wiring_bn = 120.0e-15\n", "", "sizing.wiring_bn"),
+        ("wiring_cp = 40.0e-15\n", "", "sizing.wiring_cp"),
     ],
 )
 def test_missing_key(tmp_path, old, new, key):
     path = edited(tmp_path, old, new)
     assert refused(design.load, path) == f"{path}: {key}: missing"
+
+
+def test_old_wiring_keys_are_refused(tmp_path):
+    old = "wiring_bp = 350.0e-15\nwiring_bn = 120.0e-15\nwiring_cp = 40.0e-15\nwiring_cn = 40.0e-15\n"
+    path = edited(tmp_path, old, "wiring_b = 350.0e-15\nwiring_c = 40.0e-15\n")
+    assert refused(design.load, path) == f"{path}: sizing.wiring_bp: missing"
 
 
 @pytest.mark.parametrize(
@@ -226,10 +245,10 @@ def test_missing_table(tmp_path, old, section):
 def test_committed_point_loads():
     point = design.load_point(POINT)
     assert point["kit"] == "ihp-sg13g2"
-    assert point["ota_pair"]["fingers"] == 68
+    assert point["ota_pair"]["fingers"] == 76
     assert point["ota_pair"]["rows"] == 2
-    assert point["ota_pair"]["finger_w"] == pytest.approx(4.93)
-    assert point["ota_ca"]["unit_w"] == pytest.approx(7.29)
+    assert point["ota_pair"]["finger_w"] == pytest.approx(4.77)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(7.51)
     assert point["ota_ca"]["units"] == 4
 
 
@@ -254,7 +273,7 @@ def test_garbled_json(tmp_path):
         ("ota_pair", "l", 0.445, "ota_pair.l"),
         ("ota_pair", "fingers", 55, "ota_pair.fingers"),
         ("ota_pair", "w", 16.52, "ota_pair.fingers"),
-        ("ota_pair", "w", 68 * 0.29, "ota_pair.fingers"),
+        ("ota_pair", "w", 76 * 0.29, "ota_pair.fingers"),
         ("ota_pair", "device", "sg13_hv_nfet", "ota_pair.device"),
         ("ota_ca", "unit_w", 31.0, "ota_ca.unit_w"),
         ("ota_ca", "unit_w", 30.005, "ota_ca.unit_w"),
@@ -265,7 +284,7 @@ def test_garbled_json(tmp_path):
         ("ota_ca", "device", "sg13_hv_nmos", "ota_ca.device"),
         (None, "kit", "nokit", "kit"),
         # drawn sizes half a step off the 10 nm grid
-        ("ota_pair", "w", 68 * 4.935, "ota_pair.fingers"),
+        ("ota_pair", "w", 76 * 4.935, "ota_pair.fingers"),
         ("devices.pair", "finger_w", 4.935, "devices.pair.finger_w"),
         ("devices.output_n", "l", 0.455, "devices.output_n.l"),
         ("cmfb.devices.cmfb_cascode", "finger_w", 4.995, "cmfb.devices.cmfb_cascode.finger_w"),
@@ -289,9 +308,9 @@ def test_bad_point_names_file_and_key(tmp_path, section, key, value, named):
         ("ota_ca", "dummy_width", 2.0),
         ("ota_ca", "unit_w", 30.0),
         ("ota_pair", "l", 0.45),
-        ("ota_pair", "w", 20.4),
+        ("ota_pair", "w", 22.8),
         # drawn sizes just on the 10 nm grid
-        ("ota_pair", "w", 68 * 4.94),
+        ("ota_pair", "w", 76 * 4.94),
         ("devices.pair", "finger_w", 4.94),
         ("ota_ca", "unit_w", 7.3),
         ("compensation.c_n", "unit_w", 23.87),

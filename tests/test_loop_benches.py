@@ -26,11 +26,13 @@ def run(deck, folder, **options):
 # transistor loop, Tian probe against an LC break
 
 @pytest.mark.xfail(strict=True, reason=(
-    "With the neutralising capacitors the LC break reads the gain margin 0.71 dB above the Tian probe at "
-    "tt_3v3_27 (19.11 against 18.40 dB), while phase margin, crossover and loop gain still agree. The replica's "
-    "far-end op-amp runs open loop, so its input, which C_N ties to its node B, loads the replica network "
-    "differently from the op-amp inputs of the closed loop. A nodal solve with the simulated operating point "
-    "gives 18.39 dB, beside the Tian probe (tests/test_halfcircuit.py)."))
+    "On the design point re-sized for the wiring allowance of R22 the LC break reads 10.49 dB of loop gain at "
+    "2 MHz, 8.70 MHz of crossover and -15.69 dB of gain margin at tt_3v3_27, against 24.52 dB, 53.57 MHz and "
+    "18.46 dB of the Tian probe, which the half circuit follows within 2.2 dB (sawless-sizer compare). The same "
+    "deck on the netlists of the point before gave the gain margin 0.71 dB above the Tian probe (19.11 against "
+    "18.40 dB), with phase margin, crossover and loop gain in agreement. The replica's far-end op-amp runs open "
+    "loop, so its input, which C_N ties to its node B, loads the replica network differently from the op-amp "
+    "inputs of the closed loop; why the re-sized netlists move the replica this far is not known."))
 def test_tian_probe_against_lc_break(tmp_path):
     tian = run(ROOT / "benches" / "loop.spice", tmp_path, expect=MARGINS + ("gain_2meg_db",))
     broken = run(CASES / "loop_lc.spice", tmp_path, expect=MARGINS + ("gain_2meg_db",))
@@ -41,8 +43,8 @@ def test_tian_probe_against_lc_break(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "With the CMFB loads under their cascodes and MR3 and MR6 cascoded the supply bench gives 1.263 mA at tt_3v3_27 "
-    "against 1.382 mA predicted, 9.4 % high: the output devices carry 310 uA against the 369 uA of the translinear "
+    "With the CMFB loads under their cascodes and MR3 and MR6 cascoded the supply bench gives 1.420 mA at tt_3v3_27 "
+    "against 1.511 mA predicted, 6.4 % high: the output devices carry 339 uA against the 384 uA of the translinear "
     "estimate of the battery stacks (op bench)"))
 def test_supply_against_the_branch_sum(tmp_path):
     lines = PREDICTION.read_text().splitlines()

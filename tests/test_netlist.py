@@ -257,7 +257,7 @@ def test_nokit_resistor_fails(tmp_path):
 OFF_GRID = {
     "finger": (("devices", "pair", "finger_w"), 4.935, "devices.pair.finger_w: 4.935 um is not a multiple of the "
                "0.01 um grid"),
-    "pair_finger": (("ota_pair", "w"), 68 * 4.935, "ota_pair.fingers: a finger of 335.58 / 68 um is off the 0.01 um "
+    "pair_finger": (("ota_pair", "w"), 375.06, "ota_pair.fingers: a finger of 375.06 / 76 um is off the 0.01 um "
                     "grid"),
     "mim_side": (("compensation", "c_n", "unit_w"), 23.865, "compensation.c_n.unit_w: 23.865 um is not a multiple "
                  "of the 0.01 um grid"),
@@ -281,7 +281,7 @@ def test_size_off_the_grid_fails(size, tmp_path):
 
 def test_finger_on_the_grid_is_drawn(tmp_path):
     data = json.loads(CASE.read_text())
-    data["ota_pair"]["w"] = 68 * 4.94
+    data["ota_pair"]["w"] = 76 * 4.94
     data["devices"]["pair"]["finger_w"] = 4.94
     path = tmp_path / "edited.json"
     path.write_text(json.dumps(data, indent=1))
@@ -291,7 +291,7 @@ def test_finger_on_the_grid_is_drawn(tmp_path):
     text = (tmp_path / "views" / "ota_pair.spice").read_text()
     widths = re.findall(r"^XM1[ab] .* w=([\d.]+)u l=[\d.]+u ng=1 m=(\d+)$", text, re.M)
     print(f"ota_pair: M1 fingers {widths}")
-    assert widths == [("4.94", "68"), ("4.94", "68")]
+    assert widths == [("4.94", "76"), ("4.94", "76")]
 
 
 def test_missing_point_fails(tmp_path):

@@ -58,8 +58,8 @@ def test_noise_against_stage_sum(tmp_path):
 # offset sigma against the Pelgrom estimate
 
 @pytest.mark.xfail(strict=True, reason=(
-    "40 samples of mos_tt_mismatch (seeds 1 to 40) give sigma 1.057 mV at tt_3v3_27 against the Pelgrom estimate "
-    "0.767 mV on the design point, 38 % high, and gave 1.833 against 1.210 mV on the first design point. The "
+    "40 samples of mos_tt_mismatch (seeds 1 to 40) give sigma 1.095 mV at tt_3v3_27 against the Pelgrom estimate "
+    "0.776 mV on the design point, 41 % high, and gave 1.833 against 1.210 mV on the first design point. The "
     "kit draws W and L of every instance with a 3 nm sigma that is not divided by m, so the fingers of an instance "
     "never average it, and the Pelgrom fit on single devices leaves it out. A linear sensitivity run on the first "
     "design point put this part at 1.15 mV, mostly the length of MP3."))

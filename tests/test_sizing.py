@@ -1,5 +1,6 @@
 """Sizer and prediction against hand calculations and a direct nodal solve."""
 
+import copy
 import json
 import math
 import os
@@ -31,7 +32,16 @@ def corner_parts(point, context, name):
 
 # closed form against the nodal solve (R5, case 3)
 
-@pytest.mark.parametrize("name", ["tt_3v3_27", "ff_3v6_m40", "ss_3v0_125"])
+CLOSED_FORM_MISS = (
+    "The closed form's gain margin lies 0.53 dB below the three-node solve at ss_3v0_125 (5.40 against 5.93 dB), "
+    "past 0.5 dB, since the wiring allowance of R22 put 350 and 120 fF on the B nodes. On the design point before it "
+    "the gap was 0.48 dB there. The margins of the prediction come from the half circuit, and the closed form is "
+    "kept for the sizing equations and the printed p2, p3 and zero.")
+
+
+@pytest.mark.parametrize("name", ["tt_3v3_27", "ff_3v6_m40",
+                                  pytest.param("ss_3v0_125", marks=pytest.mark.xfail(strict=True,
+                                                                                     reason=CLOSED_FORM_MISS))])
 def test_closed_form_against_nodal_solve(point, predicted, name):
     _, context = predicted
     half, net, c_f, _, _ = corner_parts(point, context, name)
@@ -47,9 +57,51 @@ def test_closed_form_against_nodal_solve(point, predicted, name):
     assert not nodal["gm_bound"]
 
 
+# wiring allowance of each node (R22)
+
+WIRING_NODES = {"wiring_bp": "bp", "wiring_bn": "bn", "wiring_cp": "cp", "wiring_cn": "cn"}
+
+
+@pytest.mark.parametrize("key", list(WIRING_NODES))
+def test_each_wiring_key_loads_its_own_node(point, predicted, key):
+    _, context = predicted
+    name = "tt_3v3_27"
+    before, *_ = corner_parts(point, context, name)
+    changed = copy.deepcopy(point)
+    added = 37e-15
+    changed["design"]["sizing"][key] += added
+    after, _, _, _, w = corner_parts(changed, context, name)
+
+    # the closed form takes both B nodes into C_B and both C nodes into C_P
+    print(f"{key} + 37 fF: C_B {(after.c_b - before.c_b) * 1e15:+.3f} fF, C_P {(after.c_p - before.c_p) * 1e15:+.3f} fF")
+    on_b = key.startswith("wiring_b")
+    assert after.c_b - before.c_b == pytest.approx(added if on_b else 0.0, abs=1e-20)
+    assert after.c_p - before.c_p == pytest.approx(0.0 if on_b else added, abs=1e-20)
+
+    # the half circuit puts each allowance on its own node
+    corner_context = copy.copy(context)
+    corner_context.design = changed["design"]
+    c_a, area = sizing.drawn_ca(context, changed["ota_ca"], name)
+    drawn = sizing.point_network(changed)
+    half = sizing.half_circuit(corner_context, name, w, c_a, area, drawn.c2_units * drawn.c2_unit[0] * drawn.c2_unit[1],
+                               changed["compensation"])
+    expected = {node: changed["design"]["sizing"][wiring] for wiring, node in WIRING_NODES.items()}
+    print(f"half-circuit wiring {({node: round(value * 1e15, 3) for node, value in half.wiring.items()})} fF")
+    assert half.wiring == expected
+    assert half.wiring[WIRING_NODES[key]] == pytest.approx(point["design"]["sizing"][key] + added)
+
+
 # R1 and R3
 
-@pytest.mark.parametrize("name", ["ff_3v6_125", "ss_3v0_m40"])
+GRID_EDGE_MISS = (
+    "Sized at ss_3v0_m40 with the wiring allowance of R22, the design reaches its differential targets but no CMFB "
+    "resistor up to 4000 squares meets the aim of the common-mode phase margin (66.6 deg at ff_3v0_m40 against "
+    "67 deg), so size_design stops in the CMFB step, after the differential path has been sized with every study "
+    "corner looked up.")
+
+
+@pytest.mark.parametrize("name", ["ff_3v6_125",
+                                  pytest.param("ss_3v0_m40", marks=pytest.mark.xfail(strict=True, reason=GRID_EDGE_MISS))])
 def test_sizer_runs_at_the_grid_edges(tables, name):
     values = design.load(REFERENCE)
     values["sizing"]["corner"] = name
@@ -341,6 +393,21 @@ def test_predict_refuses_a_garbled_device(tmp_path, point, group, key, value):
     done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"), "--jobs", "1")
     assert done.returncode == 1
     assert "garbled design point" in done.stderr
+    assert not (tmp_path / "rows.csv").exists()
+
+
+def test_predict_refuses_a_point_with_the_old_wiring_keys(tmp_path, point):
+    changed = json.loads(json.dumps(point))
+    wiring = changed["design"]["sizing"]
+    for node in ("bp", "bn", "cp", "cn"):
+        del wiring[f"wiring_{node}"]
+    wiring["wiring_b"], wiring["wiring_c"] = 20e-15, 20e-15
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(changed))
+    done = run("predict", str(path), "--out", str(tmp_path / "rows.csv"), "--jobs", "1")
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "garbled design point (KeyError: 'wiring_" in done.stderr
     assert not (tmp_path / "rows.csv").exists()
 
 

@@ -3,12 +3,12 @@
 .subckt rauch_net xp xn vgp vgn outp outn vss
 
 * half p, C2 with its bottom plate on the output
-RR1p xp vgp vss rppd w=1u l=33.4u b=0 m=1
+RR1p xp vgp vss rppd w=1u l=33.45u b=0 m=1
 RR2p xp outp vss rppd w=1u l=19.2u b=0 m=1
 CC2p vgp outp cap_cmim w=6u l=6u m=36
 
 * half n, C2 with its bottom plate on the output
-RR1n xn vgn vss rppd w=1u l=33.4u b=0 m=1
+RR1n xn vgn vss rppd w=1u l=33.45u b=0 m=1
 RR2n xn outn vss rppd w=1u l=19.2u b=0 m=1
 CC2n vgn outn cap_cmim w=6u l=6u m=36
 

@@ -3,12 +3,12 @@
 .subckt rauch_net xp xn vgp vgn outp outn vss
 
 * half p, C2 with its bottom plate on the output
-XR1p xp vgp vss rppd w=1u l=33.4u b=0 m=1
+XR1p xp vgp vss rppd w=1u l=33.45u b=0 m=1
 XR2p xp outp vss rppd w=1u l=19.2u b=0 m=1
 XC2p vgp outp cap_cmim w=6u l=6u m=36
 
 * half n, C2 with its bottom plate on the output
-XR1n xn vgn vss rppd w=1u l=33.4u b=0 m=1
+XR1n xn vgn vss rppd w=1u l=33.45u b=0 m=1
 XR2n xn outn vss rppd w=1u l=19.2u b=0 m=1
 XC2n vgn outn cap_cmim w=6u l=6u m=36
 

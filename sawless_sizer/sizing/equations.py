@@ -200,17 +200,18 @@ def unit_side(capacitance, units, passive):
 def stage(points, w, c_a, c_a_area, c2_area, design):
     """The Ahuja loop values of one half: node A the output, B the cascode sources, C the output gates."""
     p = points
-    wiring_b, wiring_c = design["sizing"]["wiring_b"], design["sizing"]["wiring_c"]
+    sizing = design["sizing"]
+    wiring_b, wiring_c = sizing["wiring_bp"] + sizing["wiring_bn"], sizing["wiring_cp"] + sizing["wiring_cn"]
 
     def value(group, key):
         return p[group][key] * w[group]
 
     gm_mx = sum(value(group, "gm") + value(group, "gmb") for group in ("cascode_p", "cascode_n"))
     c_b = (value("cascode_p", "cgs") + value("cascode_p", "csb") + value("source", "cdd") + value("pair", "cdd")
-           + value("cascode_n", "cgs") + value("cascode_n", "csb") + value("sink", "cdd") + 2 * wiring_b)
+           + value("cascode_n", "cgs") + value("cascode_n", "csb") + value("sink", "cdd") + wiring_b)
     c_p = (value("cascode_p", "cdd") + value("cascode_n", "cdd") + value("output_p", "cgg") + value("output_n", "cgg")
            + value("battery_p", "cgs") + value("battery_p", "csb") + value("battery_p", "cdd")
-           + value("battery_n", "cgs") + value("battery_n", "csb") + value("battery_n", "cdd") + 2 * wiring_c)
+           + value("battery_n", "cgs") + value("battery_n", "csb") + value("battery_n", "cdd") + wiring_c)
 
     # cascoded node C, both output gates together
     g_cp = (value("cascode_p", "gds") * (value("source", "gds") + value("pair", "gds"))
@@ -234,8 +235,7 @@ def half_circuit(context, name, w, c_a, c_a_area, c2_area, comp, control_w=0.0, 
     widths["source"], widths["control"] = w["source"] - control_w, control_w
     width = design["layout"]["resistor_width"]
     r_s = network.resistance(context.passives[name], squares, width) if squares else math.inf
-    wiring = {"bp": design["sizing"]["wiring_b"], "bn": design["sizing"]["wiring_b"],
-              "cp": design["sizing"]["wiring_c"], "cn": design["sizing"]["wiring_c"]}
+    wiring = {node: design["sizing"][f"wiring_{node}"] for node in ("bp", "bn", "cp", "cn")}
     found = None
     if common:
         bias_w, _ = bias_widths(design, context.densities)

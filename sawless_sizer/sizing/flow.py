@@ -86,7 +86,7 @@ def _cascode_current(context, w_pair, pair_current, ca, nets, margin_trim):
     """Least cascode current whose gm_MX/(2 pi fc (C_A + C_B)) meets the gain margin target at every corner."""
     design, densities = context.design, context.densities
     factor = 10 ** (context.aims["gm_db"] / 20) * margin_trim
-    wiring = 2 * design["sizing"]["wiring_b"]
+    wiring = design["sizing"]["wiring_bp"] + design["sizing"]["wiring_bn"]
     need, binding = 0.0, None
     for corner in context.corners:
         p = context.points[corner.name]
