@@ -7,7 +7,7 @@ design review of the plan found fourteen faults in it (R1 to R14), and the
 plan now carries a fix for each. Transistor-level runs of the sized design
 found four more (R15 to R18), and drawing the bias generator and the CMFB
 found five (R24 to R28). The review of the layout plan raised R19 to R23, of
-which this page holds R20 so far. This page tracks which test or run covers
+which this page holds R20 and R22 so far. This page tracks which test or run covers
 each fix.
 
 So far the project holds four cells through layout and sign-off: the input
@@ -459,6 +459,52 @@ Findings
        sign-off (20 to 30 minutes), so the budget holds only if pytest moves
        to parallel workers. The step of ota_core, ahuja_ota and rauch_net
        records its own.
+   * - R22
+     - medium
+     - The plan counted about 30 fF of drawn wiring on each of dp and bpp
+       against an allowance of 20 fF on every node B and C, but dp is the
+       net bpp. Magic's extraction of the drawn ota_pair and ota_ca puts
+       204 to 206 fF on each of bpp and bpn (181 fF on the pair drain, 115 fF
+       of it to tail) and 27 fF on each of bnp and bnn on the design point
+       of commit 7bc482d, before ota_core routes node B to MP3, MXp and C_N
+       and node C through the cascode, battery and output rows. Splitting
+       C_N into two halves would add a Metal5 plate to node B and fail LVS
+       against the netlist's one unit per side.
+     - The design file holds one allowance per node, the drawn figure plus
+       an estimate of the routing of ota_core, and the design is re-sized
+       before ota_core is drawn. C_N is drawn as one unit per side, its
+       bottom plate on the input, with no Metal4 under it.
+     - Partly covered. wiring_bp, wiring_bn, wiring_cp and wiring_cn replace
+       wiring_b and wiring_c, at 350, 120, 40 and 40 fF. The estimates (README, section Node B and C wiring allowance)
+       come from Magic extractions of ota_pair, ota_ca and the transistor
+       rows of ota_core drawn with the row builder on the re-sized design
+       point: 320 fF on bpp and bpn, 99 fF on bnp and bnn and 47 fF on each
+       node C. ``test_each_wiring_key_loads_its_own_node`` in
+       tests/test_sizing.py holds each key on its own node of the half
+       circuit and in C_B or C_P, tests/test_design.py refuses each key
+       below 0 and above 1 pF and a design file with the old keys, and
+       ``test_predict_refuses_a_point_with_the_old_wiring_keys`` refuses
+       a design point that has them. The re-sized design meets every target
+       in ``sawless-sizer predict`` on commit 7fc75eb and every binding
+       row at the 21 study corners in ``sawless-sizer characterise`` on the
+       same commit, on schematics that hold no wiring.
+
+       Node C is open. The design cannot be sized with node C at 43 fF,
+       where the CMFB misses the aim of the common-mode phase margin, or at
+       45 fF, where the gain margin of the differential loop stays near
+       13.9 dB against its aim of 14 dB. Its allowance of 40 fF therefore
+       lies 7 fF under the estimate and is a budget that ota_core must hold,
+       or the design needs more C_A against C_P. Two tests became strict
+       xfails with the larger node B:
+       ``test_closed_form_against_nodal_solve[ss_3v0_125]``, where
+       the closed form's gain margin lies 0.53 dB from the three-node solve
+       against 0.5 dB allowed, and
+       ``test_sizer_runs_at_the_grid_edges[ss_3v0_m40]``, where the CMFB
+       misses the aim of the common-mode phase margin (66.6° against 67°).
+       The output common mode now misses the comparison's 10 mV at 14
+       corners (R28). The extracted wiring read back against the allowance
+       and the gm_dm row on the extracted netlists come with ota_core
+       (delivery step 5, second half).
    * - R24
      - high
      - Found while drawing. The sizer wrote finger widths on the 5 nm
@@ -664,7 +710,11 @@ without it (7.8 dB against 11.3 dB at gm_MX = 2.6 gm1, 11.5 dB against
        corners and 1800 mV at fs_3v6_m40 (sign-off's faults check,
        ``signoff run`` on commit 6024303), so ``test_quarter_of_mp3_latches``
        passes and the fault is a [[fault]] entry of signoff/rauch_lpf.toml
-       that must fail the startup row.
+       that must fail the startup row. On the design point re-sized for R22
+       the patch puts 9 of 43 fingers on cmc, 47.8 µA short of the pair
+       current, and ``test_quarter_of_mp3_latches`` gives error_mv
+       1800 mV at ss_3v6_125 (the printout of ``pytest -s
+       tests/test_startup.py`` on commit 7fc75eb).
    * - 2
      - Corners outside sign-off
      - Sign-off runs 7 corners and the characterisation runs 21. When a

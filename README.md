@@ -189,7 +189,7 @@ The CMFB's large-signal transfer solves both source voltages of one sense pair w
 
 The output common mode (sawless_sizer/commonmode.py) is the current that the CMFB loads must carry less what the sense pairs hand them with both outputs at vcm, over the transconductance of the two sense pairs into cmc. MP3c must carry the pair current plus the current of MN5 less that of MP3, and ML carries MP3c's current at their finger ratio. Each of those currents is iref scaled by the drawn width ratios along its mirror chain and, for the tail M0 and the sinks MT, by the table current at their own VDS over the current of MR0 at its diode voltage; the cascoded mirrors sit at the VDS of their diodes and are taken at their width ratio. `predict` prints the output common mode less vcm at each corner (vocm_mv) with the current that sets it (cmfb_excess_ua), and holds it within targets.vocm_mv of vcm on both sides.
 
-The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the 20 fF that the design file adds at each B and C node. The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in four fingers of 2.79 µm against MP3's 4.92 µm), which carry about 1.9 % more current per µm in the kit's model at tt_3v3_27 (an uncommitted ngspice operating point of one finger of each width at L = 1 µm); that part of the mirror ratios is left out, so MP3 is predicted 1.8 to 1.9 % high (the op bench at tt_3v3_27 and ss_3v0_m40 in `test_mp3_current_against_an_operating_point`, a strict xfail) and the output common mode 7.6 to 10.34 mV low, past the comparison's 10 mV at sf_3v6_125 and sf_3v0_125 (finding R28, `make compare` in `make test` on commit 7bc482d). The quiescent output current of the stacks is 12 to 35 % high over the 21 corners against the op bench, most at -40 °C (408 against 301 µA at ff_3v6_m40), so the predicted supply current is 5.7 to 16.8 % high, most at ff_3v6_m40 (`make compare` against `make characterise`, both in `make test` on commit 7bc482d).
+The model leaves out what the benches will show: the noise of the cascodes, the tail and the battery, and the wiring beyond the allowance that the design file adds at each B and C node (see Node B and C wiring allowance). The operating points are the sizer's DC estimates, not a solved operating point. The tables hold devices of 5 µm fingers, and the bias mirrors are drawn in narrower ones (MR4 to MR7 in four fingers of 2.79 µm against MP3's 4.99 µm). A PMOS finger of 2.79 µm carries about 1.9 % more current per µm than one of 4.92 µm in the kit's model at tt_3v3_27 (an uncommitted ngspice operating point of one finger of each width at L = 1 µm); that part of the mirror ratios is left out, so MP3 is predicted 1.8 to 2.0 % high (the op bench at tt_3v3_27 and ss_3v0_m40 in `test_mp3_current_against_an_operating_point`, a strict xfail) and the output common mode 8.2 to 13.2 mV low, past the comparison's 10 mV at 14 of the 21 corners, most at sf_3v6_125 (finding R28, `sawless-sizer compare` on commit 7fc75eb). The quiescent output current of the stacks is 9 to 24 % high over the 21 corners against the op bench, most at -40 °C (424 against 342 µA at ff_3v6_m40), so the predicted supply current is 4.3 to 11.3 % high, most at ff_3v6_m40 (`sawless-sizer compare` against `sawless-sizer characterise`, both on commit 7fc75eb).
 
 ### Design file
 
@@ -200,7 +200,7 @@ designs/rauch_2m.toml holds the targets, the guard bands, the network values and
 | targets | pm_deg and gm_db (both loops), loop_gain_db, noise_nv, offset_mv, supply_ma, f0_min_mhz, f0_max_mhz, ca_over_cp, cm_gain_ratio, headroom_mv, swing_vpp, vocm_mv (the output common mode's largest distance from vcm) |
 | margins | guard bands that the sizer adds to pm_deg, gm_db, loop_gain_db, noise_nv and offset_mv |
 | network | f0, q, r2, rmix, cload, c2 in Hz, ohm and farad, one half |
-| sizing | sizing corner, cascode_floor (least cascode current over the pair current), vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT at the sizing corner, wiring at nodes B and C, the swing (drive_vpp) and least off-side current of the class-AB check |
+| sizing | sizing corner, cascode_floor (least cascode current over the pair current), vcm as a fraction of VDD, the VDS margin of MP3 and MN5 over VDSAT at the sizing corner, the wiring allowance of each node of one half in farad (wiring_bp, wiring_bn, wiring_cp, wiring_cn), the swing (drive_vpp) and least off-side current of the class-AB check |
 | pair, tail, source, cascode_p, cascode_n, sink, battery_p, battery_n, output_p, output_n, sense | l (a length of the tables) and gm_id at the sizing corner, share of the cascode current in MBp |
 | cmfb | share, the part of MP3 that cmc drives, and ratio, MP3c of one half over the current of the diode at cmc |
 | bias | iref and the branch current in A, diode_l of the cascode bias diodes in µm |
@@ -208,6 +208,37 @@ designs/rauch_2m.toml holds the targets, the guard bands, the network values and
 | layout | finger_max, pair_rows, ca_units, ca_dummy_width, c1_unit, c2_unit, resistor_width, resistor_step in µm |
 
 The C_A array draws equal halves, so split_n must stay 0.5 until the array can draw unequal ones.
+
+### Node B and C wiring allowance
+
+The sizer adds a wiring capacitance to ground on each of the four nodes of one half that set the poles of the loop: wiring_bp on the PMOS cascode source (bpp, bpn), wiring_bn on the NMOS cascode source (bnp, bnn), wiring_cp on the gate of MOp (cpp, cpn) and wiring_cn on the gate of MOn (cnp, cnn). The half circuit puts each on its own node, and the closed form takes both B nodes into C_B and both C nodes into C_P. Every coupling of a net is counted as if it went to ground.
+
+The allowances come from Magic extractions with coupling capacitance, made on the re-sized design point. The drawn part is the extraction of ota_pair and ota_ca, whose pair drain dp is the net bpp. The routing part is an extraction of the transistor rows of ota_core (MN5, MXn, MBn, MOn, MOp, MBp, MXp, and MP3 with MP3c), drawn for this estimate with the row builder of ota_bias and ota_cmfb, with each half in its own rows and its straps on its own side. Node B adds a Metal3 strap of 150 µm from the rows to the pair and C_A. A Metal2 track of 0.4 µm between two others at a pitch of 0.8 µm, over metal1 stubs, extracts at 0.26 fF/µm, and a Metal3 strap of 0.5 µm between two others at a pitch of 1.0 µm at 0.19 fF/µm (0.077 and 0.069 fF/µm without neighbours).
+
+| Nets | Drawn | Rows | Strap | Estimate | Allowance |
+|---|---|---|---|---|---|
+| bpp, bpn | 224 fF (198 fF on the pair drain, 126 fF of it to tail) | 68 fF | 28 fF | 320 fF | 350 fF |
+| bnp, bnn | 28 fF | 43 fF | 28 fF | 99 fF | 120 fF |
+| cpp, cpn | | 47 fF | | 47 fF | 40 fF |
+| cnp, cnn | | 47 fF | | 47 fF | 40 fF |
+
+With one strap channel for both halves, as ota_bias and ota_cmfb are drawn, the rows put up to 100 fF on bpn, 65 fF on bnn and 56 to 73 fF on node C. The node B allowances cover that arrangement as well. Node C has no such room. With node B at the allowances above, the design is sized with node C at 40 fF but not at 43 or 45 fF. At 43 fF the CMFB misses the aim of the common-mode phase margin (the target plus the guard band, 67°) by less than 0.05° at ff_3v0_m40. At 45 fF more cascode current adds as much to the output gates as it adds to gm_MX, and the gain margin of the differential loop stays near 13.9 dB against its aim of 14 dB. Node C is therefore held to 40 fF, 7 fF under its estimate, and ota_core must keep the node C wiring of each half within it, or the design needs more C_A against C_P (finding R22 of the design review).
+
+The re-size moved the design as the table shows. Before is the design point with 20 fF on every node, `make predict` and `make characterise` in `make test` on commit 7bc482d. After is `sawless-sizer size`, `predict` and `characterise` on commit 7fc75eb. Each figure is the worst of the 21 study corners. The characterisation runs on the schematic netlists, which hold no wiring, so only the prediction carries the allowance, and the predicted margins of the differential loop now lie 2.2 dB and 4.6° under the simulated ones at most.
+
+| Figure | Target | Before, predicted | Before, characterised | After, predicted | After, characterised |
+|---|---|---|---|---|---|
+| wiring allowance (bp, bn, cp, cn) | | 20, 20, 20, 20 fF | | 350, 120, 40, 40 fF | |
+| pair current, cascode current, C_A | | 81.6 µA, 81.6 µA, 0.647 pF | | 88.2 µA, 104.6 µA, 0.686 pF | |
+| loop gain at 2 MHz | ≥ 22 dB | 22.51 dB (ss_3v0_125) | 22.54 dB (ss_3v0_125) | 22.51 dB (ss_3v0_125) | 22.57 dB (ss_3v0_125) |
+| phase margin, differential loop | ≥ 63° | 67.00° (ff_3v6_m40) | 67.69° (ff_3v6_m40) | 65.55° (ff_3v6_m40) | 70.11° (ff_3v6_m40) |
+| gain margin, differential loop | ≥ 13 dB | 14.76 dB (ff_3v6_m40) | 15.21 dB (ff_3v0_m40) | 13.99 dB (ff_3v6_m40) | 15.40 dB (ff_3v0_m40) |
+| phase margin, common-mode loop | ≥ 63° | 67.00° (ff_3v0_125) | 67.37° (ff_3v0_125) | 67.02° (ff_3v0_125) | 68.27° (ff_3v0_125) |
+| gain margin, common-mode loop | ≥ 13 dB | 19.40 dB (ff_3v0_125) | 19.82 dB (ff_3v0_125) | 18.44 dB (ff_3v0_125) | 19.82 dB (ff_3v0_125) |
+| noise at 1 MHz | ≤ 12 nV/√Hz | 10.50 nV/√Hz (ss_3v0_125) | 10.34 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | 10.33 nV/√Hz (ss_3v0_125) |
+| supply current | ≤ 2.3 mA | 1.459 mA (ff_3v6_m40) | 1.300 mA (ss_3v6_125) | 1.590 mA (ff_3v6_m40) | 1.442 mA (ss_3v6_m40) |
+
+The larger node B costs 6.6 µA of pair current and 23 µA of cascode current per half, and MP3 grows from 37 to 43 fingers, of which cmc drives 32. No output current now reaches the aim of the differential phase margin (67°) while it keeps C_A/C_P at 1.5 or more, so the sizer takes the best phase margin there, 65.55°, 2.5° above the target.
 
 ### Design point
 
@@ -217,7 +248,7 @@ Every drawn width, length, cap_cmim side and rppd length lies on a grid of 10 nm
 
 ### Figures
 
-These figures were printed by `make size` and `make predict` of `make` at commit 50abb2d on 8 cores, the first design point with every drawn size on the 10 nm grid and the bias and CMFB devices in even finger counts.
+These figures were printed by `make size` and `make predict` of `make` at commit 50abb2d on 8 cores, the first design point with every drawn size on the 10 nm grid and the bias and CMFB devices in even finger counts. The design point re-sized for the wiring allowance on commit 7fc75eb differs from it as section Node B and C wiring allowance shows.
 
 | Figure | Value | Worst corner |
 |---|---|---|
@@ -248,7 +279,7 @@ These figures were printed by `make size` and `make predict` of `make` at commit
 
 The tables are built with fingers of 5 µm, and the design file's finger_max keeps every drawn finger at 5 µm or less. An uncommitted ngspice probe of MOp and MOn alone at tt_3v3_27 and VDS = 1.65 V found their current density 2 to 4 % lower at the fingers of 6.4 and 8.1 µm of an earlier design point than at 5 µm, so wider fingers would make the prediction optimistic by that much.
 
-tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. On the committed design point the model gives 369.4 µA of quiescent current and 346.1 µA on the off side at ±46.4 µA of load, against 359.5 µA and 336.8 µA in ngspice (the printout of `pytest -s tests/test_class_ab.py`). The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
+tests/test_class_ab.py holds the class-AB model against an ngspice operating point of the output devices, the battery and its diode stacks at tt_3v3_27, with ideal cascode currents and an ideal loop that holds the output at vcm. On the committed design point the model gives 384.4 µA of quiescent current and 361.0 µA on the off side at ±46.4 µA of load, against 375.0 µA and 352.7 µA in ngspice (the printout of `pytest -s tests/test_class_ab.py` on commit 7fc75eb). The least off-side current is a near tie between the two output devices, and the model names MOp where ngspice names MOn. That case is kept as an expected failure.
 
 ## Netlists and benches
 
@@ -286,30 +317,28 @@ Run one bench while you design with `signoff sim signoff/rauch_lpf.toml BENCH --
 
 ### Figures on the schematics
 
-These figures were printed by `signoff run signoff/rauch_lpf.toml -v` on commit 6024303, which holds every row to the schematics because the cells that the benches hold are not drawn yet (the items ROW/schematic). The cmloop bench is the exception. It holds ota_bias and ota_cmfb, which are drawn, so it runs on their extraction (capacitance only) and on the schematics of ota_core and rauch_net. The worst of the seven sign-off corners is sign-off's. The tt_3v3_27 column is from `make characterise` in `make test` on commit 7bc482d, which runs the same benches on the schematic netlists of every cell, because sign-off prints only the worst corner. The offset σ is sign-off's in both columns, because sign-off samples it at tt_3v3_27 only. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv of the same `make test`.
+These figures were printed by `sawless-sizer characterise` on commit 7fc75eb, which runs the benches of signoff/rauch_lpf.toml on the schematic netlists of every cell at the 21 study corners. The worst of seven is the worst of the seven sign-off corners in the same run. The offset σ is that of the project's runner over seeds 1 to 40 at tt_3v3_27. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv of the same commit. Sign-off itself (`signoff run signoff/rauch_lpf.toml -v`, which holds every row to the schematics while the cells of the benches are not drawn, the items ROW/schematic) was last run on commit 6024303, on the design point before the wiring allowance of R22.
 
 | Figure | tt_3v3_27 | Worst of seven | Predicted worst | Target | Limit |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz | 24.48 dB | 22.54 dB (ss_3v0_125) | 22.51 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
-| phase margin, differential loop | 71.84° | 67.69° (ff_3v6_m40) | 67.00° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
-| gain margin, differential loop | 18.40 dB | 15.32 dB (ff_3v6_m40) | 14.76 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
-| phase margin, common-mode loop | 70.95° | 71.56° (ff_3v6_125), extracted ota_bias and ota_cmfb | 67.05° (ff_3v6_125) | ≥ 63 | ≥ 55 |
-| gain margin, common-mode loop | 22.10 dB | 20.05 dB (ff_3v6_m40), extracted ota_bias and ota_cmfb | 19.44 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
-| noise at 1 MHz | 7.96 nV/√Hz | 10.34 nV/√Hz (ss_3v0_125) | 10.50 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
-| supply current | 1.263 mA | 1.285 mA (ff_3v6_125) | 1.459 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
-| offset σ, 40 samples | 0.938 mV | 0.938 mV | 0.777 mV (sf_3v0_125) | ≤ 1.55 | ≤ 2 |
-| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.36 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
-| -3 dB frequency, lowest | 1.988 MHz | 1.465 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
-| -3 dB frequency, highest | 1.988 MHz | 2.673 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
+| loop gain at 2 MHz | 24.52 dB | 22.57 dB (ss_3v0_125) | 22.51 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
+| phase margin, differential loop | 74.04° | 70.11° (ff_3v6_m40) | 65.55° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
+| gain margin, differential loop | 18.46 dB | 15.51 dB (ff_3v6_m40) | 13.99 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
+| phase margin, common-mode loop | 72.51° | 68.42° (ff_3v6_125) | 67.07° (ff_3v6_125) | ≥ 63 | ≥ 55 |
+| gain margin, common-mode loop | 22.02 dB | 20.03 dB (ff_3v6_125) | 18.49 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
+| noise at 1 MHz | 7.95 nV/√Hz | 10.33 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
+| supply current | 1.420 mA | 1.436 mA (fs_3v6_m40) | 1.590 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
+| offset σ, 40 samples | 1.095 mV | 1.095 mV | 0.786 mV (sf_3v0_125) | ≤ 1.55 | ≤ 2 |
+| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.44 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
+| -3 dB frequency, lowest | 1.987 MHz | 1.464 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
+| -3 dB frequency, highest | 1.987 MHz | 2.671 MHz (ff_3v6_m40) | 2.672 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
 | DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
 | DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
-| PSRR at 1 MHz (stretch) | 34.80 dB | 32.90 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
-| HD3 suppression (stretch) | 147.3 dB | 139.7 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
-| start-up, distance from vcm | 12.7 mV | 22.0 mV (ss_3v0_m40) | 14.0 mV (ss_3v0_m40), the output common mode | ≤ 30 (vocm_mv) | ≤ 300 (own row) |
+| PSRR at 1 MHz (stretch) | 34.67 dB | 32.77 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
+| HD3 suppression (stretch) | 150.5 dB | 139.1 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
+| start-up, distance from vcm | 16.1 mV | 26.6 mV (ss_3v0_m40) | 18.0 mV (ss_3v0_m40), the output common mode | ≤ 30 (vocm_mv) | ≤ 300 (own row) |
 
-Sign-off prints no corner for the highest -3 dB frequency or the lowest transimpedance. Both are ff_3v6_m40, the sign-off corner at which `make characterise` gives sign-off's values to the printed digits.
-
-Every binding row is met at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row but the gain margin of the common-mode loop. The extraction of ota_bias and ota_cmfb moves the common-mode loop. On the schematics its least phase margin and gain margin at the seven corners are 67.52° and 20.02 dB, both at ff_3v6_125 as predicted (`make characterise`), while sign-off's runs on the extracted cells give 71.56° at ff_3v6_125 and 20.05 dB at ff_3v6_m40. At ff_3v6_m40 the extracted gain margin lies 0.28 dB below the prediction (20.32 dB), so against the extraction the prediction no longer errs on the safe side at every corner, although its worst figure (19.44 dB at ff_3v6_125) still lies below every simulated one. The offset σ of sign-off's 40 samples is 0.938 mV, and the project's runner draws 1.055 mV with seeds 1 to 40 (`make characterise` in `make test` on commit 7bc482d), both above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 5.9 to 22.0 mV above vcm at the 21 study corners (op bench of the same `make characterise`), against 20.9 to 43.7 mV with the diode loads and 104 to 137 mV before the bias mirrors were cascoded (R16), and the prediction gives -4.0 to 14.0 mV, 7.6 to 10.3 mV below the op bench (R28). The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is 32.9 to 36.2 dB at the 21 study corners of the same `make characterise`, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on a quarter of MP3, 9 of 37 fingers) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
+Every binding row is met at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The prediction holds the wiring allowance of R22 and the schematics hold no wiring, so every predicted margin lies below the simulated one. On the design point before R22, sign-off's cmloop runs on the extracted ota_bias and ota_cmfb gave 71.56° at ff_3v6_125 and 20.05 dB at ff_3v6_m40 (`signoff run` on commit 6024303), where the schematics gave 67.52° and 20.02 dB, both at ff_3v6_125, so the extraction of those two cells moves the common-mode loop by up to 4°. The offset σ of the project's runner is 1.095 mV with seeds 1 to 40, above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 8.6 to 26.6 mV above vcm at the 21 study corners (op bench of the same run), against 20.9 to 43.7 mV with the diode loads and 104 to 137 mV before the bias mirrors were cascoded (R16), and the prediction gives -4.0 to 18.0 mV, 8.2 to 13.2 mV below the op bench (R28). The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is 32.8 to 36.0 dB at the 21 study corners of the same run, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on 9 of the 43 MP3 fingers of each half, about a fifth) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
 
 ## Characterisation and comparison
 
@@ -325,29 +354,29 @@ The command then holds every binding row of the specification, and the project's
 
 ### Comparison at the 21 study corners
 
-These are the worst mismatches printed by `make compare` in `make test` on commit 7bc482d. That compare failed on two misses of the output common mode. signoff/pending has listed them under `sizer:compare:vocm` since then (finding R28), and `sawless-sizer compare` run again on the same two files gives the states below.
+These are the worst mismatches printed by `sawless-sizer compare` on commit 7fc75eb, from the prediction and the characterisation of the same commit. The output common mode misses its tolerance at 14 corners, each listed in signoff/pending under `sizer:compare:vocm` (finding R28).
 
 | Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
 |---|---|---|---|---|---|---|
-| crossover, differential | -1.59 % | ff_3v6_125 | 48.30 MHz | 49.08 MHz | 20 % | met at 21 corners |
-| phase margin, differential | -0.97° | ss_3v6_m40 | 71.72° | 72.69° | 8° | met at 21 corners |
-| gain margin, differential | -1.08 dB | ss_3v6_m40 | 18.54 dB | 19.62 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, differential | -0.16 dB | ff_3v6_125 | 23.73 dB | 23.89 dB | | |
-| crossover, common mode | +0.77 % | ss_3v0_m40 | 14.37 MHz | 14.26 MHz | 20 % | met at 21 corners |
-| phase margin, common mode | -0.47° | ff_3v6_125 | 67.05° | 67.52° | 8° | met at 21 corners |
-| gain margin, common mode | -0.67 dB | ss_3v6_125 | 22.61 dB | 23.28 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, common mode | -0.09 dB | ss_3v6_m40 | 22.41 dB | 22.50 dB | | |
-| output common mode less vcm | -10.34 mV | sf_3v6_125 | -0.89 mV | 9.45 mV | 10 mV | met at 19 corners, missed at sf_3v0_125 and sf_3v6_125 (pending) |
-| noise at 1 MHz | +4.27 % | fs_3v0_m40 | 6.919 nV/√Hz | 6.636 nV/√Hz | | |
-| supply current | +16.84 % | ff_3v6_m40 | 1.459 mA | 1.248 mA | | |
-| swing | -43.22 % | ss_3v0_m40 | 3.36 Vpp | 5.918 Vpp | | |
-| f0 | +0.02 % | sf_3v0_m40 | 2.021 MHz | 2.021 MHz | | |
+| crossover, differential | -3.41 % | ff_3v6_125 | 47.62 MHz | 49.30 MHz | 20 % | met at 21 corners |
+| phase margin, differential | -4.56° | ff_3v6_m40 | 65.55° | 70.11° | 8° | met at 21 corners |
+| gain margin, differential | -2.16 dB | ss_3v6_m40 | 17.52 dB | 19.69 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, differential | -0.21 dB | ff_3v6_125 | 23.74 dB | 23.95 dB | | |
+| crossover, common mode | -1.48 % | ff_3v6_125 | 18.39 MHz | 18.67 MHz | 20 % | met at 21 corners |
+| phase margin, common mode | -1.35° | ff_3v6_125 | 67.07° | 68.42° | 8° | met at 21 corners |
+| gain margin, common mode | -1.54 dB | sf_3v6_125 | 20.28 dB | 21.82 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, common mode | -0.13 dB | ss_3v6_m40 | 20.97 dB | 21.10 dB | | |
+| output common mode less vcm | -13.23 mV | sf_3v6_125 | -0.07 mV | 13.16 mV | 10 mV | met at 7 corners, all at -40 °C, missed at 14 (pending) |
+| noise at 1 MHz | +4.11 % | fs_3v0_m40 | 6.897 nV/√Hz | 6.625 nV/√Hz | | |
+| supply current | +11.28 % | ff_3v6_m40 | 1.590 mA | 1.429 mA | | |
+| swing | -41.90 % | ss_3v0_m40 | 3.44 Vpp | 5.921 Vpp | | |
+| f0 | +0.04 % | ff_3v6_125 | 2.548 MHz | 2.547 MHz | | |
 | zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ | | |
-| offset σ | -27.29 % | tt_3v3_27 | 0.767 mV | 1.055 mV | | |
+| offset σ | -29.13 % | tt_3v3_27 | 0.776 mV | 1.095 mV | | |
 
-The half circuit lands within 1.6 % in crossover, 1.0° in phase margin and 1.1 dB in gain margin of both loop benches at every corner, and its margins lie below the simulated ones, so on the schematics the prediction errs on the safe side. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 7.6 to 10.34 mV below the op bench, most at sf_3v6_125 and sf_3v0_125, where it passes the 10 mV tolerance, because the tables leave out the narrow fingers of the bias mirrors (R28). The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.54 dB (ss_3v0_125), phase margin 67.69° (ff_3v6_m40) and gain margin 15.21 dB (ff_3v0_m40) of the differential loop, 67.37° and 19.82 dB of the common-mode loop (ff_3v0_125), noise 10.34 nV/√Hz at most (ss_3v0_125), supply 1.300 mA at most (ss_3v6_125), swing 5.880 Vpp (ss_3v0_125), f0 1.465 to 2.673 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.055 mV (tt_3v3_27) and 1.041 mV (sf_3v0_m40), and start-up error 22.0 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 232 s on 8 cores for its 290 runs in `make test` on commit 7bc482d. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
+The half circuit carries the wiring allowance of R22 and the schematics carry no wiring, so its margins lie below the simulated ones at every corner and the prediction errs on the safe side. The allowance takes up most of the gap: the half circuit lands within 3.4 % in crossover, 4.6° in phase margin and 2.2 dB in gain margin of the loop benches, against 1.6 %, 1.0° and 1.1 dB with 20 fF on each node (`make compare` in `make test` on commit 7bc482d). The gain margin of the differential loop thus uses 2.2 dB of its 3 dB tolerance until the benches run on the extracted ota_core. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 8.2 to 13.2 mV below the op bench, past the 10 mV tolerance at 14 corners, because the tables leave out the narrow fingers of the bias mirrors (R28), and the larger MP3 of the re-size carries a larger current error. The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.57 dB (ss_3v0_125), phase margin 70.11° (ff_3v6_m40) and gain margin 15.40 dB (ff_3v0_m40) of the differential loop, 68.27° and 19.82 dB of the common-mode loop (ff_3v0_125), noise 10.33 nV/√Hz at most (ss_3v0_125), supply 1.442 mA at most (ss_3v6_m40), swing 5.884 Vpp (ss_3v0_125), f0 1.464 to 2.671 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.095 mV (tt_3v3_27) and 1.077 mV (sf_3v0_m40), and start-up error 26.6 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 232 s on 8 cores for its 290 runs in `make test` on commit 7bc482d, and 500 s with `--jobs 4` on a shared machine on commit 7fc75eb. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
-The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 5.7 % high at ss_3v0_125 and 16.8 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py`), both strict xfails (sizer:supply_prediction in signoff/pending).
+The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 4.3 % high at ss_3v0_125 and 11.3 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py` on commit 7fc75eb), both strict xfails (sizer:supply_prediction in signoff/pending).
 
 ## Layout
 
@@ -442,7 +471,7 @@ The project needs the command `signoff`, which judges what the project builds an
 signoff run signoff/rauch_lpf.toml
 ```
 
-Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 37 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs.
+Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 43 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs.
 
 The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias and ota_cmfb, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of their MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the cmloop bench already runs on the extracted ota_bias and ota_cmfb.
 
