@@ -222,7 +222,7 @@ The allowances come from Magic extractions with coupling capacitance, made on th
 | cpp, cpn | | 47 fF | | 47 fF | 40 fF |
 | cnp, cnn | | 47 fF | | 47 fF | 40 fF |
 
-With one strap channel for both halves, as ota_bias and ota_cmfb are drawn, the rows put up to 100 fF on bpn, 65 fF on bnn and 56 to 73 fF on node C. The node B allowances cover that arrangement as well. Node C has no such room. With node B at the allowances above, the design is sized with node C at 40 fF but not at 43 or 45 fF. At 43 fF the CMFB misses the aim of the common-mode phase margin (the target plus the guard band, 67°) by less than 0.05° at ff_3v0_m40. At 45 fF more cascode current adds as much to the output gates as it adds to gm_MX, and the gain margin of the differential loop stays near 13.9 dB against its aim of 14 dB. Node C is therefore held to 40 fF, 7 fF under its estimate, and ota_core must keep the node C wiring of each half within it, or the design needs more C_A against C_P (finding R22 of the design review).
+With one strap channel for both halves, as ota_bias and ota_cmfb are drawn, the rows put up to 100 fF on bpn, 65 fF on bnn and 56 to 73 fF on node C, so node B would come to 352 and 121 fF, within 1 % of its allowances. Node C has no such room. With node B at the allowances above, the design is sized with node C at 40 fF but not at 43 or 45 fF. At 43 fF the CMFB misses the aim of the common-mode phase margin (the target plus the guard band, 67°) by less than 0.05° at ff_3v0_m40. At 45 fF more cascode current adds as much to the output gates as it adds to gm_MX, and the gain margin of the differential loop stays near 13.9 dB against its aim of 14 dB. Node C is therefore held to 40 fF, 7 fF under its estimate, and ota_core must keep the node C wiring of each half within it, or the design needs more C_A against C_P (finding R22 of the design review).
 
 The re-size moved the design as the table shows. Before is the design point with 20 fF on every node, `make predict` and `make characterise` in `make test` on commit 7bc482d. After is `sawless-sizer size`, `predict` and `characterise` on commit 7fc75eb. Each figure is the worst of the 21 study corners. The characterisation runs on the schematic netlists, which hold no wiring, so only the prediction carries the allowance, and the predicted margins of the differential loop now lie 2.2 dB and 4.6° under the simulated ones at most.
 
