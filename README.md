@@ -213,7 +213,7 @@ The C_A array draws equal halves, so split_n must stay 0.5 until the array can d
 
 The sizer adds a wiring capacitance to ground on each of the four nodes of one half that set the poles of the loop: wiring_bp on the PMOS cascode source (bpp, bpn), wiring_bn on the NMOS cascode source (bnp, bnn), wiring_cp on the gate of MOp (cpp, cpn) and wiring_cn on the gate of MOn (cnp, cnn). The half circuit puts each on its own node, and the closed form takes both B nodes into C_B and both C nodes into C_P. Every coupling of a net is counted as if it went to ground.
 
-The allowances come from Magic extractions with coupling capacitance, made on the re-sized design point. The drawn part is the extraction of ota_pair and ota_ca, whose pair drain dp is the net bpp. The routing part is an extraction of the transistor rows of ota_core (MN5, MXn, MBn, MOn, MOp, MBp, MXp, and MP3 with MP3c), drawn for this estimate with the row builder of ota_bias and ota_cmfb, with each half in its own rows and its straps on its own side. Node B adds a Metal3 strap of 150 µm from the rows to the pair and C_A. A Metal2 track of 0.4 µm between two others at a pitch of 0.8 µm, over metal1 stubs, extracts at 0.26 fF/µm, and a Metal3 strap of 0.5 µm between two others at a pitch of 1.0 µm at 0.19 fF/µm (0.077 and 0.069 fF/µm without neighbours).
+The allowances come from uncommitted Magic extractions with coupling capacitance, made on the re-sized design point of commit 7fc75eb. The drawn part is the extraction of ota_pair and ota_ca, whose pair drain dp is the net bpp. The routing part is an extraction of the transistor rows of ota_core (MN5, MXn, MBn, MOn, MOp, MBp, MXp, and MP3 with MP3c), drawn for this estimate with the row builder of ota_bias and ota_cmfb, with each half in its own rows and its straps on its own side. Node B adds a Metal3 strap of 150 µm from the rows to the pair and C_A. A Metal2 track of 0.4 µm between two others at a pitch of 0.8 µm, over metal1 stubs, extracts at 0.26 fF/µm, and a Metal3 strap of 0.5 µm between two others at a pitch of 1.0 µm at 0.19 fF/µm (0.077 and 0.069 fF/µm without neighbours).
 
 | Nets | Drawn | Rows | Strap | Estimate | Allowance |
 |---|---|---|---|---|---|
