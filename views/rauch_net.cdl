@@ -3,16 +3,23 @@
 .subckt rauch_net xp xn vgp vgn outp outn vss
 
 * half p, C2 with its bottom plate on the output
-RR1p xp vgp vss rppd w=1u l=33.45u b=0 m=1
+RR1p xp vgp vss rppd w=1u l=33.05u b=0 m=1
 RR2p xp outp vss rppd w=1u l=19.2u b=0 m=1
-CC2p vgp outp cap_cmim w=6u l=6u m=36
+CC2p vgp outp cap_cmim w=25.77u l=25.77u m=2
 
 * half n, C2 with its bottom plate on the output
-RR1n xn vgn vss rppd w=1u l=33.45u b=0 m=1
+RR1n xn vgn vss rppd w=1u l=33.05u b=0 m=1
 RR2n xn outn vss rppd w=1u l=19.2u b=0 m=1
-CC2n vgn outn cap_cmim w=6u l=6u m=36
+CC2n vgn outn cap_cmim w=25.77u l=25.77u m=2
 
 * C1 between the inputs, half of its units turned each way
-CC1a xp xn cap_cmim w=20u l=20u m=31
-CC1b xn xp cap_cmim w=20u l=20u m=30
+CC1a xp xn cap_cmim w=28.64u l=28.64u m=15
+CC1b xn xp cap_cmim w=28.64u l=28.64u m=15
+
+* dummies tied to vss, a strip at each end of the resistor row and the narrow units around C2
+RRD1 vss vss vss rppd w=1u l=33.05u b=0 m=1
+RRD2 vss vss vss rppd w=1u l=33.05u b=0 m=1
+CCDside vss vss cap_cmim w=3u l=25.77u m=4
+CCDedge vss vss cap_cmim w=25.77u l=3u m=4
+CCDcorner vss vss cap_cmim w=3u l=3u m=4
 .ends rauch_net
