@@ -7,7 +7,7 @@ design review of the plan found fourteen faults in it (R1 to R14), and the
 plan now carries a fix for each. Transistor-level runs of the sized design
 found four more (R15 to R18), and drawing the bias generator and the CMFB
 found five (R24 to R28). The review of the layout plan raised R19 to R23, of
-which this page holds R19 to R22. This page tracks which test or run
+which this page holds R19 to R22, and drawing ota_core and ahuja_ota found R30. This page tracks which test or run
 covers each fix.
 
 So far the project holds five cells through layout and sign-off: the input
@@ -443,6 +443,27 @@ Findings
        widths beside 1 µm on the 10 nm grid of drawn sizes), and
        ``test_zt_against_r2`` holds the simulated R2 within 3 % of the
        table (5.001 against 5.003 kΩ at tt_3v3_27).
+   * - R19
+     - high
+     - Found by the review of the layout plan. The plan expected a pair cut
+       to a quarter of its width to raise the noise well past the
+       specification's 20 nV/√Hz, from the feasibility design's
+       18.9 nV/√Hz, but the sized design has about 10.3 nV/√Hz at
+       ss_3v0_125, and the same schematic with the pair at a quarter width
+       stays under the limit while its loop gain at 2 MHz falls under
+       20 dB. So the noise row cannot catch the fault quarter_pair.
+     - quarter_pair (tests/faults/quarter_pair.patch) is entered with
+       ``fails = "spec:noise"`` and stays a listed miss with its figure,
+       because the design is never made noisier so that a fault is caught.
+       quarter_pair_loop enters the same patch with
+       ``fails = "spec:loop_gain"``.
+     - Sign-off's faults check on the extracted ahuja_ota (``signoff run``
+       on commit e5560e3): quarter_pair leaves the noise row met at every
+       corner, most 16.49 nV/√Hz at ss_3v0_125, and stays pending as
+       ``rauch_lpf:faults:quarter_pair``; quarter_pair_loop fails the loop
+       gain row at three corners, least 18.61 dB at ss_3v0_125, so it
+       passes. tests/test_faults.py applies the patch to a copy and checks
+       the quarter width in the netlists and the drawn pair.
    * - R20
      - medium
      - The CI budget put pytest at 3 minutes where it measured 5.5 to 11,
@@ -526,37 +547,35 @@ Findings
        an estimate of the routing of ota_core, and the design is re-sized
        before ota_core is drawn. C_N is drawn as one unit per side, its
        bottom plate on the input, with no Metal4 under it.
-     - Partly covered. wiring_bp, wiring_bn, wiring_cp and wiring_cn replace
-       wiring_b and wiring_c, at 350, 120, 40 and 40 fF. The estimates (README, section Node B and C wiring allowance)
-       come from Magic extractions of ota_pair, ota_ca and the transistor
-       rows of ota_core drawn with the row builder on the re-sized design
-       point: 320 fF on bpp and bpn, 99 fF on bnp and bnn and 47 fF on each
-       node C. ``test_each_wiring_key_loads_its_own_node`` in
-       tests/test_sizing.py holds each key on its own node of the half
-       circuit and in C_B or C_P, tests/test_design.py refuses each key
-       below 0 and above 1 pF and a design file with the old keys, and
-       ``test_predict_refuses_a_point_with_the_old_wiring_keys`` refuses
-       a design point that has them. The re-sized design meets every target
-       in ``sawless-sizer predict`` on commit 7fc75eb and every binding
-       row at the 21 study corners in ``sawless-sizer characterise`` on the
-       same commit, on schematics that hold no wiring.
-
-       Node C is open. The design cannot be sized with node C at 43 fF,
-       where the CMFB misses the aim of the common-mode phase margin, or at
-       45 fF, where the gain margin of the differential loop stays near
-       13.9 dB against its aim of 14 dB. Its allowance of 40 fF therefore
-       lies 7 fF under the estimate and is a budget that ota_core must hold,
-       or the design needs more C_A against C_P. Two tests became strict
-       xfails with the larger node B:
-       ``test_closed_form_against_nodal_solve[ss_3v0_125]``, where
-       the closed form's gain margin lies 0.53 dB from the three-node solve
-       against 0.5 dB allowed, and
-       ``test_sizer_runs_at_the_grid_edges[ss_3v0_m40]``, where the CMFB
-       misses the aim of the common-mode phase margin (66.6° against 67°).
-       The output common mode now misses the comparison's 10 mV at 14
-       corners (R28). The extracted wiring read back against the allowance
-       and the gm_dm row on the extracted netlists come with ota_core
-       (delivery step 5, second half).
+     - wiring_bp, wiring_bn, wiring_cp and wiring_cn replace wiring_b and
+       wiring_c. The first allowances, 350, 120, 40 and 40 fF, came from
+       Magic extractions of ota_pair, ota_ca and a trial drawing of the
+       rows of ota_core (README, section Node B and C wiring allowance).
+       ``test_each_wiring_key_loads_its_own_node`` in tests/test_sizing.py
+       holds each key on its own node of the half circuit and in C_B or
+       C_P, tests/test_design.py refuses each key below 0 and above 1 pF
+       and a design file with the old keys, and
+       ``test_predict_refuses_a_point_with_the_old_wiring_keys`` refuses a
+       design point that has them. ``sawless-sizer wiring`` (``make
+       wiring``, run by .ci/run after sign-off) reads the wiring of every
+       node B and node C net back from sign-off's extraction of ahuja_ota
+       and fails on a net above its allowance that signoff/pending does not
+       list. tests/test_wiring.py holds it against hand sums. The design
+       was re-sized twice with the extracted figures in the design file:
+       it now carries 360, 120, 40 and 45 fF, and the read-back on that
+       point (``signoff run`` on commit e5560e3) gives 361.3 and 353.3 fF on
+       bpp and bpn, 121.5 and 119.3 fF on bnp and bnn, 39.5 and 38.4 fF on
+       cpp and cpn and 48.1 and 48.5 fF on cnp and cnn. The sizer cannot
+       take node C's 48 fF: at 47 fF the CMFB misses the aim of its phase
+       margin and at 48 fF C_A/C_P falls under 1.5. Each re-size with a
+       larger node B allowance widened the devices and their wiring by about
+       as much again. bpp, bnp, cnp and cnn stay listed under
+       ``sizer:wiring``. On the extracted netlists the gain margin of the
+       differential loop is 17.04 dB at its worst corner (ff_3v6_m40) and
+       its phase margin 71.14°, so the rows are met with room.
+       Two tests became strict xfails with the larger node B:
+       ``test_closed_form_against_nodal_solve[ss_3v0_125]`` and
+       ``test_sizer_runs_at_the_grid_edges[ss_3v0_m40]``.
    * - R24
      - high
      - Found while drawing. The sizer wrote finger widths on the 5 nm
@@ -669,6 +688,28 @@ Findings
        ota_bias and ota_cmfb (``signoff run`` on commit 6024303, which gives pm_cm/schematic 71.56° and gm_cm/schematic 20.05 dB at their worst corners with every corner converged). Open for ota_pair: the step that
        draws ota_core and ahuja_ota (delivery step 5, second half) puts it
        into the loop benches and must settle its extraction first.
+   * - R30
+     - medium
+     - Found by sign-off's loop and noise benches on the extracted ahuja_ota.
+       Magic's extraction writes every finger as a device of its own (798
+       MOS in the extraction of ahuja_ota on commit e5560e3 against 76 MOS
+       instances in its schematic). At
+       ss_3v0_m40 ngspice's gmin and source stepping then failed on the
+       loop bench where the schematic converges, and the transient
+       operating point that ngspice falls back to ran the 1 F blocking
+       capacitors of the benches from 0 V, so the loop gain read
+       -16.9 dB. The schematic with its devices split finger by finger, with
+       no wiring, fails the same way, and the extraction with its parallel
+       fingers merged converges (uncommitted reruns of that run's deck).
+     - Sign-off simulates with ``options = "rshunt=1e10"`` in the [spice]
+       table of signoff/rauch_lpf.toml, a shunt of 1e10 Ω from every node
+       to ground, with which source stepping reaches the schematic's
+       operating point. 1e12 and 1e11 Ω did not converge at that corner. At
+       tt_3v3_27 and ff_3v6_m40 the shunt moves the extracted loop gain at
+       2 MHz by 0.008 dB and the margins by 0.02° and 0.01 dB.
+     - Every corner of every bench of the spec check converged without
+       the transient fallback in ``signoff run`` on commit e5560e3.
+
 
 Cases from the second review
 ----------------------------

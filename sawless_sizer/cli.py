@@ -200,7 +200,7 @@ def _compare(args):
 def _wiring(args):
     netlist_path = args.netlist or f"build/signoff/rauch_lpf/netlists/{args.cell}.spice"
     out = args.out or f"build/wiring/{args.cell}.csv"
-    wiring.check(args.design, netlist_path, args.cell, out, report_only=args.report_only)
+    wiring.check(args.design, netlist_path, args.cell, out, report_only=args.report_only, pending_path=args.pending)
 
 
 def main(argv=None):
@@ -262,6 +262,7 @@ def main(argv=None):
     command.add_argument("--cell", default="ahuja_ota")
     command.add_argument("--out", help="CSV file, by default build/wiring/CELL.csv")
     command.add_argument("--report-only", action="store_true", help="exit with 0 when a net is above its allowance")
+    command.add_argument("--pending", type=Path, default=pending.PATH, help="the pending list whose sizer:wiring rows it honours")
     command.set_defaults(run=_wiring)
 
     args = parser.parse_args(argv)

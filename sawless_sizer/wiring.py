@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, netlist
+from . import kit, netlist, pending
 
 NODE_B = ("bpp", "bnp", "bpn", "bnn")
 NODE_C = ("cpp", "cnp", "cpn", "cnn")
@@ -283,9 +283,14 @@ def write(out, extraction, rows, couplings, c_n):
     return out
 
 
-def check(design_path, netlist_path, cell, out, report_only=False, report=print):
-    """Print and write the wiring of nodes B and C, and fail on a net above its allowance unless report_only."""
+def check(design_path, netlist_path, cell, out, report_only=False, report=print, pending_path=pending.PATH):
+    """Print and write the wiring of nodes B and C, and fail on a net above its allowance unless report_only.
+
+    A net listed in signoff/pending as sizer:wiring:NET is reported and does not fail, and a listed net that
+    is within its allowance fails, because its row must then be removed.
+    """
     limits, notes, c_n = load_design(design_path)
+    listed = pending.read(pending_path, "wiring")
     extraction = read(netlist_path, cell)
     report(f"wiring: {extraction.path}, cell {cell}, {len(extraction.capacitors)} wiring capacitors")
     for note in notes:
@@ -322,9 +327,20 @@ def check(design_path, netlist_path, cell, out, report_only=False, report=print)
     report(f"wiring: wrote {out}")
     over = [row for row in rows if row["state"] == "OVER"]
     report(f"wiring: {len(rows) - len(over)} of {len(rows)} nets within their allowances")
-    if over and report_only:
-        report(f"wiring: {len(over)} nets above their allowances, reported only")
-    if over and not report_only:
-        raise WiringError(f"{len(over)} nets above their allowances ({', '.join(row['net'] for row in over)}), "
-                          "re-size with the extracted values in the design file")
+    open_rows = []
+    for row in over:
+        covered = pending.find(listed, row["net"])
+        if covered:
+            report(f"wiring: {row['net']} above its allowance is pending ({covered.key})")
+        else:
+            open_rows.append(row)
+    stale = [row.key for row in pending.unused(listed)]
+    if open_rows and report_only:
+        report(f"wiring: {len(open_rows)} nets above their allowances, reported only")
+    if open_rows and not report_only:
+        raise WiringError(f"{len(open_rows)} nets above their allowances "
+                          f"({', '.join(row['net'] for row in open_rows)}), re-size with the extracted values in the "
+                          "design file")
+    if stale and not report_only:
+        raise WiringError(f"{', '.join(stale)}: the net is within its allowance, so the pending row must be removed")
     return rows, couplings

@@ -113,15 +113,15 @@ def test_garbled_toml(tmp_path):
         ("vcm = 0.5", "vcm = 0.75", "sizing.vcm"),
         ("source_margin = 0.15", "source_margin = 1.05", "sizing.source_margin"),
         ("drive_vpp = 1.0", "drive_vpp = 4.5", "sizing.drive_vpp"),
-        ("wiring_bp = 350.0e-15", "wiring_bp = -1.0e-15", "sizing.wiring_bp"),
+        ("wiring_bp = 360.0e-15", "wiring_bp = -1.0e-15", "sizing.wiring_bp"),
         ("wiring_bn = 120.0e-15", "wiring_bn = -1.0e-15", "sizing.wiring_bn"),
         ("wiring_cp = 40.0e-15", "wiring_cp = -1.0e-15", "sizing.wiring_cp"),
-        ("wiring_cn = 40.0e-15", "wiring_cn = -1.0e-15", "sizing.wiring_cn"),
-        ("wiring_bp = 350.0e-15", "wiring_bp = 1.001e-12", "sizing.wiring_bp"),
+        ("wiring_cn = 45.0e-15", "wiring_cn = -1.0e-15", "sizing.wiring_cn"),
+        ("wiring_bp = 360.0e-15", "wiring_bp = 1.001e-12", "sizing.wiring_bp"),
         ("wiring_bn = 120.0e-15", "wiring_bn = 1.001e-12", "sizing.wiring_bn"),
         ("wiring_cp = 40.0e-15", "wiring_cp = 1.001e-12", "sizing.wiring_cp"),
-        ("wiring_cn = 40.0e-15", "wiring_cn = 1.001e-12", "sizing.wiring_cn"),
-        ("wiring_cn = 40.0e-15", 'wiring_cn = "40f"', "sizing.wiring_cn"),
+        ("wiring_cn = 45.0e-15", "wiring_cn = 1.001e-12", "sizing.wiring_cn"),
+        ("wiring_cn = 45.0e-15", 'wiring_cn = "40f"', "sizing.wiring_cn"),
         ('corner = "ss_3v0_125"\n', "", "sizing.corner"),
         ('corner = "ss_3v0_125"', "corner = 125", "sizing.corner"),
         ('corner = "ss_3v0_125"', 'corner = "tt_3v3_m40"', "sizing.corner"),
@@ -188,10 +188,10 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("offset_mv = 0.1", "offset_mv = 1.0"),
         ("q = 0.7071", "q = 2.0"),
         ("vcm = 0.5", "vcm = 0.7"),
-        ("wiring_bp = 350.0e-15", "wiring_bp = 0.0"),
+        ("wiring_bp = 360.0e-15", "wiring_bp = 0.0"),
         ("wiring_bn = 120.0e-15", "wiring_bn = 1.0e-12"),
         ("wiring_cp = 40.0e-15", "wiring_cp = 1.0e-12"),
-        ("wiring_cn = 40.0e-15", "wiring_cn = 0.0"),
+        ("wiring_cn = 45.0e-15", "wiring_cn = 0.0"),
         ("[pair]\nl = 2.0", "[pair]\nl = 5.0"),
         ("[output_n]\nl = 0.45", "[output_n]\nl = 0.5"),
         ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 3.0"),
@@ -234,7 +234,7 @@ def test_missing_key(tmp_path, old, new, key):
 
 
 def test_old_wiring_keys_are_refused(tmp_path):
-    old = "wiring_bp = 350.0e-15\nwiring_bn = 120.0e-15\nwiring_cp = 40.0e-15\nwiring_cn = 40.0e-15\n"
+    old = "wiring_bp = 360.0e-15\nwiring_bn = 120.0e-15\nwiring_cp = 40.0e-15\nwiring_cn = 45.0e-15\n"
     path = edited(tmp_path, old, "wiring_b = 350.0e-15\nwiring_c = 40.0e-15\n")
     assert refused(design.load, path) == f"{path}: sizing.wiring_bp: missing"
 
@@ -261,8 +261,8 @@ def test_committed_point_loads():
     assert point["kit"] == "ihp-sg13g2"
     assert point["ota_pair"]["fingers"] == 76
     assert point["ota_pair"]["rows"] == 2
-    assert point["ota_pair"]["finger_w"] == pytest.approx(4.77)
-    assert point["ota_ca"]["unit_w"] == pytest.approx(7.51)
+    assert point["ota_pair"]["finger_w"] == pytest.approx(4.95)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(7.65)
     assert point["ota_ca"]["units"] == 4
     assert (point["network"]["r1_segments"], point["network"]["r2_segments"]) == (1, 1)
 
@@ -286,7 +286,7 @@ def test_garbled_json(tmp_path):
         ("ota_pair", "w", "wide", "ota_pair.w"),
         ("ota_pair", "l", 0.3, "ota_pair.l"),
         ("ota_pair", "l", 0.445, "ota_pair.l"),
-        ("ota_pair", "fingers", 55, "ota_pair.fingers"),
+        ("ota_pair", "fingers", 53, "ota_pair.fingers"),
         ("ota_pair", "w", 16.52, "ota_pair.fingers"),
         ("ota_pair", "w", 76 * 0.29, "ota_pair.fingers"),
         ("ota_pair", "device", "sg13_hv_nfet", "ota_pair.device"),

@@ -302,7 +302,7 @@ def test_quarter_pair_netlist_has_the_quarter_width(tmp_path):
     # check that every other view is the clean one
     differ = [path.name for path in sorted((tmp_path / "fault" / "views").iterdir())
               if path.read_text() != (tmp_path / "clean" / "views" / path.name).read_text()]
-    assert differ == ["ota_pair.cdl", "ota_pair.spice"]
+    assert differ == ["ahuja_ota.cdl", "ota_core.cdl", "ota_pair.cdl", "ota_pair.spice", "rauch_lpf.cdl"]
 
 
 def test_quarter_pair_layout_has_the_quarter_width(tmp_path):

@@ -21,6 +21,10 @@ TOTALS = {"bpp": 1.5 + 20 + 2.25006 + 12.5 + 3.1 + 0.85 + 0.4 + 8.2, "bpn": 1.2 
           "cpn": 3 + 8.75 + 1.8, "cnn": 2.5 + 1.8 + 11}
 
 
+# a pending list with no row of the wiring check
+EMPTY_PENDING = CASES / "pending_empty"
+
+
 def netlist(tmp_path, lines, name="case.spice", cell="ahuja_ota", ports="inp inn vss"):
     path = tmp_path / name
     path.write_text(f"* {cell}\n.subckt {cell} {ports}\n" + "\n".join(lines) + f"\n.ends {cell}\n")
@@ -122,7 +126,7 @@ def test_missing_net_fails(tmp_path):
 
 def test_missing_net_fails_in_the_command(tmp_path, capsys):
     path = edited(tmp_path, "xcore_cnn", "xcore_cnx")
-    assert main(["wiring", str(POINT), "--netlist", str(path), "--out", str(tmp_path / "out.csv")]) == 1
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(POINT), "--netlist", str(path), "--out", str(tmp_path / "out.csv")]) == 1
     assert "no net cnn" in capsys.readouterr().err
     assert not (tmp_path / "out.csv").exists()
 
@@ -173,14 +177,14 @@ def test_garbled_netlist_fails(tmp_path, text, message):
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert main(["wiring", str(POINT), "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(POINT), "--netlist", str(tmp_path / "none.spice")]) == 1
     assert "no such netlist" in capsys.readouterr().err
 
 
 def test_empty_file_fails_in_the_command(tmp_path, capsys):
     path = tmp_path / "empty.spice"
     path.write_text("")
-    assert main(["wiring", str(POINT), "--netlist", str(path), "--out", str(tmp_path / "out.csv")]) == 1
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(POINT), "--netlist", str(path), "--out", str(tmp_path / "out.csv")]) == 1
     assert "empty file" in capsys.readouterr().err
 
 
@@ -265,7 +269,7 @@ def allowances_at(offsets):
 def test_command_passes_at_the_allowance(tmp_path, capsys):
     design = design_file(tmp_path, **allowances_at({}))
     out = tmp_path / "out.csv"
-    assert main(["wiring", str(design), "--netlist", str(RC_STYLE), "--out", str(out)]) == 0
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(design), "--netlist", str(RC_STYLE), "--out", str(out)]) == 0
     printed = capsys.readouterr().out
     print(printed)
     assert "8 of 8 nets within" in printed and "OVER" not in printed
@@ -275,7 +279,7 @@ def test_command_passes_at_the_allowance(tmp_path, capsys):
 def test_command_fails_just_above_the_allowance(tmp_path, capsys):
     design = design_file(tmp_path, **allowances_at({"wiring_cn": -0.1}))
     out = tmp_path / "out.csv"
-    assert main(["wiring", str(design), "--netlist", str(C_STYLE), "--out", str(out)]) == 1
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(design), "--netlist", str(C_STYLE), "--out", str(out)]) == 1
     captured = capsys.readouterr()
     assert "cnn     15.30 fF, allowance   15.20 fF (wiring_cn), OVER by 0.10 fF" in captured.out
     assert "1 nets above their allowances (cnn)" in captured.err
@@ -285,7 +289,7 @@ def test_command_fails_just_above_the_allowance(tmp_path, capsys):
 
 def test_report_only_exits_with_zero(tmp_path, capsys):
     design = design_file(tmp_path, **allowances_at({"wiring_cn": -0.1}))
-    assert main(["wiring", str(design), "--netlist", str(C_STYLE), "--out", str(tmp_path / "out.csv"),
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(design), "--netlist", str(C_STYLE), "--out", str(tmp_path / "out.csv"),
                  "--report-only"]) == 0
     assert "1 nets above their allowances, reported only" in capsys.readouterr().out
 
@@ -294,7 +298,7 @@ def test_report_only_exits_with_zero(tmp_path, capsys):
 
 def test_older_keys_are_taken_and_named(tmp_path, capsys):
     design = design_file(tmp_path, wiring_b=50e-15, wiring_c=20e-15)
-    assert main(["wiring", str(design), "--netlist", str(C_STYLE), "--out", str(tmp_path / "out.csv")]) == 0
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(design), "--netlist", str(C_STYLE), "--out", str(tmp_path / "out.csv")]) == 0
     printed = capsys.readouterr().out
     assert "has no sizing.wiring_bp or sizing.wiring_bn, so sizing.wiring_b is taken for both" in printed
     assert "bpp     48.80 fF, allowance   50.00 fF (wiring_b), within" in printed
@@ -325,7 +329,8 @@ def test_design_keys_missing_or_garbled_fail(sizing, message):
 
 
 def test_design_point_gives_c_n(tmp_path, capsys):
-    assert main(["wiring", str(POINT), "--netlist", str(C_STYLE), "--out", str(tmp_path / "out.csv")]) == 1
+    # the committed point allows far more wiring than the hand-made netlist holds
+    assert main(["wiring", "--pending", str(EMPTY_PENDING), str(POINT), "--netlist", str(C_STYLE), "--out", str(tmp_path / "out.csv")]) == 0
     printed = capsys.readouterr().out
     c_n = json.loads(POINT.read_text())["compensation"]["c_n"]["c_typ"]
     assert f"coupling inp to bpn 1.20 fF, inn to bpp 1.50 fF, beside the drawn C_N of {c_n * 1e15:.1f} fF" in printed
@@ -345,3 +350,37 @@ def test_garbled_design_point_fails(tmp_path, text, message):
 def test_missing_design_fails(tmp_path):
     with pytest.raises(wiring.WiringError, match="no such design point or design file"):
         wiring.load_design(tmp_path / "none.json")
+
+
+def pending_list(tmp_path, *nets):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"sizer:wiring:{net}  listed for the test\n" for net in nets))
+    return path
+
+
+def test_listed_net_above_its_allowance_does_not_fail(tmp_path, capsys):
+    # the allowance of node C just under the smaller of cnp and cnn, so both lie above it
+    design = design_file(tmp_path, **allowances_at({"wiring_cn": min(TOTALS["cnp"], TOTALS["cnn"])
+                                                                  - max(TOTALS["cnp"], TOTALS["cnn"]) - 0.1}))
+    out = tmp_path / "out.csv"
+    listed = pending_list(tmp_path, "cnp", "cnn")
+    assert main(["wiring", "--pending", str(listed), str(design), "--netlist", str(RC_STYLE), "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "above its allowance is pending (sizer:wiring:cnp)" in printed
+
+
+def test_listed_net_within_its_allowance_fails(tmp_path, capsys):
+    design = design_file(tmp_path, **allowances_at({}))
+    listed = pending_list(tmp_path, "cnp")
+    out = tmp_path / "out.csv"
+    assert main(["wiring", "--pending", str(listed), str(design), "--netlist", str(RC_STYLE), "--out", str(out)]) == 1
+    assert "sizer:wiring:cnp: the net is within its allowance, so the pending row must be removed" in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    design = design_file(tmp_path, **allowances_at({}))
+    out = tmp_path / "out.csv"
+    absent = tmp_path / "absent"
+    assert main(["wiring", "--pending", str(absent), str(design), "--netlist", str(RC_STYLE), "--out", str(out)]) == 1
+    assert "the pending list is missing" in capsys.readouterr().err

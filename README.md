@@ -2,7 +2,7 @@
 
 sawless-sizer sizes, draws and signs off receiver base-band blocks on IHP SG13G2 with the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos, rppd resistors and cap_cmim capacitors. The first block is a fully differential 2 MHz Rauch low-pass whose op-amp is a two-stage Ahuja-compensated amplifier with a class-AB output and a Degrauwe CMFB.
 
-The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), predicts the loop, common-mode, noise, offset, supply and filter figures and the output common mode at the 21 study corners, writes the netlists of every cell, runs a testbench for every row of the specification on those netlists at the same corners and compares them with the prediction, and draws five cells: the input pair, the C_A array, the bias generator and the CMFB of the op-amp, and the Rauch network. ota_core, ahuja_ota and rauch_lpf are not drawn yet, so the rows of the specification are held to the schematics.
+The tool builds gm/ID tables of the two HV devices with batch ngspice, sizes the block from a design file with equations on those tables, predicts its loop and small-signal figures at 21 corners, writes SPICE netlists from Jinja2 templates and Magic Tcl scripts that draw each cell with the kit's device generators, and runs Magic in batch to write the GDS. Today it sizes the Rauch network and the whole op-amp (differential path, Degrauwe CMFB and bias generator), predicts the loop, common-mode, noise, offset, supply and filter figures and the output common mode at the 21 study corners, writes the netlists of every cell, runs a testbench for every row of the specification on those netlists at the same corners and compares them with the prediction, and draws seven cells: the input pair, the C_A array, the bias generator, the CMFB, the op-amp core and the whole op-amp ahuja_ota, and the Rauch network. Sign-off judges the loop, noise and offset rows on their extraction. rauch_lpf is not drawn yet, so the rows of its benches are held to the schematics.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -388,17 +388,19 @@ The corner set-up of characterise is tested against a second source at ss_3v0_12
 
 | Cell | Contents | Area (µm²) |
 |---|---|---|
-| ota_pair | the input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ ring | 5,280 |
-| ota_ca | the four C_A capacitors of cap_cmim units in two rows of columns (ABDC CDBA), a ring of narrow dummy units, p+ ring | 3,283 |
+| ota_pair | the input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ ring | 5,862 |
+| ota_ca | the four C_A capacitors of cap_cmim units in two rows of columns (ABDC CDBA), a ring of narrow dummy units, p+ ring | 3,441 |
 | ota_bias | MR0 to MR23 in eight rows, one per device type and length, each mirror interdigitated with its diode | 9,116 |
-| ota_cmfb | the four sense devices in one common-centroid row, the sinks of each sense pair in a row of their own, the two R_S strips side by side, the loads ML and their cascodes MK in two PMOS rows | 11,553 |
+| ota_cmfb | the four sense devices in one common-centroid row, the sinks of each sense pair in a row of their own, the two R_S strips side by side, the loads ML and their cascodes MK in two PMOS rows | 14,197 |
+| ota_core | six device rows with the a half left of the centre line and the b half mirrored, ota_pair and ota_ca on the centre line, C_N and C_IN beside ota_ca | 49,925 |
+| ahuja_ota | ota_core above ota_bias and ota_cmfb, their shared nets joined in a band between them, an outer p+ ring | 93,487 |
 | rauch_net | C1 as one cap_cmim array with no dummies, the two C2 arrays in one ring of narrow dummy units, R1 and R2 of both halves as single rppd strips in one row mirrored about its centre line (R1p R2p R2n R1n) with a dummy strip at each end, in a p+ ring | 37,807 |
 
-The areas are sign-off's figures CELL.area_um2 (`signoff run signoff/rauch_lpf.toml --only drc,lvs,pex` on commit 6dda194). ota_ca grew from 3,269 µm² (commit 6024303) with the C_A units of 7.32 µm that the re-sizing for the network's units gave.
+The areas are sign-off's figures CELL.area_um2 (`signoff run signoff/rauch_lpf.toml` on commit e5560e3, the design point re-sized for the extracted wiring of section Extracted wiring). A cell that holds others is drawn in one Magic session with them: its script draws and saves each cell below it first, so the generator's device cells get one name each, and the GDS step puts EXTBlock into the cell that holds each rppd body, so a resistor keeps it wherever its cell is placed. The netlist step writes the CDL of such a cell with the subcircuits of every cell that it holds.
 
 ### Device rows
 
-ota_bias and ota_cmfb are drawn from device rows (sawless_sizer/layout/rows.py), and the cells that follow will be too. A row holds one-finger devices of one kit device and one length, placed from a pattern string in which each letter is a device of the row and D a dummy, for example `D A B C C B A D` for a diode A and its copies B and C. Every device is split into two halves mirrored about the row's centre, so its centroid lies on that centre, and a device with an odd finger count is refused. This is why the sizer draws every device of ota_bias and ota_cmfb in an even number of fingers. A pattern that leaves out a device, names a letter that is no device of the row, puts a dummy inside the row or places a device's fingers a different number of times than it has is refused with a message. The row lists of both cells come from sawless_sizer/floorplan.py, which the netlist step reads too, so the dummies of every row are in the netlists (MD1, MD2 and so on, each tied to its rail).
+ota_bias, ota_cmfb and the rows of ota_core are drawn from device rows (sawless_sizer/layout/rows.py). A row holds one-finger devices of one kit device and one length, placed from a pattern string in which each letter is a device of the row and D a dummy, for example `D A B C C B A D` for a diode A and its copies B and C. Every device is split into two halves mirrored about the row's centre, so its centroid lies on that centre, and a device with an odd finger count is refused. This is why the sizer draws every device of ota_bias and ota_cmfb in an even number of fingers. A pattern that leaves out a device, names a letter that is no device of the row, puts a dummy inside the row or places a device's fingers a different number of times than it has is refused with a message. The row lists of both cells come from sawless_sizer/floorplan.py, which the netlist step reads too, so the dummies of every row are in the netlists (MD1, MD2 and so on, each tied to its rail).
 
 | Part | Layers and rule |
 |---|---|
@@ -430,6 +432,34 @@ Rings of neighbouring rows stand 1.6 µm apart between NMOS rows, 2.0 µm betwee
 
 ota_bias holds eight rows because a row holds one length, and the bias generator uses four lengths of each type. For the same reason ML (L = 1 µm) and MK (L = 0.5 µm) of ota_cmfb are two PMOS rows, not one. The sinks of each sense pair share a row, so the sinks of the two pairs are matched within a pair only. The R_S strips of ota_cmfb lie side by side along x in their own p+ ring, each strip's left head reaching its track directly and its right head returning on a track above or below the strips.
 
+### Op-amp core
+
+ota_core (sawless_sizer/layout/ota_core.py) stacks its parts from the bottom up on one centre line. The a-half devices of every row lie left of the centre line and the b-half devices mirror them on the right, so every matched pair shares a row. The two halves' nets of one kind share the height of their tracks in a row (bpn the height of bpp, and so on), and the straps of the b half stand in a channel of their own on the right, so each half's node B and node C wiring is the mirror of the other's.
+
+| Place | Contents |
+|---|---|
+| bottom row | sinks: MN5a, the tail M0 in the middle, MN5b |
+| above it | ota_pair, its dp (bpp), inp and tail straps on the left and dn (bpn) and inn on the right, each carried up on Metal4 to a Metal2 track |
+| capacitor band | ota_ca on the centre line. C_N of each half beside it, one unit with its bottom plate on the input and nothing on Metal4 under it, CNb left (bottom plate inp, top plate bpn) and CNa right (bottom plate inn, top plate bpp). The C_IN units beyond them, two per side with their plates joined, turned opposite ways: the left pair has its bottom plate on inp and its top plate on inn, the right pair the reverse. |
+| above the band | node C's rows together: cascodes_n (MBn, MXn), outputs_n (MOn), outputs_p (MOp), cascodes_p (MXp, MBp), and on top sources (MP3c, MP3) |
+
+Each C_N top plate is reached by the TopMetal2 bus of its node in ota_ca carried across the gap (bpp to CNa on the right, bpn to CNb on the left), so the cross-coupling needs no crossing of wires. The bottom plates of C_N and C_IN and the TopMetal1 of C_IN come up past the plates to stairs of vias down to Metal3 and join Metal2 tracks above the band: inp from CNb and the left C_IN pair runs to the left channel and to the top plates of the right C_IN pair, and inn mirrors it. The routes of inp and inn to C_N and to the pair are the same lengths on the same layers, and their couplings to the other half's node B read back as 5.85 fF (inp to bpn) and 5.93 fF (inn to bpp) beside a C_N of 962 fF (section Extracted wiring).
+
+| Row | Device, L (µm) | Devices (fingers x finger width, µm) |
+|---|---|---|
+| sinks | NMOS, 2 | MN5a (17 x 4.91), M0 (54 x 4.92), MN5b (17 x 4.91) |
+| cascodes_n | NMOS, 0.5 | MBna (2 x 3.47), MXna (18 x 4.85), MXnb (18 x 4.85), MBnb (2 x 3.47) |
+| outputs_n | NMOS, 0.45 | MOna (5 x 4.79), MOnb (5 x 4.79) |
+| outputs_p | PMOS, 0.4 | MOpa (16 x 4.74), MOpb (16 x 4.74) |
+| cascodes_p | PMOS, 0.5 | MXpa (12 x 4.77), MBpa (6 x 4.56), MBpb (6 x 4.56), MXpb (12 x 4.77) |
+| sources | PMOS, 1 | MP3ca (35 x 4.97), MP3a (12 x 4.97), MP3b (12 x 4.97), MP3cb (35 x 4.97) |
+
+The ports, rails, bias nets, tail, node B and the a-half nets are strapped in the left channel and the b-half nets in the right one. The straps of inp, outp, bpp and bnp (and inn, outn, bpn and bnn) stand with an empty place between any two, so node B of a half couples to neither the other node B nor the input through the channel. Node C joins only the four rows in the middle, so its straps stand right beside those rows and its tracks stay 20 to 30 µm long. In a first drawing with every strap in the outer channels and the rows in the order of the floorplan table (NMOS rows, pair, band, PMOS rows), the tracks of node C ran 150 µm to the channel, and the read-back gave 89 to 115 fF on each node C net. Moving node C's straps next to its rows brought it to 30 to 36 fF (`make wiring` on the extraction of `signoff run --only drc,lvs,pex`, both drawings on the design point of commit 75ad054).
+
+### Whole op-amp
+
+ahuja_ota (sawless_sizer/layout/ahuja_ota.py) places ota_core on top and ota_bias and ota_cmfb side by side below it. Between them a band of Metal3 levels, one per net, joins outp, outn, cmc, the seven bias nets, vdd and vss (the rails 1.2 µm wide): every port strap of the three cells that carries one of these nets is carried on Metal4 up or down to its level. The cells below are shifted sideways, in steps of 0.5 µm, until no Metal4 wire of one net comes within 0.4 µm of another's. An outer p+ ring around the whole cell is tied to the vss level at its left side. The ports inp, inn, outp and outn are labelled on Metal4 over ota_core's straps, vcm over ota_cmfb's and iref over ota_bias's, and vdd and vss on their levels in the band, all in the top cell.
+
 ### Rauch network
 
 rauch_net (sawless_sizer/layout/rauch_net.py) holds the passive network of both halves in 390.9 × 96.7 µm. C1 lies on the left as one cap_cmim array of columns three units high. Each column is merged into one plate of each kind and turned one way, a (top plate on xp) and b (top plate on xn) taking turns, so the array mirrored about its centre line swaps them and both inputs carry the same bottom plate. The a columns reach a Metal5 bus above the array with their bottom plates and the b columns one below it, the top plates join on two TopMetal2 buses across the lowest row, and each bottom plate bus meets its top plate bus right of the array. C1 has no matching partner and no dummies (finding R8). Right of C1 a channel of Metal3 straps, one per port with Metal4 over it, joins the parts, and every part reaches it on a Metal2 track. Beside the channel stand the C2 arrays over the resistor row. C2p and C2n are one column of two units each, C2p left of the centre line and C2n right of it, inside one ring of narrow dummy units 3 µm wide. Their bottom plates run on Metal4 buses in the gap between the two rows and their top plates on TopMetal2 buses, as in ota_ca. R1 and R2 of both halves are single rppd strips 1 µm wide, lying along x from the top down in the order dummy, R1p, R2p, R2n, R1n, dummy, so that the row is mirrored about its centre line, in one p+ ring tied to vss. Each dummy strip is as long as R1. The dummy strips and dummy units are tied to vss and listed in both netlists (XRD1, XRD2, XCDside, XCDedge, XCDcorner), and the kit's KLayout LVS deck fails when either kind is left out of the CDL.
@@ -459,7 +489,7 @@ The unit sides give the least drawn area of C1 and C2 with their spacing for the
 
 open_cmfb_sense (tests/faults/open_cmfb_sense.py) cuts the Metal2 track of outp in a copy of the built ota_cmfb, 1 µm wide and beside its strap, so the gates of MS1o lose the port outp. Sign-off's lvs must then fail on ota_cmfb. It is a [[fault]] entry of signoff/rauch_lpf.toml with `fails = "lvs"`.
 
-half_ca (tests/faults/half_ca.py) halves the C_A capacitors in a copy of a built GDS that holds ota_ca at any depth. The core units of ota_ca, those inside its ring of dummies, are pointed at a renamed copy of their cap_cmim cell, in which the MIM keeps the lower half of its height and only the Vmim vias that still fit at the generator's enclosure. Magic then extracts each unit as a cap_cmim of half the area (7.29 by 3.645 µm in place of 7.29 µm square, in the Magic extraction that tests/test_faults.py runs on the built ota_ca of commit 7788f7e). The dummies, and any other cell that places the same unit cell, keep the cell as drawn. The script fails on a file that cannot be read, on a layout with no ota_ca and on an ota_ca with no core unit. On the extracted ahuja_ota it must fail sign-off's pm_dm row, and it becomes a [[fault]] entry once ahuja_ota is drawn.
+half_ca (tests/faults/half_ca.py) halves the C_A capacitors in a copy of a built GDS that holds ota_ca at any depth. The core units of ota_ca, those inside its ring of dummies, are pointed at a renamed copy of their cap_cmim cell, in which the MIM keeps the lower half of its height and only the Vmim vias that still fit at the generator's enclosure. Magic then extracts each unit as a cap_cmim of half the area (7.29 by 3.645 µm in place of 7.29 µm square, in the Magic extraction that tests/test_faults.py runs on the built ota_ca of commit 7788f7e). The dummies, and any other cell that places the same unit cell, keep the cell as drawn. The script fails on a file that cannot be read, on a layout with no ota_ca and on an ota_ca with no core unit. It runs on the built ahuja_ota as the [[fault]] entry half_ca, and sign-off's pm_dm row must then fail (section Sign-off).
 
 quarter_pair (tests/faults/quarter_pair.patch) sets ota_pair.w of a copy of the design point to a quarter, 68 fingers of 1.23 µm per device in place of 4.93 µm, and is not re-sized. Its build writes the netlists and every layout again, so the pair is narrow in both. tests/test_faults.py checks both faults on the built ota_ca and on a patched copy of the design point.
 
@@ -509,11 +539,37 @@ The project needs the command `signoff`, which judges what the project builds an
 signoff run signoff/rauch_lpf.toml
 ```
 
-Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. The cells that are not drawn yet have `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes them, runs no DRC, LVS or extraction on them and holds every row of their benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited. The planted fault guard_ring_gap cuts the input pair's guard ring in a copy of the build, and `make guard-ring` must then fail. swap_ca_cp (tests/faults/swap_ca_cp.patch) swaps C_A and the output gates' capacitance in the half circuit of a copy, runs only `predict` on the clean build's design point again, without re-sizing, and `sawless-sizer compare` must then fail. quarter_mp3c puts 9 of the 43 MP3 fingers of each half on cmc in a copy of the design point, writes its netlists, and the startup row must then fail. open_cmfb_sense, described in section Layout, must fail sign-off's lvs. quarter_pair, also described there, leaves the noise row met on the schematics, 16.40 nV/√Hz at ss_3v0_125 against the specification's 20 nV/√Hz, while the loop gain at 2 MHz falls to 18.59 dB there against the specification's 20 dB, below it at three of the seven corners, and the offset σ of 40 samples rises to 1.66 mV (`signoff sim` of the noise, loop and offset benches with `--schematic` on a patched copy of commit 7788f7e). The noise row therefore cannot catch it (finding R19 of the design review), while the loop gain row does on the schematics.
+Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason. rauch_lpf, the one cell not drawn yet, has `layout = ""` in signoff/rauch_lpf.toml, so sign-off notes it, runs no DRC, LVS or extraction on it and holds the rows of its benches to the schematics (the items ROW/schematic). The configuration adds one row of the project's own, startup, which holds error_mv of the startup bench at 300 mV or less at every corner, for case 1 of the second review. The specification's limits are in signoff/rauch_lpf.limits.toml, a locked copy that must not be edited.
 
-The drawn cells are extracted with wiring resistance and capacitance ("rc") except ota_bias, ota_cmfb and rauch_net, which are extracted with capacitance only. Magic's resistance extraction ties the bulk terminals of the MOS fingers of ota_bias and ota_cmfb to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review). Their nets carry a few µA, so the wiring resistance moves no figure. rauch_net holds no MOS, and Magic's resistance extraction can fail on such a cell. A bench that holds a drawn cell runs on its extracted netlist even where the row is held to the schematics because another cell of the bench is not drawn, so the loop bench runs on the extracted rauch_net and the cmloop bench on the extracted ota_bias, ota_cmfb and rauch_net. On the design point of commit 6dda194 they give a loop gain of 22.48 dB (ss_3v0_125), 67.63° and 15.25 dB (ff_3v6_m40) in the differential loop and 71.54° (ff_3v6_125) and 20.01 dB (ff_3v6_m40) in the common-mode loop, and every other row is met on the schematics (`signoff run signoff/rauch_lpf.toml --only spec` on commit 6dda194, 166 s on the shared cores).
+Every bench that holds only drawn cells runs on sign-off's extraction. The loop rows (loop, cmloop), noise and offset hold ahuja_ota and rauch_net, or ota_core, ota_cmfb, ota_bias and rauch_net, and are met at the seven corners:
 
-.ci/run installs what it uses, runs `make`, `make test` and the whole sign-off, prints signoff/pending and fails when any step fails.
+| Row | Limit | Extracted, worst of 7 corners | Corner | Extracted at tt_3v3_27 |
+|---|---|---|---|---|
+| loop gain at 2 MHz | ≥ 20 dB | 22.59 dB | ss_3v0_125 | 24.58 dB |
+| phase margin, differential | ≥ 55° | 71.14° | ff_3v6_m40 | 74.76° |
+| gain margin, differential | ≥ 10 dB | 17.04 dB | ff_3v6_m40 | 20.01 dB |
+| phase margin, common mode | ≥ 55° | 75.08° | ff_3v6_125 | 78.86° |
+| gain margin, common mode | ≥ 10 dB | 19.98 dB | ff_3v6_m40 | 20.92 dB |
+| noise at 1 MHz | ≤ 20 nV/√Hz | 10.34 nV/√Hz | ss_3v0_125 | 7.96 nV/√Hz |
+| offset σ, 40 samples | ≤ 2 mV | 0.879 mV | tt_3v3_27 | |
+
+These are the figures of `signoff run signoff/rauch_lpf.toml` on commit e5560e3, which took 10 min 8 s on the 8 cores. The rows of rauch_lpf (supply, swing, f0, zt, startup and the stretch rows) are met on the schematics of rauch_lpf, whose ahuja_ota and rauch_net are the extracted ones, and stay pending until rauch_lpf is drawn.
+
+The drawn cells are extracted with capacitance only ("c"), except ota_pair and ota_ca, which no bench holds on their own and which keep wiring resistance ("rc"). Magic's resistance extraction ties the bulk terminals of MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review), so the wiring resistance of ahuja_ota is not simulated. rauch_net holds no MOS, and Magic's resistance extraction can fail on such a cell. Sign-off simulates with a shunt of 1e10 Ω from every node to ground (`rshunt` in the [spice] table of signoff/rauch_lpf.toml): the extraction holds every finger as a device of its own, and at ss_3v0_m40 ngspice's gmin and source stepping failed on it without the shunt (finding R30).
+
+| Fault | Planted by | Must fail | Result on commit e5560e3 |
+|---|---|---|---|
+| guard_ring_gap | a cut in the input pair's guard ring | `make guard-ring` | caught |
+| swap_ca_cp | tests/faults/swap_ca_cp.patch, C_A and the output gates' capacitance swapped in the half circuit, only `predict` run again without re-sizing | `sawless-sizer compare` | caught in CI, where `make test` has characterised the design point first |
+| quarter_mp3c | 9 of the 47 MP3 fingers of each half on cmc in a copy of the design point | spec:startup | caught |
+| open_cmfb_sense | a cut in the outp sense track of the built ota_cmfb | lvs | caught |
+| half_ca | tests/faults/half_ca.py, the C_A units of the built ahuja_ota at half their area | spec:pm_dm | caught, 45.85° at ff_3v6_m40 and under 55° at five of the seven corners |
+| quarter_pair | tests/faults/quarter_pair.patch, the input pair at a quarter of its width in netlist and layout, not re-sized | spec:noise | not caught, 16.49 nV/√Hz at most (ss_3v0_125), listed in signoff/pending (finding R19) |
+| quarter_pair_loop | the same patch | spec:loop_gain | caught, 18.61 dB at ss_3v0_125 and under 20 dB at three corners |
+
+The design is never made noisier so that quarter_pair is caught: with the pair at a quarter width the noise stays under the specification's 20 nV/√Hz, and the loop gain row catches the same patch.
+
+.ci/run installs what it uses, runs `make`, `make test` and the whole sign-off, then `make wiring` on sign-off's extraction, prints signoff/pending and fails when any step fails.
 
 ## Extracted wiring
 
