@@ -614,3 +614,17 @@ def test_compensation_capacitors_by_hand(point, predicted):
         typical["cgg"] * w_pair + c_in + c_n)
     assert sizing.input_capacitance(context, comp, "tt_3v3_27", w_pair, common=True) == pytest.approx(
         (typical["cgg"] - typical["cgs"]) * w_pair + c_n)
+
+
+@pytest.mark.parametrize("fingers, share, ratio, drawn", [
+    (47, 0.75, 1.0, 36),  # 35 lies nearest the share, but its load would be 36
+    (43, 0.75, 1.0, 32),
+    (37, 0.75, 1.0, 28),
+    (45, 0.74, 1.0, 34),  # 33.3 is nearer 34 than 32
+    (45, 0.72, 1.0, 32),  # 32.4 is nearer 32 than 34
+    (47, 0.75, 0.5, 35),  # at half the ratio every count gives an even load
+    (2, 0.75, 1.0, 1),  # no even count below all the fingers, so the nearest count stands
+])
+def test_control_fingers_give_an_even_load(fingers, share, ratio, drawn):
+    design = {"cmfb": {"share": share, "ratio": ratio}}
+    assert sizing.control_fingers(design, fingers) == drawn

@@ -2,29 +2,29 @@
 .subckt ota_cmfb outp outn vcm cmc vbt vbpc vdd vss
 
 * degenerated sense pair 1, outp against vcm
-XMS1o cmc outp s1o vss sg13_hv_nmos w=4.63u l=1.0u ng=1 m=10
-XMS1r cmr vcm s1r vss sg13_hv_nmos w=4.63u l=1.0u ng=1 m=10
-XMT1o s1o vbt vss vss sg13_hv_nmos w=4.73u l=2.0u ng=1 m=24
-XMT1r s1r vbt vss vss sg13_hv_nmos w=4.73u l=2.0u ng=1 m=24
-XRS1 s1o s1r vss rppd w=1u l=51.7u b=0 m=1
+XMS1o cmc outp s1o vss sg13_hv_nmos w=4.45u l=1.0u ng=1 m=10
+XMS1r cmr vcm s1r vss sg13_hv_nmos w=4.45u l=1.0u ng=1 m=10
+XMT1o s1o vbt vss vss sg13_hv_nmos w=4.96u l=2.0u ng=1 m=22
+XMT1r s1r vbt vss vss sg13_hv_nmos w=4.96u l=2.0u ng=1 m=22
+XRS1 s1o s1r vss rppd w=1u l=51.45u b=0 m=1
 
 * degenerated sense pair 2, outn against vcm
-XMS2o cmc outn s2o vss sg13_hv_nmos w=4.63u l=1.0u ng=1 m=10
-XMS2r cmr vcm s2r vss sg13_hv_nmos w=4.63u l=1.0u ng=1 m=10
-XMT2o s2o vbt vss vss sg13_hv_nmos w=4.73u l=2.0u ng=1 m=24
-XMT2r s2r vbt vss vss sg13_hv_nmos w=4.73u l=2.0u ng=1 m=24
-XRS2 s2o s2r vss rppd w=1u l=51.7u b=0 m=1
+XMS2o cmc outn s2o vss sg13_hv_nmos w=4.45u l=1.0u ng=1 m=10
+XMS2r cmr vcm s2r vss sg13_hv_nmos w=4.45u l=1.0u ng=1 m=10
+XMT2o s2o vbt vss vss sg13_hv_nmos w=4.96u l=2.0u ng=1 m=22
+XMT2r s2r vbt vss vss sg13_hv_nmos w=4.96u l=2.0u ng=1 m=22
+XRS2 s2o s2r vss rppd w=1u l=51.45u b=0 m=1
 
 * loads, each a copy of MP3 with its gate on its net and its drain under a copy of MXp on vbpc, so it runs at
 * the VSD of MP3; cmc drives MP3c in ota_core
-XMLc mlc cmc vdd vdd sg13_hv_pmos w=4.97u l=1.0u ng=1 m=36
-XMKc cmc vbpc mlc vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=16
-XMLr mlr cmr vdd vdd sg13_hv_pmos w=4.97u l=1.0u ng=1 m=36
-XMKr cmr vbpc mlr vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=16
+XMLc mlc cmc vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=34
+XMKc cmc vbpc mlc vdd sg13_hv_pmos w=4.55u l=0.5u ng=1 m=16
+XMLr mlr cmr vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=34
+XMKr cmr vbpc mlr vdd sg13_hv_pmos w=4.55u l=0.5u ng=1 m=16
 
 * dummy fingers at the row ends, tied to their rail
-XMD1 vss vss vss vss sg13_hv_nmos w=4.63u l=1.0u ng=1 m=2
-XMD2 vss vss vss vss sg13_hv_nmos w=4.73u l=2.0u ng=1 m=4
-XMD3 vdd vdd vdd vdd sg13_hv_pmos w=4.97u l=1.0u ng=1 m=2
-XMD4 vdd vdd vdd vdd sg13_hv_pmos w=4.73u l=0.5u ng=1 m=2
+XMD1 vss vss vss vss sg13_hv_nmos w=4.45u l=1.0u ng=1 m=2
+XMD2 vss vss vss vss sg13_hv_nmos w=4.96u l=2.0u ng=1 m=4
+XMD3 vdd vdd vdd vdd sg13_hv_pmos w=4.92u l=1.0u ng=1 m=2
+XMD4 vdd vdd vdd vdd sg13_hv_pmos w=4.55u l=0.5u ng=1 m=2
 .ends ota_cmfb

@@ -152,7 +152,8 @@ def draw_core(point, design_path, folder):
     for name in ABOVE:
         rings.append(floor.add_row(rows[name], centre=0.0))
     floor.finish(netlist.PORTS["ota_core"], LEFT_ORDER, RIGHT_ORDER, LOCAL)
-    return sketch, {"rows": list(rows.values()), "rings": rings, "floor": floor, "ports": sketch.ports}
+    return sketch, {"rows": [rows[name] for name in BELOW + ABOVE], "rings": rings, "floor": floor,
+                    "ports": sketch.ports}
 
 
 def _side(sketch, floor, direction, ca_box, buses, middle, shapes, side):

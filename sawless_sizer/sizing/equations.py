@@ -149,10 +149,22 @@ def bias_points(tables, design, corner, voltages, stack, densities):
 
 # currents and widths
 
+# The CMFB load ML copies MP3c at the CMFB ratio in a row of mirrored halves, so it is drawn in an even count
+LOAD_STEP = 2
+
+
 def control_fingers(design, fingers_source):
     """Fingers of MP3 that cmc drives: the share of the design file nearest a whole finger, one at least and one
-    fewer than all."""
-    return min(fingers_source - 1, max(1, round(design["cmfb"]["share"] * fingers_source)))
+    fewer than all, taken among the counts whose load ML comes to a whole even count at the CMFB ratio.
+
+    An odd MP3c against an even ML would put the mirror from the cmc diode to MP3c off its ratio by a finger.
+    """
+    aim = design["cmfb"]["share"] * fingers_source
+    ratio = design["cmfb"]["ratio"]
+    counts = range(1, fingers_source)
+    whole = [count for count in counts
+             if abs(count / ratio / LOAD_STEP - round(count / ratio / LOAD_STEP)) < 1e-9 and count / ratio >= LOAD_STEP]
+    return min(whole or counts, key=lambda count: (abs(count - aim), count))
 
 
 def control_share(design, w_source):

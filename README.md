@@ -244,6 +244,22 @@ The re-size moved the design as the table shows. Before is the design point with
 
 The larger node B costs 6.6 µA of pair current and 23 µA of cascode current per half, and MP3 grows from 37 to 43 fingers, of which cmc drives 32. No output current now reaches the aim of the differential phase margin (67°) while it keeps C_A/C_P at 1.5 or more, so the sizer takes the best phase margin there, 65.55°, 2.5° above the target.
 
+The read-back of the drawn op-amp (section Extracted wiring) then found node B and node C above these first allowances, and the design was re-sized twice with the extracted figures in the design file, to 360, 120, 40 and 45 fF. Node C cannot go further: the design is not sized with wiring_cn at 47 fF, where the CMFB misses the aim of its phase margin, or at 48 fF, where C_A/C_P falls under 1.5.
+
+| Figure, worst of 21 corners | Predicted, commit e5560e3 | Characterised, commit e5560e3 |
+|---|---|---|
+| wiring allowance (bp, bn, cp, cn) | 360, 120, 40, 45 fF | |
+| pair current, cascode current, C_A | 91.5 µA, 118.1 µA, 0.712 pF | |
+| loop gain at 2 MHz | 22.50 dB (ss_3v0_125) | 22.58 dB (ss_3v0_125) |
+| phase margin, differential loop | 66.60° (ff_3v6_m40) | 70.90° (ff_3v6_m40) |
+| gain margin, differential loop | 13.98 dB (ff_3v6_m40) | 15.28 dB (ff_3v0_m40) |
+| phase margin, common-mode loop | 67.60° (ff_3v0_125) | 68.79° (ff_3v0_125) |
+| gain margin, common-mode loop | 18.46 dB (ff_3v0_125) | 19.81 dB (ff_3v0_125) |
+| noise at 1 MHz | 10.51 nV/√Hz (ss_3v0_125) | 10.34 nV/√Hz (ss_3v0_125) |
+| supply current | 1.650 mA (ff_3v6_m40) | 1.497 mA (ss_3v6_125) |
+
+The predicted figures are those of `sawless-sizer predict` and the characterised ones those of `sawless-sizer characterise` on commit e5560e3. Sign-off's figures on the extracted op-amp are in section Sign-off.
+
 ### Design point
 
 build/design/rauch_2m.json holds every device's W, L, fingers and current, the MP3 fingers that cmc drives, the CMFB devices and its resistor in rppd squares, every bias device with its gate, drain and source nets, the drawn network (R1 and R2 in rppd squares and series strips, C1 and C2 in cap_cmim units), the C_A units, the units of C_N and C_IN, the node voltages and current densities at the sizing corner, and per stage the equation and the corner that set it. tests/cases/rauch_2m_point.json is a copy that the tests read, written by tests/cases/make_design_point.py (options such as `--jobs 3` go on to `size`).
@@ -321,28 +337,27 @@ Run one bench while you design with `signoff sim signoff/rauch_lpf.toml BENCH --
 
 ### Figures on the schematics
 
-These figures were printed by `sawless-sizer characterise` on commit 7fc75eb, which runs the benches of signoff/rauch_lpf.toml on the schematic netlists of every cell at the 21 study corners. The worst of seven is the worst of the seven sign-off corners in the same run. The offset σ is that of the project's runner over seeds 1 to 40 at tt_3v3_27. The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv of the same commit. Sign-off itself (`signoff run signoff/rauch_lpf.toml -v`, which holds every row to the schematics while the cells of the benches are not drawn, the items ROW/schematic) was last run on commit 6024303, on the design point before the wiring allowance of R22.
+These figures were printed by `sawless-sizer characterise` on commit e5560e3, which runs the benches of signoff/rauch_lpf.toml on the schematic netlists of every cell at the 21 study corners. The worst of seven is the worst of the seven sign-off corners in the same run. The offset σ of the project's runner over seeds 1 to 40 at tt_3v3_27 is 1.119 mV against 0.782 mV predicted (R17). The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv of the same commit. Sign-off's own figures on the extracted cells are in section Sign-off.
 
 | Figure | tt_3v3_27 | Worst of seven | Predicted worst | Target | Limit |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz | 24.52 dB | 22.57 dB (ss_3v0_125) | 22.51 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
-| phase margin, differential loop | 74.04° | 70.11° (ff_3v6_m40) | 65.55° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
-| gain margin, differential loop | 18.46 dB | 15.51 dB (ff_3v6_m40) | 13.99 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
-| phase margin, common-mode loop | 72.51° | 68.42° (ff_3v6_125) | 67.07° (ff_3v6_125) | ≥ 63 | ≥ 55 |
-| gain margin, common-mode loop | 22.02 dB | 20.03 dB (ff_3v6_125) | 18.49 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
-| noise at 1 MHz | 7.95 nV/√Hz | 10.33 nV/√Hz (ss_3v0_125) | 10.49 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
-| supply current | 1.420 mA | 1.436 mA (fs_3v6_m40) | 1.590 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
-| offset σ, 40 samples | 1.095 mV | 1.095 mV | 0.786 mV (sf_3v0_125) | ≤ 1.55 | ≤ 2 |
-| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.44 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
-| -3 dB frequency, lowest | 1.987 MHz | 1.464 MHz (ss_3v0_125) | 1.465 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
-| -3 dB frequency, highest | 1.987 MHz | 2.671 MHz (ff_3v6_m40) | 2.672 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
+| loop gain at 2 MHz | 24.50 dB | 22.58 dB (ss_3v0_125) | 22.50 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
+| phase margin, differential loop | 74.78° | 70.90° (ff_3v6_m40) | 66.60° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
+| gain margin, differential loop | 18.28 dB | 15.38 dB (ff_3v6_m40) | 13.98 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
+| phase margin, common-mode loop | 73.20° | 68.93° (ff_3v6_125) | 67.66° (ff_3v6_125) | ≥ 63 | ≥ 55 |
+| gain margin, common-mode loop | 21.91 dB | 20.02 dB (ff_3v6_125) | 18.51 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
+| noise at 1 MHz | 7.96 nV/√Hz | 10.34 nV/√Hz (ss_3v0_125) | 10.51 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
+| supply current | 1.469 mA | 1.483 mA (ff_3v6_125) | 1.650 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
+| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.52 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
+| -3 dB frequency, lowest | 1.987 MHz | 1.463 MHz (ss_3v0_125) | 1.463 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
+| -3 dB frequency, highest | 1.987 MHz | 2.673 MHz (ff_3v6_m40) | 2.674 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
 | DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
 | DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
-| PSRR at 1 MHz (stretch) | 34.67 dB | 32.77 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
-| HD3 suppression (stretch) | 150.5 dB | 139.1 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
-| start-up, distance from vcm | 16.1 mV | 26.6 mV (ss_3v0_m40) | 18.0 mV (ss_3v0_m40), the output common mode | ≤ 30 (vocm_mv) | ≤ 300 (own row) |
+| PSRR at 1 MHz (stretch) | 34.50 dB | 32.60 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
+| HD3 suppression (stretch) | 149.1 dB | 138.7 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
+| start-up, distance from vcm | 55.1 mV | 68.4 mV (ss_3v0_m40) | not predicted |  | ≤ 300 (own row) |
 
-Every binding row is met at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The prediction holds the wiring allowance of R22 and the schematics hold no wiring, so every predicted margin lies below the simulated one. On the design point before R22, sign-off's cmloop runs on the extracted ota_bias and ota_cmfb gave 71.56° at ff_3v6_125 and 20.05 dB at ff_3v6_m40 (`signoff run` on commit 6024303), where the schematics gave 67.52° and 20.02 dB, both at ff_3v6_125, so the extraction of those two cells moves the common-mode loop by up to 4°. The offset σ of the project's runner is 1.095 mV with seeds 1 to 40, above the prediction because the kit draws W and L once per instance, whatever its finger count (R17). Both outputs sit 8.6 to 26.6 mV above vcm at the 21 study corners (op bench of the same run), against 20.9 to 43.7 mV with the diode loads and 104 to 137 mV before the bias mirrors were cascoded (R16), and the prediction gives -4.0 to 18.0 mV, 8.2 to 13.2 mV below the op bench (R28). The stretch row psrr, near 40 dB on the first design point, fell to 32.1 to 35.4 dB with the re-sizing and is 32.8 to 36.0 dB at the 21 study corners of the same run, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on 9 of the 43 MP3 fingers of each half, about a fifth) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
+Every binding row is met at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The prediction holds the wiring allowance of R22 and the schematics hold no wiring, so every predicted margin lies below the simulated one. Both outputs sit 42.9 to 68.4 mV above vcm at the 21 study corners (op bench of the same run), more than the design file's vocm_mv of 30 mV, and the prediction gives 31.3 to 57.1 mV, 10.2 to 15.3 mV below the op bench (R28). The output common mode rose from 8.6 to 26.6 mV on the design point of commit 7fc75eb with the re-size for the extracted wiring, which drew MP3 in 47 fingers, 35 of them on cmc. The stretch row psrr is 32.6 to 35.9 dB at the 21 study corners, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on 9 of the 47 MP3 fingers of each half, about a fifth) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
 
 ## Characterisation and comparison
 
@@ -358,27 +373,27 @@ The command then holds every binding row of the specification, and the project's
 
 ### Comparison at the 21 study corners
 
-These are the worst mismatches printed by `sawless-sizer compare` on commit 7fc75eb, from the prediction and the characterisation of the same commit. The output common mode misses its tolerance at 14 corners, each listed in signoff/pending under `sizer:compare:vocm` (finding R28).
+These are the worst mismatches printed by `sawless-sizer compare` on commit e5560e3, from the prediction and the characterisation of the same commit. The output common mode misses its tolerance at all 21 corners, listed in signoff/pending under `sizer:compare:vocm:*` (finding R28).
 
 | Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
 |---|---|---|---|---|---|---|
-| crossover, differential | -3.41 % | ff_3v6_125 | 47.62 MHz | 49.30 MHz | 20 % | met at 21 corners |
-| phase margin, differential | -4.56° | ff_3v6_m40 | 65.55° | 70.11° | 8° | met at 21 corners |
-| gain margin, differential | -2.16 dB | ss_3v6_m40 | 17.52 dB | 19.69 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, differential | -0.21 dB | ff_3v6_125 | 23.74 dB | 23.95 dB | | |
-| crossover, common mode | -1.48 % | ff_3v6_125 | 18.39 MHz | 18.67 MHz | 20 % | met at 21 corners |
-| phase margin, common mode | -1.35° | ff_3v6_125 | 67.07° | 68.42° | 8° | met at 21 corners |
-| gain margin, common mode | -1.54 dB | sf_3v6_125 | 20.28 dB | 21.82 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, common mode | -0.13 dB | ss_3v6_m40 | 20.97 dB | 21.10 dB | | |
-| output common mode less vcm | -13.23 mV | sf_3v6_125 | -0.07 mV | 13.16 mV | 10 mV | met at 7 corners, all at -40 °C, missed at 14 (pending) |
-| noise at 1 MHz | +4.11 % | fs_3v0_m40 | 6.897 nV/√Hz | 6.625 nV/√Hz | | |
-| supply current | +11.28 % | ff_3v6_m40 | 1.590 mA | 1.429 mA | | |
-| swing | -41.90 % | ss_3v0_m40 | 3.44 Vpp | 5.921 Vpp | | |
-| f0 | +0.04 % | ff_3v6_125 | 2.548 MHz | 2.547 MHz | | |
-| zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ | | |
-| offset σ | -29.13 % | tt_3v3_27 | 0.776 mV | 1.095 mV | | |
+| crossover, differential | -3.31 % | ff_3v6_125 | 47.71 MHz | 49.34 MHz | 20 % | met at 21 corners |
+| phase margin, differential | -4.30° | ff_3v6_m40 | 66.6° | 70.9° | 8° | met at 21 corners |
+| gain margin, differential | -1.99 dB | ss_3v6_m40 | 17.42 dB | 19.41 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, differential | -0.22 dB | ff_3v6_125 | 23.7 dB | 23.91 dB |  |  |
+| crossover, common mode | -1.47 % | ff_3v6_125 | 18.46 MHz | 18.74 MHz | 20 % | met at 21 corners |
+| phase margin, common mode | -1.27° | ff_3v6_125 | 67.66° | 68.93° | 8° | met at 21 corners |
+| gain margin, common mode | -1.51 dB | ff_3v6_125 | 18.51 dB | 20.02 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, common mode | -0.12 dB | ss_3v6_m40 | 19.89 dB | 20.01 dB |  |  |
+| output common mode less vcm | -15.26 mV | sf_3v0_125 | 47.9 mV | 63.16 mV | 10 mV | missed at 21 (pending) |
+| noise at 1 MHz | +4.06 % | fs_3v0_m40 | 6.902 nV/√Hz | 6.632 nV/√Hz |  |  |
+| supply current | +12.41 % | ff_3v6_m40 | 1.65 mA | 1.467 mA |  |  |
+| swing | -40.65 % | sf_3v0_m40 | 3.52 Vpp | 5.931 Vpp |  |  |
+| f0 | +0.03 % | ff_3v6_125 | 2.55 MHz | 2.549 MHz |  |  |
+| zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ |  |  |
+| offset σ | -30.17 % | tt_3v3_27 | 0.7815 mV | 1.119 mV |  |  |
 
-The half circuit carries the wiring allowance of R22 and the schematics carry no wiring, so its margins lie below the simulated ones at every corner and the prediction errs on the safe side. The allowance takes up most of the gap: the half circuit lands within 3.4 % in crossover, 4.6° in phase margin and 2.2 dB in gain margin of the loop benches, against 1.6 %, 1.0° and 1.1 dB with 20 fF on each node (`make compare` in `make test` on commit 7bc482d). The gain margin of the differential loop thus uses 2.2 dB of its 3 dB tolerance until the benches run on the extracted ota_core. On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 8.2 to 13.2 mV below the op bench, past the 10 mV tolerance at 14 corners, because the tables leave out the narrow fingers of the bias mirrors (R28), and the larger MP3 of the re-size carries a larger current error. The characterisation meets every binding row at all 21 corners: the least figures are loop gain 22.57 dB (ss_3v0_125), phase margin 70.11° (ff_3v6_m40) and gain margin 15.40 dB (ff_3v0_m40) of the differential loop, 68.27° and 19.82 dB of the common-mode loop (ff_3v0_125), noise 10.33 nV/√Hz at most (ss_3v0_125), supply 1.442 mA at most (ss_3v6_m40), swing 5.884 Vpp (ss_3v0_125), f0 1.464 to 2.671 MHz, zt 4.471 to 5.600 kΩ, offset σ 1.095 mV (tt_3v3_27) and 1.077 mV (sf_3v0_m40), and start-up error 26.6 mV at most (ss_3v0_m40). The supply prediction is high at -40 °C because the translinear estimate of the output current is (signoff/pending). characterise took 232 s on 8 cores for its 290 runs in `make test` on commit 7bc482d, and 500 s with `--jobs 4` on a shared machine on commit 7fc75eb. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
+The half circuit carries the wiring allowance of R22 and the schematics carry no wiring, so its margins lie below the simulated ones at every corner and the prediction errs on the safe side. The allowance takes up most of the gap: the half circuit lands within 3.3 % in crossover, 4.3° in phase margin and 2.0 dB in gain margin of the loop benches, against 1.6 %, 1.0° and 1.1 dB with 20 fF on each node (`make compare` in `make test` on commit 7bc482d). On the extracted ahuja_ota, which holds that wiring, sign-off gives 71.14° against the schematics' 70.90° of phase margin at ff_3v6_m40 and 17.04 against 15.38 dB of gain margin there (section Sign-off); the comparison with sign-off's extracted figures is not built yet (sizer:compare_extracted). On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 10.2 to 15.3 mV below the op bench, past the 10 mV tolerance at all 21 corners, because the tables leave out the narrow fingers of the bias mirrors (R28), and the larger MP3 of the re-sizes carries a larger current error. characterise took 267 s with 8 jobs on commit e5560e3 and 232 s in `make test` on commit 7bc482d. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
 The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 4.3 % high at ss_3v0_125 and 11.3 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py` on commit 7fc75eb), both strict xfails (sizer:supply_prediction in signoff/pending).
 
@@ -555,6 +570,19 @@ Every bench that holds only drawn cells runs on sign-off's extraction. The loop 
 
 These are the figures of `signoff run signoff/rauch_lpf.toml` on commit e5560e3, which took 10 min 8 s on the 8 cores. The rows of rauch_lpf (supply, swing, f0, zt, startup and the stretch rows) are met on the schematics of rauch_lpf, whose ahuja_ota and rauch_net are the extracted ones, and stay pending until rauch_lpf is drawn.
 
+At tt_3v3_27 the extraction and the schematics differ in two ways that pull against each other. The extracted netlist without its 446 wiring capacitors differs from the schematic in the drawn source and drain areas and perimeters of every finger, where the schematic leaves them to the model's pre-layout estimate, and it gives more margin. The wiring then takes part of it back.
+
+| Figure at tt_3v3_27 | Schematics (characterise) | Extracted, wiring capacitors left out | Extracted (sign-off) |
+|---|---|---|---|
+| loop gain at 2 MHz | 24.50 dB | 24.78 dB | 24.58 dB |
+| phase margin, differential | 74.78° | 78.65° | 74.76° |
+| gain margin, differential | 18.28 dB | 21.43 dB | 20.01 dB |
+| loop gain at 2 MHz, common mode | 20.29 dB | 22.45 dB | 21.48 dB |
+| phase margin, common mode | 73.20° | 76.20° | 78.86° |
+| gain margin, common mode | 21.91 dB | 24.84 dB | 20.92 dB |
+
+The schematic figures are those of `sawless-sizer characterise` on commit e5560e3, the extracted ones those of `signoff run` on the same commit, and the middle column a rerun of sign-off's decks of that run with the wiring capacitors removed from the extracted netlists. The wiring lowers the differential phase margin by 3.9° and its gain margin by 1.4 dB, mostly through node B (bpp and bpn carry 353 to 361 fF, section Extracted wiring), and lowers the common-mode gain margin by 3.9 dB.
+
 The drawn cells are extracted with capacitance only ("c"), except ota_pair and ota_ca, which no bench holds on their own and which keep wiring resistance ("rc"). Magic's resistance extraction ties the bulk terminals of MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review), so the wiring resistance of ahuja_ota is not simulated. rauch_net holds no MOS, and Magic's resistance extraction can fail on such a cell. Sign-off simulates with a shunt of 1e10 Ω from every node to ground (`rshunt` in the [spice] table of signoff/rauch_lpf.toml): the extraction holds every finger as a device of its own, and at ss_3v0_m40 ngspice's gmin and source stepping failed on it without the shunt (finding R30).
 
 | Fault | Planted by | Must fail | Result on commit e5560e3 |
@@ -594,5 +622,17 @@ Each input's coupling to the node B net of the other half lies in parallel with 
 The allowances are the keys wiring_bp (bpp, bpn), wiring_bn (bnp, bnn), wiring_cp (cpp, cpn) and wiring_cn (cnp, cnn) of the [sizing] table, in farad. A design file that still has wiring_b and wiring_c is read with wiring_b for both node B keys and wiring_c for both node C keys, and the command prints a line that says so. The design point holds the design file's values that it was sized from and the drawn C_N. You can give the design file instead, and the couplings are then printed without C_N.
 
 The command writes the same figures to build/wiring/CELL.csv. It exits non-zero on a missing or empty netlist, a netlist with no .subckt of the cell, no .ends or no wiring capacitor at all, a call of another cell, a capacitor line with other than four fields or with a value that is no number (2.2f and 2.2e-15 are numbers), a net that is missing or found under two names, and a net with no wiring capacitor. A net more than 1e-21 F above its allowance is printed as OVER and also makes the command exit non-zero, unless you give `--report-only`.
+
+A net above its allowance that signoff/pending lists as `sizer:wiring:NET` is printed as pending and does not fail the command, and a listed net that lies within its allowance fails it, because its row must then be removed. `--pending` names another list.
+
+| Net | Extracted (fF) | Allowance (fF) | State |
+|---|---|---|---|
+| bpp, bpn | 361.28, 353.30 | 360 (wiring_bp) | bpp over by 1.28 fF, pending |
+| bnp, bnn | 121.46, 119.32 | 120 (wiring_bn) | bnp over by 1.46 fF, pending |
+| cpp, cpn | 39.46, 38.37 | 40 (wiring_cp) | within |
+| cnp, cnn | 48.06, 48.47 | 45 (wiring_cn) | over by 3.06 and 3.47 fF, pending |
+| inp to bpn, inn to bpp | 5.85, 5.93 | | beside C_N of 962 fF |
+
+These are the figures of `make wiring` on sign-off's extraction of ahuja_ota in `signoff run` on commit e5560e3. Of bpp's 361 fF, 129 fF couple to tail inside ota_pair, where the dp and tail buses run side by side along the pair's rows. Of cnp's 48 fF, 20 fF couple to bnp, the drain and source of MXn, whose tracks and stubs lie side by side in its row.
 
 When a net is above its allowance, the margins that the sizer predicted do not hold for the drawn layout. Set each key that has a net above its allowance to the value of its key line in the design file, run `make size` and `make predict` again, and draw the cells again from the new design point. Use `--report-only` to collect the extracted values for that re-size without failing the run.
