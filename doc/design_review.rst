@@ -7,7 +7,7 @@ design review of the plan found fourteen faults in it (R1 to R14), and the
 plan now carries a fix for each. Transistor-level runs of the sized design
 found four more (R15 to R18), and drawing the bias generator and the CMFB
 found five (R24 to R28). The review of the layout plan raised R19 to R23, of
-which this page holds R19 to R22, and drawing ota_core and ahuja_ota found R30. This page tracks which test or run
+which this page holds R19 to R22, and drawing ota_core and ahuja_ota found R30 and R31. This page tracks which test or run
 covers each fix.
 
 So far the project holds five cells through layout and sign-off: the input
@@ -457,13 +457,17 @@ Findings
        because the design is never made noisier so that a fault is caught.
        quarter_pair_loop enters the same patch with
        ``fails = "spec:loop_gain"``.
-     - Sign-off's faults check on the extracted ahuja_ota (``signoff run``
-       on commit e5560e3): quarter_pair leaves the noise row met at every
-       corner, most 16.49 nV/√Hz at ss_3v0_125, and stays pending as
-       ``rauch_lpf:faults:quarter_pair``; quarter_pair_loop fails the loop
-       gain row at three corners, least 18.61 dB at ss_3v0_125, so it
-       passes. tests/test_faults.py applies the patch to a copy and checks
-       the quarter width in the netlists and the drawn pair.
+     - Sign-off's faults check on the extracted ahuja_ota. On commit e5560e3
+       quarter_pair left the noise row met at every corner, most
+       16.49 nV/√Hz at ss_3v0_125. On commit f7c42f3 it stays met at the six
+       corners where the noise bench converges, most 16.53 nV/√Hz at
+       ss_3v0_125, but the faulted op-amp finds no operating point at
+       ss_3v0_m40 (R30), the bench reads 1,139 nV/√Hz there, and sign-off
+       reports the fault caught. That catch is spurious, and
+       ``checks:fault_quarter_pair`` in signoff/pending says so.
+       quarter_pair_loop fails the loop gain row at four corners, least
+       18.57 dB at ss_3v0_125. tests/test_faults.py applies the patch to a
+       copy and checks the quarter width in the netlists and the drawn pair.
    * - R20
      - medium
      - The CI budget put pytest at 3 minutes where it measured 5.5 to 11,
@@ -562,20 +566,19 @@ Findings
        and fails on a net above its allowance that signoff/pending does not
        list. tests/test_wiring.py holds it against hand sums. The design
        was re-sized twice with the extracted figures in the design file:
-       it now carries 360, 120, 40 and 45 fF, and the read-back on that
-       point (``signoff run`` on commit e5560e3) gives 361.3 and 353.3 fF on
-       bpp and bpn, 121.5 and 119.3 fF on bnp and bnn, 39.5 and 38.4 fF on
-       cpp and cpn and 48.1 and 48.5 fF on cnp and cnn. The sizer cannot
-       take node C's 48 fF: at 47 fF the CMFB misses the aim of its phase
-       margin and at 48 fF C_A/C_P falls under 1.5. Each re-size with a
-       larger node B allowance widened the devices and their wiring by about
-       as much again. bpp, bnp, cnp and cnn stay listed under
-       ``sizer:wiring``. On the extracted netlists the gain margin of the
-       differential loop is 17.04 dB at its worst corner (ff_3v6_m40) and
-       its phase margin 71.14°, so the rows are met with room.
-       Two tests became strict xfails with the larger node B:
-       ``test_closed_form_against_nodal_solve[ss_3v0_125]`` and
-       ``test_sizer_runs_at_the_grid_edges[ss_3v0_m40]``.
+       it now carries 360, 120, 40 and 45 fF, and the read-back on the
+       design point of commit f7c42f3 (``signoff run`` on that commit)
+       gives 360.3 and 352.4 fF on bpp and bpn, 121.5 and 119.3 fF on bnp
+       and bnn, 39.2 and 38.2 fF on cpp and cpn and 47.8 and 48.2 fF on cnp
+       and cnn. The sizer cannot take node C's 48 fF: at 47 fF the CMFB
+       misses the aim of its phase margin and at 48 fF C_A/C_P falls under
+       1.5. Each re-size with a larger node B allowance widened the devices
+       and their wiring by about as much again. bpp, bnp, cnp and cnn stay
+       listed under ``sizer:wiring``. On the extracted netlists the gain
+       margin of the differential loop is 17.11 dB at its worst corner
+       (ff_3v6_m40) and its phase margin 71.09°, so the rows are met with
+       room. ``test_sizer_runs_at_the_grid_edges[ss_3v0_m40]`` became a
+       strict xfail with the larger node B.
    * - R24
      - high
      - Found while drawing. The sizer wrote finger widths on the 5 nm
@@ -708,7 +711,33 @@ Findings
        tt_3v3_27 and ff_3v6_m40 the shunt moves the extracted loop gain at
        2 MHz by 0.008 dB and the margins by 0.02° and 0.01 dB.
      - Every corner of every bench of the spec check converged without
-       the transient fallback in ``signoff run`` on commit e5560e3.
+       the transient fallback in ``signoff run`` on commits e5560e3 and
+       f7c42f3. Open under the fault quarter_pair: on commit f7c42f3 the
+       noise bench of the faulted op-amp found no operating point at
+       ss_3v0_m40 even with the shunt, and with 1e9 Ω ngspice still fell
+       back to the transient operating point (uncommitted reruns of that
+       deck), so sign-off's catch of quarter_pair there is spurious (R19,
+       ``checks:fault_quarter_pair``).
+
+   * - R31
+     - medium
+     - Found by the characterisation of the design point re-sized for the
+       extracted wiring (commit e5560e3). MP3 came to 47 fingers and the
+       CMFB share of 0.75 put 35 of them on cmc, while the load ML of the
+       CMFB, drawn in mirrored halves, took the even count 36. The mirror
+       from the cmc diode to MP3c then ran a finger off its ratio, and both
+       outputs sat 42.9 to 68.4 mV above vcm at the 21 study corners,
+       against 8.6 to 26.6 mV on the design point before (``sawless-sizer
+       characterise`` on commits e5560e3 and 7fc75eb).
+     - The sizer takes for MP3c only a count whose load comes to a whole even
+       count at the CMFB ratio, the one nearest the share. With the share at
+       0.75, 36 of 47 left the CMFB short of its phase margin aim, so the
+       design file's share is 0.73, which gives 34.
+     - ``test_control_fingers_give_an_even_load`` in tests/test_sizing.py
+       and ``test_cmfb_loads_sit_under_their_cascodes`` in
+       tests/test_netlist.py, which holds ML at MP3c's count on the
+       committed design point. On commit f7c42f3 the outputs sit 6.6 to
+       25.9 mV above vcm (``sawless-sizer characterise`` on that commit).
 
 
 Cases from the second review

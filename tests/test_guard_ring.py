@@ -1,5 +1,6 @@
 """Guard ring rule tests"""
 
+import json
 import re
 import shutil
 import subprocess
@@ -9,6 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+POINT_FILE = ROOT / "build" / "design" / "rauch_2m.json"
 RULE = ROOT / "rules" / "guard_ring.py"
 FAULT = ROOT / "tests" / "faults" / "guard_ring_gap.py"
 CASES = ROOT / "tests" / "cases" / "guard_ring_cases.py"
@@ -74,7 +76,10 @@ def test_fault_script_opens_the_ring(tmp_path):
     result = run(RULE, copy)
     assert_fails(result, "ota_pair", "is open")
     assert "guard ring: FAIL ota_pair: the p+ ring around the input pair is open" in result.stdout
-    assert "140 of 140 gates lie outside a closed ring, one at (" in result.stdout
+    # every finger of the pair and its dummies, two per row
+    pair = json.loads(POINT_FILE.read_text())["ota_pair"]
+    gates = 2 * pair["fingers"] + 2 * pair["rows"]
+    assert f"{gates} of {gates} gates lie outside a closed ring, one at (" in result.stdout
 
 
 def test_fault_script_needs_a_ring(cases):

@@ -32,16 +32,7 @@ def corner_parts(point, context, name):
 
 # closed form against the nodal solve (R5, case 3)
 
-CLOSED_FORM_MISS = (
-    "The closed form's gain margin lies 0.53 dB below the three-node solve at ss_3v0_125 (5.40 against 5.93 dB), "
-    "past 0.5 dB, since the wiring allowance of R22 put 350 and 120 fF on the B nodes. On the design point before it "
-    "the gap was 0.48 dB there. The margins of the prediction come from the half circuit, and the closed form is "
-    "kept for the sizing equations and the printed p2, p3 and zero.")
-
-
-@pytest.mark.parametrize("name", ["tt_3v3_27", "ff_3v6_m40",
-                                  pytest.param("ss_3v0_125", marks=pytest.mark.xfail(strict=True,
-                                                                                     reason=CLOSED_FORM_MISS))])
+@pytest.mark.parametrize("name", ["tt_3v3_27", "ff_3v6_m40", "ss_3v0_125"])
 def test_closed_form_against_nodal_solve(point, predicted, name):
     _, context = predicted
     half, net, c_f, _, _ = corner_parts(point, context, name)

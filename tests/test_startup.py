@@ -155,8 +155,8 @@ def test_quarter_patch_puts_9_fingers_on_cmc(tmp_path):
     views = quarter_views(tmp_path)
     core = (views / "ota_core.spice").read_text()
     print(f"\n{[line for line in core.splitlines() if line.startswith('XMP3')]}")
-    assert core.count("sg13_hv_pmos w=4.99u l=1.0u ng=1 m=34") == 2
-    assert core.count("sg13_hv_pmos w=4.99u l=1.0u ng=1 m=9") == 2
+    assert core.count("sg13_hv_pmos w=4.92u l=1.0u ng=1 m=38") == 2
+    assert core.count("sg13_hv_pmos w=4.92u l=1.0u ng=1 m=9") == 2
 
 
 def test_quarter_of_mp3_latches(tmp_path):

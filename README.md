@@ -246,19 +246,19 @@ The larger node B costs 6.6 µA of pair current and 23 µA of cascode current pe
 
 The read-back of the drawn op-amp (section Extracted wiring) then found node B and node C above these first allowances, and the design was re-sized twice with the extracted figures in the design file, to 360, 120, 40 and 45 fF. Node C cannot go further: the design is not sized with wiring_cn at 47 fF, where the CMFB misses the aim of its phase margin, or at 48 fF, where C_A/C_P falls under 1.5.
 
-| Figure, worst of 21 corners | Predicted, commit e5560e3 | Characterised, commit e5560e3 |
+| Figure, worst of 21 corners | Predicted, commit f7c42f3 | Characterised, commit f7c42f3 |
 |---|---|---|
 | wiring allowance (bp, bn, cp, cn) | 360, 120, 40, 45 fF | |
-| pair current, cascode current, C_A | 91.5 µA, 118.1 µA, 0.712 pF | |
-| loop gain at 2 MHz | 22.50 dB (ss_3v0_125) | 22.58 dB (ss_3v0_125) |
-| phase margin, differential loop | 66.60° (ff_3v6_m40) | 70.90° (ff_3v6_m40) |
-| gain margin, differential loop | 13.98 dB (ff_3v6_m40) | 15.28 dB (ff_3v0_m40) |
-| phase margin, common-mode loop | 67.60° (ff_3v0_125) | 68.79° (ff_3v0_125) |
-| gain margin, common-mode loop | 18.46 dB (ff_3v0_125) | 19.81 dB (ff_3v0_125) |
-| noise at 1 MHz | 10.51 nV/√Hz (ss_3v0_125) | 10.34 nV/√Hz (ss_3v0_125) |
-| supply current | 1.650 mA (ff_3v6_m40) | 1.497 mA (ss_3v6_125) |
+| pair current, cascode current, C_A | 91.1 µA, 116.4 µA, 0.710 pF | |
+| loop gain at 2 MHz | 22.49 dB (ss_3v0_125) | 22.55 dB (ss_3v0_125) |
+| phase margin, differential loop | 66.48° (ff_3v6_m40) | 70.88° (ff_3v6_m40) |
+| gain margin, differential loop | 13.99 dB (ff_3v6_m40) | 15.33 dB (ff_3v0_m40) |
+| phase margin, common-mode loop | 67.01° (ff_3v0_125) | 68.24° (ff_3v0_125) |
+| gain margin, common-mode loop | 18.28 dB (ff_3v0_125) | 19.63 dB (ff_3v0_125) |
+| noise at 1 MHz | 10.51 nV/√Hz (ss_3v0_125) | 10.36 nV/√Hz (ss_3v0_125) |
+| supply current | 1.633 mA (ff_3v6_m40) | 1.479 mA (ss_3v6_125) |
 
-The predicted figures are those of `sawless-sizer predict` and the characterised ones those of `sawless-sizer characterise` on commit e5560e3. Sign-off's figures on the extracted op-amp are in section Sign-off.
+The predicted figures are those of `sawless-sizer predict` and the characterised ones those of `sawless-sizer characterise` on commit f7c42f3, the design point with MP3c in an even count (section Figures on the schematics). Sign-off's figures on the extracted op-amp are in section Sign-off.
 
 ### Design point
 
@@ -337,27 +337,27 @@ Run one bench while you design with `signoff sim signoff/rauch_lpf.toml BENCH --
 
 ### Figures on the schematics
 
-These figures were printed by `sawless-sizer characterise` on commit e5560e3, which runs the benches of signoff/rauch_lpf.toml on the schematic netlists of every cell at the 21 study corners. The worst of seven is the worst of the seven sign-off corners in the same run. The offset σ of the project's runner over seeds 1 to 40 at tt_3v3_27 is 1.119 mV against 0.782 mV predicted (R17). The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv of the same commit. Sign-off's own figures on the extracted cells are in section Sign-off.
+These figures were printed by `sawless-sizer characterise` on commit f7c42f3, which runs the benches of signoff/rauch_lpf.toml on the schematic netlists of every cell at the 21 study corners. The worst of seven is the worst of the seven sign-off corners in the same run. The offset σ of the project's runner over seeds 1 to 40 at tt_3v3_27 is 1.113 mV against 0.781 mV predicted (R17). The limit is the specification's, the target the design file's, and the prediction is the worst of the seven sign-off corners in build/predict/rauch_2m.csv of the same commit. Sign-off's own figures on the extracted cells are in section Sign-off.
 
 | Figure | tt_3v3_27 | Worst of seven | Predicted worst | Target | Limit |
 |---|---|---|---|---|---|
-| loop gain at 2 MHz | 24.50 dB | 22.58 dB (ss_3v0_125) | 22.50 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
-| phase margin, differential loop | 74.78° | 70.90° (ff_3v6_m40) | 66.60° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
-| gain margin, differential loop | 18.28 dB | 15.38 dB (ff_3v6_m40) | 13.98 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
-| phase margin, common-mode loop | 73.20° | 68.93° (ff_3v6_125) | 67.66° (ff_3v6_125) | ≥ 63 | ≥ 55 |
-| gain margin, common-mode loop | 21.91 dB | 20.02 dB (ff_3v6_125) | 18.51 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
-| noise at 1 MHz | 7.96 nV/√Hz | 10.34 nV/√Hz (ss_3v0_125) | 10.51 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
-| supply current | 1.469 mA | 1.483 mA (ff_3v6_125) | 1.650 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
-| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.52 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
-| -3 dB frequency, lowest | 1.987 MHz | 1.463 MHz (ss_3v0_125) | 1.463 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
-| -3 dB frequency, highest | 1.987 MHz | 2.673 MHz (ff_3v6_m40) | 2.674 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
+| loop gain at 2 MHz | 24.48 dB | 22.55 dB (ss_3v0_125) | 22.49 dB (ss_3v0_125) | ≥ 22 | ≥ 20 |
+| phase margin, differential loop | 74.77° | 70.88° (ff_3v6_m40) | 66.48° (ff_3v6_m40) | ≥ 63 | ≥ 55 |
+| gain margin, differential loop | 18.34 dB | 15.43 dB (ff_3v6_m40) | 13.99 dB (ff_3v6_m40) | ≥ 13 | ≥ 10 |
+| phase margin, common-mode loop | 72.99° | 68.39° (ff_3v6_125) | 67.06° (ff_3v6_125) | ≥ 63 | ≥ 55 |
+| gain margin, common-mode loop | 21.80 dB | 19.84 dB (ff_3v6_125) | 18.33 dB (ff_3v6_125) | ≥ 13 | ≥ 10 |
+| noise at 1 MHz | 7.97 nV/√Hz | 10.36 nV/√Hz (ss_3v0_125) | 10.51 nV/√Hz (ss_3v0_125) | ≤ 12 | ≤ 20 |
+| supply current | 1.452 mA | 1.466 mA (ff_3v6_125) | 1.633 mA (ff_3v6_m40) | ≤ 2.3 | ≤ 2.5 |
+| differential swing | 6.51 Vpp | 5.88 Vpp (ss_3v0_125) | 3.44 Vpp (ss_3v0_m40) | ≥ 2.2 | ≥ 2 |
+| -3 dB frequency, lowest | 1.986 MHz | 1.463 MHz (ss_3v0_125) | 1.463 MHz (ss_3v0_125) | 1.45 to 2.7 | 1.4 to 2.8 |
+| -3 dB frequency, highest | 1.986 MHz | 2.673 MHz (ff_3v6_m40) | 2.673 MHz (ff_3v6_m40) | 1.45 to 2.7 | 1.4 to 2.8 |
 | DC transimpedance, lowest | 5.002 kΩ | 4.471 kΩ (ff_3v6_m40) | 4.471 kΩ (ff_3v6_m40) |  | 4.25 to 5.75 |
 | DC transimpedance, highest | 5.002 kΩ | 5.600 kΩ (ss_3v0_125) | 5.601 kΩ (ss_3v0_125) |  | 4.25 to 5.75 |
-| PSRR at 1 MHz (stretch) | 34.50 dB | 32.60 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
-| HD3 suppression (stretch) | 149.1 dB | 138.7 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
-| start-up, distance from vcm | 55.1 mV | 68.4 mV (ss_3v0_m40) | not predicted |  | ≤ 300 (own row) |
+| PSRR at 1 MHz (stretch) | 34.78 dB | 32.88 dB (ss_3v0_125) | not predicted |  | ≥ 40 |
+| HD3 suppression (stretch) | 149.1 dB | 139.4 dB (ss_3v0_125) | not predicted |  | ≥ 60 |
+| start-up, distance from vcm | 14.8 mV | 25.9 mV (ss_3v0_m40) | not predicted |  | ≤ 300 (own row) |
 
-Every binding row is met at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The prediction holds the wiring allowance of R22 and the schematics hold no wiring, so every predicted margin lies below the simulated one. Both outputs sit 42.9 to 68.4 mV above vcm at the 21 study corners (op bench of the same run), more than the design file's vocm_mv of 30 mV, and the prediction gives 31.3 to 57.1 mV, 10.2 to 15.3 mV below the op bench (R28). The output common mode rose from 8.6 to 26.6 mV on the design point of commit 7fc75eb with the re-size for the extracted wiring, which drew MP3 in 47 fingers, 35 of them on cmc. The stretch row psrr is 32.6 to 35.9 dB at the 21 study corners, missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on 9 of the 47 MP3 fingers of each half, about a fifth) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
+Every binding row is met at the seven corners with its design target, and the predicted worst corner is the simulated one for every loop row. The prediction holds the wiring allowance of R22 and the schematics hold no wiring, so every predicted margin lies below the simulated one. Both outputs sit 6.6 to 25.9 mV above vcm at the 21 study corners (op bench of the same run), and the prediction lies 9.5 to 13.5 mV below the op bench (R28). On the design point of commit e5560e3 the re-size for the extracted wiring had drawn MP3 in 47 fingers with 35 on cmc, while ML, drawn in an even count, took 36, so the mirror from the cmc diode to MP3c ran a finger off its ratio and both outputs sat 42.9 to 68.4 mV above vcm (`sawless-sizer characterise` on commit e5560e3). The sizer now takes only a count of MP3c that ML copies exactly, and the design file's CMFB share of 0.73 gives 34 of 47. The stretch row psrr is missed at every corner. The swing bench measures far more than the sizer predicts, because at DC the differential loop holds the transimpedance until the outputs reach the rails. The planted fault quarter_mp3c (cmc on 9 of the 47 MP3 fingers of each half, about a fifth) latches both outputs at a rail, and sign-off's faults check runs it on the startup row. signoff/pending lists what stays open.
 
 ## Characterisation and comparison
 
@@ -373,27 +373,27 @@ The command then holds every binding row of the specification, and the project's
 
 ### Comparison at the 21 study corners
 
-These are the worst mismatches printed by `sawless-sizer compare` on commit e5560e3, from the prediction and the characterisation of the same commit. The output common mode misses its tolerance at all 21 corners, listed in signoff/pending under `sizer:compare:vocm:*` (finding R28).
+These are the worst mismatches printed by `sawless-sizer compare` on commit f7c42f3, from the prediction and the characterisation of the same commit. The output common mode misses its tolerance at 18 of the 21 corners, listed in signoff/pending under `sizer:compare:vocm:*` (finding R28).
 
 | Figure | Worst mismatch | Corner | Predicted | Simulated | Tolerance | State |
 |---|---|---|---|---|---|---|
-| crossover, differential | -3.31 % | ff_3v6_125 | 47.71 MHz | 49.34 MHz | 20 % | met at 21 corners |
-| phase margin, differential | -4.30° | ff_3v6_m40 | 66.6° | 70.9° | 8° | met at 21 corners |
-| gain margin, differential | -1.99 dB | ss_3v6_m40 | 17.42 dB | 19.41 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, differential | -0.22 dB | ff_3v6_125 | 23.7 dB | 23.91 dB |  |  |
-| crossover, common mode | -1.47 % | ff_3v6_125 | 18.46 MHz | 18.74 MHz | 20 % | met at 21 corners |
-| phase margin, common mode | -1.27° | ff_3v6_125 | 67.66° | 68.93° | 8° | met at 21 corners |
-| gain margin, common mode | -1.51 dB | ff_3v6_125 | 18.51 dB | 20.02 dB | 3 dB | met at 21 corners |
-| loop gain at 2 MHz, common mode | -0.12 dB | ss_3v6_m40 | 19.89 dB | 20.01 dB |  |  |
-| output common mode less vcm | -15.26 mV | sf_3v0_125 | 47.9 mV | 63.16 mV | 10 mV | missed at 21 (pending) |
-| noise at 1 MHz | +4.06 % | fs_3v0_m40 | 6.902 nV/√Hz | 6.632 nV/√Hz |  |  |
-| supply current | +12.41 % | ff_3v6_m40 | 1.65 mA | 1.467 mA |  |  |
-| swing | -40.65 % | sf_3v0_m40 | 3.52 Vpp | 5.931 Vpp |  |  |
-| f0 | +0.03 % | ff_3v6_125 | 2.55 MHz | 2.549 MHz |  |  |
+| crossover, differential | -3.18 % | ff_3v6_125 | 47.66 MHz | 49.23 MHz | 20 % | met at 21 corners |
+| phase margin, differential | -4.40° | ff_3v6_m40 | 66.48° | 70.88° | 8° | met at 21 corners |
+| gain margin, differential | -2.05 dB | ss_3v6_m40 | 17.43 dB | 19.48 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, differential | -0.20 dB | ff_3v6_125 | 23.69 dB | 23.89 dB |  |  |
+| crossover, common mode | -1.40 % | ff_3v6_125 | 18.87 MHz | 19.14 MHz | 20 % | met at 21 corners |
+| phase margin, common mode | -1.33° | ff_3v6_125 | 67.06° | 68.39° | 8° | met at 21 corners |
+| gain margin, common mode | -1.51 dB | ff_3v6_125 | 18.33 dB | 19.84 dB | 3 dB | met at 21 corners |
+| loop gain at 2 MHz, common mode | -0.12 dB | ss_3v6_m40 | 20.53 dB | 20.65 dB |  |  |
+| output common mode less vcm | -13.53 mV | sf_3v6_125 | -2.412 mV | 11.12 mV | 10 mV | met at 3 corners, missed at 18 (pending) |
+| noise at 1 MHz | +3.88 % | fs_3v0_m40 | 6.9 nV/√Hz | 6.642 nV/√Hz |  |  |
+| supply current | +12.54 % | ff_3v6_m40 | 1.633 mA | 1.451 mA |  |  |
+| swing | -41.90 % | ss_3v0_m40 | 3.44 Vpp | 5.921 Vpp |  |  |
+| f0 | +0.04 % | ff_3v6_125 | 2.55 MHz | 2.549 MHz |  |  |
 | zt | +0.02 % | ff_3v0_125 | 4.594 kΩ | 4.593 kΩ |  |  |
-| offset σ | -30.17 % | tt_3v3_27 | 0.7815 mV | 1.119 mV |  |  |
+| offset σ | -29.84 % | tt_3v3_27 | 0.7807 mV | 1.113 mV |  |  |
 
-The half circuit carries the wiring allowance of R22 and the schematics carry no wiring, so its margins lie below the simulated ones at every corner and the prediction errs on the safe side. The allowance takes up most of the gap: the half circuit lands within 3.3 % in crossover, 4.3° in phase margin and 2.0 dB in gain margin of the loop benches, against 1.6 %, 1.0° and 1.1 dB with 20 fF on each node (`make compare` in `make test` on commit 7bc482d). On the extracted ahuja_ota, which holds that wiring, sign-off gives 71.14° against the schematics' 70.90° of phase margin at ff_3v6_m40 and 17.04 against 15.38 dB of gain margin there (section Sign-off); the comparison with sign-off's extracted figures is not built yet (sizer:compare_extracted). On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 10.2 to 15.3 mV below the op bench, past the 10 mV tolerance at all 21 corners, because the tables leave out the narrow fingers of the bias mirrors (R28), and the larger MP3 of the re-sizes carries a larger current error. characterise took 267 s with 8 jobs on commit e5560e3 and 232 s in `make test` on commit 7bc482d. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
+The half circuit carries the wiring allowance of R22 and the schematics carry no wiring, so its margins lie below the simulated ones at every corner and the prediction errs on the safe side. The allowance takes up most of the gap: the half circuit lands within 3.2 % in crossover, 4.4° in phase margin and 2.1 dB in gain margin of the loop benches, against 1.6 %, 1.0° and 1.1 dB with 20 fF on each node (`make compare` in `make test` on commit 7bc482d). On the extracted ahuja_ota, which holds that wiring, sign-off gives 71.09° against the schematics' 70.88° of phase margin at ff_3v6_m40 and 17.11 against 15.40 dB of gain margin there (section Sign-off); the comparison with sign-off's extracted figures is not built yet (sizer:compare_extracted). On the first design point, with the closed form of nodes A, B and C, the differential phase margin was predicted 20.7 to 27.5° high and the gain margin 8.1 to 10.0 dB high (finding R15). The output common mode is predicted 9.5 to 13.5 mV below the op bench, past the 10 mV tolerance at 18 corners, because the tables leave out the narrow fingers of the bias mirrors (R28), and the larger MP3 of the re-sizes carries a larger current error. characterise took 267 s with 8 jobs on commit e5560e3 and 232 s in `make test` on commit 7bc482d. The start-up bench runs with a 5 ns largest step since the cascodes MR22 and MR23 came in (benches/startup.spice says why).
 
 The corner set-up of characterise is tested against a second source at ss_3v0_125 and ff_3v6_m40. The drain current and gm of the input device from the op bench agree with the gm/ID tables at its simulated terminal voltages within 1 %, its gm with the design point's prediction within 1.4 %, and the DC transimpedance with R2 from the tables' passive factors within 0.1 %. The same runs at 27 °C, with the ff models or with typ passives miss at least one of these by more than its tolerance. The supply current against the prediction is a test of its own, within 3 %: 4.3 % high at ss_3v0_125 and 11.3 % high at ff_3v6_m40 on the committed design point (the printout of `pytest -s tests/test_characterise.py` on commit 7fc75eb), both strict xfails (sizer:supply_prediction in signoff/pending).
 
@@ -403,15 +403,15 @@ The corner set-up of characterise is tested against a second source at ss_3v0_12
 
 | Cell | Contents | Area (µm²) |
 |---|---|---|
-| ota_pair | the input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ ring | 5,862 |
-| ota_ca | the four C_A capacitors of cap_cmim units in two rows of columns (ABDC CDBA), a ring of narrow dummy units, p+ ring | 3,441 |
+| ota_pair | the input pair, ABBA common-centroid rows mirrored row to row, a dummy finger at each row end, closed p+ ring | 5,852 |
+| ota_ca | the four C_A capacitors of cap_cmim units in two rows of columns (ABDC CDBA), a ring of narrow dummy units, p+ ring | 3,436 |
 | ota_bias | MR0 to MR23 in eight rows, one per device type and length, each mirror interdigitated with its diode | 9,116 |
-| ota_cmfb | the four sense devices in one common-centroid row, the sinks of each sense pair in a row of their own, the two R_S strips side by side, the loads ML and their cascodes MK in two PMOS rows | 14,197 |
-| ota_core | six device rows with the a half left of the centre line and the b half mirrored, ota_pair and ota_ca on the centre line, C_N and C_IN beside ota_ca | 49,925 |
-| ahuja_ota | ota_core above ota_bias and ota_cmfb, their shared nets joined in a band between them, an outer p+ ring | 93,487 |
+| ota_cmfb | the four sense devices in one common-centroid row, the sinks of each sense pair in a row of their own, the two R_S strips side by side, the loads ML and their cascodes MK in two PMOS rows | 13,520 |
+| ota_core | six device rows with the a half left of the centre line and the b half mirrored, ota_pair and ota_ca on the centre line, C_N and C_IN beside ota_ca | 49,836 |
+| ahuja_ota | ota_core above ota_bias and ota_cmfb, their shared nets joined in a band between them, an outer p+ ring | 93,371 |
 | rauch_net | C1 as one cap_cmim array with no dummies, the two C2 arrays in one ring of narrow dummy units, R1 and R2 of both halves as single rppd strips in one row mirrored about its centre line (R1p R2p R2n R1n) with a dummy strip at each end, in a p+ ring | 37,807 |
 
-The areas are sign-off's figures CELL.area_um2 (`signoff run signoff/rauch_lpf.toml` on commit e5560e3, the design point re-sized for the extracted wiring of section Extracted wiring). A cell that holds others is drawn in one Magic session with them: its script draws and saves each cell below it first, so the generator's device cells get one name each, and the GDS step puts EXTBlock into the cell that holds each rppd body, so a resistor keeps it wherever its cell is placed. The netlist step writes the CDL of such a cell with the subcircuits of every cell that it holds.
+The areas are sign-off's figures CELL.area_um2 (`signoff run signoff/rauch_lpf.toml` on commit f7c42f3, the design point re-sized for the extracted wiring of section Extracted wiring). A cell that holds others is drawn in one Magic session with them: its script draws and saves each cell below it first, so the generator's device cells get one name each, and the GDS step puts EXTBlock into the cell that holds each rppd body, so a resistor keeps it wherever its cell is placed. The netlist step writes the CDL of such a cell with the subcircuits of every cell that it holds.
 
 ### Device rows
 
@@ -458,7 +458,7 @@ ota_core (sawless_sizer/layout/ota_core.py) stacks its parts from the bottom up 
 | capacitor band | ota_ca on the centre line. C_N of each half beside it, one unit with its bottom plate on the input and nothing on Metal4 under it, CNb left (bottom plate inp, top plate bpn) and CNa right (bottom plate inn, top plate bpp). The C_IN units beyond them, two per side with their plates joined, turned opposite ways: the left pair has its bottom plate on inp and its top plate on inn, the right pair the reverse. |
 | above the band | node C's rows together: cascodes_n (MBn, MXn), outputs_n (MOn), outputs_p (MOp), cascodes_p (MXp, MBp), and on top sources (MP3c, MP3) |
 
-Each C_N top plate is reached by the TopMetal2 bus of its node in ota_ca carried across the gap (bpp to CNa on the right, bpn to CNb on the left), so the cross-coupling needs no crossing of wires. The bottom plates of C_N and C_IN and the TopMetal1 of C_IN come up past the plates to stairs of vias down to Metal3 and join Metal2 tracks above the band: inp from CNb and the left C_IN pair runs to the left channel and to the top plates of the right C_IN pair, and inn mirrors it. The routes of inp and inn to C_N and to the pair are the same lengths on the same layers, and their couplings to the other half's node B read back as 5.85 fF (inp to bpn) and 5.93 fF (inn to bpp) beside a C_N of 962 fF (section Extracted wiring).
+Each C_N top plate is reached by the TopMetal2 bus of its node in ota_ca carried across the gap (bpp to CNa on the right, bpn to CNb on the left), so the cross-coupling needs no crossing of wires. The bottom plates of C_N and C_IN and the TopMetal1 of C_IN come up past the plates to stairs of vias down to Metal3 and join Metal2 tracks above the band: inp from CNb and the left C_IN pair runs to the left channel and to the top plates of the right C_IN pair, and inn mirrors it. The routes of inp and inn to C_N and to the pair are the same lengths on the same layers, and their couplings to the other half's node B read back as 5.85 fF (inp to bpn) and 5.93 fF (inn to bpp) beside a C_N of 957 fF (section Extracted wiring).
 
 | Row | Device, L (µm) | Devices (fingers x finger width, µm) |
 |---|---|---|
@@ -526,6 +526,8 @@ The four files of tests that this step added or grew (tests/test_rows.py, tests/
 
 rauch_net adds these, measured on commit 6dda194 on the 8 cores while other work shared them: 6.2 s of `make` (`sawless-sizer layout --cell rauch_net`, against 2.3 s for ota_pair, 3.8 s for ota_ca, 9.7 s for ota_bias and 5.0 s for ota_cmfb in the same run), 6.5 s of `make lvs-klayout` (its run_lvs.py time), nothing of `make guard-ring`, which does not judge it, and 3 s of `signoff run --only drc,lvs,pex` (19.2 against 16.3 s with rauch_net left out). Its tests take about 31 s of pytest: the KLayout LVS runs of a layout with a C1 unit removed (9.5 s) and of a CDL without its dummy strips (6.8 s) or dummy units (7.1 s), and its share of the LVS runs of the built cells (6.5 s). The nine files of tests that this step added or grew took 140 s together, 411 tests (`pytest --durations` on commit 6dda194).
 
+ota_core and ahuja_ota add the following, measured on this machine's 8 cores on commits e5560e3 and f7c42f3. A cell that holds others draws them again in its own Magic session, so ota_core takes 13.5 s of `sawless-sizer layout` and ahuja_ota 22 s, and the layout of all seven drawn cells takes 59 s. Their KLayout LVS runs take 9.4 and 9.9 to 12.4 s, and `make guard-ring` judges both in about 2 s. pytest of `make test` grew to 17 min 4 s for 1,085 tests (against 13 min 52 s for 884 on commit 7788f7e), mostly through the KLayout LVS runs and the read-back of the stubs of the new cells. The whole sign-off took 10 min 8 s on commit e5560e3 (against 3 min 19 s on commit 6024303): 46 s of drc, lvs and pex on seven cells, 244 s of spec with the loop, cmloop, noise and offset benches on the extracted op-amp, and 362 s of faults, in which half_ca, quarter_pair and quarter_pair_loop each extract the damaged op-amp again and run their row at the seven corners.
+
 ## Guard rings
 
 rules/guard_ring.py is a KLayout rule that judges the drawn cells that hold transistors, the cells listed in RING_CELLS in the Makefile. `make guard-ring` runs it on build/gds/CELL.gds of each of them and prints one PASS or FAIL line per cell, and it exits non-zero when any cell fails. You can run it on other files with `.venv/bin/python rules/guard_ring.py GDS CELL [GDS CELL ...]`. The rule reads each cell flat and takes every piece of GatPoly over Activ as a gate, an NMOS gate when it lies outside NWell and a PMOS gate when it lies inside.
@@ -560,42 +562,42 @@ Every bench that holds only drawn cells runs on sign-off's extraction. The loop 
 
 | Row | Limit | Extracted, worst of 7 corners | Corner | Extracted at tt_3v3_27 |
 |---|---|---|---|---|
-| loop gain at 2 MHz | ≥ 20 dB | 22.59 dB | ss_3v0_125 | 24.58 dB |
-| phase margin, differential | ≥ 55° | 71.14° | ff_3v6_m40 | 74.76° |
-| gain margin, differential | ≥ 10 dB | 17.04 dB | ff_3v6_m40 | 20.01 dB |
-| phase margin, common mode | ≥ 55° | 75.08° | ff_3v6_125 | 78.86° |
-| gain margin, common mode | ≥ 10 dB | 19.98 dB | ff_3v6_m40 | 20.92 dB |
-| noise at 1 MHz | ≤ 20 nV/√Hz | 10.34 nV/√Hz | ss_3v0_125 | 7.96 nV/√Hz |
-| offset σ, 40 samples | ≤ 2 mV | 0.879 mV | tt_3v3_27 | |
+| loop gain at 2 MHz | ≥ 20 dB | 22.56 dB | ss_3v0_125 | 24.56 dB |
+| phase margin, differential | ≥ 55° | 71.09° | ff_3v6_m40 | 74.71° |
+| gain margin, differential | ≥ 10 dB | 17.11 dB | ff_3v6_m40 | 20.07 dB |
+| phase margin, common mode | ≥ 55° | 74.46° | ff_3v6_125 | 78.54° |
+| gain margin, common mode | ≥ 10 dB | 20.10 dB | ff_3v6_m40 | 21.05 dB |
+| noise at 1 MHz | ≤ 20 nV/√Hz | 10.36 nV/√Hz | ss_3v0_125 | 7.97 nV/√Hz |
+| offset σ, 40 samples | ≤ 2 mV | 0.873 mV | tt_3v3_27 | |
 
-These are the figures of `signoff run signoff/rauch_lpf.toml` on commit e5560e3, which took 10 min 8 s on the 8 cores. The rows of rauch_lpf (supply, swing, f0, zt, startup and the stretch rows) are met on the schematics of rauch_lpf, whose ahuja_ota and rauch_net are the extracted ones, and stay pending until rauch_lpf is drawn.
+These are the figures of `signoff run signoff/rauch_lpf.toml` on commit f7c42f3, which took 14 min 12 s on the 8 cores while a characterisation shared them. The rows of rauch_lpf (supply, swing, f0, zt, startup and the stretch rows) are met on the schematics of rauch_lpf, whose ahuja_ota and rauch_net are the extracted ones, and stay pending until rauch_lpf is drawn.
 
-At tt_3v3_27 the extraction and the schematics differ in two ways that pull against each other. The extracted netlist without its 446 wiring capacitors differs from the schematic in the drawn source and drain areas and perimeters of every finger, where the schematic leaves them to the model's pre-layout estimate, and it gives more margin. The wiring then takes part of it back.
+At tt_3v3_27 the extraction and the schematics differ in two ways that pull against each other. The extracted netlist without its 447 wiring capacitors differs from the schematic in the drawn source and drain areas and perimeters of every finger, where the schematic leaves them to the model's pre-layout estimate, and it gives more margin. The wiring then takes part of it back.
 
 | Figure at tt_3v3_27 | Schematics (characterise) | Extracted, wiring capacitors left out | Extracted (sign-off) |
 |---|---|---|---|
-| loop gain at 2 MHz | 24.50 dB | 24.78 dB | 24.58 dB |
-| phase margin, differential | 74.78° | 78.65° | 74.76° |
-| gain margin, differential | 18.28 dB | 21.43 dB | 20.01 dB |
-| loop gain at 2 MHz, common mode | 20.29 dB | 22.45 dB | 21.48 dB |
-| phase margin, common mode | 73.20° | 76.20° | 78.86° |
-| gain margin, common mode | 21.91 dB | 24.84 dB | 20.92 dB |
+| loop gain at 2 MHz | 24.48 dB | 24.75 dB | 24.56 dB |
+| phase margin, differential | 74.77° | 78.63° | 74.71° |
+| gain margin, differential | 18.34 dB | 21.49 dB | 20.07 dB |
+| loop gain at 2 MHz, common mode | 20.95 dB | 22.76 dB | 21.94 dB |
+| phase margin, common mode | 72.99° | 76.07° | 78.54° |
+| gain margin, common mode | 21.80 dB | 24.81 dB | 21.05 dB |
 
-The schematic figures are those of `sawless-sizer characterise` on commit e5560e3, the extracted ones those of `signoff run` on the same commit, and the middle column a rerun of sign-off's decks of that run with the wiring capacitors removed from the extracted netlists. The wiring lowers the differential phase margin by 3.9° and its gain margin by 1.4 dB, mostly through node B (bpp and bpn carry 353 to 361 fF, section Extracted wiring), and lowers the common-mode gain margin by 3.9 dB.
+The schematic figures are those of `sawless-sizer characterise` on commit f7c42f3, the extracted ones those of `signoff run` on the same commit, and the middle column a rerun of sign-off's decks of that run with the wiring capacitors removed from the extracted netlists. The wiring lowers the differential phase margin by 3.9° and its gain margin by 1.4 dB, and the common-mode gain margin by 3.8 dB. Node B carries most of it (352 to 360 fF on bpp and bpn, section Extracted wiring), but the split between nets was not measured.
 
 The drawn cells are extracted with capacitance only ("c"), except ota_pair and ota_ca, which no bench holds on their own and which keep wiring resistance ("rc"). Magic's resistance extraction ties the bulk terminals of MOS fingers to vss through resistors of up to 1e15 Ω, and with those the cmloop bench found no operating point at the three sign-off corners at -40 °C (finding R29 of the design review), so the wiring resistance of ahuja_ota is not simulated. rauch_net holds no MOS, and Magic's resistance extraction can fail on such a cell. Sign-off simulates with a shunt of 1e10 Ω from every node to ground (`rshunt` in the [spice] table of signoff/rauch_lpf.toml): the extraction holds every finger as a device of its own, and at ss_3v0_m40 ngspice's gmin and source stepping failed on it without the shunt (finding R30).
 
-| Fault | Planted by | Must fail | Result on commit e5560e3 |
+| Fault | Planted by | Must fail | Result on commit f7c42f3 |
 |---|---|---|---|
 | guard_ring_gap | a cut in the input pair's guard ring | `make guard-ring` | caught |
 | swap_ca_cp | tests/faults/swap_ca_cp.patch, C_A and the output gates' capacitance swapped in the half circuit, only `predict` run again without re-sizing | `sawless-sizer compare` | caught in CI, where `make test` has characterised the design point first |
 | quarter_mp3c | 9 of the 47 MP3 fingers of each half on cmc in a copy of the design point | spec:startup | caught |
 | open_cmfb_sense | a cut in the outp sense track of the built ota_cmfb | lvs | caught |
-| half_ca | tests/faults/half_ca.py, the C_A units of the built ahuja_ota at half their area | spec:pm_dm | caught, 45.85° at ff_3v6_m40 and under 55° at five of the seven corners |
-| quarter_pair | tests/faults/quarter_pair.patch, the input pair at a quarter of its width in netlist and layout, not re-sized | spec:noise | not caught, 16.49 nV/√Hz at most (ss_3v0_125), listed in signoff/pending (finding R19) |
-| quarter_pair_loop | the same patch | spec:loop_gain | caught, 18.61 dB at ss_3v0_125 and under 20 dB at three corners |
+| half_ca | tests/faults/half_ca.py, the C_A units of the built ahuja_ota at half their area | spec:pm_dm | caught, 45.91° at ff_3v6_m40 and under 55° at five of the seven corners |
+| quarter_pair | tests/faults/quarter_pair.patch, the input pair at a quarter of its width in netlist and layout, not re-sized | spec:noise | reported caught, but only through ss_3v0_m40, where the faulted op-amp found no operating point and the bench read 1,139 nV/√Hz; at the six corners that converged the noise stays under the limit, 16.53 nV/√Hz at most (ss_3v0_125), so the catch is spurious (findings R19 and R30, listed in signoff/pending) |
+| quarter_pair_loop | the same patch | spec:loop_gain | caught, 18.57 dB at ss_3v0_125 and under 20 dB at four corners |
 
-The design is never made noisier so that quarter_pair is caught: with the pair at a quarter width the noise stays under the specification's 20 nV/√Hz, and the loop gain row catches the same patch.
+The design is never made noisier so that quarter_pair is caught: with the pair at a quarter width the noise stays under the specification's 20 nV/√Hz wherever the bench converges, and the loop gain row catches the same patch. On commit e5560e3 the same fault converged at every corner, stayed under the limit (16.49 nV/√Hz at most) and was listed as not caught.
 
 .ci/run installs what it uses, runs `make`, `make test` and the whole sign-off, then `make wiring` on sign-off's extraction, prints signoff/pending and fails when any step fails.
 
@@ -627,12 +629,12 @@ A net above its allowance that signoff/pending lists as `sizer:wiring:NET` is pr
 
 | Net | Extracted (fF) | Allowance (fF) | State |
 |---|---|---|---|
-| bpp, bpn | 361.28, 353.30 | 360 (wiring_bp) | bpp over by 1.28 fF, pending |
-| bnp, bnn | 121.46, 119.32 | 120 (wiring_bn) | bnp over by 1.46 fF, pending |
-| cpp, cpn | 39.46, 38.37 | 40 (wiring_cp) | within |
-| cnp, cnn | 48.06, 48.47 | 45 (wiring_cn) | over by 3.06 and 3.47 fF, pending |
-| inp to bpn, inn to bpp | 5.85, 5.93 | | beside C_N of 962 fF |
+| bpp, bpn | 360.32, 352.35 | 360 (wiring_bp) | bpp over by 0.32 fF, pending |
+| bnp, bnn | 121.54, 119.30 | 120 (wiring_bn) | bnp over by 1.54 fF, pending |
+| cpp, cpn | 39.24, 38.17 | 40 (wiring_cp) | within |
+| cnp, cnn | 47.80, 48.19 | 45 (wiring_cn) | over by 2.80 and 3.19 fF, pending |
+| inp to bpn, inn to bpp | 5.85, 5.93 | | beside C_N of 957 fF |
 
-These are the figures of `make wiring` on sign-off's extraction of ahuja_ota in `signoff run` on commit e5560e3. Of bpp's 361 fF, 129 fF couple to tail inside ota_pair, where the dp and tail buses run side by side along the pair's rows. Of cnp's 48 fF, 20 fF couple to bnp, the drain and source of MXn, whose tracks and stubs lie side by side in its row.
+These are the figures of `make wiring` on sign-off's extraction of ahuja_ota in `signoff run` on commit f7c42f3. Of bpp's 360 fF, 128 fF couple to tail inside ota_pair, where the dp and tail buses run side by side along the pair's rows. Of cnp's 48 fF, 20 fF couple to bnp, the drain and source of MXn, whose tracks and stubs lie side by side in its row.
 
 When a net is above its allowance, the margins that the sizer predicted do not hold for the drawn layout. Set each key that has a net above its allowance to the value of its key line in the design file, run `make size` and `make predict` again, and draw the cells again from the new design point. Use `--report-only` to collect the extracted values for that re-size without failing the run.
