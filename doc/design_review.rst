@@ -577,8 +577,10 @@ Findings
        listed under ``sizer:wiring``. On the extracted netlists the gain
        margin of the differential loop is 17.11 dB at its worst corner
        (ff_3v6_m40) and its phase margin 71.09°, so the rows are met with
-       room. ``test_sizer_runs_at_the_grid_edges[ss_3v0_m40]`` became a
-       strict xfail with the larger node B.
+       room. ``test_sizer_runs_at_the_grid_edges[ss_3v0_m40]`` and
+       ``test_closed_form_against_nodal_solve[ss_3v0_125]`` were strict
+       xfails on the design point of commit 7fc75eb and pass on that of
+       commit f7c42f3.
    * - R24
      - high
      - Found while drawing. The sizer wrote finger widths on the 5 nm

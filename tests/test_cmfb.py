@@ -155,9 +155,9 @@ def test_startup_margins_by_hand():
 
 def test_quarter_of_mp3_is_refused(tmp_path, tables):
     text = REFERENCE.read_text()
-    assert text.count("[cmfb]\nshare = 0.75") == 1
+    assert text.count("[cmfb]\nshare = 0.73") == 1
     path = tmp_path / "quarter.toml"
-    path.write_text(text.replace("[cmfb]\nshare = 0.75", "[cmfb]\nshare = 0.25"))
+    path.write_text(text.replace("[cmfb]\nshare = 0.73", "[cmfb]\nshare = 0.25"))
     values = design.load(path)
     with pytest.raises(sizing.SizingError) as caught:
         sizing.size_design(values, tables, log=lambda line: None, jobs=JOBS)

@@ -140,8 +140,8 @@ def test_garbled_toml(tmp_path):
         ("gm_id = 6.0\nshare = 0.5", "gm_id = 6.0\nshare = 0.96", "battery_p.share"),
         ("gm_id = 6.0\nshare = 0.5\n", "gm_id = 6.0\n", "battery_p.share"),
         ("[sense]\nl = 1.0", "[sense]\nl = 1.2", "sense.l"),
-        ("[cmfb]\nshare = 0.75", "[cmfb]\nshare = 0.0", "cmfb.share"),
-        ("[cmfb]\nshare = 0.75", "[cmfb]\nshare = 0.955", "cmfb.share"),
+        ("[cmfb]\nshare = 0.73", "[cmfb]\nshare = 0.0", "cmfb.share"),
+        ("[cmfb]\nshare = 0.73", "[cmfb]\nshare = 0.955", "cmfb.share"),
         ("ratio = 1.0", "ratio = 10.5", "cmfb.ratio"),
         ("ratio = 1.0", 'ratio = "1"', "cmfb.ratio"),
         ("iref = 10.0e-6", "iref = 0.0", "bias.iref"),
@@ -197,7 +197,7 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, key):
         ("[pair]\nl = 2.0\ngm_id = 12.0", "[pair]\nl = 2.0\ngm_id = 3.0"),
         ("[cascode_n]\nl = 0.5\ngm_id = 12.0", "[cascode_n]\nl = 0.5\ngm_id = 25.0"),
         ("gm_id = 6.0\nshare = 0.5", "gm_id = 6.0\nshare = 0.95"),
-        ("[cmfb]\nshare = 0.75", "[cmfb]\nshare = 0.95"),
+        ("[cmfb]\nshare = 0.73", "[cmfb]\nshare = 0.95"),
         ("ratio = 1.0", "ratio = 10.0"),
         ("split_n = 0.5", "split_n = 0.95"),
         ("finger_max = 5.0", "finger_max = 50.0"),
@@ -244,7 +244,7 @@ def test_old_wiring_keys_are_refused(tmp_path):
     [
         ("[compensation]\nsplit_n = 0.5\n", "compensation"),
         ("[tail]\nl = 2.0\ngm_id = 8.0\n", "tail"),
-        ("[cmfb]\nshare = 0.75\nratio = 1.0\n", "cmfb"),
+        ("[cmfb]\nshare = 0.73\nratio = 1.0\n", "cmfb"),
         ("[bias]\niref = 10.0e-6\nbranch = 10.0e-6\n", "bias"),
         ("[sense]\nl = 1.0\ngm_id = 8.0\n", "sense"),
     ],
@@ -261,8 +261,8 @@ def test_committed_point_loads():
     assert point["kit"] == "ihp-sg13g2"
     assert point["ota_pair"]["fingers"] == 76
     assert point["ota_pair"]["rows"] == 2
-    assert point["ota_pair"]["finger_w"] == pytest.approx(4.95)
-    assert point["ota_ca"]["unit_w"] == pytest.approx(7.65)
+    assert point["ota_pair"]["finger_w"] == pytest.approx(4.93)
+    assert point["ota_ca"]["unit_w"] == pytest.approx(7.64)
     assert point["ota_ca"]["units"] == 4
     assert (point["network"]["r1_segments"], point["network"]["r2_segments"]) == (1, 1)
 

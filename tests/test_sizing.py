@@ -84,15 +84,7 @@ def test_each_wiring_key_loads_its_own_node(point, predicted, key):
 
 # R1 and R3
 
-GRID_EDGE_MISS = (
-    "Sized at ss_3v0_m40 with the wiring allowance of R22, the design reaches its differential targets but no CMFB "
-    "resistor up to 4000 squares meets the aim of the common-mode phase margin (66.6 deg at ff_3v0_m40 against "
-    "67 deg), so size_design stops in the CMFB step, after the differential path has been sized with every study "
-    "corner looked up.")
-
-
-@pytest.mark.parametrize("name", ["ff_3v6_125",
-                                  pytest.param("ss_3v0_m40", marks=pytest.mark.xfail(strict=True, reason=GRID_EDGE_MISS))])
+@pytest.mark.parametrize("name", ["ff_3v6_125", "ss_3v0_m40"])
 def test_sizer_runs_at_the_grid_edges(tables, name):
     values = design.load(REFERENCE)
     values["sizing"]["corner"] = name
