@@ -370,3 +370,43 @@ def test_partner_nets_share_a_height_and_strap_on_their_own_sides(tmp_path):
     assert ring["outer"][0] == pytest.approx(-ring["outer"][2], abs=0.01)
     assert floor.straps["bpp"] < ring["outer"][0] < ring["outer"][2] < floor.straps["bpn"]
     assert floor.straps["vdd"] < ring["outer"][0]
+
+
+def halves_floor(tmp_path):
+    sketch = layout.Sketch("row_test", "build/design/rauch_2m.json")
+    floor = rows.Floor(sketch, tmp_path, right=["bpn", "cpn"], partner={"bpn": "bpp", "cpn": "cpp"})
+    row = Row("halves", "sg13_hv_pmos", 1.0, "D A A B B D",
+              {"A": Device("MA", 2.0, "cpp", "bpp", "vdd", 2), "B": Device("MB", 2.0, "cpn", "bpn", "vdd", 2)})
+    floor.add_row(row, centre=0.0)
+    floor.add_row(Row("again", "sg13_hv_pmos", 1.0, "D A A B B D",
+                      {"A": Device("MC", 2.0, "vdd", "cpp", "vdd", 2),
+                       "B": Device("MD", 2.0, "vdd", "cpn", "vdd", 2)}), centre=0.0)
+    return floor
+
+
+@pytest.mark.parametrize("orders, message", [
+    ((["bpp", "nothing"], ()), "the left strap order names nothing, which need no strap"),
+    ((["bpn"], ()), "the left strap order names bpn, which belong on the other side"),
+    (((), ["bpp"]), "the right strap order names bpp, which belong on the other side"),
+])
+def test_strap_order_that_names_a_wrong_net_is_refused(tmp_path, orders, message):
+    floor = halves_floor(tmp_path)
+    with pytest.raises(RowError, match=message):
+        floor.finish(["bpp", "bpn", "vdd"], *orders)
+
+
+@pytest.mark.parametrize("local", [["bpp"], ["nothing"], ["cpp", "cpp"][:1] + ["bpn"]])
+def test_local_strap_of_a_port_or_unknown_net_is_refused(tmp_path, local):
+    floor = halves_floor(tmp_path)
+    with pytest.raises(RowError, match="cannot be strapped locally"):
+        floor.finish(["bpp", "bpn", "vdd"], local=local)
+
+
+def test_local_straps_stand_between_the_rows_and_the_channels(tmp_path):
+    floor = halves_floor(tmp_path)
+    floor.finish(["bpp", "bpn", "vdd"], ["bpp", None], ["bpn"], local=["cpp", "cpn"])
+    rings = [entry["ring"]["outer"] for entry in floor.rings]
+    print(floor.straps)
+    assert floor.straps["bpp"] < floor.straps["cpp"] < min(ring[0] for ring in rings)
+    assert max(ring[2] for ring in rings) < floor.straps["cpn"] < floor.straps["bpn"]
+    assert floor.straps["cpp"] == pytest.approx(-floor.straps["cpn"], abs=0.01)

@@ -251,14 +251,17 @@ class Floor:
                                     if net not in self.right and net not in left_order and net not in local]
         rights = list(right_order) + [net for net in strapped
                                       if net in self.right and net not in right_order and net not in local]
+        # local straps first, so the channels stand beyond them
+        beside = self._local(local, by_net)
         left = min([track["x0"] for track in self.tracks] + [tab["left"] for tab in self.tabs]
-                   + [edge[0] for edge in self.edges])
-        right = max([track["x1"] for track in self.tracks] + [edge[1] for edge in self.edges])
+                   + [edge[0] for edge in self.edges] + [x - STRAP_WIDTH / 2 for x in beside.values()])
+        right = max([track["x1"] for track in self.tracks] + [edge[1] for edge in self.edges]
+                    + [x + STRAP_WIDTH / 2 for x in beside.values()])
         straps = {net: left - CHANNEL_GAP - STRAP_WIDTH / 2 - index * STRAP_PITCH
                   for index, net in enumerate(lefts) if net is not None}
         straps.update({net: right + CHANNEL_GAP + STRAP_WIDTH / 2 + index * STRAP_PITCH
                        for index, net in enumerate(rights) if net is not None})
-        straps.update(self._local(local, by_net))
+        straps.update(beside)
 
         # tracks, reaching their strap
         sketch.comment("tracks")
