@@ -186,8 +186,10 @@ Findings
      - rauch_net draws C1 as one array of 30 units of 28.64 µm with no
        dummies, 305.6 × 91.1 µm of plates, in a cell of 37,807 µm²
        (rauch_net.area_um2 of ``signoff run --only drc,lvs,pex`` on commit
-       6dda194). Open until the whole block is drawn. Delivery step 6
-       (rauch_lpf through sign-off) checks the area row.
+       6dda194). The drawn ahuja_ota (93,371 µm², ``signoff run`` on
+       commit f7c42f3) and rauch_net already exceed the stretch row, which
+       stays unmet. Delivery step 6 (rauch_lpf through sign-off) checks the
+       area row.
    * - R9
      - medium
      - With sense devices in weak inversion, one option of the plan, the

@@ -570,7 +570,7 @@ Every bench that holds only drawn cells runs on sign-off's extraction. The loop 
 | noise at 1 MHz | ≤ 20 nV/√Hz | 10.36 nV/√Hz | ss_3v0_125 | 7.97 nV/√Hz |
 | offset σ, 40 samples | ≤ 2 mV | 0.873 mV | tt_3v3_27 | |
 
-These are the figures of `signoff run signoff/rauch_lpf.toml` on commit f7c42f3, which took 14 min 12 s on the 8 cores while a characterisation shared them. The rows of rauch_lpf (supply, swing, f0, zt, startup and the stretch rows) are met on the schematics of rauch_lpf, whose ahuja_ota and rauch_net are the extracted ones, and stay pending until rauch_lpf is drawn.
+These are the figures of `signoff run signoff/rauch_lpf.toml` on commit f7c42f3, which took 14 min 12 s on the 8 cores while a characterisation shared them. The binding rows of rauch_lpf (supply, swing, f0 and zt) and the project's own row startup are met on the schematics of rauch_lpf, whose ahuja_ota and rauch_net are the extracted ones, and stay pending until rauch_lpf is drawn. Of its stretch rows, hd3 is met, psrr is missed at every corner, and area is missed by the drawn cells alone (ahuja_ota 93,371 µm² and rauch_net 37,807 µm² against the specification's 50,000 µm²).
 
 At tt_3v3_27 the extraction and the schematics differ in two ways that pull against each other. The extracted netlist without its 447 wiring capacitors differs from the schematic in the drawn source and drain areas and perimeters of every finger, where the schematic leaves them to the model's pre-layout estimate, and it gives more margin. The wiring then takes part of it back.
 
